@@ -1,0 +1,156 @@
+"""ngspice runs for the benches: corner, run folder, kit cells and log checks."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+KIT_CELLS = PDK_ROOT / "asap7" / "netlist" / "asap7sc7p5t_28_R.sp"
+OSDI = PDK_ROOT / "asap7" / "models" / "osdi" / "bsimcmg.osdi"
+
+# an aborted transient can still exit 0, so the log is read for these
+FATAL = (
+    re.compile(r"^\s*error(\s+on\b|\s*:)", re.I | re.M),
+    re.compile(r"timestep too small", re.I),
+    re.compile(r"simulation\(s\) aborted", re.I),
+    re.compile(r"could not find a valid modelname", re.I),
+    re.compile(r"no simulations run", re.I),
+    re.compile(r"singular matrix", re.I),
+    re.compile(r"doanalyses", re.I),
+)
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+class Corner:
+    """The corner that signoff hands to a command bench through the environment."""
+
+    def __init__(self, env=None):
+        env = os.environ if env is None else env
+        missing = [k for k in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER")
+                   if not env.get(k)]
+        if missing:
+            raise SimulationError("not run by signoff: %s unset (use 'signoff sim')" % ", ".join(missing))
+        self.name = env["SIGNOFF_CORNER"]
+        self.header = Path(env["SIGNOFF_HEADER"])
+        self.netlist = Path(env["SIGNOFF_NETLIST"])
+        self.dir = Path(env["SIGNOFF_DIR"])
+        for path in (self.header, self.netlist):
+            if not path.is_file():
+                raise SimulationError("missing %s" % path)
+        self.vdd = float(env["SIGNOFF_VDD"])
+        self.temp = float(env["SIGNOFF_TEMP"])
+        self.rscale = float(env.get("SIGNOFF_RSCALE", "1"))
+        self.cscale = float(env.get("SIGNOFF_CSCALE", "1"))
+        self.cwire = float(env.get("SIGNOFF_CWIRE", "0.15e-15"))
+        self.seed = env.get("SIGNOFF_SEED") or ""
+
+    def includes(self):
+        return ".include %s\n.include %s\n" % (self.header, self.netlist)
+
+
+def spiceinit(folder):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    if not OSDI.is_file():
+        raise SimulationError("missing device model %s" % OSDI)
+    (folder / ".spiceinit").write_text(
+        "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nosdi %s\n" % OSDI)
+
+
+def kit_cells(names, source=KIT_CELLS):
+    """Subcircuits of kit cells from the extracted netlist, rewritten for the OSDI models.
+
+    Devices get the N prefix and lose W, which BSIM-CMG does not take. Resistors
+    below 10 mohm are raised to 10 mohm, because the 10 uohm shorts of the
+    extraction stop the operating point.
+    """
+    text = Path(source).read_text().splitlines()
+    wanted = set(names)
+    found = set()
+    out = []
+    keep = False
+    for line in text:
+        low = line.lower()
+        if low.startswith(".subckt"):
+            name = line.split()[1]
+            base = name.split("%")[0][3:] if name.startswith("PM_") else name
+            keep = base in wanted
+            if keep and name in wanted:
+                found.add(name)
+        if keep:
+            line = line.replace("%", "_")
+            if line[:1] in ("M", "m"):
+                line = "N" + re.sub(r"\s[Ww]=\S+", "", line)
+            line = re.sub(r"\s\$.*$", "", line)
+            match = re.match(r"^(r\S+\s+\S+\s+\S+\s+)(\S+)(.*)$", line)
+            if match and float(match.group(2)) < 1e-2:
+                line = match.group(1) + "0.01" + match.group(3)
+            if line.strip() not in ("+", ""):
+                out.append(line)
+        if low.startswith(".ends"):
+            keep = False
+    lost = wanted - found
+    if lost:
+        raise SimulationError("kit cells not found in %s: %s" % (source, ", ".join(sorted(lost))))
+    return "\n".join(out) + "\n"
+
+
+def check_log(log, expect=()):
+    for pattern in FATAL:
+        hit = pattern.search(log)
+        if hit:
+            line = log[max(0, log.rfind("\n", 0, hit.start())):].splitlines()
+            raise SimulationError("ngspice: %s" % (line[1] if len(line) > 1 else hit.group(0)).strip())
+    values = measures(log)
+    lost = [name for name in expect if name.lower() not in values]
+    if lost:
+        raise SimulationError("measures that did not run: %s" % ", ".join(lost))
+    return values
+
+
+def measures(log):
+    values = {}
+    for match in re.finditer(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)", log, re.M):
+        name = match.group(1).lower()
+        try:
+            values[name] = float(match.group(2))
+        except ValueError:
+            continue
+    return values
+
+
+def run(deck, folder, name, expect=(), timeout=3600):
+    """Runs one deck in its own folder and returns its measures; any failure raises."""
+    folder = Path(folder)
+    spiceinit(folder)
+    path = folder / (name + ".sp")
+    path.write_text(deck)
+    log_path = folder / (name + ".log")
+    try:
+        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True,
+                                text=True, timeout=timeout)
+    except subprocess.TimeoutExpired:
+        raise SimulationError("%s: ngspice ran past %d s" % (name, timeout))
+    log = result.stdout + result.stderr
+    log_path.write_text(log)
+    if result.returncode != 0:
+        raise SimulationError("%s: ngspice exit %d, see %s" % (name, result.returncode, log_path))
+    return check_log(log, expect)
+
+
+def read_wrdata(path, columns):
+    """Reads a wrdata file of `columns` vectors into (time, [values...])."""
+    path = Path(path)
+    if not path.is_file():
+        raise SimulationError("missing waveform %s" % path)
+    data = np.loadtxt(path)
+    if data.ndim != 2 or data.shape[1] != 2 * columns:
+        raise SimulationError("%s: expected %d columns, found %s" % (path, 2 * columns, data.shape))
+    return data[:, 0], [data[:, 2 * i + 1] for i in range(columns)]
