@@ -1,0 +1,51 @@
+SHELL := /bin/bash
+VENV := .venv
+PYTHON := $(CURDIR)/$(VENV)/bin/python
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+CONFIG := signoff/pintrel.toml
+CORNERS := tt ss_hot ss_cold ff_cold ff_hot
+
+.PHONY: setup channel lane test unit signoff pending plots lane-corners blocks clean
+
+$(VENV)/stamp: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --upgrade pip
+	$(VENV)/bin/pip install --quiet -r requirements.txt
+	touch $@
+
+setup: $(VENV)/stamp
+
+build/channel/backplane.s4p: channel/backplane.sp channel/gen_backplane.py $(VENV)/stamp
+	python -m channel.gen_backplane --touchstone
+
+channel: build/channel/backplane.s4p
+
+lane: channel
+	signoff sim $(CONFIG) lane --corner tt
+
+unit: channel
+	python -m unittest discover -s tests -t . -v
+
+signoff: channel
+	signoff run $(CONFIG)
+
+pending:
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+test: unit signoff pending
+
+plots: channel
+	python -m channel.plot_loss
+	python -m bench.plot_eye
+
+# longer runs, results recorded in doc/datasheet.rst
+lane-corners: channel
+	for corner in $(CORNERS); do signoff sim $(CONFIG) lane --corner $$corner || exit 1; done
+
+blocks:
+	for bench in ser16to4 ser4to1 driver return_loss clk_buf; do \
+	  for corner in $(CORNERS); do signoff sim $(CONFIG) $$bench --corner $$corner || exit 1; done; done
+
+clean:
+	rm -rf build

@@ -1,0 +1,313 @@
+* ser16to4, 16:4 stage with divider, main, pre and post copies and retimers
+
+* tspc flop, qb is dynamic while ck is low
+.subckt ser16to4_tspc d ck qb vdd vss
+N1 s1 d vdd vdd pmos_lvt l=21n nfin=1 asej=8.64e-16 adej=8.64e-16 psej=1.18e-07 pdej=1.18e-07
+N2 x ck s1 vdd pmos_lvt l=21n nfin=1 asej=8.64e-16 adej=8.64e-16 psej=1.18e-07 pdej=1.18e-07
+N3 x d vss vss nmos_lvt l=21n nfin=1 asej=8.64e-16 adej=8.64e-16 psej=1.18e-07 pdej=1.18e-07
+* stage 2 at four fins pulls y down before stage 3 can drag qb far below vdd
+* on a rising edge that keeps a high qb
+N4 y ck vdd vdd pmos_lvt l=21n nfin=1 asej=8.64e-16 adej=8.64e-16 psej=1.18e-07 pdej=1.18e-07
+N5 y x s2 vss nmos_lvt l=21n nfin=4 asej=3.456e-15 adej=3.456e-15 psej=2.8e-07 pdej=2.8e-07
+N6 s2 ck vss vss nmos_lvt l=21n nfin=4 asej=3.456e-15 adej=3.456e-15 psej=2.8e-07 pdej=2.8e-07
+N7 qb y vdd vdd pmos_lvt l=21n nfin=2 asej=1.728e-15 adej=1.728e-15 psej=1.72e-07 pdej=1.72e-07
+N8 qb ck s3 vss nmos_lvt l=21n nfin=1 asej=8.64e-16 adej=8.64e-16 psej=1.18e-07 pdej=1.18e-07
+N9 s3 y vss vss nmos_lvt l=21n nfin=1 asej=8.64e-16 adej=8.64e-16 psej=1.18e-07 pdej=1.18e-07
+C1 s1 vss {cwire}
+C2 x vss {cwire}
+C3 y vss {cwire}
+C4 s2 vss {cwire}
+C5 qb vss {cwire}
+C6 s3 vss {cwire}
+.ends ser16to4_tspc
+
+* flop with static outputs of both polarities
+.subckt ser16to4_flop d ck q qb vdd vss
+Xstore d ck x vdd vss ser16to4_tspc
+N1 q x vdd vdd pmos_lvt l=21n nfin=2 asej=1.728e-15 adej=1.728e-15 psej=1.72e-07 pdej=1.72e-07
+N2 q x vss vss nmos_lvt l=21n nfin=2 asej=1.728e-15 adej=1.728e-15 psej=1.72e-07 pdej=1.72e-07
+N3 qb q vdd vdd pmos_lvt l=21n nfin=2 asej=1.728e-15 adej=1.728e-15 psej=1.72e-07 pdej=1.72e-07
+N4 qb q vss vss nmos_lvt l=21n nfin=2 asej=1.728e-15 adej=1.728e-15 psej=1.72e-07 pdej=1.72e-07
+C1 q vss {cwire}
+C2 qb vss {cwire}
+.ends ser16to4_flop
+
+* state flop, q for the divider and a late pair (late, qb) for the selects
+* the extra inverter delays the selects, which adds to the retimer hold margin
+.subckt ser16to4_state d ck q qb late vdd vss
+Xstore d ck x vdd vss ser16to4_tspc
+N1 q x vdd vdd pmos_lvt l=21n nfin=2 asej=1.728e-15 adej=1.728e-15 psej=1.72e-07 pdej=1.72e-07
+N2 q x vss vss nmos_lvt l=21n nfin=2 asej=1.728e-15 adej=1.728e-15 psej=1.72e-07 pdej=1.72e-07
+N3 qb q vdd vdd pmos_lvt l=21n nfin=2 asej=1.728e-15 adej=1.728e-15 psej=1.72e-07 pdej=1.72e-07
+N4 qb q vss vss nmos_lvt l=21n nfin=2 asej=1.728e-15 adej=1.728e-15 psej=1.72e-07 pdej=1.72e-07
+N5 late qb vdd vdd pmos_lvt l=21n nfin=2 asej=1.728e-15 adej=1.728e-15 psej=1.72e-07 pdej=1.72e-07
+N6 late qb vss vss nmos_lvt l=21n nfin=2 asej=1.728e-15 adej=1.728e-15 psej=1.72e-07 pdej=1.72e-07
+C1 q vss {cwire}
+C2 qb vss {cwire}
+C3 late vss {cwire}
+.ends ser16to4_state
+
+* static latch, transparent while en is high, qb is the inverted d
+.subckt ser16to4_latch d en enb qb vdd vss
+N1 d en n vss nmos_lvt l=21n nfin=1 asej=8.64e-16 adej=8.64e-16 psej=1.18e-07 pdej=1.18e-07
+N2 d enb n vdd pmos_lvt l=21n nfin=1 asej=8.64e-16 adej=8.64e-16 psej=1.18e-07 pdej=1.18e-07
+N3 qb n vdd vdd pmos_lvt l=21n nfin=2 asej=1.728e-15 adej=1.728e-15 psej=1.72e-07 pdej=1.72e-07
+N4 qb n vss vss nmos_lvt l=21n nfin=2 asej=1.728e-15 adej=1.728e-15 psej=1.72e-07 pdej=1.72e-07
+N5 f1 qb vdd vdd pmos_lvt l=21n nfin=1 asej=8.64e-16 adej=8.64e-16 psej=1.18e-07 pdej=1.18e-07
+N6 n en f1 vdd pmos_lvt l=21n nfin=1 asej=8.64e-16 adej=8.64e-16 psej=1.18e-07 pdej=1.18e-07
+N7 n enb f2 vss nmos_lvt l=21n nfin=1 asej=8.64e-16 adej=8.64e-16 psej=1.18e-07 pdej=1.18e-07
+N8 f2 qb vss vss nmos_lvt l=21n nfin=1 asej=8.64e-16 adej=8.64e-16 psej=1.18e-07 pdej=1.18e-07
+C1 n vss {cwire}
+C2 qb vss {cwire}
+C3 f1 vss {cwire}
+C4 f2 vss {cwire}
+.ends ser16to4_latch
+
+* 4:1 select, state (a, b) = 10, 11, 01, 00 passes g0, g1, g2, g3
+.subckt ser16to4_mux g0 g1 g2 g3 a ab b bb m vdd vss
+N1 g0 a low vss nmos_lvt l=21n nfin=1 asej=8.64e-16 adej=8.64e-16 psej=1.18e-07 pdej=1.18e-07
+N2 g0 ab low vdd pmos_lvt l=21n nfin=1 asej=8.64e-16 adej=8.64e-16 psej=1.18e-07 pdej=1.18e-07
+N3 g3 ab low vss nmos_lvt l=21n nfin=1 asej=8.64e-16 adej=8.64e-16 psej=1.18e-07 pdej=1.18e-07
+N4 g3 a low vdd pmos_lvt l=21n nfin=1 asej=8.64e-16 adej=8.64e-16 psej=1.18e-07 pdej=1.18e-07
+N5 g1 a high vss nmos_lvt l=21n nfin=1 asej=8.64e-16 adej=8.64e-16 psej=1.18e-07 pdej=1.18e-07
+N6 g1 ab high vdd pmos_lvt l=21n nfin=1 asej=8.64e-16 adej=8.64e-16 psej=1.18e-07 pdej=1.18e-07
+N7 g2 ab high vss nmos_lvt l=21n nfin=1 asej=8.64e-16 adej=8.64e-16 psej=1.18e-07 pdej=1.18e-07
+N8 g2 a high vdd pmos_lvt l=21n nfin=1 asej=8.64e-16 adej=8.64e-16 psej=1.18e-07 pdej=1.18e-07
+N9 high b m vss nmos_lvt l=21n nfin=1 asej=8.64e-16 adej=8.64e-16 psej=1.18e-07 pdej=1.18e-07
+N10 high bb m vdd pmos_lvt l=21n nfin=1 asej=8.64e-16 adej=8.64e-16 psej=1.18e-07 pdej=1.18e-07
+N11 low bb m vss nmos_lvt l=21n nfin=1 asej=8.64e-16 adej=8.64e-16 psej=1.18e-07 pdej=1.18e-07
+N12 low b m vdd pmos_lvt l=21n nfin=1 asej=8.64e-16 adej=8.64e-16 psej=1.18e-07 pdej=1.18e-07
+C1 low vss {cwire}
+C2 high vss {cwire}
+C3 m vss {cwire}
+.ends ser16to4_mux
+
+* r follows m while neg is low and its inverse while neg is high
+* both ways pass an inverter, so the delay from the select to the retimer is
+* about the same in every lane
+.subckt ser16to4_polarity m neg negb r vdd vss
+N1 mi m vdd vdd pmos_lvt l=21n nfin=2 asej=1.728e-15 adej=1.728e-15 psej=1.72e-07 pdej=1.72e-07
+N2 mi m vss vss nmos_lvt l=21n nfin=2 asej=1.728e-15 adej=1.728e-15 psej=1.72e-07 pdej=1.72e-07
+N3 mii mi vdd vdd pmos_lvt l=21n nfin=2 asej=1.728e-15 adej=1.728e-15 psej=1.72e-07 pdej=1.72e-07
+N4 mii mi vss vss nmos_lvt l=21n nfin=2 asej=1.728e-15 adej=1.728e-15 psej=1.72e-07 pdej=1.72e-07
+N5 mii negb r vss nmos_lvt l=21n nfin=1 asej=8.64e-16 adej=8.64e-16 psej=1.18e-07 pdej=1.18e-07
+N6 mii neg r vdd pmos_lvt l=21n nfin=1 asej=8.64e-16 adej=8.64e-16 psej=1.18e-07 pdej=1.18e-07
+N7 mi neg r vss nmos_lvt l=21n nfin=1 asej=8.64e-16 adej=8.64e-16 psej=1.18e-07 pdej=1.18e-07
+N8 mi negb r vdd pmos_lvt l=21n nfin=1 asej=8.64e-16 adej=8.64e-16 psej=1.18e-07 pdej=1.18e-07
+C1 mi vss {cwire}
+C2 mii vss {cwire}
+C3 r vss {cwire}
+.ends ser16to4_polarity
+
+* two inverters standing in for the polarity stage in the main copy
+.subckt ser16to4_delay a y vdd vss
+N1 ai a vdd vdd pmos_lvt l=21n nfin=2 asej=1.728e-15 adej=1.728e-15 psej=1.72e-07 pdej=1.72e-07
+N2 ai a vss vss nmos_lvt l=21n nfin=2 asej=1.728e-15 adej=1.728e-15 psej=1.72e-07 pdej=1.72e-07
+N3 y ai vdd vdd pmos_lvt l=21n nfin=2 asej=1.728e-15 adej=1.728e-15 psej=1.72e-07 pdej=1.72e-07
+N4 y ai vss vss nmos_lvt l=21n nfin=2 asej=1.728e-15 adej=1.728e-15 psej=1.72e-07 pdej=1.72e-07
+C1 ai vss {cwire}
+C2 y vss {cwire}
+.ends ser16to4_delay
+
+* retimer with output drivers, out is the inverted d
+* stages 2 and 3 and the drivers are sized so that the four clock-to-output
+* delays (out and outb, rising and falling) agree within about 2 ps
+.subckt ser16to4_retimer d ck out outb vdd vss
+N1 s1 d vdd vdd pmos_lvt l=21n nfin=2 asej=1.728e-15 adej=1.728e-15 psej=1.72e-07 pdej=1.72e-07
+N2 x1 ck s1 vdd pmos_lvt l=21n nfin=2 asej=1.728e-15 adej=1.728e-15 psej=1.72e-07 pdej=1.72e-07
+N3 x1 d vss vss nmos_lvt l=21n nfin=1 asej=8.64e-16 adej=8.64e-16 psej=1.18e-07 pdej=1.18e-07
+N4 y ck vdd vdd pmos_lvt l=21n nfin=1 asej=8.64e-16 adej=8.64e-16 psej=1.18e-07 pdej=1.18e-07
+N5 y x1 s2 vss nmos_lvt l=21n nfin=4 asej=3.456e-15 adej=3.456e-15 psej=2.8e-07 pdej=2.8e-07
+N6 s2 ck vss vss nmos_lvt l=21n nfin=4 asej=3.456e-15 adej=3.456e-15 psej=2.8e-07 pdej=2.8e-07
+N7 x y vdd vdd pmos_lvt l=21n nfin=5 asej=4.32e-15 adej=4.32e-15 psej=3.34e-07 pdej=3.34e-07
+N8 x ck s3 vss nmos_lvt l=21n nfin=3 asej=2.592e-15 adej=2.592e-15 psej=2.26e-07 pdej=2.26e-07
+N9 s3 y vss vss nmos_lvt l=21n nfin=3 asej=2.592e-15 adej=2.592e-15 psej=2.26e-07 pdej=2.26e-07
+N10 t x vdd vdd pmos_lvt l=21n nfin=4 asej=3.456e-15 adej=3.456e-15 psej=2.8e-07 pdej=2.8e-07
+N11 t x vss vss nmos_lvt l=21n nfin=4 asej=3.456e-15 adej=3.456e-15 psej=2.8e-07 pdej=2.8e-07
+N12 out t vdd vdd pmos_lvt l=21n nfin=5 asej=4.32e-15 adej=4.32e-15 psej=3.34e-07 pdej=3.34e-07
+N13 out t vss vss nmos_lvt l=21n nfin=3 asej=2.592e-15 adej=2.592e-15 psej=2.26e-07 pdej=2.26e-07
+N14 outb x vdd vdd pmos_lvt l=21n nfin=2 asej=1.728e-15 adej=1.728e-15 psej=1.72e-07 pdej=1.72e-07
+N15 outb x vss vss nmos_lvt l=21n nfin=2 asej=1.728e-15 adej=1.728e-15 psej=1.72e-07 pdej=1.72e-07
+C1 s1 vss {cwire}
+C2 x1 vss {cwire}
+C3 y vss {cwire}
+C4 s2 vss {cwire}
+C5 x vss {cwire}
+C6 s3 vss {cwire}
+C7 t vss {cwire}
+C8 out vss {cwire}
+C9 outb vss {cwire}
+.ends ser16to4_retimer
+
+.subckt ser16to4_inv a y vdd vss
+N1 y a vdd vdd pmos_lvt l=21n nfin=1 asej=8.64e-16 adej=8.64e-16 psej=1.18e-07 pdej=1.18e-07
+N2 y a vss vss nmos_lvt l=21n nfin=1 asej=8.64e-16 adej=8.64e-16 psej=1.18e-07 pdej=1.18e-07
+C1 y vss {cwire}
+.ends ser16to4_inv
+
+.subckt ser16to4_nand a b y vdd vss
+N1 y a vdd vdd pmos_lvt l=21n nfin=1 asej=8.64e-16 adej=8.64e-16 psej=1.18e-07 pdej=1.18e-07
+N2 y b vdd vdd pmos_lvt l=21n nfin=1 asej=8.64e-16 adej=8.64e-16 psej=1.18e-07 pdej=1.18e-07
+N3 y a s vss nmos_lvt l=21n nfin=1 asej=8.64e-16 adej=8.64e-16 psej=1.18e-07 pdej=1.18e-07
+N4 s b vss vss nmos_lvt l=21n nfin=1 asej=8.64e-16 adej=8.64e-16 psej=1.18e-07 pdej=1.18e-07
+C1 s vss {cwire}
+C2 y vss {cwire}
+.ends ser16to4_nand
+
+.subckt ser16to4_nor a b y vdd vss
+N1 s a vdd vdd pmos_lvt l=21n nfin=1 asej=8.64e-16 adej=8.64e-16 psej=1.18e-07 pdej=1.18e-07
+N2 y b s vdd pmos_lvt l=21n nfin=1 asej=8.64e-16 adej=8.64e-16 psej=1.18e-07 pdej=1.18e-07
+N3 y a vss vss nmos_lvt l=21n nfin=1 asej=8.64e-16 adej=8.64e-16 psej=1.18e-07 pdej=1.18e-07
+N4 y b vss vss nmos_lvt l=21n nfin=1 asej=8.64e-16 adej=8.64e-16 psej=1.18e-07 pdej=1.18e-07
+C1 s vss {cwire}
+C2 y vss {cwire}
+.ends ser16to4_nor
+
+* load enable of one lane position, drives up to six latches
+.subckt ser16to4_enable a b en enb vdd vss
+Xgate a b en vdd vss ser16to4_nor
+Xbar en enb vdd vss ser16to4_inv
+.ends ser16to4_enable
+
+* start-up. rst high holds the state at 00 with clk_div low. frame 0 begins
+* on the first rising edge of ck0 that comes at least 80 ps after rst falls,
+* and clk_div first rises on the next rising edge of ck0, which starts frame 1.
+* the word launched on that edge is the first one captured, on the falling
+* edge of clk_div at the start of frame 3. its bit 0 is sent in the lane 0
+* window of frame 5, and bit n of the stream in lane n mod 4 of frame
+* 5 + n div 4. until then the lanes carry whatever their latches held.
+.subckt ser16to4 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 ck0 ck90 ck180 ck270 rst pre_neg post_neg clk_div
++ dmain0 dmain0_b dmain1 dmain1_b dmain2 dmain2_b dmain3 dmain3_b
++ dpre0 dpre0_b dpre1 dpre1_b dpre2 dpre2_b dpre3 dpre3_b
++ dpost0 dpost0_b dpost1 dpost1_b dpost2 dpost2_b dpost3 dpost3_b vdd vss
+
+* static controls
+Xpre_neg pre_neg pre_neg_b vdd vss ser16to4_inv
+Xpost_neg post_neg post_neg_b vdd vss ser16to4_inv
+Xrst rst rst_b vdd vss ser16to4_inv
+
+* divide by four
+* (a2, b2) on ck0 steps 00, 10, 11, 01 and (a0, b0) on ck180 holds the next
+* state; only a2 is reset, and the zeros reach b2 within two frames
+Xnext_a a0_q rst_b next_a2_b vdd vss ser16to4_nand
+Xa2 next_a2_b ck0 a2_q a2 a2_b vdd vss ser16to4_state
+Xb0 a2_q ck180 b0_q b0 b0_b vdd vss ser16to4_state
+Xb2 b0_q ck0 b2_q b2 b2_b vdd vss ser16to4_state
+Xa0 b2_q ck180 a0_q a0_b a0 vdd vss ser16to4_state
+
+* state copies
+* every lane selects on a state launched by its own retimer clock a frame
+* ahead, so the select and polarity delays count toward hold
+Xa1 b2_q ck270 a1_q a1_b a1 vdd vss ser16to4_state
+Xb1 a2_q ck270 b1_q b1 b1_b vdd vss ser16to4_state
+Xa3 a1_q ck90 a3_q a3_b a3 vdd vss ser16to4_state
+Xb3 b1_q ck90 b3_q b3 b3_b vdd vss ser16to4_state
+
+* clk_div and the capture clock
+N1 capture_clock b2 vdd vdd pmos_lvt l=21n nfin=4 asej=3.456e-15 adej=3.456e-15 psej=2.8e-07 pdej=2.8e-07
+N2 capture_clock b2 vss vss nmos_lvt l=21n nfin=4 asej=3.456e-15 adej=3.456e-15 psej=2.8e-07 pdej=2.8e-07
+N3 clk_div capture_clock vdd vdd pmos_lvt l=21n nfin=2 asej=1.728e-15 adej=1.728e-15 psej=1.72e-07 pdej=1.72e-07
+N4 clk_div capture_clock vss vss nmos_lvt l=21n nfin=2 asej=1.728e-15 adej=1.728e-15 psej=1.72e-07 pdej=1.72e-07
+C1 capture_clock vss {cwire}
+C2 clk_div vss {cwire}
+
+* capture register
+Xword0 d0 capture_clock word0 word0_b vdd vss ser16to4_flop
+Xword1 d1 capture_clock word1 word1_b vdd vss ser16to4_flop
+Xword2 d2 capture_clock word2 word2_b vdd vss ser16to4_flop
+Xword3 d3 capture_clock word3 word3_b vdd vss ser16to4_flop
+Xword4 d4 capture_clock word4 word4_b vdd vss ser16to4_flop
+Xword5 d5 capture_clock word5 word5_b vdd vss ser16to4_flop
+Xword6 d6 capture_clock word6 word6_b vdd vss ser16to4_flop
+Xword7 d7 capture_clock word7 word7_b vdd vss ser16to4_flop
+Xword8 d8 capture_clock word8 word8_b vdd vss ser16to4_flop
+Xword9 d9 capture_clock word9 word9_b vdd vss ser16to4_flop
+Xword10 d10 capture_clock word10 word10_b vdd vss ser16to4_flop
+Xword11 d11 capture_clock word11 word11_b vdd vss ser16to4_flop
+Xword12 d12 capture_clock word12 word12_b vdd vss ser16to4_flop
+Xword13 d13 capture_clock word13 word13_b vdd vss ser16to4_flop
+Xword14 d14 capture_clock word14 word14_b vdd vss ser16to4_flop
+Xword15 d15 capture_clock word15 word15_b vdd vss ser16to4_flop
+
+* load enables, open in state 11
+* the capture register takes the next word just after the ck0 edge that starts
+* state 00 of (a2, b2). lanes 0 and 1 read group 2 before that edge and lanes 2
+* and 3 after it, so lanes 2 and 3 latch groups 2 and 3 and lanes 0 and 1 only
+* group 3, all while the register still holds the word
+Xload0 a0_b b0_b load0 load0_b vdd vss ser16to4_enable
+Xload1 a1_b b1_b load1 load1_b vdd vss ser16to4_enable
+Xload2 a2_b b2_b load2 load2_b vdd vss ser16to4_enable
+Xload3 a3_b b3_b load3 load3_b vdd vss ser16to4_enable
+
+* main copy
+Xheld_main0_3 word12 load0 load0_b held_main0_3 vdd vss ser16to4_latch
+Xpick_main0 word0_b word4_b word8_b held_main0_3 a0 a0_b b0 b0_b raw_main0 vdd vss ser16to4_mux
+Xdelay_main0 raw_main0 lane_main0 vdd vss ser16to4_delay
+Xretime_main0 lane_main0 ck180 dmain0 dmain0_b vdd vss ser16to4_retimer
+
+Xheld_main1_3 word13 load1 load1_b held_main1_3 vdd vss ser16to4_latch
+Xpick_main1 word1_b word5_b word9_b held_main1_3 a1 a1_b b1 b1_b raw_main1 vdd vss ser16to4_mux
+Xdelay_main1 raw_main1 lane_main1 vdd vss ser16to4_delay
+Xretime_main1 lane_main1 ck270 dmain1 dmain1_b vdd vss ser16to4_retimer
+
+Xheld_main2_2 word10 load2 load2_b held_main2_2 vdd vss ser16to4_latch
+Xheld_main2_3 word14 load2 load2_b held_main2_3 vdd vss ser16to4_latch
+Xpick_main2 word2_b word6_b held_main2_2 held_main2_3 a2 a2_b b2 b2_b raw_main2 vdd vss ser16to4_mux
+Xdelay_main2 raw_main2 lane_main2 vdd vss ser16to4_delay
+Xretime_main2 lane_main2 ck0 dmain2 dmain2_b vdd vss ser16to4_retimer
+
+Xheld_main3_2 word11 load3 load3_b held_main3_2 vdd vss ser16to4_latch
+Xheld_main3_3 word15 load3 load3_b held_main3_3 vdd vss ser16to4_latch
+Xpick_main3 word3_b word7_b held_main3_2 held_main3_3 a3 a3_b b3 b3_b raw_main3 vdd vss ser16to4_mux
+Xdelay_main3 raw_main3 lane_main3 vdd vss ser16to4_delay
+Xretime_main3 lane_main3 ck90 dmain3 dmain3_b vdd vss ser16to4_retimer
+
+* pre copy
+* bit 16 of pre lane 3 is bit 0 of the next word, read from the capture
+* register after it has changed
+Xheld_pre0_3 word13 load0 load0_b held_pre0_3 vdd vss ser16to4_latch
+Xpick_pre0 word1_b word5_b word9_b held_pre0_3 a0 a0_b b0 b0_b raw_pre0 vdd vss ser16to4_mux
+Xsign_pre0 raw_pre0 pre_neg pre_neg_b lane_pre0 vdd vss ser16to4_polarity
+Xretime_pre0 lane_pre0 ck180 dpre0 dpre0_b vdd vss ser16to4_retimer
+
+Xheld_pre1_3 word14 load1 load1_b held_pre1_3 vdd vss ser16to4_latch
+Xpick_pre1 word2_b word6_b word10_b held_pre1_3 a1 a1_b b1 b1_b raw_pre1 vdd vss ser16to4_mux
+Xsign_pre1 raw_pre1 pre_neg pre_neg_b lane_pre1 vdd vss ser16to4_polarity
+Xretime_pre1 lane_pre1 ck270 dpre1 dpre1_b vdd vss ser16to4_retimer
+
+Xheld_pre2_2 word11 load2 load2_b held_pre2_2 vdd vss ser16to4_latch
+Xheld_pre2_3 word15 load2 load2_b held_pre2_3 vdd vss ser16to4_latch
+Xpick_pre2 word3_b word7_b held_pre2_2 held_pre2_3 a2 a2_b b2 b2_b raw_pre2 vdd vss ser16to4_mux
+Xsign_pre2 raw_pre2 pre_neg pre_neg_b lane_pre2 vdd vss ser16to4_polarity
+Xretime_pre2 lane_pre2 ck0 dpre2 dpre2_b vdd vss ser16to4_retimer
+
+Xheld_pre3_2 word12 load3 load3_b held_pre3_2 vdd vss ser16to4_latch
+Xpick_pre3 word4_b word8_b held_pre3_2 word0_b a3 a3_b b3 b3_b raw_pre3 vdd vss ser16to4_mux
+Xsign_pre3 raw_pre3 pre_neg pre_neg_b lane_pre3 vdd vss ser16to4_polarity
+Xretime_pre3 lane_pre3 ck90 dpre3 dpre3_b vdd vss ser16to4_retimer
+
+* post copy
+* bit -1 of post lane 0 is bit 15 of the last word, still held for main lane 3
+Xheld_post0_3 word11 load0 load0_b held_post0_3 vdd vss ser16to4_latch
+Xpick_post0 held_main3_3 word3_b word7_b held_post0_3 a0 a0_b b0 b0_b raw_post0 vdd vss ser16to4_mux
+Xsign_post0 raw_post0 post_neg post_neg_b lane_post0 vdd vss ser16to4_polarity
+Xretime_post0 lane_post0 ck180 dpost0 dpost0_b vdd vss ser16to4_retimer
+
+Xheld_post1_3 word12 load1 load1_b held_post1_3 vdd vss ser16to4_latch
+Xpick_post1 word0_b word4_b word8_b held_post1_3 a1 a1_b b1 b1_b raw_post1 vdd vss ser16to4_mux
+Xsign_post1 raw_post1 post_neg post_neg_b lane_post1 vdd vss ser16to4_polarity
+Xretime_post1 lane_post1 ck270 dpost1 dpost1_b vdd vss ser16to4_retimer
+
+Xheld_post2_2 word9 load2 load2_b held_post2_2 vdd vss ser16to4_latch
+Xheld_post2_3 word13 load2 load2_b held_post2_3 vdd vss ser16to4_latch
+Xpick_post2 word1_b word5_b held_post2_2 held_post2_3 a2 a2_b b2 b2_b raw_post2 vdd vss ser16to4_mux
+Xsign_post2 raw_post2 post_neg post_neg_b lane_post2 vdd vss ser16to4_polarity
+Xretime_post2 lane_post2 ck0 dpost2 dpost2_b vdd vss ser16to4_retimer
+
+Xheld_post3_2 word10 load3 load3_b held_post3_2 vdd vss ser16to4_latch
+Xheld_post3_3 word14 load3 load3_b held_post3_3 vdd vss ser16to4_latch
+Xpick_post3 word2_b word6_b held_post3_2 held_post3_3 a3 a3_b b3 b3_b raw_post3 vdd vss ser16to4_mux
+Xsign_post3 raw_post3 post_neg post_neg_b lane_post3 vdd vss ser16to4_polarity
+Xretime_post3 lane_post3 ck90 dpost3 dpost3_b vdd vss ser16to4_retimer
+
+.ends ser16to4

@@ -1,0 +1,81 @@
+"""Far-pad eye of a transistor lane run, drawn into doc/plots/eye_tt.png."""
+
+import argparse
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+import numpy as np
+
+from bench import lane, measure, spice
+
+RUNS = (spice.ROOT / "build" / "signoff" / "pintrel" / "spec" / "lane" / "tt",
+        spice.ROOT / "build" / "signoff" / "pintrel.sim.lane" / "spec" / "lane" / "tt")
+
+
+def newest_run():
+    found = [run for run in RUNS if (run / "far.txt").is_file() and (run / "figures.txt").is_file()]
+    if not found:
+        raise FileNotFoundError("no lane run at tt with far.txt and figures.txt under build/signoff; "
+                                "run 'make lane' first")
+    return max(found, key=lambda run: (run / "far.txt").stat().st_mtime)
+
+
+def read_figures(path):
+    figures = {}
+    for line in Path(path).read_text().splitlines():
+        name, _, value = line.partition("=")
+        if not value:
+            raise ValueError("%s: unparsed line %r" % (path, line))
+        figures[name.strip()] = float(value)
+    for name in ("t_first", "eye_height_mv", "eye_width_ui", "errors", "bits_compared"):
+        if name not in figures:
+            raise ValueError("%s: no figure %s" % (path, name))
+    return figures
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--run", type=Path, help="lane run folder (default: the newest at tt)")
+    parser.add_argument("--out", type=Path, default=spice.ROOT / "doc" / "plots" / "eye_tt.png")
+    args = parser.parse_args()
+    run = args.run or newest_run()
+
+    time, (far, _supply, _clk_div) = spice.read_wrdata(run / "far.txt", 3)
+    figures = read_figures(run / "figures.txt")
+    bits = measure.prbs7(lane.WORDS * 16)
+    precoded = measure.precode(bits, 0)
+    sent = measure.levels(precoded[lane.FIRST_COMPARED:lane.FIRST_COMPARED + lane.COMPARED],
+                          precoded[lane.FIRST_COMPARED - 1])
+    t_first = figures["t_first"]
+
+    # two-UI traces centred on each compared bit
+    figure, axis = plt.subplots(figsize=(5.5, 3.6), dpi=110)
+    span = np.linspace(-lane.UI, lane.UI, 161)
+    colours = {1: "tab:red", 0: "tab:gray", -1: "tab:blue"}
+    for index, level in enumerate(sent):
+        centre = t_first + index * lane.UI
+        axis.plot(span * 1e12, 1e3 * np.interp(centre + span, time, far), color=colours[int(level)],
+                  linewidth=0.4, alpha=0.5)
+    axis.set_xlabel("time from the sampling reference (ps)")
+    axis.set_ylabel("far-pad differential (mV)")
+    axis.set_title("far-pad eye, transistor lane at tt (schematic)", fontsize=9)
+    axis.text(0.01, 0.02, "%d bits compared, %d errors, smaller eye %.1f mV, %.2f UI\n"
+              "run: bench lane at tt (%s)" % (figures["bits_compared"], figures["errors"],
+                                              figures["eye_height_mv"], figures["eye_width_ui"], run.name),
+              transform=axis.transAxes, fontsize=7)
+    axis.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(args.out)
+    print("wrote %s" % args.out)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (FileNotFoundError, ValueError, spice.SimulationError) as error:
+        print("plot_eye: %s" % error, file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,493 @@
+"""ser16to4 at one corner: lane mapping, register margins, retimer delay, serialiser windows and power."""
+
+import math
+import sys
+from concurrent.futures import ThreadPoolExecutor
+
+import numpy as np
+
+from bench import spice
+
+UI = 40e-12
+FRAME = 4 * UI
+WORD = 4 * FRAME
+EDGE = 10e-12
+MAX_STEP = 1e-12
+PHASES = ("ck0", "ck90", "ck180", "ck270")
+COPIES = ("main", "pre", "post")
+RETIMER_CLOCK = ("ck180", "ck270", "ck0", "ck90")
+CLOCK_BUFFER = "BUFx4_ASAP7_75t_R"
+DATA_BUFFER = "BUFx2_ASAP7_75t_R"
+LOGIC_CLOCK_INPUT = "BUFx2_ASAP7_75t_R"
+
+# estimate of one CML serialiser data gate, until ser4to1 loads the outputs
+LOAD = 1.5e-15
+
+# ck0 rises at its source at FIRST_EDGE + n*FRAME, and rst falls with ck0
+# half a frame before the edge that starts frame 0
+FIRST_EDGE = 60e-12
+RESET_FRAMES = 3
+LAUNCH = 150e-12
+
+# bit 0 of the first word captured after reset is sent in frame 5
+FIRST_FRAME = 5
+
+WORDS = (0x9D2B, 0x64F0, 0xC3A5, 0x1E87, 0xB659, 0x2AD4, 0x7F3C)
+CHECKED_WORDS = 6
+
+# pre_neg and post_neg of the two runs
+RUNS = {"a": (0, 1), "b": (1, 0)}
+
+
+class MeasureError(RuntimeError):
+    pass
+
+
+def crossings(time, value, level):
+    """Times at which value crosses level, by linear interpolation, and whether each one rises."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    above = value >= level
+    index = np.nonzero(above[:-1] != above[1:])[0]
+    v0, v1 = value[index], value[index + 1]
+    at = time[index] + (level - v0) / (v1 - v0) * (time[index + 1] - time[index])
+    return at, above[index + 1]
+
+
+def check_times(name, times):
+    times = np.asarray(times, dtype=float)
+    if times.ndim != 1 or not np.all(np.isfinite(times)):
+        raise MeasureError("%s: times are not a finite list" % name)
+    if np.any(np.diff(times) <= 0):
+        raise MeasureError("%s: times do not increase" % name)
+    return times
+
+
+def register_margins(name, edges, changes, start, stop):
+    """Worst setup and hold of one register over its clock edges in [start, stop].
+
+    Setup is the edge less the last change of D before it and hold is the next
+    change of D less the edge; an edge with no change on one side gives nothing
+    for that side. A register whose D never changes near an edge can't be judged.
+    """
+    edges = check_times(name + " clock", edges)
+    changes = check_times(name + " D", changes)
+    edges = edges[(edges >= start) & (edges <= stop)]
+    if len(edges) == 0:
+        raise MeasureError("%s: no clock edge between %.1f and %.1f ps" % (name, start * 1e12, stop * 1e12))
+    if len(changes) == 0:
+        raise MeasureError("%s: D never changes" % name)
+    after = np.searchsorted(changes, edges, side="right")
+    setups = edges[after > 0] - changes[after[after > 0] - 1]
+    holds = changes[after[after < len(changes)]] - edges[after < len(changes)]
+    if len(setups) == 0 or len(holds) == 0:
+        raise MeasureError("%s: D does not change on both sides of the clock edges" % name)
+    return setups.min(), holds.min()
+
+
+def output_delays(name, clock_rises, changes):
+    """Delay of every output change from the last rising clock edge before it."""
+    clock_rises = check_times(name + " clock", clock_rises)
+    changes = check_times(name + " output", changes)
+    if len(changes) == 0:
+        raise MeasureError("%s: output never changes" % name)
+    index = np.searchsorted(clock_rises, changes, side="right") - 1
+    if np.any(index < 0):
+        raise MeasureError("%s: output changes before the first clock edge" % name)
+    return changes - clock_rises[index]
+
+
+def windows(name, opens, closes):
+    """Pairs each window opening with the first closing edge after it."""
+    opens = check_times(name + " opening", opens)
+    closes = check_times(name + " closing", closes)
+    index = np.searchsorted(closes, opens, side="right")
+    keep = index < len(closes)
+    if not np.any(keep):
+        raise MeasureError("%s: no complete window" % name)
+    ends = closes[index[keep]]
+    width = ends - opens[keep]
+    if np.any(width > 2 * UI):
+        raise MeasureError("%s: a window lasts %.1f ps" % (name, width.max() * 1e12))
+    return np.column_stack((opens[keep], ends))
+
+
+def window_margin(name, spans, changes):
+    """Worst distance of an output change from the nearest window edge, negative inside a window."""
+    spans = np.asarray(spans, dtype=float)
+    changes = check_times(name + " output", changes)
+    if spans.ndim != 2 or spans.shape[1] != 2 or len(spans) == 0:
+        raise MeasureError("%s: no windows" % name)
+    if len(changes) == 0:
+        raise MeasureError("%s: output never changes" % name)
+    worst = math.inf
+    for change in changes:
+        inside = (spans[:, 0] <= change) & (change <= spans[:, 1])
+        if np.any(inside):
+            span = spans[inside][0]
+            distance = -min(change - span[0], span[1] - change)
+        else:
+            distance = np.min(np.abs(spans - change))
+        worst = min(worst, distance)
+    return worst
+
+
+def mean_over(time, value, start, stop):
+    inside = (time > start) & (time < stop)
+    t = np.concatenate(([start], time[inside], [stop]))
+    v = np.concatenate(([np.interp(start, time, value)], value[inside], [np.interp(stop, time, value)]))
+    return np.sum(np.diff(t) * (v[1:] + v[:-1]) / 2) / (stop - start)
+
+
+def count_devices(netlist, cell):
+    """Transistors of one subcircuit with its instances expanded."""
+    cells = {}
+    current = None
+    lines = []
+    for raw in netlist.splitlines():
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:]
+        else:
+            lines.append(raw)
+    for line in lines:
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        key = words[0].lower()
+        if key == ".subckt":
+            current = words[1].lower()
+            cells[current] = []
+        elif key.startswith(".ends"):
+            current = None
+        elif current is not None and key[0] in "nmx":
+            cells[current].append(words)
+
+    def count(name, depth=0):
+        if name not in cells:
+            raise MeasureError("subcircuit %s is not in the netlist" % name)
+        if depth > 20:
+            raise MeasureError("subcircuit %s nests too deep" % name)
+        total = 0
+        for words in cells[name]:
+            if words[0][0].lower() == "x":
+                target = [w for w in words[1:] if "=" not in w][-1].lower()
+                total += count(target, depth + 1)
+            else:
+                total += 1
+        return total
+
+    return count(cell.lower())
+
+
+def serial_stream(words):
+    return [(word >> bit) & 1 for word in words for bit in range(16)]
+
+
+def expected(stream, copy, lane, frame, pre_neg, post_neg):
+    """Bit that a lane must carry in the window of one frame, or None where the stream has none."""
+    index = 4 * (frame - FIRST_FRAME) + lane + {"main": 0, "pre": 1, "post": -1}[copy]
+    if index < 0 or index >= len(stream):
+        return None
+    invert = {"main": 0, "pre": pre_neg, "post": post_neg}[copy]
+    return stream[index] ^ invert
+
+
+def coverage(words):
+    """Fails unless every lane of every copy carries both values and every word edge pair occurs."""
+    stream = serial_stream(words)
+    frames = range(FIRST_FRAME, FIRST_FRAME + 4 * CHECKED_WORDS)
+    for copy in COPIES:
+        for lane in range(4):
+            seen = {expected(stream, copy, lane, frame, 0, 0) for frame in frames} - {None}
+            if seen != {0, 1}:
+                raise MeasureError("%s%d carries only %s" % (copy, lane, sorted(seen)))
+    pairs = {(stream[16 * n - 1], stream[16 * n]) for n in range(1, CHECKED_WORDS + 1)}
+    if len(pairs) != 4:
+        raise MeasureError("word edges give only %s" % sorted(pairs))
+
+
+def pwl(name, node, initial, times, levels, vdd):
+    points = ["0 %.6g" % (initial * vdd)]
+    level = initial
+    for time, value in zip(times, levels):
+        if value == level:
+            continue
+        points.append("%.6e %.6g" % (time - EDGE / 2, level * vdd))
+        points.append("%.6e %.6g" % (time + EDGE / 2, value * vdd))
+        level = value
+    return "V%s %s 0 PWL(%s)\n" % (name, node, " ".join(points))
+
+
+def frame_zero():
+    return FIRST_EDGE + RESET_FRAMES * FRAME
+
+
+def stop_time():
+    return frame_zero() + (FIRST_FRAME + 4 * CHECKED_WORDS) * FRAME + UI
+
+
+def sources(vdd, pre_neg, post_neg):
+    lines = []
+    stop = stop_time()
+
+    # quarter-rate phases
+    for index, phase in enumerate(PHASES):
+        rise = FIRST_EDGE + index * UI - FRAME
+        times, levels = [], []
+        while rise < stop:
+            times += [rise, rise + FRAME / 2]
+            levels += [1, 0]
+            rise += FRAME
+        keep = [n for n, t in enumerate(times) if t > EDGE]
+        initial = 1 - levels[keep[0]]
+        lines.append(pwl(phase, phase + "_src", initial, [times[n] for n in keep],
+                         [levels[n] for n in keep], vdd))
+
+    # reset and static polarity
+    lines.append(pwl("rst", "rst_src", 1, [frame_zero() - FRAME / 2], [0], vdd))
+    lines.append(pwl("pre_neg", "pre_neg_src", pre_neg, [], [], vdd))
+    lines.append(pwl("post_neg", "post_neg_src", post_neg, [], [], vdd))
+
+    # words launched after each rising edge of clk_div
+    launches = [frame_zero() + FRAME + n * WORD + LAUNCH for n in range(len(WORDS))]
+    for bit in range(16):
+        levels = [(word >> bit) & 1 for word in WORDS]
+        lines.append(pwl("d%d" % bit, "d%d_src" % bit, 0, launches, levels, vdd))
+
+    for node in PHASES:
+        lines.append("Xbuf_%s 0 vbench %s_src %s %s\n" % (node, node, node, CLOCK_BUFFER))
+    for node in ["rst", "pre_neg", "post_neg"] + ["d%d" % bit for bit in range(16)]:
+        lines.append("Xbuf_%s 0 vbench %s_src %s %s\n" % (node, node, node, DATA_BUFFER))
+    return "".join(lines)
+
+
+def output_names():
+    names = []
+    for copy in COPIES:
+        for lane in range(4):
+            names += ["d%s%d" % (copy, lane), "d%s%d_b" % (copy, lane)]
+    return names
+
+
+def latched(copy, lane, group):
+    """Whether a lane reads a group from its own latch rather than from the capture register."""
+    if copy == "pre" and lane == 3 and group == 3:
+        return False
+    return group == 3 or (group == 2 and lane >= 2)
+
+
+def registers():
+    """Clock net, active edge and D nets of every flop and latch in the block."""
+    table = {}
+    for bit in range(16):
+        table["word%d" % bit] = ("xdut.capture_clock", True, ["d%d" % bit])
+    for name, clock, data in (("a2", "ck0", "xdut.next_a2_b"), ("b2", "ck0", "xdut.b0_q"),
+                              ("a0", "ck180", "xdut.b2_q"), ("b0", "ck180", "xdut.a2_q"),
+                              ("a1", "ck270", "xdut.b2_q"), ("b1", "ck270", "xdut.a2_q"),
+                              ("a3", "ck90", "xdut.a1_q"), ("b3", "ck90", "xdut.b1_q")):
+        table["state_" + name] = (clock, True, [data])
+    for copy in COPIES:
+        offset = {"main": 0, "pre": 1, "post": -1}[copy]
+        for lane in range(4):
+            table["retime_%s%d" % (copy, lane)] = (RETIMER_CLOCK[lane], True, ["xdut.lane_%s%d" % (copy, lane)])
+            for group in range(4):
+                if latched(copy, lane, group):
+                    table["held_%s%d_%d" % (copy, lane, group)] = (
+                        "xdut.load%d" % lane, False, ["xdut.word%d" % (4 * group + lane + offset)])
+    return table
+
+
+def probes():
+    nets = list(PHASES) + ["rst", "clk_div"] + output_names()
+    for clock, _, data in registers().values():
+        for net in [clock] + data:
+            if net not in nets:
+                nets.append(net)
+    return nets
+
+
+def deck(corner, pre_neg, post_neg, wave, nets):
+    """The transient starts from zero (uic) because the dynamic nodes of the block float while
+    the clocks are static, and ngspice does not reliably find an operating point. Reset takes
+    hold in the first frames."""
+    loads = "".join("cload_%s %s 0 %g\n" % (name, name, LOAD) for name in output_names())
+    vectors = " ".join("v(%s)" % net for net in nets)
+    return """ser16to4 at %(corner)s, pre_neg %(pre_neg)d, post_neg %(post_neg)d
+%(includes)s%(cells)s
+vbench vbench 0 %(vdd)g
+vdut vdd_dut 0 %(vdd)g
+
+%(stimulus)s
+Xdut d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 ck0 ck90 ck180 ck270 rst pre_neg post_neg clk_div
++ dmain0 dmain0_b dmain1 dmain1_b dmain2 dmain2_b dmain3 dmain3_b
++ dpre0 dpre0_b dpre1 dpre1_b dpre2 dpre2_b dpre3 dpre3_b
++ dpost0 dpost0_b dpost1 dpost1_b dpost2 dpost2_b dpost3 dpost3_b vdd_dut 0 ser16to4
+
+* the logic's clock input
+Xlogic 0 vbench clk_div logic_clock %(logic)s
+%(loads)s
+.control
+tran 0.5p %(stop)g 0 %(step)g uic
+wrdata %(wave)s %(vectors)s i(vdut)
+.endc
+.end
+""" % dict(corner=corner.name, pre_neg=pre_neg, post_neg=post_neg, includes=corner.includes(),
+           cells=spice.kit_cells(sorted({CLOCK_BUFFER, DATA_BUFFER, LOGIC_CLOCK_INPUT})),
+           vdd=corner.vdd, stimulus=sources(corner.vdd, pre_neg, post_neg), loads=loads,
+           logic=LOGIC_CLOCK_INPUT, stop=stop_time(), step=MAX_STEP, wave=wave, vectors=vectors)
+
+
+def measure(time, waves, vdd, pre_neg, post_neg):
+    """Figures and mapping errors of one run; waves maps net names to voltages, and 'supply' to the block's current."""
+    time = check_times("time", time)
+    for name, wave in waves.items():
+        if len(wave) != len(time) or not np.all(np.isfinite(wave)):
+            raise MeasureError("waveform %s is garbled" % name)
+    level = vdd / 2
+    edges = {}
+    for name, wave in waves.items():
+        if name != "supply":
+            edges[name] = crossings(time, wave, level)
+
+    def rises(name):
+        at, up = edges[name]
+        return at[up]
+
+    def falls(name):
+        at, up = edges[name]
+        return at[~up]
+
+    # start-up as stated in the subcircuit
+    released = falls("rst")
+    if len(released) != 1:
+        raise MeasureError("rst falls %d times" % len(released))
+    ck0 = rises("ck0")
+    start = ck0[ck0 > released[0]]
+    if len(start) == 0:
+        raise MeasureError("ck0 stops before rst falls")
+    start = start[0]
+    divided = rises("clk_div")
+    divided = divided[divided > released[0]]
+    if len(divided) == 0 or not start + FRAME < divided[0] < start + 1.5 * FRAME:
+        raise MeasureError("clk_div does not first rise at the start of frame 1")
+    stop = time[-1] - UI
+
+    # register margins
+    setup, hold = math.inf, math.inf
+    worst = {}
+    for name, (clock, rising, data) in registers().items():
+        clock_edges = rises(clock) if rising else falls(clock)
+        changes = np.sort(np.concatenate([edges[net][0] for net in data]))
+        s, h = register_margins(name, clock_edges, changes, start, stop)
+        worst[name] = (s, h)
+        setup, hold = min(setup, s), min(hold, h)
+
+    # retimer delay and windows
+    delays = []
+    margin = math.inf
+    for copy in COPIES:
+        for lane in range(4):
+            clock = rises(RETIMER_CLOCK[lane])
+            opens = rises(PHASES[lane])
+            spans = windows("lane %d" % lane, opens[opens > start], falls(PHASES[lane - 1]))
+            for net in ("d%s%d" % (copy, lane), "d%s%d_b" % (copy, lane)):
+                changes = edges[net][0]
+                changes = changes[changes > start]
+                delays.append(output_delays(net, clock, changes))
+                margin = min(margin, window_margin(net, spans, changes))
+    delays = np.concatenate(delays)
+
+    # lane contents at the window centres
+    stream = serial_stream(WORDS)
+    errors = []
+    checked = 0
+    for copy in COPIES:
+        for lane in range(4):
+            opens = rises(PHASES[lane])
+            spans = windows("lane %d" % lane, opens[opens > start], falls(PHASES[lane - 1]))
+            true = waves["d%s%d" % (copy, lane)]
+            complement = waves["d%s%d_b" % (copy, lane)]
+            for frame in range(FIRST_FRAME, FIRST_FRAME + 4 * CHECKED_WORDS):
+                want = expected(stream, copy, lane, frame, pre_neg, post_neg)
+                if want is None:
+                    continue
+                nominal = start + frame * FRAME + lane * UI
+                span = spans[np.argmin(np.abs(spans[:, 0] - nominal))]
+                if abs(span[0] - nominal) > UI / 2:
+                    raise MeasureError("no window of lane %d in frame %d" % (lane, frame))
+                centre = span.mean()
+                got = int(np.interp(centre, time, true) > np.interp(centre, time, complement))
+                checked += 1
+                if got != want:
+                    errors.append("%s%d frame %d: expected %d, got %d" % (copy, lane, frame, want, got))
+
+    # supply power over whole words
+    first = start + FIRST_FRAME * FRAME
+    words = int((stop - first) // WORD)
+    if words < 1:
+        raise MeasureError("run holds no whole word after start-up")
+    power = -vdd * mean_over(time, waves["supply"], first, first + words * WORD)
+
+    # data launch after each rising edge of clk_div
+    launched = np.sort(np.concatenate([edges["d%d" % bit][0] for bit in range(16)]))
+    lags = [launched[launched > rise][0] - rise for rise in divided if np.any(launched > rise)]
+    if not lags:
+        raise MeasureError("d[15:0] never changes after clk_div rises")
+
+    return dict(setup=setup, hold=hold, delay_min=delays.min(), delay_max=delays.max(), window=margin,
+                power=power, errors=errors, checked=checked, worst=worst, launch=min(lags))
+
+
+def simulate(corner, run):
+    pre_neg, post_neg = RUNS[run]
+    folder = corner.dir / ("run_" + run)
+    wave = "ser16to4_%s.txt" % run
+    nets = probes()
+    spice.run(deck(corner, pre_neg, post_neg, wave, nets), folder, "ser16to4_" + run)
+    time, values = spice.read_wrdata(folder / wave, len(nets) + 1)
+    waves = dict(zip(nets, values[:-1]))
+    waves["supply"] = values[-1]
+    return measure(time, waves, corner.vdd, pre_neg, post_neg)
+
+
+def main():
+    corner = spice.Corner()
+    coverage(WORDS)
+    devices = count_devices(corner.netlist.read_text(), "ser16to4")
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        jobs = {run: pool.submit(simulate, corner, run) for run in RUNS}
+        results = {run: job.result() for run, job in jobs.items()}
+
+    failed = False
+    for run, result in sorted(results.items()):
+        pre_neg, post_neg = RUNS[run]
+        print("# run %s (pre_neg %d, post_neg %d): %d lane windows checked, %d wrong, "
+              "d[15:0] changes %.1f ps after clk_div rises"
+              % (run, pre_neg, post_neg, result["checked"], len(result["errors"]), 1e12 * result["launch"]))
+        for line in result["errors"]:
+            print("# mismatch, run %s: %s" % (run, line))
+            failed = True
+        tight = sorted(result["worst"].items(), key=lambda item: min(item[1]))[:3]
+        for name, (s, h) in tight:
+            print("# run %s, tightest %s: setup %.1f ps, hold %.1f ps" % (run, name, 1e12 * s, 1e12 * h))
+
+    figures = dict(
+        setup_margin_ps=1e12 * min(r["setup"] for r in results.values()),
+        hold_margin_ps=1e12 * min(r["hold"] for r in results.values()),
+        retimer_delay_min_ps=1e12 * min(r["delay_min"] for r in results.values()),
+        retimer_delay_max_ps=1e12 * max(r["delay_max"] for r in results.values()),
+        window_margin_ps=1e12 * min(r["window"] for r in results.values()),
+        power_uw=1e6 * np.mean([r["power"] for r in results.values()]),
+        devices=devices)
+    for name, value in figures.items():
+        print("%s = %.4g" % (name, value))
+    if failed:
+        raise MeasureError("lane contents differ from the mapping")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, MeasureError) as error:
+        print("ser16to4 bench failed: %s" % error, file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,126 @@
+Design review
+=============
+
+The plan was reviewed before design work by readers who had only the specification and the plan. Each finding below is a case that was worked through by hand and failed. The plan was corrected for every one of them. A second reading of the corrected plan added the four cases at the end. No limit was eased for any fix.
+
+A covering test marked pending is not built yet. It is listed in ``signoff/pending`` under the key given.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - Sixteen retimings of a word fall 40 ps apart, so a capture register or group select shared by the lanes has about 14 ps to change between the last retiming of one word and the first of the next. At the slow corners bit 0 would be taken from the old word.
+     - serious
+     - Each of the twelve lanes has its own holding register and 4:1 select on the rising edge of ck(k), 80 ps from its retiming edge on both sides. The shared registers change only away from the four lane loads.
+     - bench ``ser16to4`` (rows ser16to4_setup, ser16to4_hold) and the PRBS rows of bench ``lane``
+   * - S2
+     - With 250 mVppd at the driver inputs and the tail near 0.2 V at the slow corners, the off switch conducts, so 10 to 32% of the tap current reaches the wrong side and the eye shrinks.
+     - serious
+     - At least 0.3 V per side at the driver inputs and at most 32 units (8 mA) in all.
+     - bench ``ser4to1`` (row serialiser_swing), bench ``driver`` (row driver_wrong_side at ss_hot and ss_cold), eye rows of bench ``lane``
+   * - S3
+     - A 5-bit duty code cannot hold a step of 0.6 ps or less and a range of 9 ps at every corner, since the step moves twofold between slow and fast. At ff a 4 ps error plus skew reaches the rail.
+     - serious
+     - A 6-bit two's-complement code, step 0.3 to 0.6 ps, range at least 9 ps each way at every corner.
+     - bench ``clk_buf`` (rows duty_code_step, duty_code_range)
+   * - S4
+     - Stopping the chopped loop at the first disagreement leaves up to the raw sensor offset, and a sensor with no offset never disagrees, so the loop runs to its decision limit and flags a failure.
+     - serious
+     - The loop finds the trip code in each chop state and sets their mean.
+     - pending: logic bench with offsets of 0, 1.5 and 2.6 ps both ways, and the duty row (``pintrel:spec:logic_bench``, ``pintrel:spec:duty_residual``)
+   * - S5
+     - A dead comparator behind the output chopper makes every pair of decisions disagree, so a phase ended at its start code with the full error and no failure flag.
+     - serious
+     - A chop state without a reversal in the code range, or trip codes more than 16 apart, sets dcc_fail.
+     - pending: the logic bench's stuck-comparator case (``pintrel:spec:logic_no_calibration``)
+   * - S6
+     - An answer arriving just after a tap-search time-out was scored against the next trial, and a bench that stopped answering still ended in a pass.
+     - serious
+     - Each request carries a tag, fe_valid is cleared at each request, answers with another tag are ignored, and a time-out sets tap_fail with the reset taps restored.
+     - pending: logic bench cases with a late answer and with answers that stop (``pintrel:spec:logic_bench``)
+   * - S7
+     - Eight seeds at five corners, each closing the duty loop through 100 ns transistor decisions, cost about 670 CPU minutes against 240.
+     - serious
+     - Sensor offsets and code steps come from short transistor runs, the loop runs in the RTL on the model, and the settled codes are checked on a few nanoseconds of the clock path. The full loop is a make target.
+     - pending: bench ``duty`` (``pintrel:spec:duty_residual``) and the CI time in the README
+   * - M1
+     - ck(k+2) rises 60 ps after the window centre, not 80, so the margins depend on the retimer's delay.
+     - minor
+     - Retimer clock-to-output delay held to 15 to 35 ps.
+     - bench ``ser16to4`` (rows retimer_delay_min, retimer_delay_max)
+   * - M2
+     - The energy budget left out the serialisers' pulse gates and the larger 16:4 stage.
+     - minor
+     - Budget recounted to 0.57 pJ/bit, up to 0.68 pJ/bit with stronger serialisers.
+     - energy rows of bench ``lane``
+   * - M3
+     - Triode switches for 8 mA put 30 to 40 fF of drain on each output against 44 fF available at ss.
+     - minor
+     - Driver capacitance budgeted at 40 fF per side.
+     - bench ``return_loss`` (row return_loss) and the output capacitance printed by bench ``driver``
+   * - M4
+     - The strobe is synchronous with the clocks, so filter ripple is a fixed offset that chopping keeps.
+     - minor
+     - Filter time constant of 13 to 27 ns and 0.25 ps of ripple in the budget.
+     - pending: duty_sensor bench (``duty_sensor``)
+   * - M5
+     - The rise-fall skew of the stage that forms the complement outside the chopper shifts the settled duty by half of it, 2.5 to 9.3 ps in a kit inverter.
+     - minor
+     - The complement is formed inside the chopper, or its skew is held to 0.2 ps.
+     - pending: bench ``duty`` (``duty_sensor``)
+   * - M6
+     - A code step while data flow flips every bit and can pass through an extreme code.
+     - minor
+     - Codes change only while the loop runs.
+     - pending: logic bench check that no code moves after the loop ends (``pintrel:spec:logic_bench``)
+   * - M7
+     - One pass of the tap search from an unnamed start cannot move current between taps under the cap, and a change written tap by tap can be refused halfway.
+     - minor
+     - Two passes from the reset taps, and all taps in one register written at once.
+     - pending: logic bench cases and the training trace (``pintrel:spec:logic_bench``)
+   * - M8
+     - With main only or a positive post tap the eye is closed.
+     - minor
+     - The reset taps are the least-squares taps at typical, with the post tap negative.
+     - bench ``lane``, which fits the taps by least squares at its corner before the transistor run
+   * - M9
+     - The model's rows were computed with taps that the plan did not name.
+     - minor
+     - The model bench runs the RTL's tap search on the model.
+     - pending: bench ``model`` (``pintrel:spec:margin_1e12``)
+   * - M10
+     - On the differential voltage the level ratio reads about 1.0 by symmetry and shows only P/N imbalance.
+     - minor
+     - The datasheet adds the ratio over 8 mismatch seeds of the driver and serialisers.
+     - pending: a make target over seeds (``level_ratio_seeds``)
+   * - M11
+     - The divider that clocks the logic cannot be reset by the logic.
+     - minor
+     - The chip reset holds the divider, and the logic's reset is released after clk_div runs.
+     - start-up of bench ``lane``; pending: the reset test (``pintrel:spec:reset_unknowns``)
+   * - R2.1
+     - A phase selector ahead of the duty sensor's filter that lengthens the high time by 2.5 ps is not cancelled by chopping, so the real loop leaves 2.5 ps while a sensor offset measured over a few nanoseconds with a preset filter misses it.
+     - serious
+     - The duty bench measures, on transistors, the mean difference between the filter's two drive signals over whole clock periods for each phase, chop state, seed and corner, and the model's sensor and the timing budget carry it.
+     - pending: duty_sensor and bench ``duty`` (``duty_sensor``, ``pintrel:spec:duty_residual``)
+   * - R2.2
+     - A duty code that moves the rising edge restores the high time while leaving unequal windows (32 and 48 ps for a 4 ps error), and no row sees the lost width.
+     - serious
+     - The duty code moves only the falling edge, and the rising edge may move by at most 1 ps over the code range. The duty bench also checks the four window widths with the settled codes.
+     - bench ``clk_buf`` (row duty_rise_shift); pending: the window widths in bench ``duty`` (``pintrel:spec:duty_residual``)
+   * - R2.3
+     - PRBS7 has 63 zeros, so the precoded pattern inverts after 127 bits and repeats only after 254. Eyes taken over 127 bits can read several millivolts too large.
+     - serious
+     - The lane bench measures eyes, level ratio and errors over at least 254 consecutive settled bits, and the measurement refuses fewer.
+     - bench ``lane`` and the unit tests of the eye measurement
+   * - R2.4
+     - A failed duty calibration that keeps its last code leaves ck0 up to 19 ps short at a slow corner, so a lane that worked before calibration can fail.
+     - serious
+     - On dcc_fail the phase's code is restored to the value it had before the loop started.
+     - pending: the logic bench's failure case checks the restored code (``pintrel:spec:logic_no_calibration``)

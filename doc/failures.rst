@@ -1,0 +1,103 @@
+Design failures
+===============
+
+Each entry is a failure met while the lane was built, with its cause and the fix that was kept.
+
+Channel
+-------
+
+Reflection ripple in the ladder
+   With one lumped section an inch, series skin loss and shunt dielectric loss, the ladder showed 4 to 5 dB of ripple below 13 GHz, because the shunt loads repeat every 170 ps. Each section's loss is now split equally between two arms that are duals about 50 ohm, so every section is matched at all frequencies. The ripple left (about 0.25 dB) comes from the connectors.
+
+Dielectric fit high at low frequency
+   The conductance fit was 13% high near 300 MHz because its band began below the lowest pole and the fit dropped a branch. A 100 MHz pole was added and the fit starts at 300 MHz. G is now within 0.2% from 250 MHz to 50 GHz.
+
+Loss above target after the fit change
+   The loss at 12.5 GHz rose to 16.14 dB. The backplane's skin resistance was lowered from 0.70 to 0.65 ohm/in at 1 GHz, which gives 16.01 dB.
+
+Relative header path
+   The channel bench broke when the corner header was given as a relative path, because ngspice runs inside the run folder. Include paths are resolved to absolute ones.
+
+Driver and bias
+---------------
+
+Silent operating point
+   ngspice's default solver returned node voltages near 1e45 with no error at ff_cold in a deck of the bias alone, and taps at code 0 left nodes held only by leakage ("singular matrix" at tt and ss_cold). The driver decks set ``.option rshunt=1e9 pivrel=1e-2``, and the benches reject implausible levels.
+
+Output capacitance
+   The on switch runs in triode and puts its channel capacitance on the pad. A 640-fin main switch gave 72 fF and 7.6 dB of return loss at ss_hot. The switches were cut to 480, 64 and 160 fins, the narrowest that keep the off side below 4% at ss_hot.
+
+Leaky fast switches
+   nmos_slvt switches let 9.7% of the tap current reach the off side at ss_hot. The switches are nmos_lvt.
+
+Copy error of vbs
+   Copying vbn through a pmos mirror was off by up to 6% at the corners, because the pmos diode voltage does not track vbn. The reference is split 2:3 through resistors into two diodes of the same current density, which is exact by symmetry.
+
+Drain-voltage error of the units
+   A single 25-fin unit changed its current by 3.3% as its drain moved from 0.45 to 0.6 V. Two 49-fin devices in series cut that to 1.9%, and the unit stays within -2.1% and +1.6% of 250 uA at every corner.
+
+Compression at full code (open)
+   At 32 units and the slow corners the tail sits near 0.15 V, where a device with its gate at vbn leaves saturation and the units lose current (18% at ss_hot). A replica-bias loop that raises the unit gates is needed and is not built.
+
+Serialiser
+----------
+
+Slow first sizing
+   With lvt switches and small pulse gates the output edges were 17.6 ps at tt. The switch gates had 16 to 20 ps edges and the switch drains added 18 fF to each output. The switches and the pulse and steering gates are slvt and wider.
+
+Tail current spread
+   The tail's drain dependence let the swing fall to 276 mV at ss_hot while ff_hot drew 2.2 mW. The switches were made larger against the tail, so that the tail node follows the output low level, with larger loads and a smaller tail. The fast corners still draw about 14% over the 2 mW and 1 mW budgets.
+
+Slow bench clock buffer
+   BUFx4 clock buffers gave 22 ps clock edges at ss_hot, which alone pushed the output edge past 15 ps. The bench uses BUFx6f, which gives 12 to 14 ps.
+
+Operating point of the tail bias
+   The run stopped on a singular matrix at vbs because the bias diode starts off. The bench sets ``.nodeset v(vbs)=0.4``.
+
+Gap between windows
+   A weak pulse-gate pull-down closed one lane before the next opened, which left the tail with no path and dipped the output by 23% between equal bits at tt. The series pull-down was widened, which brings the dip to 9.5% at tt and 4% at ss_hot.
+
+Clock buffer
+------------
+
+Duty steps not binary across corners
+   A first DAC of ideal capacitors behind transmission gates lost its binary weighting to the gates' channel and junction charge and to each tap's wire load, whose share moves with the corner. The middle step moved from +1.0 to -0.7 LSB between ff_hot and ss_cold. The DAC is now nmos varactors whose weights are fin counts of one device type.
+
+Code moving the rising edge
+   The reset driver shared its input node with the set path, so the code-dependent ramp kicked back through its gate-drain capacitance and moved the rising edge by 0.65 ps at ss_hot. The reset path sits behind its own input inverter.
+
+Set racing a slow reset release
+   The reset was released only when the heavily loaded ramp recharged, which at high codes came close to the set and moved the rising edge by up to 2.4 ps. The reset gate takes ckin directly, so its release is a fixed gate delay after the rising edge.
+
+Late reset at code +31
+   At ss_hot the reset arrived about 10 ps before the next rising edge and was released before the latch had turned over, so the last step grew from 0.36 to 0.48 ps. The reset is now not(ramp + ckin ck_late), with a small hold inverter.
+
+Compressed top steps
+   One-fin control-line drivers bounced under the varactor channel current and compressed the top steps by 16%. Each driver scales with its bit (1 to 32 fins), which leaves 4%.
+
+Operating point with many instances
+   The operating point of 17 instances at ss_cold failed with the default solver. The bench starts the transient with ``uic`` and leaves the first cycles out; the results match the operating-point run to 0.01 ps.
+
+Lane bring-up
+-------------
+
+Post copy of the stand-in 16:4 stage
+   The first behavioural lane ignored post_neg in its stand-in 16:4 stage, so the fitted post tap added to the main tap and the eye closed (14 errors in 256 bits). The stand-in was corrected before any swap. The transistor ser16to4 applies the polarity in its copy logic.
+
+Bias settling in the unit pulse
+   With the transistor driver in place, the unit pulse measured against a baseline taken before the pulse carried the slow settling of the bias, a drift of about 14 uA per unit over a nanosecond. The model's eye then read -5.5 mV against 43 mV on transistors. The bench now runs a second, quiet serialiser and driver beside the one that sends the pulse and takes the difference, which removes the drift. The model and the transistor eye then agreed within 5%.
+
+Clock buffer delay
+   With clk_buf in the lane every window moved about 85 ps later, while the stand-in 16:4 stage still placed its data against the bench clocks, so data and windows were misaligned. The unit pulse bench now takes its clocks through clk_buf as the lane does, and the lane's timing is stated against the bench clock edges with the clock delay allowed for.
+
+Run time of the input buffers
+   The extracted kit buffer cells added about 2,000 nodes and needed gmin stepping for the operating point, and a 3 ns piece of the lane took 185 s. With the kit's schematic views of the same cells it took 89 s, and with the KLU solver alone 116 s. The lane bench uses both. The block benches keep the extracted views.
+
+Measurement
+-----------
+
+Eye phase axis
+   The eye scan cannot wrap its phase axis with the same labels, because a sample past the end of the UI belongs to the next bit. The scan is continued past each end with the labels moved by one bit.
+
+Symmetric test eye
+   A test eye symmetric about its best phase let a width taken from one side only pass. The test eyes have early and late edges of different duration.

@@ -1,0 +1,146 @@
+import json
+import unittest
+from pathlib import Path
+
+import numpy as np
+
+from bench import clk_buf, spice
+from bench.clk_buf import MeasureError
+
+CASES = Path(__file__).resolve().parent / "cases"
+VDD = 0.7
+PS = 1e-12
+
+
+def load(name):
+    time, (clock, output) = clk_buf.read_waves(CASES / name, 2)
+    return time, clock, output
+
+
+class CycleTest(unittest.TestCase):
+
+    def test_known_pulse(self):
+        time, clock, output = load("clk_buf_pulse.txt")
+        pulse = clk_buf.cycle(time, output, VDD, 0)
+        self.assertAlmostEqual(pulse["rise"] / PS, 48.0, delta=0.01)
+        self.assertAlmostEqual(pulse["fall"] / PS, 140.0, delta=0.01)
+        self.assertAlmostEqual(pulse["high"] / PS, 92.0, delta=0.01)
+        self.assertAlmostEqual(pulse["rise_edge"] / PS, 12.8, delta=0.01)
+        self.assertAlmostEqual(pulse["fall_edge"] / PS, 16.0, delta=0.01)
+
+    def test_clock_and_delay(self):
+        time, clock, output = load("clk_buf_pulse.txt")
+        pulses = clk_buf.settled_cycle(time, clock, output, VDD, [0, 160 * PS])
+        self.assertEqual(len(pulses), 2)
+        for pulse in pulses:
+            self.assertAlmostEqual(pulse["input_high"] / PS, 80.0, delta=0.01)
+            self.assertAlmostEqual(pulse["delay"] / PS, 33.0, delta=0.01)
+            self.assertAlmostEqual(pulse["high"] / PS, 92.0, delta=0.01)
+
+    def test_second_cycle(self):
+        time, clock, output = load("clk_buf_pulse.txt")
+        pulse = clk_buf.cycle(time, output, VDD, 100 * PS)
+        self.assertAlmostEqual(pulse["rise"] / PS, 208.0, delta=0.01)
+
+    def test_unsettled_cycles_fail(self):
+        time, clock, output = load("clk_buf_drift.txt")
+        with self.assertRaises(MeasureError):
+            clk_buf.settled_cycle(time, clock, output, VDD, [0, 160 * PS])
+
+    def test_missing_edge_fails(self):
+        time, clock, output = load("clk_buf_stuck.txt")
+        with self.assertRaises(MeasureError):
+            clk_buf.cycle(time, output, VDD, 0)
+
+    def test_garbled_file_fails(self):
+        with self.assertRaises(MeasureError):
+            load("clk_buf_garbled.txt")
+
+    def test_missing_file_fails(self):
+        with self.assertRaises((MeasureError, spice.SimulationError)):
+            load("clk_buf_absent.txt")
+
+    def test_bad_waveform_fails(self):
+        time, clock, output = load("clk_buf_pulse.txt")
+        broken = output.copy()
+        broken[4] = np.nan
+        with self.assertRaises(MeasureError):
+            clk_buf.crossings(time, broken, VDD / 2, True)
+        with self.assertRaises(MeasureError):
+            clk_buf.crossings(time[::-1], output, VDD / 2, True)
+        with self.assertRaises(MeasureError):
+            clk_buf.crossings(time[:3], output, VDD / 2, True)
+
+
+class FiguresTest(unittest.TestCase):
+
+    def cases(self):
+        return json.loads((CASES / "clk_buf_figures.json").read_text())
+
+    def convert(self, case):
+        high = {int(code): value * PS for code, value in case["high_ps"].items()}
+        delay = {int(code): value * PS for code, value in case["delay_ps"].items()}
+        edges = [value * PS for value in case["edge_ps"]]
+        return high, delay, edges
+
+    def test_both_orders(self):
+        for name, case in self.cases().items():
+            with self.subTest(case=name):
+                result = clk_buf.figures(*self.convert(case))
+                for figure, value in case["expect"].items():
+                    self.assertAlmostEqual(result[figure], value, delta=1e-4, msg=figure)
+
+    def test_zero_error_and_power(self):
+        case = self.cases()["upper side shorter"]
+        result = clk_buf.figures(*self.convert(case), input_high=80.5 * PS, power=250e-6)
+        self.assertAlmostEqual(result["zero_error_ps"], 1.5, delta=1e-6)
+        self.assertAlmostEqual(result["power_uw"], 250.0, delta=1e-6)
+
+    def test_missing_code_fails(self):
+        high, delay, edges = self.convert(self.cases()["upper side shorter"])
+        del high[16]
+        with self.assertRaises(MeasureError):
+            clk_buf.figures(high, delay, edges)
+        with self.assertRaises(MeasureError):
+            clk_buf.figures(*self.convert(self.cases()["upper side shorter"])[:2], [])
+
+
+class CodeAndPowerTest(unittest.TestCase):
+
+    def test_source_is_80_ps_high(self):
+        text = clk_buf.source(VDD)
+        numbers = text[text.index("(") + 1:text.rindex(")")].split()
+        time = np.array([float(value.rstrip("p")) for value in numbers[0::2]]) * PS
+        level = np.array([float(value) for value in numbers[1::2]])
+        rises = clk_buf.crossings(time, level, VDD / 2, True)
+        falls = clk_buf.crossings(time, level, VDD / 2, False)
+        self.assertEqual(len(rises), clk_buf.CYCLES + 1)
+        self.assertAlmostEqual((falls[0] - rises[0]) / PS, 80.0, delta=1e-6)
+        self.assertAlmostEqual((rises[1] - rises[0]) / PS, 160.0, delta=1e-6)
+        edge = clk_buf.cycle(time, level, VDD, 0)
+        self.assertAlmostEqual(edge["rise_edge"] / PS, 8.0, delta=1e-6)
+
+    def test_code_bits(self):
+        self.assertEqual(clk_buf.code_bits(0), [0, 0, 0, 0, 0, 0])
+        self.assertEqual(clk_buf.code_bits(-32), [0, 0, 0, 0, 0, 1])
+        self.assertEqual(clk_buf.code_bits(31), [1, 1, 1, 1, 1, 0])
+        self.assertEqual(clk_buf.code_bits(-1), [1, 1, 1, 1, 1, 1])
+        self.assertEqual(clk_buf.code_bits(16), [0, 0, 0, 0, 1, 0])
+        for code in (32, -33, 1.5):
+            with self.assertRaises(MeasureError):
+                clk_buf.code_bits(code)
+
+    def test_power(self):
+        time = np.linspace(0, 320 * PS, 33)
+        current = np.full_like(time, -1e-3)
+        current[::2] = -3e-3
+        power = clk_buf.mean_power(time, current, VDD, 0, 320 * PS)
+        self.assertAlmostEqual(power * 1e3, 1.4, delta=0.01)
+        with self.assertRaises(MeasureError):
+            clk_buf.mean_power(time, -current, VDD, 0, 320 * PS)
+        with self.assertRaises(MeasureError):
+            clk_buf.mean_power(time, current, VDD, 400 * PS, 500 * PS)
+
+
+if __name__ == "__main__":
+    unittest.main()

@@ -1,0 +1,244 @@
+import unittest
+from pathlib import Path
+
+import numpy as np
+
+from bench import ser16to4 as bench
+
+CASES = Path(__file__).resolve().parent / "cases"
+PS = 1e-12
+
+
+def read_case(name):
+    """Rows of a hand-written case file as name -> list of numbers."""
+    rows = {}
+    for line in (CASES / name).read_text().splitlines():
+        words = line.split()
+        if not words or words[0].startswith("#"):
+            continue
+        rows[words[0]] = [float(word) for word in words[1:]]
+    return rows
+
+
+class Crossings(unittest.TestCase):
+
+    def test_ramp_times_and_directions(self):
+        time = np.arange(0, 401) * PS
+        value = np.interp(time, [0, 100 * PS, 110 * PS, 300 * PS, 320 * PS],
+                          [0.0, 0.0, 0.7, 0.7, 0.0])
+        at, rising = bench.crossings(time, value, 0.35)
+        np.testing.assert_allclose(at / PS, [105.0, 310.0], atol=1e-6)
+        self.assertEqual(list(rising), [True, False])
+
+    def test_level_off_centre(self):
+        time = np.array([0.0, 10.0, 20.0]) * PS
+        value = np.array([0.0, 0.7, 0.7])
+        at, _ = bench.crossings(time, value, 0.175)
+        self.assertAlmostEqual(at[0] / PS, 2.5)
+
+
+class RegisterMargins(unittest.TestCase):
+
+    def setUp(self):
+        case = read_case("ser16to4_register.txt")
+        self.clock = np.array(case["clock"]) * PS
+        self.data = np.array(case["data"]) * PS
+        self.setup = case["setup"][0]
+        self.hold = case["hold"][0]
+
+    def margins(self, clock, data, start=0.0, stop=1.0):
+        setup, hold = bench.register_margins("case", clock, data, start, stop)
+        return setup / PS, hold / PS
+
+    def test_known_case(self):
+        setup, hold = self.margins(self.clock, self.data)
+        self.assertAlmostEqual(setup, self.setup)
+        self.assertAlmostEqual(hold, self.hold)
+
+    def test_mirrored_case_swaps_setup_and_hold(self):
+        clock = np.sort(1e-9 - self.clock)
+        data = np.sort(1e-9 - self.data)
+        setup, hold = self.margins(clock, data)
+        self.assertAlmostEqual(setup, self.hold)
+        self.assertAlmostEqual(hold, self.setup)
+
+    def test_worst_first_or_last(self):
+        clock = np.array([100, 260, 420]) * PS
+        early = np.array([90, 200, 330, 500]) * PS
+        late = np.array([30, 200, 410, 500]) * PS
+        self.assertAlmostEqual(self.margins(clock, early)[0], 10)
+        self.assertAlmostEqual(self.margins(clock, late)[0], 10)
+        self.assertAlmostEqual(self.margins(clock, early)[1], 70)
+        self.assertAlmostEqual(self.margins(clock, late)[1], 80)
+
+    def test_window_limits_the_edges(self):
+        setup, hold = self.margins(self.clock, self.data, start=200 * PS, stop=500 * PS)
+        self.assertAlmostEqual(setup, 115)
+        self.assertAlmostEqual(hold, 45)
+
+    def test_change_at_the_edge_is_zero(self):
+        setup, hold = self.margins(np.array([100.0]) * PS, np.array([50.0, 100.0, 180.0]) * PS)
+        self.assertAlmostEqual(setup, 0)
+        self.assertAlmostEqual(hold, 80)
+
+    def test_no_change_fails(self):
+        with self.assertRaises(bench.MeasureError):
+            self.margins(self.clock, np.array([]))
+
+    def test_changes_on_one_side_only_fail(self):
+        with self.assertRaises(bench.MeasureError):
+            self.margins(self.clock, np.array([900.0]) * PS)
+
+    def test_no_edge_in_window_fails(self):
+        with self.assertRaises(bench.MeasureError):
+            self.margins(self.clock, self.data, start=600 * PS, stop=700 * PS)
+
+    def test_garbled_times_fail(self):
+        with self.assertRaises(bench.MeasureError):
+            self.margins(self.clock, np.array([40.0, np.nan, 305.0]) * PS)
+        with self.assertRaises(bench.MeasureError):
+            self.margins(self.clock[::-1], self.data)
+
+
+class OutputDelays(unittest.TestCase):
+
+    def setUp(self):
+        case = read_case("ser16to4_delays.txt")
+        self.clock = np.array(case["clock"]) * PS
+        self.changes = np.array(case["changes"]) * PS
+        self.low = case["min"][0]
+        self.high = case["max"][0]
+
+    def test_known_case(self):
+        delays = bench.output_delays("case", self.clock, self.changes) / PS
+        np.testing.assert_allclose(delays, [21, 33, 18], atol=1e-9)
+        self.assertAlmostEqual(delays.min(), self.low)
+        self.assertAlmostEqual(delays.max(), self.high)
+
+    def test_reversed_order(self):
+        clock = np.sort(1e-9 - self.clock[::-1] - 40 * PS)
+        changes = clock + np.array([18, 33, 21]) * PS
+        delays = bench.output_delays("case", clock, changes) / PS
+        self.assertAlmostEqual(delays.min(), self.low)
+        self.assertAlmostEqual(delays.max(), self.high)
+
+    def test_change_before_clock_fails(self):
+        with self.assertRaises(bench.MeasureError):
+            bench.output_delays("case", self.clock, np.array([50.0, 121.0]) * PS)
+
+    def test_no_change_fails(self):
+        with self.assertRaises(bench.MeasureError):
+            bench.output_delays("case", self.clock, np.array([]))
+
+
+class Windows(unittest.TestCase):
+
+    def setUp(self):
+        case = read_case("ser16to4_windows.txt")
+        self.opens = np.array(case["opens"]) * PS
+        self.closes = np.array(case["closes"]) * PS
+        self.changes = np.array(case["changes"]) * PS
+        self.margin = case["margin"][0]
+
+    def spans(self):
+        return bench.windows("case", self.opens, self.closes)
+
+    def test_pairing(self):
+        np.testing.assert_allclose(self.spans() / PS, [[80, 120], [240, 280], [400, 440]], atol=1e-9)
+
+    def test_known_case(self):
+        self.assertAlmostEqual(bench.window_margin("case", self.spans(), self.changes) / PS, self.margin)
+
+    def test_worst_first_or_last(self):
+        first = np.array([143, 200]) * PS
+        last = np.array([180, 380]) * PS
+        self.assertAlmostEqual(bench.window_margin("case", self.spans(), first) / PS, 23)
+        self.assertAlmostEqual(bench.window_margin("case", self.spans(), last) / PS, 20)
+
+    def test_inside_is_negative(self):
+        inside = np.array([250.0]) * PS
+        self.assertAlmostEqual(bench.window_margin("case", self.spans(), inside) / PS, -10)
+
+    def test_window_too_long_fails(self):
+        with self.assertRaises(bench.MeasureError):
+            bench.windows("case", self.opens, np.array([200.0, 600.0]) * PS)
+
+    def test_no_window_fails(self):
+        with self.assertRaises(bench.MeasureError):
+            bench.windows("case", self.opens, np.array([50.0]) * PS)
+        with self.assertRaises(bench.MeasureError):
+            bench.window_margin("case", np.zeros((0, 2)), self.changes)
+
+    def test_garbled_changes_fail(self):
+        with self.assertRaises(bench.MeasureError):
+            bench.window_margin("case", self.spans(), np.array([300.0, 200.0]) * PS)
+
+
+class Supply(unittest.TestCase):
+
+    def test_mean_of_a_square_wave(self):
+        time = np.array([0, 10, 10.001, 20, 20.001, 40]) * PS
+        current = np.array([-2.0, -2.0, 0.0, 0.0, -2.0, -2.0])
+        mean = bench.mean_over(time, current, 0.0, 20 * PS)
+        self.assertAlmostEqual(mean, -1.0, places=3)
+
+
+class Devices(unittest.TestCase):
+
+    def setUp(self):
+        self.netlist = (CASES / "ser16to4_netlist.sp").read_text()
+
+    def test_nested_count(self):
+        self.assertEqual(bench.count_devices(self.netlist, "leaf"), 2)
+        self.assertEqual(bench.count_devices(self.netlist, "pair"), 5)
+        self.assertEqual(bench.count_devices(self.netlist, "top"), 12)
+
+    def test_missing_cell_fails(self):
+        with self.assertRaises(bench.MeasureError):
+            bench.count_devices(self.netlist, "nokit_cell")
+        with self.assertRaises(bench.MeasureError):
+            bench.count_devices(self.netlist.replace(".subckt leaf", ".subckt other"), "top")
+
+
+class Mapping(unittest.TestCase):
+
+    def test_copies_one_bit_apart(self):
+        words = [0x0001, 0x8000, 0x0000]
+        stream = bench.serial_stream(words)
+        first = bench.FIRST_FRAME
+
+        # bit 0 of the first word: main lane 0 of the first frame
+        self.assertEqual(bench.expected(stream, "main", 0, first, 0, 0), 1)
+        self.assertEqual(bench.expected(stream, "post", 1, first, 0, 0), 1)
+        self.assertEqual(bench.expected(stream, "pre", 3, first - 1, 0, 0), 1)
+
+        # bit 15 of the second word, a word edge for both copies
+        self.assertEqual(bench.expected(stream, "main", 3, first + 7, 0, 0), 1)
+        self.assertEqual(bench.expected(stream, "pre", 2, first + 7, 0, 0), 1)
+        self.assertEqual(bench.expected(stream, "post", 0, first + 8, 0, 0), 1)
+        self.assertEqual(bench.expected(stream, "main", 0, first + 8, 0, 0), 0)
+
+    def test_polarity(self):
+        stream = bench.serial_stream([0x0001, 0x0000])
+        first = bench.FIRST_FRAME
+        self.assertEqual(bench.expected(stream, "pre", 0, first, 1, 0), 1)
+        self.assertEqual(bench.expected(stream, "post", 1, first, 0, 1), 0)
+        self.assertEqual(bench.expected(stream, "main", 0, first, 1, 1), 1)
+
+    def test_outside_the_stream(self):
+        stream = bench.serial_stream([0xFFFF])
+        self.assertIsNone(bench.expected(stream, "post", 0, bench.FIRST_FRAME, 0, 0))
+        self.assertIsNone(bench.expected(stream, "pre", 3, bench.FIRST_FRAME + 3, 0, 0))
+
+    def test_coverage_of_bench_words(self):
+        bench.coverage(bench.WORDS)
+
+    def test_coverage_of_poor_words_fails(self):
+        with self.assertRaises(bench.MeasureError):
+            bench.coverage([0xFFFF] * len(bench.WORDS))
+        with self.assertRaises(bench.MeasureError):
+            bench.coverage([0x5A5A] * len(bench.WORDS))
+
+
+if __name__ == "__main__":
+    unittest.main()
