@@ -24,7 +24,7 @@ lane: channel
 	signoff sim $(CONFIG) lane --corner tt
 
 unit: channel
-	python -m unittest discover -s tests -t . -v
+	python -m unittest discover -s tests -v
 
 signoff: channel
 	signoff run $(CONFIG)

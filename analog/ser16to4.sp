@@ -1,4 +1,5 @@
 * ser16to4, 16:4 stage with divider, main, pre and post copies and retimers
+* each net carries its {cwire} in the subcircuit that drives it
 
 * tspc flop, qb is dynamic while ck is low
 .subckt ser16to4_tspc d ck qb vdd vss
@@ -169,13 +170,13 @@ Xgate a b en vdd vss ser16to4_nor
 Xbar en enb vdd vss ser16to4_inv
 .ends ser16to4_enable
 
-* start-up. rst high holds the state at 00 with clk_div low. frame 0 begins
-* on the first rising edge of ck0 that comes at least 80 ps after rst falls,
-* and clk_div first rises on the next rising edge of ck0, which starts frame 1.
-* the word launched on that edge is the first one captured, on the falling
-* edge of clk_div at the start of frame 3. its bit 0 is sent in the lane 0
-* window of frame 5, and bit n of the stream in lane n mod 4 of frame
-* 5 + n div 4. until then the lanes carry whatever their latches held.
+* rst high holds the state at 00 with clk_div low. frame 0 begins on the first
+* rising edge of ck0 at least 80 ps after rst falls, and clk_div first rises on
+* the next one, which starts frame 1. the word launched on that edge is the
+* first one captured (falling clk_div at the start of frame 3), and its bit 0
+* leaves in the lane 0 window of frame 5. bit n of the stream leaves in lane
+* n mod 4 of frame 5 + n div 4, and before frame 5 the lanes carry whatever the
+* latches held.
 .subckt ser16to4 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 ck0 ck90 ck180 ck270 rst pre_neg post_neg clk_div
 + dmain0 dmain0_b dmain1 dmain1_b dmain2 dmain2_b dmain3 dmain3_b
 + dpre0 dpre0_b dpre1 dpre1_b dpre2 dpre2_b dpre3 dpre3_b
@@ -188,7 +189,7 @@ Xrst rst rst_b vdd vss ser16to4_inv
 
 * divide by four
 * (a2, b2) on ck0 steps 00, 10, 11, 01 and (a0, b0) on ck180 holds the next
-* state; only a2 is reset, and the zeros reach b2 within two frames
+* state. only a2 is reset, and the zeros reach b2 within two frames
 Xnext_a a0_q rst_b next_a2_b vdd vss ser16to4_nand
 Xa2 next_a2_b ck0 a2_q a2 a2_b vdd vss ser16to4_state
 Xb0 a2_q ck180 b0_q b0 b0_b vdd vss ser16to4_state

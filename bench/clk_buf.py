@@ -7,7 +7,6 @@ from bench import spice
 
 CODES = (-32, -16, 0, 16, 31)
 PERIOD = 160e-12
-HIGH = 80e-12
 EDGE = 10e-12
 START = 20e-12
 CYCLES = 5
@@ -29,24 +28,6 @@ def code_bits(code):
     return [(word >> bit) & 1 for bit in range(6)]
 
 
-def crossings(time, value, level, rising):
-    time = np.asarray(time, dtype=float)
-    value = np.asarray(value, dtype=float)
-    if time.ndim != 1 or time.shape != value.shape or len(time) < 2:
-        raise MeasureError("waveform needs two equal vectors of at least two points")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
-        raise MeasureError("waveform holds a value that is not finite")
-    if np.any(np.diff(time) < 0):
-        raise MeasureError("waveform time runs backwards")
-    here, after = value[:-1] - level, value[1:] - level
-    if rising:
-        index = np.nonzero((here < 0) & (after >= 0))[0]
-    else:
-        index = np.nonzero((here > 0) & (after <= 0))[0]
-    share = here[index] / (here[index] - after[index])
-    return time[index] + share * (time[index + 1] - time[index])
-
-
 def first(times, after, what):
     later = times[times > after]
     if not len(later):
@@ -64,12 +45,12 @@ def last(times, before, what):
 def cycle(time, value, vdd, after):
     """Edges of the first high pulse that starts after `after`, all in seconds."""
     middle = vdd / 2
-    rise = first(crossings(time, value, middle, True), after, "rising edge")
-    fall = first(crossings(time, value, middle, False), rise, "falling edge")
-    rise_10 = last(crossings(time, value, 0.1 * vdd, True), rise, "10% rising crossing")
-    rise_90 = first(crossings(time, value, 0.9 * vdd, True), rise, "90% rising crossing")
-    fall_90 = last(crossings(time, value, 0.9 * vdd, False), fall, "90% falling crossing")
-    fall_10 = first(crossings(time, value, 0.1 * vdd, False), fall, "10% falling crossing")
+    rise = first(spice.crossings(time, value, middle, True), after, "rising edge")
+    fall = first(spice.crossings(time, value, middle, False), rise, "falling edge")
+    rise_10 = last(spice.crossings(time, value, 0.1 * vdd, True), rise, "10% rising crossing")
+    rise_90 = first(spice.crossings(time, value, 0.9 * vdd, True), rise, "90% rising crossing")
+    fall_90 = last(spice.crossings(time, value, 0.9 * vdd, False), fall, "90% falling crossing")
+    fall_10 = first(spice.crossings(time, value, 0.1 * vdd, False), fall, "10% falling crossing")
     return {"rise": rise, "fall": fall, "high": fall - rise,
             "rise_edge": rise_90 - rise_10, "fall_edge": fall_10 - fall_90}
 
@@ -88,16 +69,6 @@ def settled_cycle(time, clock, output, vdd, starts):
         if max(values) - min(values) > SETTLED:
             raise MeasureError("%s moves by %.3f ps between cycles" % (key, (max(values) - min(values)) * 1e12))
     return pulses
-
-
-def mean_power(time, current, vdd, begin, end):
-    window = (time >= begin) & (time <= end)
-    if end <= begin or np.count_nonzero(window) < 2:
-        raise MeasureError("power window %.1f to %.1f ps holds no samples" % (begin * 1e12, end * 1e12))
-    power = -vdd * np.trapezoid(current[window], time[window]) / (time[window][-1] - time[window][0])
-    if not np.isfinite(power) or power <= 0:
-        raise MeasureError("supply power %r is not positive" % power)
-    return power
 
 
 def figures(high, delay, edges, input_high=None, power=None):
@@ -136,18 +107,14 @@ def read_waves(path, columns):
 
 
 def source(vdd):
-    points = ["0 0"]
-    for index in range(CYCLES + 1):
-        begin = START + index * PERIOD
-        for at, level in ((begin, 0), (begin + EDGE, vdd), (begin + HIGH, vdd), (begin + HIGH + EDGE, 0)):
-            points.append("%.6gp %.6g" % (at * 1e12, level))
-    return "vsource source 0 pwl(%s)" % " ".join(points)
+    stop = START + (CYCLES + 0.5) * PERIOD
+    return spice.clock_pwl("source", "source", START + EDGE / 2, PERIOD, stop, vdd, EDGE)
 
 
 def deck(corner, waves):
     lines = ["clk_buf duty code sweep", corner.includes(), spice.kit_cells(["BUFx4_ASAP7_75t_R"])]
     lines.append("vbench bench 0 %.6g" % corner.vdd)
-    lines.append(source(corner.vdd))
+    lines.append(source(corner.vdd).rstrip())
 
     # each code has its own clock buffer and supply, so no instance loads another
     for index, code in enumerate(CODES):
@@ -178,7 +145,7 @@ def measure(path, vdd):
         edges += [pulse[key] for pulse in pulses for key in ("rise_edge", "fall_edge")]
         if code == 0:
             input_high = pulses[-1]["input_high"]
-    power = mean_power(time, values[-1], vdd, START + (CYCLES - 2) * PERIOD, START + CYCLES * PERIOD)
+    power = spice.mean_power(time, values[-1], vdd, START + (CYCLES - 2) * PERIOD, START + CYCLES * PERIOD)
     return figures(high, delay, edges, input_high, power)
 
 

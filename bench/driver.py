@@ -10,14 +10,20 @@ LOAD_OHMS = 50.0
 SWING = 0.3
 CAP_HZ = 12.5e9
 
-# estimated serialiser load resistors, the source impedance seen by the switch gates
-SOURCE_OHMS = {"main": 100.0, "pre": 200.0, "post": 200.0}
+# the switch gates see ser4to1's load resistors (rloadp, rloadn) of rscale*288/size ohm
+# to vdd, with the main serialiser at size 2 and pre and post at size 1
+SERIALISER_LOAD_OHMS = 288.0
+SERIALISER_SIZES = {"main": 2, "pre": 1, "post": 1}
 CODE_OHMS = 1000.0
 
 # 32 units with every tap steering the same way
 FULL_CODES = ((20, 4, 8), (31, 1, 0), (17, 0, 15), (18, 7, 7))
 TYPICAL_CODES = (20, 4, 8)
 INPUTS = ("mainp", "mainn", "prep", "pren", "postp", "postn")
+
+
+def source_ohms(tap):
+    return SERIALISER_LOAD_OHMS / SERIALISER_SIZES[tap]
 
 
 def fixture(corner, pads):
@@ -37,7 +43,7 @@ def fixture(corner, pads):
         for side in "pn":
             pin = tap + side
             lines.append("v%s_level %s_level 0 {vdd}" % (pin, pin))
-            lines.append("R%s %s_level %s %g" % (pin, pin, pin, SOURCE_OHMS[tap]))
+            lines.append("R%s %s_level %s {rscale*%g}" % (pin, pin, pin, source_ohms(tap)))
         for bit in range(bits):
             name = "%s%d" % (tap, bit)
             lines.append("v%s_level %s_level 0 0" % (name, name))

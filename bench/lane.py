@@ -21,13 +21,13 @@ DATA_BUFFER = "BUFx4f_ASAP7_75t_R"
 PHASES = ("ck0", "ck90", "ck180", "ck270")
 
 # start-up of ser16to4 (stated in its subcircuit): frame 0 begins on the first
-# rising edge of ck0 at its input at least 40 ps after rst falls, clk_div first
+# rising edge of ck0 at its input at least 80 ps after rst falls, clk_div first
 # rises at the start of frame 1, and bit n of the first word captured leaves in
 # lane n mod 4 of frame 5 + n div 4. Times below are those of the bench's own
-# clock edges; clk_buf and the input buffers add about 100 ps to each, so rst
-# falls about 80 ps ahead of the delayed edge that starts frame 0.
+# clock edges. clk_buf and the input buffers add 85 to 115 ps to each, so rst
+# falls 105 to 140 ps ahead of the delayed edge that starts frame 0.
 FRAME0 = 2 * FRAME
-RST_FALL = FRAME0 + 20e-12
+RST_FALL = FRAME0 - 40e-12
 FIRST_FRAME = 5
 LAUNCH = 200e-12
 CLOCK_DELAY = 100e-12
@@ -303,7 +303,7 @@ def main():
     print("\n".join(lines))
 
     # for the eye plot
-    (folder / "figures.txt").write_text("\n".join(lines + ["t_first = %.6e" % t_first]) + "\n")
+    (folder / "figures.txt").write_text("\n".join(lines + ["t_first = %.6e" % t_first, "eye_phase = %.6e" % eye.phase]) + "\n")
 
 if __name__ == "__main__":
     try:

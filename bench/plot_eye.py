@@ -31,7 +31,7 @@ def read_figures(path):
         if not value:
             raise ValueError("%s: unparsed line %r" % (path, line))
         figures[name.strip()] = float(value)
-    for name in ("t_first", "eye_height_mv", "eye_width_ui", "errors", "bits_compared"):
+    for name in ("t_first", "eye_phase", "eye_height_mv", "eye_width_ui", "errors", "bits_compared"):
         if name not in figures:
             raise ValueError("%s: no figure %s" % (path, name))
     return figures
@@ -50,17 +50,17 @@ def main():
     precoded = measure.precode(bits, 0)
     sent = measure.levels(precoded[lane.FIRST_COMPARED:lane.FIRST_COMPARED + lane.COMPARED],
                           precoded[lane.FIRST_COMPARED - 1])
-    t_first = figures["t_first"]
+    centre = figures["t_first"] + figures["eye_phase"]
 
     # two-UI traces centred on each compared bit
-    figure, axis = plt.subplots(figsize=(5.5, 3.6), dpi=110)
+    figure, axis = plt.subplots(figsize=(5.5, 3.6), dpi=90)
     span = np.linspace(-lane.UI, lane.UI, 161)
     colours = {1: "tab:red", 0: "tab:gray", -1: "tab:blue"}
     for index, level in enumerate(sent):
-        centre = t_first + index * lane.UI
-        axis.plot(span * 1e12, 1e3 * np.interp(centre + span, time, far), color=colours[int(level)],
+        axis.plot(span * 1e12, 1e3 * np.interp(centre + index * lane.UI + span, time, far),
+                  color=colours[int(level)],
                   linewidth=0.4, alpha=0.5)
-    axis.set_xlabel("time from the sampling reference (ps)")
+    axis.set_xlabel("time from the smaller eye's best phase (ps)")
     axis.set_ylabel("far-pad differential (mV)")
     axis.set_title("far-pad eye, transistor lane at tt (schematic)", fontsize=9)
     axis.text(0.01, 0.02, "%d bits compared, %d errors, smaller eye %.1f mV, %.2f UI\n"

@@ -1,4 +1,4 @@
-"""ser16to4 at one corner: lane mapping, register margins, retimer delay, serialiser windows and power."""
+"""Testbench of ser16to4 at one corner."""
 
 import math
 import sys
@@ -66,9 +66,9 @@ def check_times(name, times):
 def register_margins(name, edges, changes, start, stop):
     """Worst setup and hold of one register over its clock edges in [start, stop].
 
-    Setup is the edge less the last change of D before it and hold is the next
-    change of D less the edge; an edge with no change on one side gives nothing
-    for that side. A register whose D never changes near an edge can't be judged.
+    Setup is the edge less the last change of D before it, and hold is the next
+    change of D less the edge. An edge with no change on one side of it gives no
+    figure for that side, and a register whose D never changes fails.
     """
     edges = check_times(name + " clock", edges)
     changes = check_times(name + " D", changes)
@@ -323,7 +323,7 @@ Xdut d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 ck0 ck90 ck180 ck270 
 + dpre0 dpre0_b dpre1 dpre1_b dpre2 dpre2_b dpre3 dpre3_b
 + dpost0 dpost0_b dpost1 dpost1_b dpost2 dpost2_b dpost3 dpost3_b vdd_dut 0 ser16to4
 
-* the logic's clock input
+* the logic's clock input, estimated as one kit buffer
 Xlogic 0 vbench clk_div logic_clock %(logic)s
 %(loads)s
 .control
@@ -338,7 +338,8 @@ wrdata %(wave)s %(vectors)s i(vdut)
 
 
 def measure(time, waves, vdd, pre_neg, post_neg):
-    """Figures and mapping errors of one run; waves maps net names to voltages, and 'supply' to the block's current."""
+    """Figures and mapping errors of one run. waves maps net names to voltages and 'supply' to the
+    current of the block's own source."""
     time = check_times("time", time)
     for name, wave in waves.items():
         if len(wave) != len(time) or not np.all(np.isfinite(wave)):
@@ -382,19 +383,23 @@ def measure(time, waves, vdd, pre_neg, post_neg):
         worst[name] = (s, h)
         setup, hold = min(setup, s), min(hold, h)
 
-    # retimer delay and windows
+    # serialiser windows, opened by ck(k) and closed by ck(k-1)
+    spans = []
+    for lane in range(4):
+        opens = rises(PHASES[lane])
+        spans.append(windows("lane %d" % lane, opens[opens > start], falls(PHASES[lane - 1])))
+
+    # retimer delay and window margin
     delays = []
     margin = math.inf
     for copy in COPIES:
         for lane in range(4):
             clock = rises(RETIMER_CLOCK[lane])
-            opens = rises(PHASES[lane])
-            spans = windows("lane %d" % lane, opens[opens > start], falls(PHASES[lane - 1]))
             for net in ("d%s%d" % (copy, lane), "d%s%d_b" % (copy, lane)):
                 changes = edges[net][0]
                 changes = changes[changes > start]
                 delays.append(output_delays(net, clock, changes))
-                margin = min(margin, window_margin(net, spans, changes))
+                margin = min(margin, window_margin(net, spans[lane], changes))
     delays = np.concatenate(delays)
 
     # lane contents at the window centres
@@ -403,8 +408,6 @@ def measure(time, waves, vdd, pre_neg, post_neg):
     checked = 0
     for copy in COPIES:
         for lane in range(4):
-            opens = rises(PHASES[lane])
-            spans = windows("lane %d" % lane, opens[opens > start], falls(PHASES[lane - 1]))
             true = waves["d%s%d" % (copy, lane)]
             complement = waves["d%s%d_b" % (copy, lane)]
             for frame in range(FIRST_FRAME, FIRST_FRAME + 4 * CHECKED_WORDS):
@@ -412,7 +415,7 @@ def measure(time, waves, vdd, pre_neg, post_neg):
                 if want is None:
                     continue
                 nominal = start + frame * FRAME + lane * UI
-                span = spans[np.argmin(np.abs(spans[:, 0] - nominal))]
+                span = spans[lane][np.argmin(np.abs(spans[lane][:, 0] - nominal))]
                 if abs(span[0] - nominal) > UI / 2:
                     raise MeasureError("no window of lane %d in frame %d" % (lane, frame))
                 centre = span.mean()

@@ -1,4 +1,4 @@
-"""CML 4:1 serialiser at one corner, main (size 2) and pre/post (size 1)."""
+"""The three CML 4:1 serialisers of a lane at one corner, loaded by tx_driver, its pads and a 100 ohm channel."""
 
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -6,65 +6,62 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 from bench import spice
+from bench.measure import PRBS7_PERIOD, prbs7
 
 UI = 40e-12
 FRAME = 4 * UI
-EDGE = 10e-12
 IREF = 50e-6
 PHASES = ("ck0", "ck90", "ck180", "ck270")
 CLOCK_BUFFER = "BUFx6f_ASAP7_75t_R"
+
+# the data buffers are the kit's schematic views, which halve the run time and move
+# no figure by more than 0.01 ps at tt, because the data settle long before each window
 DATA_BUFFER = "BUFx2_ASAP7_75t_R"
 
-# stated estimates of the driver's main and post switch gates, which load the
-# outputs in place of tx_driver until it is in this bench. They stand for gate
-# capacitance, so cscale does not scale them.
-LOAD = {2: 25e-15, 1: 12e-15}
+# size and bit offset of each copy, as ser16to4 forms them
+COPIES = ("main", "pre", "post")
+SIZES = {"main": 2, "pre": 1, "post": 1}
+OFFSETS = {"main": 0, "pre": 1, "post": -1}
+CODE_WIDTHS = {"main": 5, "pre": 3, "post": 4}
+
+# signed taps (pre, main, post) at 32 units: the least-squares taps of the lane at tt,
+# and a setting that also runs current in the pre pair
+TAPS = ((0, 22, -10), (-4, 20, -8))
+
+# differential resistor standing for the channel and its far-end termination
+CHANNEL_OHMS = 100
 
 START = 100e-12
 SETTLE_FRAMES = 2
 FRAMES = 18
 
-# from this seed every lane sees all eight 3-bit sequences within 18 frames, and no
-# seed does it in fewer
-SEED = 0x2C
+# from this seed every lane of the three copies sees all eight 3-bit sequences
+# within 18 frames, and no seed does it in fewer
+SEED = 0x59
 MAX_STEP = 1e-12
+
+# the pre tap at code 0 leaves its tail held only by leakage, which stops the
+# operating point without a shunt
+OPTIONS = ".option rshunt=1e9 pivrel=1e-2"
 
 
 class MeasureError(RuntimeError):
     pass
 
 
-def prbs7(count, seed):
-    state = seed
-    bits = []
-    for _ in range(count):
-        bit = ((state >> 6) ^ (state >> 5)) & 1
-        state = ((state << 1) | bit) & 0x7F
-        bits.append(bit)
-    return bits
-
-
-def pattern(frames, seed=SEED):
-    """PRBS7 bits in which every lane ends each 3-bit sequence after settling."""
-    bits = prbs7(4 * frames, seed)
+def streams(taps, frames=FRAMES, seed=SEED):
+    """Bits of each copy per window, inverted for a negative tap, with every 3-bit sequence in every lane."""
+    period = prbs7(PRBS7_PERIOD, seed)
     first = 4 * SETTLE_FRAMES
-    for lane in range(4):
-        found = {tuple(bits[n - 2:n + 1]) for n in range(first + 2, len(bits)) if n % 4 == lane}
-        if len(found) != 8:
-            raise MeasureError("lane %d ends %d of the 8 3-bit sequences" % (lane, len(found)))
-    return bits
-
-
-def pwl(name, node, initial, times, levels, vdd):
-    points = ["0 %.6g" % (initial * vdd)]
-    level = initial
-    for time, value in zip(times, levels):
-        if value == level or time < EDGE:
-            continue
-        points.append("%.6e %.6g" % (time - EDGE / 2, level * vdd))
-        points.append("%.6e %.6g" % (time + EDGE / 2, value * vdd))
-        level = value
-    return "V%s %s 0 PWL(%s)\n" % (name, node, " ".join(points))
+    result = {}
+    for copy, tap in zip(("pre", "main", "post"), taps):
+        bits = [int(period[(n + OFFSETS[copy]) % PRBS7_PERIOD]) ^ int(tap < 0) for n in range(4 * frames)]
+        for lane in range(4):
+            found = {tuple(bits[n - 2:n + 1]) for n in range(first + 2, len(bits)) if n % 4 == lane}
+            if len(found) != 8:
+                raise MeasureError("%s lane %d ends %d of the 8 3-bit sequences" % (copy, lane, len(found)))
+        result[copy] = bits
+    return result
 
 
 def window_open(bit):
@@ -73,77 +70,76 @@ def window_open(bit):
 
 def sources(bits, vdd):
     lines = []
-    stop = window_open(len(bits)) + FRAME
+    windows = len(bits["main"])
+    stop = window_open(windows) + FRAME
 
-    # quarter-rate phases
+    # quarter-rate phases, one buffer for each serialiser
     for index, phase in enumerate(PHASES):
-        rise = window_open(index) - FRAME * np.ceil(window_open(index) / FRAME)
-        initial = int(rise + FRAME / 2 > 0)
-        times, levels = [], []
-        while rise < stop:
-            times += [rise, rise + FRAME / 2]
-            levels += [1, 0]
-            rise += FRAME
-        lines.append(pwl(phase + "_src", phase + "_src", initial, times, levels, vdd))
-        lines.append("Xbuf_%s 0 vbench %s_src %s %s\n" % (phase, phase, phase, CLOCK_BUFFER))
+        lines.append(spice.clock_pwl(phase + "_src", phase + "_src", window_open(index), FRAME, stop, vdd))
+        for copy in COPIES:
+            lines.append("Xbuf_%s_%s 0 vbench %s_src %s_%s %s\n" % (phase, copy, phase, phase, copy, CLOCK_BUFFER))
 
     # lane k is retimed on the rising edge of ck(k+2), 80 ps before its window
-    for lane in range(4):
-        lane_bits = bits[lane::4]
-        times = [window_open(4 * frame + lane) - 2 * UI for frame in range(len(lane_bits))]
-        inverse = [1 - bit for bit in lane_bits]
-        lines.append(pwl("d%d_src" % lane, "d%d_src" % lane, lane_bits[0], times, lane_bits, vdd))
-        lines.append(pwl("d%d_b_src" % lane, "d%d_b_src" % lane, inverse[0], times, inverse, vdd))
-        lines.append("Xbuf_d%d 0 vbench d%d_src d%d %s\n" % (lane, lane, lane, DATA_BUFFER))
-        lines.append("Xbuf_d%d_b 0 vbench d%d_b_src d%d_b %s\n" % (lane, lane, lane, DATA_BUFFER))
+    for copy in COPIES:
+        for lane in range(4):
+            lane_bits = bits[copy][lane::4]
+            times = [window_open(4 * frame + lane) - 2 * UI for frame in range(len(lane_bits))]
+            inverse = [1 - bit for bit in lane_bits]
+            for node, levels in (("d%d_%s" % (lane, copy), lane_bits), ("d%d_b_%s" % (lane, copy), inverse)):
+                lines.append(spice.pwl(node + "_src", node + "_src", levels[0], times, levels, vdd))
+                lines.append("Xbuf_%s 0 vbench %s_src %s %s\n" % (node, node, node, DATA_BUFFER))
     return "".join(lines), stop
 
 
-def deck(corner, size, bits, wave):
+def code_pins(taps):
+    pins = []
+    for copy, tap in zip(("pre", "main", "post"), taps):
+        if abs(tap) >= 2 ** CODE_WIDTHS[copy]:
+            raise MeasureError("%s tap %d is out of range" % (copy, tap))
+        pins.append(" ".join("vbench" if (abs(tap) >> bit) & 1 else "0" for bit in range(CODE_WIDTHS[copy])))
+    pre, main, post = pins
+    return "%s %s %s" % (main, pre, post)
+
+
+def deck(corner, taps, bits, waves):
     stimulus, stop = sources(bits, corner.vdd)
-    load = LOAD[size]
-    return """ser4to1 size %(size)d at %(corner)s
+    serialisers = []
+    for copy in COPIES:
+        data = " ".join("d{0}_{1} d{0}_b_{1}".format(lane, copy) for lane in range(4))
+        clocks = " ".join("%s_%s" % (phase, copy) for phase in PHASES)
+        serialisers.append("X%s %s %s vbs %sp %sn vdd_%s 0 ser4to1 size=%d"
+                           % (copy, data, clocks, copy, copy, copy, SIZES[copy]))
+    supplies = "".join("v%s vdd_%s 0 %g\n" % (copy, copy, corner.vdd) for copy in COPIES)
+    probes = "".join("wrdata %s v(%sp) v(%sn) i(v%s) v(ck0_%s)\n" % (waves[copy], copy, copy, copy, copy)
+                     for copy in COPIES)
+    return """ser4to1 main, pre and post into tx_driver at %(corner)s, taps %(taps)s
 %(includes)s%(cells)s
+%(options)s
+
 vbench vbench 0 %(vdd)g
-vdut vdd_dut 0 %(vdd)g
-
-* tail bias as the bias block makes it
-ibias vbench vbs %(iref)g
-Ndiode vbs vbs 0 0 nmos_lvt l=21n nfin=5 asej=4.32e-15 adej=4.32e-15 psej=3.34e-07 pdej=3.34e-07
-
-* without a starting point the diode is off and vbs is singular in the operating point
-.nodeset v(vbs)=0.4
+vdriver vdd_driver 0 %(vdd)g
+%(supplies)s
+* bias from the bench reference
+iref vbench iref %(iref)g
+Xbias iref vbn vbs vdd_driver 0 bias
 
 %(stimulus)s
-Xdut d0 d0_b d1 d1_b d2 d2_b d3 d3_b ck0 ck90 ck180 ck270 vbs outp outn vdd_dut 0 ser4to1 size=%(size)d
-cloadp outp 0 %(load)g
-cloadn outn 0 %(load)g
+%(serialisers)s
+
+* next stage
+Xdriver mainp mainn prep pren postp postn %(codes)s vbn txp txn vdd_driver 0 tx_driver
+Xpadp txp vdd_driver 0 tx_pad
+Xpadn txn vdd_driver 0 tx_pad
+Rchannel txp txn %(channel)g
 
 .control
 tran 0.5p %(stop)g 0 %(step)g
-wrdata %(wave)s v(outp) v(outn) i(vdut) v(ck0)
-.endc
+%(probes)s.endc
 .end
-""" % dict(size=size, corner=corner.name, includes=corner.includes(),
-           cells=spice.kit_cells([CLOCK_BUFFER, DATA_BUFFER]), vdd=corner.vdd, iref=IREF,
-           stimulus=stimulus, load=load, stop=stop, step=MAX_STEP, wave=wave)
-
-
-def crossings(time, value, level, rising):
-    above = value >= level
-    if rising:
-        index = np.nonzero(~above[:-1] & above[1:])[0]
-    else:
-        index = np.nonzero(above[:-1] & ~above[1:])[0]
-    v0, v1 = value[index], value[index + 1]
-    return time[index] + (level - v0) / (v1 - v0) * (time[index + 1] - time[index])
-
-
-def mean_over(time, value, start, stop):
-    inside = (time > start) & (time < stop)
-    t = np.concatenate(([start], time[inside], [stop]))
-    v = np.concatenate(([np.interp(start, time, value)], value[inside], [np.interp(stop, time, value)]))
-    return np.sum(np.diff(t) * (v[1:] + v[:-1]) / 2) / (stop - start)
+""" % dict(corner=corner.name, taps=" ".join("%d" % tap for tap in taps), includes=corner.includes(),
+           cells=spice.kit_cells([CLOCK_BUFFER]) + spice.kit_schematics([DATA_BUFFER]), options=OPTIONS, vdd=corner.vdd,
+           supplies=supplies, iref=IREF, stimulus=stimulus, serialisers="\n".join(serialisers),
+           codes=code_pins(taps), channel=CHANNEL_OHMS, stop=stop, step=MAX_STEP, probes=probes)
 
 
 def check_waves(time, waves):
@@ -173,7 +169,7 @@ def measure(time, outp, outn, current, clock, vdd, bits, first):
         raise MeasureError("supply of %g V" % vdd)
 
     # window openings from ck0 at the block
-    rises = crossings(time, clock, vdd / 2, True)
+    rises = spice.crossings(time, clock, vdd / 2, True)
     if len(rises) < 2:
         raise MeasureError("ck0 does not toggle")
     frames = (len(bits) + 3) // 4
@@ -187,8 +183,8 @@ def measure(time, outp, outn, current, clock, vdd, bits, first):
     diff = outp - outn
     begin = opens[first]
     late = time >= begin
-    zeros = np.concatenate((crossings(time[late], diff[late], 0, True),
-                            crossings(time[late], diff[late], 0, False)))
+    zeros = np.concatenate((spice.crossings(time[late], diff[late], 0, True),
+                            spice.crossings(time[late], diff[late], 0, False)))
     if len(zeros) == 0:
         raise MeasureError("outp-outn never changes sign")
     angle = 2 * np.pi * ((zeros - opens[0]) % UI) / UI
@@ -225,10 +221,10 @@ def measure(time, outp, outn, current, clock, vdd, bits, first):
         t, v = time[span], diff[span]
         rising = received[index] == 1
         near, far = (level10, level90) if rising else (level90, level10)
-        ends = crossings(t, v, far, rising)
+        ends = spice.crossings(t, v, far, rising)
         if len(ends) == 0:
             raise MeasureError("edge into bit %d never reaches 90%% of the swing" % n)
-        starts = crossings(t, v, near, rising)
+        starts = spice.crossings(t, v, near, rising)
         starts = starts[starts < ends[0]]
         if len(starts) == 0:
             raise MeasureError("edge into bit %d starts beyond 10%% of the swing" % n)
@@ -238,20 +234,30 @@ def measure(time, outp, outn, current, clock, vdd, bits, first):
     stop = begin + FRAME * ((len(bits) - first) // 4)
     if stop > time[-1]:
         raise MeasureError("waveforms end before the last measured frame")
-    power = -vdd * mean_over(time, current, begin, stop)
+    power = spice.mean_power(time, current, vdd, begin, stop)
 
     return dict(swing=min(swing_p, swing_n), edge=max(edges), power=power, errors=errors,
                 delay=delay, transitions=len(edges))
 
 
 def combine(results):
-    """Worst figures over the serialiser sizes."""
-    if set(results) != {1, 2}:
-        raise MeasureError("results for sizes %s, expected 1 and 2" % sorted(results))
+    """Worst figures over the tap settings and the three copies, from {(taps, copy): result}."""
+    if not results:
+        raise MeasureError("no results")
+    for taps in {taps for taps, _ in results}:
+        copies = {copy for setting, copy in results if setting == taps}
+        if copies != set(COPIES):
+            raise MeasureError("taps %s give results for %s, expected main, pre and post"
+                               % (taps, ", ".join(sorted(copies))))
+
+    def worst(copy):
+        return max(result["power"] for (_, name), result in results.items() if name == copy)
+
     return dict(swing_mv=1e3 * min(r["swing"] for r in results.values()),
                 edge_ps=1e12 * max(r["edge"] for r in results.values()),
-                power_main_uw=1e6 * results[2]["power"],
-                power_pre_uw=1e6 * results[1]["power"],
+                power_main_uw=1e6 * worst("main"),
+                power_pre_uw=1e6 * worst("pre"),
+                power_post_uw=1e6 * worst("post"),
                 errors=sum(r["errors"] for r in results.values()))
 
 
@@ -264,23 +270,30 @@ def read_waves(path):
     return (time, *waves)
 
 
-def simulate(corner, size, bits):
-    folder = corner.dir / ("size%d" % size)
-    wave = "ser4to1_size%d.txt" % size
-    spice.run(deck(corner, size, bits, wave), folder, "ser4to1_size%d" % size)
-    return measure(*read_waves(folder / wave), corner.vdd, bits, 4 * SETTLE_FRAMES)
+def simulate(corner, index, taps):
+    folder = corner.dir / ("taps%d" % index)
+    bits = streams(taps)
+    waves = {copy: "%s.txt" % copy for copy in COPIES}
+    for name in waves.values():
+        (folder / name).unlink(missing_ok=True)
+    spice.run(deck(corner, taps, bits, waves), folder, "ser4to1_taps%d" % index)
+    return {copy: measure(*read_waves(folder / waves[copy]), corner.vdd, bits[copy], 4 * SETTLE_FRAMES)
+            for copy in COPIES}
 
 
 def main():
     corner = spice.Corner()
-    bits = pattern(FRAMES)
     with ThreadPoolExecutor(max_workers=2) as pool:
-        jobs = {size: pool.submit(simulate, corner, size, bits) for size in (2, 1)}
-        results = {size: job.result() for size, job in jobs.items()}
-    for size, result in sorted(results.items()):
-        print("# size %d: swing %.1f mV, edge %.2f ps, power %.0f uW, %d errors, delay %.1f ps, "
-              "%d edges" % (size, 1e3 * result["swing"], 1e12 * result["edge"], 1e6 * result["power"],
-                            result["errors"], 1e12 * result["delay"], result["transitions"]))
+        jobs = [pool.submit(simulate, corner, index, taps) for index, taps in enumerate(TAPS)]
+        runs = [job.result() for job in jobs]
+    results = {}
+    for taps, run in zip(TAPS, runs):
+        for copy in COPIES:
+            result = run[copy]
+            results[(taps, copy)] = result
+            print("# taps %d %d %d, %s: swing %.1f mV, edge %.2f ps, power %.0f uW, %d errors, delay %.1f ps, "
+                  "%d edges" % (taps + (copy, 1e3 * result["swing"], 1e12 * result["edge"], 1e6 * result["power"],
+                                        result["errors"], 1e12 * result["delay"], result["transitions"])))
     for name, value in combine(results).items():
         print("%s = %.4g" % (name, value))
 

@@ -12,6 +12,7 @@ PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 KIT_CELLS = PDK_ROOT / "asap7" / "netlist" / "asap7sc7p5t_28_R.sp"
 KIT_SCHEMATICS = PDK_ROOT / "asap7" / "netlist" / "asap7sc7p5t_28_R.cdl"
 OSDI = PDK_ROOT / "asap7" / "models" / "osdi" / "bsimcmg.osdi"
+EDGE = 10e-12
 
 # an aborted transient can still exit 0, so the log is read for these
 FATAL = (
@@ -179,3 +180,74 @@ def read_wrdata(path, columns):
     if data.ndim != 2 or data.shape[1] != 2 * columns:
         raise SimulationError("%s: expected %d columns, found %s" % (path, 2 * columns, data.shape))
     return data[:, 0], [data[:, 2 * i + 1] for i in range(columns)]
+
+
+def pwl(name, node, initial, times, levels, vdd, edge=EDGE):
+    """PWL source of logic levels (0 or 1) whose edges are centred on `times`.
+
+    Changes closer to time zero than one edge are dropped, because their ramps
+    would start before the source does.
+    """
+    points = ["0 %.6g" % (initial * vdd)]
+    level = initial
+    for time, value in zip(times, levels):
+        if value == level or time < edge:
+            continue
+        points.append("%.6e %.6g" % (time - edge / 2, level * vdd))
+        points.append("%.6e %.6g" % (time + edge / 2, value * vdd))
+        level = value
+    return "V%s %s 0 PWL(%s)\n" % (name, node, " ".join(points))
+
+
+def clock_pwl(name, node, first_rise, period, stop, vdd, edge=EDGE):
+    """PWL source of a 50% clock with rising edges centred on first_rise + n*period, up to stop."""
+    rise = first_rise - period * np.ceil(first_rise / period)
+    initial = int(rise + period / 2 > 0)
+    times, levels = [], []
+    while rise < stop:
+        times += [rise, rise + period / 2]
+        levels += [1, 0]
+        rise += period
+    return pwl(name, node, initial, times, levels, vdd, edge)
+
+
+def check_waveform(time, value):
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.ndim != 1 or time.shape != value.shape or len(time) < 2:
+        raise SimulationError("waveform needs two equal vectors of at least two points")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
+        raise SimulationError("waveform holds a value that is not finite")
+    if np.any(np.diff(time) < 0):
+        raise SimulationError("waveform time runs backwards")
+    return time, value
+
+
+def crossings(time, value, level, rising):
+    """Times at which value crosses level in one direction, interpolated between samples.
+
+    A sample exactly at the level counts as above it.
+    """
+    time, value = check_waveform(time, value)
+    above = value >= level
+    if rising:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    v0, v1 = value[index], value[index + 1]
+    return time[index] + (level - v0) / (v1 - v0) * (time[index + 1] - time[index])
+
+
+def mean_power(time, current, vdd, begin, end):
+    """Mean power delivered by a supply from its source current (negative when it delivers)."""
+    time, current = check_waveform(time, current)
+    if not time[0] <= begin < end <= time[-1]:
+        raise SimulationError("power window %.1f to %.1f ps lies outside the waveform (%.1f to %.1f ps)"
+                              % (begin * 1e12, end * 1e12, time[0] * 1e12, time[-1] * 1e12))
+    inside = (time > begin) & (time < end)
+    t = np.concatenate(([begin], time[inside], [end]))
+    i = np.concatenate(([np.interp(begin, time, current)], current[inside], [np.interp(end, time, current)]))
+    power = -vdd * np.sum(np.diff(t) * (i[1:] + i[:-1]) / 2) / (end - begin)
+    if not np.isfinite(power) or power <= 0:
+        raise SimulationError("supply power %r is not positive" % power)
+    return power

@@ -64,12 +64,12 @@ class CycleTest(unittest.TestCase):
         time, clock, output = load("clk_buf_pulse.txt")
         broken = output.copy()
         broken[4] = np.nan
-        with self.assertRaises(MeasureError):
-            clk_buf.crossings(time, broken, VDD / 2, True)
-        with self.assertRaises(MeasureError):
-            clk_buf.crossings(time[::-1], output, VDD / 2, True)
-        with self.assertRaises(MeasureError):
-            clk_buf.crossings(time[:3], output, VDD / 2, True)
+        with self.assertRaises(spice.SimulationError):
+            clk_buf.cycle(time, broken, VDD, 0)
+        with self.assertRaises(spice.SimulationError):
+            clk_buf.cycle(time[::-1], output, VDD, 0)
+        with self.assertRaises(spice.SimulationError):
+            clk_buf.cycle(time[:3], output, VDD, 0)
 
 
 class FiguresTest(unittest.TestCase):
@@ -110,10 +110,10 @@ class CodeAndPowerTest(unittest.TestCase):
     def test_source_is_80_ps_high(self):
         text = clk_buf.source(VDD)
         numbers = text[text.index("(") + 1:text.rindex(")")].split()
-        time = np.array([float(value.rstrip("p")) for value in numbers[0::2]]) * PS
+        time = np.array([float(value) for value in numbers[0::2]])
         level = np.array([float(value) for value in numbers[1::2]])
-        rises = clk_buf.crossings(time, level, VDD / 2, True)
-        falls = clk_buf.crossings(time, level, VDD / 2, False)
+        rises = spice.crossings(time, level, VDD / 2, True)
+        falls = spice.crossings(time, level, VDD / 2, False)
         self.assertEqual(len(rises), clk_buf.CYCLES + 1)
         self.assertAlmostEqual((falls[0] - rises[0]) / PS, 80.0, delta=1e-6)
         self.assertAlmostEqual((rises[1] - rises[0]) / PS, 160.0, delta=1e-6)
@@ -134,12 +134,12 @@ class CodeAndPowerTest(unittest.TestCase):
         time = np.linspace(0, 320 * PS, 33)
         current = np.full_like(time, -1e-3)
         current[::2] = -3e-3
-        power = clk_buf.mean_power(time, current, VDD, 0, 320 * PS)
+        power = spice.mean_power(time, current, VDD, 0, 320 * PS)
         self.assertAlmostEqual(power * 1e3, 1.4, delta=0.01)
-        with self.assertRaises(MeasureError):
-            clk_buf.mean_power(time, -current, VDD, 0, 320 * PS)
-        with self.assertRaises(MeasureError):
-            clk_buf.mean_power(time, current, VDD, 400 * PS, 500 * PS)
+        with self.assertRaises(spice.SimulationError):
+            spice.mean_power(time, -current, VDD, 0, 320 * PS)
+        with self.assertRaises(spice.SimulationError):
+            spice.mean_power(time, current, VDD, 400 * PS, 500 * PS)
 
 
 if __name__ == "__main__":

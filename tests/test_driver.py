@@ -1,13 +1,15 @@
 import math
+import re
 import unittest
 from pathlib import Path
 from types import SimpleNamespace
 
 import numpy as np
 
-from bench.driver import (check_levels, code_error_pct, device_count, input_capacitance, read_ac,
-                          set_state, side_capacitance, tap_current, value_at, wrong_side_pct)
-from bench.spice import SimulationError
+from bench.driver import (SERIALISER_LOAD_OHMS, SERIALISER_SIZES, check_levels, code_error_pct,
+                          device_count, input_capacitance, read_ac, set_state, side_capacitance,
+                          source_ohms, tap_current, value_at, wrong_side_pct)
+from bench.spice import ROOT, SimulationError
 
 CASES = Path(__file__).resolve().parent / "cases"
 CORNER = SimpleNamespace(vdd=0.7)
@@ -86,6 +88,24 @@ class Inputs(unittest.TestCase):
         self.assertEqual(device_count(CASES / "driver_netlist.sp"), 3)
         with self.assertRaises(SimulationError):
             device_count(CASES / "driver_no_cells.sp")
+
+
+class Source(unittest.TestCase):
+    def test_load_matches_the_serialiser(self):
+        text = (ROOT / "analog" / "ser4to1.sp").read_text()
+        loads = re.findall(r"^rload[pn]\s+vdd\s+out[pn]\s+\{rscale\*([0-9.]+)/size\}\s*$", text, re.M | re.I)
+        self.assertEqual(len(loads), 2)
+        self.assertEqual({float(value) for value in loads}, {SERIALISER_LOAD_OHMS})
+
+    def test_sizes_match_the_lane(self):
+        text = (ROOT / "analog" / "tx_lane.sp").read_text().replace("\n+", " ")
+        sizes = dict(re.findall(r"^Xser(main|pre|post)\s.*\sser4to1\s+size=(\d+)\s*$", text, re.M))
+        self.assertEqual({tap: int(size) for tap, size in sizes.items()}, SERIALISER_SIZES)
+
+    def test_source_resistance_per_tap(self):
+        self.assertEqual(source_ohms("main"), 144.0)
+        self.assertEqual(source_ohms("pre"), 288.0)
+        self.assertEqual(source_ohms("post"), 288.0)
 
 
 class States(unittest.TestCase):

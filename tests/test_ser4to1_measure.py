@@ -4,8 +4,9 @@ from pathlib import Path
 
 import numpy as np
 
-from bench.ser4to1 import (FRAMES, MeasureError, combine, crossings, mean_over, measure, pattern,
-                           prbs7, read_waves)
+from bench import spice
+from bench.measure import prbs7
+from bench.ser4to1 import FRAMES, MeasureError, code_pins, combine, measure, read_waves, streams
 from bench.spice import SimulationError
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -58,45 +59,117 @@ class Helpers(unittest.TestCase):
     def test_crossings_interpolate_both_directions(self):
         time = np.array([0.0, 1.0, 2.0, 3.0])
         value = np.array([0.0, 1.0, 1.0, 0.0])
-        self.assertEqual(list(crossings(time, value, 0.25, True)), [0.25])
-        self.assertEqual(list(crossings(time, value, 0.25, False)), [2.75])
+        self.assertEqual(list(spice.crossings(time, value, 0.25, True)), [0.25])
+        self.assertEqual(list(spice.crossings(time, value, 0.25, False)), [2.75])
 
-    def test_mean_over_part_of_a_ramp(self):
+    def test_crossings_reject_a_bad_waveform(self):
+        time = np.array([0.0, 1.0, 2.0, 3.0])
+        value = np.array([0.0, 1.0, np.nan, 0.0])
+        for args in ((time, value), (time[::-1], np.ones(4)), (time[:1], value[:1]), (time, value[:3])):
+            with self.subTest(args=args), self.assertRaises(SimulationError):
+                spice.crossings(*args, 0.5, True)
+
+    def test_mean_power_over_part_of_a_ramp(self):
         time = np.array([0.0, 4.0])
-        value = np.array([0.0, 4.0])
-        self.assertAlmostEqual(mean_over(time, value, 1.0, 3.0), 2.0)
+        current = np.array([0.0, -4.0])
+        self.assertAlmostEqual(spice.mean_power(time, current, 0.5, 1.0, 3.0), 1.0)
+        self.assertAlmostEqual(spice.mean_power(time, current, 0.5, 0.0, 2.0), 0.5)
 
-    def test_pattern_reaches_every_sequence_in_every_lane(self):
-        bits = pattern(FRAMES)
-        self.assertEqual(len(bits), 4 * FRAMES)
-        sequence = prbs7(254, 1)
+    def test_mean_power_fails_outside_the_waveform_or_when_negative(self):
+        time = np.array([0.0, 4.0])
+        current = np.array([-1.0, -1.0])
+        with self.assertRaises(SimulationError):
+            spice.mean_power(time, current, 0.7, 3.0, 5.0)
+        with self.assertRaises(SimulationError):
+            spice.mean_power(time, -current, 0.7, 1.0, 3.0)
+
+    def test_pwl_centres_its_edges(self):
+        line = spice.pwl("d0_src", "d0_src", 0, [5e-12, 20e-12, 60e-12, 90e-12], [1, 1, 0, 0], 0.7)
+        self.assertEqual(line, "Vd0_src d0_src 0 PWL(0 0 1.500000e-11 0 2.500000e-11 0.7 "
+                               "5.500000e-11 0.7 6.500000e-11 0)\n")
+
+    def test_clock_pwl_phase_at_time_zero(self):
+        # rising edges at 100 ps and 260 ps leave the clock high from -60 ps to 20 ps
+        line = spice.clock_pwl("ck0", "ck0", 100e-12, 160e-12, 300e-12, 0.7)
+        numbers = [float(word) for word in line[line.index("(") + 1:line.rindex(")")].split()]
+        time, level = np.array(numbers[0::2]), np.array(numbers[1::2])
+        self.assertEqual(level[0], 0.7)
+        falls = spice.crossings(time, level, 0.35, False) / 1e-12
+        rises = spice.crossings(time, level, 0.35, True) / 1e-12
+        self.assertTrue(np.allclose(falls, [20, 180, 340], rtol=0, atol=1e-6), falls)
+        self.assertTrue(np.allclose(rises, [100, 260], rtol=0, atol=1e-6), rises)
+
+    def test_prbs7_period(self):
+        sequence = list(prbs7(254, 1))
         self.assertEqual(sequence[:127], sequence[127:])
         self.assertEqual(sum(sequence[:127]), 64)
 
+
+class Stimulus(unittest.TestCase):
+    def test_copies_are_shifted_and_signed(self):
+        bits = streams((0, 22, -10))
+        main, pre, post = bits["main"], bits["pre"], bits["post"]
+        self.assertEqual(len(main), 4 * FRAMES)
+        self.assertEqual(pre[:-1], main[1:])
+        self.assertEqual(post[1:], [1 - bit for bit in main[:-1]])
+        inverted = streams((-4, 20, 8))
+        self.assertEqual(inverted["pre"], [1 - bit for bit in pre])
+        self.assertEqual(inverted["post"], [1 - bit for bit in post])
+
+    def test_every_lane_of_every_copy_ends_each_sequence(self):
+        for copy, bits in streams((0, 22, -10)).items():
+            for lane in range(4):
+                found = {tuple(bits[n - 2:n + 1]) for n in range(10, len(bits)) if n % 4 == lane}
+                self.assertEqual(len(found), 8, (copy, lane))
+
     def test_short_pattern_fails(self):
         with self.assertRaises(MeasureError):
-            pattern(4)
+            streams((0, 22, -10), frames=4)
+
+    def test_code_pins_in_driver_port_order(self):
+        # main 22 = 10110, pre 0, post 10 = 1010, least significant bit first
+        self.assertEqual(code_pins((0, 22, -10)).split(),
+                         ["0", "vbench", "vbench", "0", "vbench", "0", "0", "0", "0", "vbench", "0", "vbench"])
+        self.assertEqual(code_pins((-4, 20, -8)).split()[5:8], ["0", "0", "vbench"])
+
+    def test_code_out_of_range_fails(self):
+        for taps in ((0, 32, 0), (8, 20, 0), (0, 10, -16)):
+            with self.subTest(taps=taps), self.assertRaises(MeasureError):
+                code_pins(taps)
 
 
 class Worst(unittest.TestCase):
-    def test_worst_of_the_sizes_in_both_orders(self):
-        main = dict(swing=0.31, edge=14e-12, power=2.1e-3, errors=0)
-        pre = dict(swing=0.33, edge=12e-12, power=1.1e-3, errors=1)
-        for results in ({2: main, 1: pre}, {1: pre, 2: main}):
+    FIT = (0, 22, -10)
+    OTHER = (-4, 20, -8)
+
+    def results(self):
+        return {
+            (self.FIT, "main"): dict(swing=0.34, edge=11e-12, power=1.98e-3, errors=0),
+            (self.FIT, "pre"): dict(swing=0.35, edge=7e-12, power=0.99e-3, errors=0),
+            (self.FIT, "post"): dict(swing=0.31, edge=10e-12, power=0.97e-3, errors=1),
+            (self.OTHER, "main"): dict(swing=0.33, edge=14e-12, power=1.97e-3, errors=0),
+            (self.OTHER, "pre"): dict(swing=0.36, edge=8e-12, power=1.01e-3, errors=2),
+            (self.OTHER, "post"): dict(swing=0.32, edge=9e-12, power=0.96e-3, errors=0),
+        }
+
+    def test_worst_over_settings_and_copies_in_both_orders(self):
+        forward = self.results()
+        for results in (forward, dict(reversed(list(forward.items())))):
             figures = combine(results)
             self.assertAlmostEqual(figures["swing_mv"], 310)
             self.assertAlmostEqual(figures["edge_ps"], 14)
-            self.assertAlmostEqual(figures["power_main_uw"], 2100)
-            self.assertAlmostEqual(figures["power_pre_uw"], 1100)
-            self.assertEqual(figures["errors"], 1)
-        swapped = combine({2: dict(pre), 1: dict(main)})
-        self.assertAlmostEqual(swapped["swing_mv"], 310)
-        self.assertAlmostEqual(swapped["edge_ps"], 14)
-        self.assertAlmostEqual(swapped["power_main_uw"], 1100)
+            self.assertAlmostEqual(figures["power_main_uw"], 1980)
+            self.assertAlmostEqual(figures["power_pre_uw"], 1010)
+            self.assertAlmostEqual(figures["power_post_uw"], 970)
+            self.assertEqual(figures["errors"], 3)
 
-    def test_missing_size_fails(self):
+    def test_missing_copy_fails(self):
+        results = self.results()
+        del results[(self.OTHER, "post")]
         with self.assertRaises(MeasureError):
-            combine({2: dict(swing=0.31, edge=14e-12, power=2.1e-3, errors=0)})
+            combine(results)
+        with self.assertRaises(MeasureError):
+            combine({})
 
 
 class BadInput(unittest.TestCase):
