@@ -3,7 +3,7 @@ VENV := .venv
 PYTHON := $(CURDIR)/$(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIG := signoff/pintrel.toml
-CORNERS := tt ss_hot ss_cold ff_cold ff_hot
+CORNERS := tt,ss_hot,ss_cold,ff_cold,ff_hot
 
 .PHONY: setup channel lane test unit signoff pending plots lane-corners blocks clean
 
@@ -41,11 +41,10 @@ plots: channel
 
 # longer runs, results recorded in doc/datasheet.rst
 lane-corners: channel
-	for corner in $(CORNERS); do signoff sim $(CONFIG) lane --corner $$corner || exit 1; done
+	signoff sim $(CONFIG) lane --corner $(CORNERS) --out build/lane_corners
 
-blocks:
-	for bench in ser16to4 ser4to1 driver return_loss clk_buf; do \
-	  for corner in $(CORNERS); do signoff sim $(CONFIG) $$bench --corner $$corner || exit 1; done; done
+blocks: setup
+	signoff sim $(CONFIG) ser16to4 ser4to1 driver return_loss clk_buf --corner $(CORNERS) --out build/blocks
 
 clean:
 	rm -rf build

@@ -29,10 +29,12 @@ def source_ohms(tap):
 def fixture(corner, pads):
     # A tap at code 0 leaves its tail and the mid nodes of its units held by leakage alone.
     # Without the shunt the solver warned of a singular matrix, or at ff_cold returned a
-    # garbage operating point with no error at all.
+    # garbage operating point with no error at all. The default solver also lost iref (nan)
+    # in single code settings at tt and ff_cold with the serialiser loads as gate sources,
+    # which KLU does not.
     lines = [
         corner.includes().rstrip(),
-        ".option rshunt=1e9 pivrel=1e-2",
+        ".option rshunt=1e9 pivrel=1e-2 klu",
         "",
         "vsupply vdd 0 {vdd}",
         "vbench bench 0 {vdd}",

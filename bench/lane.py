@@ -13,7 +13,6 @@ UI = 40e-12
 FRAME = 4 * UI
 WORD = 16 * UI
 BIT_RATE = 1 / UI
-EDGE = 10e-12
 IREF = 50e-6
 
 CLOCK_BUFFER = "BUFx12f_ASAP7_75t_R"
@@ -48,28 +47,10 @@ class LaneError(RuntimeError):
     pass
 
 
-def pwl(name, node, times, values, vdd):
-    points = ["0 %.6g" % (values[0] * vdd)]
-    level = values[0]
-    for time, value in zip(times, values):
-        if value == level:
-            continue
-        points.append("%.6e %.6g" % (time, level * vdd))
-        points.append("%.6e %.6g" % (time + EDGE, value * vdd))
-        level = value
-    return "V%s %s 0 PWL(%s)\n" % (name, node, " ".join(points))
-
-
 def clock_sources(stop, vdd):
     lines = []
     for index, phase in enumerate(PHASES):
-        times, values = [], []
-        start = index * UI - EDGE / 2
-        while start < stop:
-            times += [start, start + FRAME / 2]
-            values += [1, 0]
-            start += FRAME
-        lines.append(pwl(phase + "_src", phase + "_src", times, values, vdd))
+        lines.append(spice.clock_pwl(phase + "_src", phase + "_src", index * UI, FRAME, stop, vdd))
         lines.append("Xbuf_%s 0 vddb %s_src %s %s\n" % (phase, phase, phase, CLOCK_BUFFER))
     return "".join(lines)
 
@@ -88,7 +69,7 @@ def data_sources(words, vdd):
     launches = [clk_div_rise(index) + LAUNCH for index in range(len(words))]
     for bit in range(16):
         values = [int(word[bit]) for word in words]
-        lines.append(pwl("d%d_src" % bit, "d%d_src" % bit, launches, values, vdd))
+        lines.append(spice.pwl("d%d_src" % bit, "d%d_src" % bit, 0, launches, values, vdd))
         lines.append("Xbuf_d%d 0 vddb d%d_src d%d %s\n" % (bit, bit, bit, DATA_BUFFER))
     return "".join(lines)
 
@@ -137,7 +118,7 @@ def lane_deck(corner, words, settings, stop):
             "Vbench vddb 0 {vdd}\n",
             "Iref vddb iref %g\n" % IREF,
             clock_sources(stop, vdd),
-            pwl("rst_src", "rst_src", [0.0, RST_FALL], [1, 0], vdd),
+            spice.pwl("rst_src", "rst_src", 1, [RST_FALL], [0], vdd),
             "Xbuf_rst 0 vddb rst_src rst %s\n" % DATA_BUFFER,
             data_sources(words, vdd),
             static_nodes(settings),
@@ -174,12 +155,12 @@ def unit_pulse_deck(corner, stop, pulse_frame, code):
     deck.append(static_nodes({name: settings[name] for name in codes}))
     for copy, pulse in (("a", True), ("b", False)):
         for lane in range(4):
-            times, values = [0.0], [0]
+            times, values = [], []
             if pulse and lane == 0:
-                times, values = [0.0, start, start + FRAME], [0, 1, 0]
-            for suffix, levels in (("", values), ("_b", [1 - v for v in values])):
+                times, values = [start, start + FRAME], [1, 0]
+            for suffix, initial, levels in (("", 0, values), ("_b", 1, [1 - v for v in values])):
                 source = "%s_l%d%s" % (copy, lane, suffix)
-                deck.append(pwl(source + "_src", source + "_src", times, levels, vdd))
+                deck.append(spice.pwl(source + "_src", source + "_src", initial, times, levels, vdd))
                 deck.append("Xbuf_%s 0 vddb %s_src %s %s\n" % (source, source, source, DATA_BUFFER))
         lanes = " ".join("%s_l%d %s_l%d_b" % (copy, lane, copy, lane) for lane in range(4))
         quiet = " ".join("%s_l0_b %s_l0" % (copy, copy) for _ in range(4))

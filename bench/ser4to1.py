@@ -1,4 +1,4 @@
-"""The three CML 4:1 serialisers of a lane at one corner, loaded by tx_driver, its pads and a 100 ohm channel."""
+"""The main, pre and post serialisers at one corner, loaded by tx_driver, its pads and the channel."""
 
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -14,8 +14,9 @@ IREF = 50e-6
 PHASES = ("ck0", "ck90", "ck180", "ck270")
 CLOCK_BUFFER = "BUFx6f_ASAP7_75t_R"
 
-# the data buffers are the kit's schematic views, which halve the run time and move
-# no figure by more than 0.01 ps at tt, because the data settle long before each window
+# the data buffers are the kit's schematic views, which cut the run time by 40% and
+# moved no figure by more than 0.01 ps or 0.1 mV at tt, because the data settle long
+# before each window opens
 DATA_BUFFER = "BUFx2_ASAP7_75t_R"
 
 # size and bit offset of each copy, as ser16to4 forms them
@@ -26,6 +27,7 @@ CODE_WIDTHS = {"main": 5, "pre": 3, "post": 4}
 
 # signed taps (pre, main, post) at 32 units: the least-squares taps of the lane at tt,
 # and a setting that also runs current in the pre pair
+TAP_ORDER = ("pre", "main", "post")
 TAPS = ((0, 22, -10), (-4, 20, -8))
 
 # differential resistor standing for the channel and its far-end termination
@@ -54,7 +56,7 @@ def streams(taps, frames=FRAMES, seed=SEED):
     period = prbs7(PRBS7_PERIOD, seed)
     first = 4 * SETTLE_FRAMES
     result = {}
-    for copy, tap in zip(("pre", "main", "post"), taps):
+    for copy, tap in zip(TAP_ORDER, taps):
         bits = [int(period[(n + OFFSETS[copy]) % PRBS7_PERIOD]) ^ int(tap < 0) for n in range(4 * frames)]
         for lane in range(4):
             found = {tuple(bits[n - 2:n + 1]) for n in range(first + 2, len(bits)) if n % 4 == lane}
@@ -70,14 +72,14 @@ def window_open(bit):
 
 def sources(bits, vdd):
     lines = []
-    windows = len(bits["main"])
-    stop = window_open(windows) + FRAME
+    stop = window_open(len(bits["main"])) + FRAME
 
     # quarter-rate phases, one buffer for each serialiser
     for index, phase in enumerate(PHASES):
         lines.append(spice.clock_pwl(phase + "_src", phase + "_src", window_open(index), FRAME, stop, vdd))
         for copy in COPIES:
-            lines.append("Xbuf_%s_%s 0 vbench %s_src %s_%s %s\n" % (phase, copy, phase, phase, copy, CLOCK_BUFFER))
+            lines.append("Xbuf_%s_%s 0 vbench %s_src %s_%s %s\n"
+                         % (phase, copy, phase, phase, copy, CLOCK_BUFFER))
 
     # lane k is retimed on the rising edge of ck(k+2), 80 ps before its window
     for copy in COPIES:
@@ -92,13 +94,14 @@ def sources(bits, vdd):
 
 
 def code_pins(taps):
-    pins = []
-    for copy, tap in zip(("pre", "main", "post"), taps):
-        if abs(tap) >= 2 ** CODE_WIDTHS[copy]:
+    """Code inputs of tx_driver (main, pre, post, least significant bit first) tied to the rails."""
+    pins = {}
+    for copy, tap in zip(TAP_ORDER, taps):
+        width = CODE_WIDTHS[copy]
+        if abs(tap) >= 2 ** width:
             raise MeasureError("%s tap %d is out of range" % (copy, tap))
-        pins.append(" ".join("vbench" if (abs(tap) >> bit) & 1 else "0" for bit in range(CODE_WIDTHS[copy])))
-    pre, main, post = pins
-    return "%s %s %s" % (main, pre, post)
+        pins[copy] = " ".join("vbench" if (abs(tap) >> bit) & 1 else "0" for bit in range(width))
+    return " ".join(pins[copy] for copy in COPIES)
 
 
 def deck(corner, taps, bits, waves):
@@ -137,9 +140,10 @@ tran 0.5p %(stop)g 0 %(step)g
 %(probes)s.endc
 .end
 """ % dict(corner=corner.name, taps=" ".join("%d" % tap for tap in taps), includes=corner.includes(),
-           cells=spice.kit_cells([CLOCK_BUFFER]) + spice.kit_schematics([DATA_BUFFER]), options=OPTIONS, vdd=corner.vdd,
-           supplies=supplies, iref=IREF, stimulus=stimulus, serialisers="\n".join(serialisers),
-           codes=code_pins(taps), channel=CHANNEL_OHMS, stop=stop, step=MAX_STEP, probes=probes)
+           cells=spice.kit_cells([CLOCK_BUFFER]) + spice.kit_schematics([DATA_BUFFER]),
+           options=OPTIONS, vdd=corner.vdd, supplies=supplies, iref=IREF, stimulus=stimulus,
+           serialisers="\n".join(serialisers), codes=code_pins(taps), channel=CHANNEL_OHMS,
+           stop=stop, step=MAX_STEP, probes=probes)
 
 
 def check_waves(time, waves):
@@ -291,9 +295,10 @@ def main():
         for copy in COPIES:
             result = run[copy]
             results[(taps, copy)] = result
-            print("# taps %d %d %d, %s: swing %.1f mV, edge %.2f ps, power %.0f uW, %d errors, delay %.1f ps, "
-                  "%d edges" % (taps + (copy, 1e3 * result["swing"], 1e12 * result["edge"], 1e6 * result["power"],
-                                        result["errors"], 1e12 * result["delay"], result["transitions"])))
+            print("# taps %d %d %d, %s: swing %.1f mV, edge %.2f ps, power %.0f uW, %d errors, "
+                  "delay %.1f ps, %d edges"
+                  % (taps + (copy, 1e3 * result["swing"], 1e12 * result["edge"], 1e6 * result["power"],
+                             result["errors"], 1e12 * result["delay"], result["transitions"])))
     for name, value in combine(results).items():
         print("%s = %.4g" % (name, value))
 

@@ -245,9 +245,37 @@ def mean_power(time, current, vdd, begin, end):
         raise SimulationError("power window %.1f to %.1f ps lies outside the waveform (%.1f to %.1f ps)"
                               % (begin * 1e12, end * 1e12, time[0] * 1e12, time[-1] * 1e12))
     inside = (time > begin) & (time < end)
-    t = np.concatenate(([begin], time[inside], [end]))
-    i = np.concatenate(([np.interp(begin, time, current)], current[inside], [np.interp(end, time, current)]))
-    power = -vdd * np.sum(np.diff(t) * (i[1:] + i[:-1]) / 2) / (end - begin)
+    times = np.concatenate(([begin], time[inside], [end]))
+    currents = np.concatenate(([np.interp(begin, time, current)], current[inside],
+                               [np.interp(end, time, current)]))
+    power = -vdd * np.trapezoid(currents, times) / (end - begin)
     if not np.isfinite(power) or power <= 0:
         raise SimulationError("supply power %r is not positive" % power)
     return power
+
+
+def initial_conditions(values):
+    """An .ic line setting each named net to its value in volts."""
+    if not values:
+        raise SimulationError("no initial conditions given")
+    return ".ic %s\n" % " ".join("v(%s)=%.6g" % (node, value) for node, value in sorted(values.items()))
+
+
+def bias_point(corner, folder, iref, name="bias_point"):
+    """Operating point of the bias block alone on the bench reference, as {net: volts}.
+
+    Benches that start their transient from zero (uic) preset the block's nets
+    with these, because its decoupling would otherwise take about 20 ns to charge.
+    """
+    nodes = ("iref", "vbn", "vbs")
+    deck = ("bias operating point at %s\n%svsupply vdd 0 %g\niref vdd iref %g\n"
+            "Xbias iref vbn vbs vdd 0 bias\n.control\nop\n%sprint %s\n.endc\n.end\n"
+            % (corner.name, corner.includes(), corner.vdd, iref,
+               "".join("let bias_%s = v(%s)\n" % (node, node) for node in nodes),
+               " ".join("bias_" + node for node in nodes)))
+    values = run(deck, folder, name, expect=["bias_" + node for node in nodes])
+    point = {node: values["bias_" + node] for node in nodes}
+    for node, value in point.items():
+        if not 0 < value < corner.vdd:
+            raise SimulationError("bias %s sits at %.4g V, outside the supply" % (node, value))
+    return point

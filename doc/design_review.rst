@@ -62,7 +62,7 @@ A covering test marked pending is not built yet. It is listed in ``signoff/pendi
    * - M3
      - Triode switches for 8 mA put 30 to 40 fF of drain on each output against 44 fF available at ss.
      - minor
-     - Driver capacitance budgeted at 40 fF per side.
+     - Driver capacitance budgeted at 40 fF per side. The first cut has 44 to 58 fF per side over the corners (bench ``driver``), over that budget, and meets the return-loss row with 8.19 dB at ss_cold.
      - bench ``return_loss`` (row return_loss) and the output capacitance printed by bench ``driver``
    * - M4
      - The strobe is synchronous with the clocks, so filter ripple is a fixed offset that chopping keeps.

@@ -36,8 +36,32 @@ Copy error of vbs
 Drain-voltage error of the units
    A single 25-fin unit changed its current by 3.3% as its drain moved from 0.45 to 0.6 V. Two 49-fin devices in series cut that to 1.9%, and the unit stays within -2.1% and +1.6% of 250 uA at every corner.
 
+Driver operating point with the serialiser loads as sources
+   With the gate sources at the serialiser's own load resistance (144 and 288 ohm), the default solver lost the operating point at single code settings (main 7 at ff_cold, main 29 at tt) with iref at nan, and once returned vbn at 3.0 V. The driver decks run with KLU, which matched the default solver to 3e-8 V wherever both converged.
+
 Compression at full code (open)
    At 32 units and the slow corners the tail sits near 0.15 V, where a device with its gate at vbn leaves saturation and the units lose current (18% at ss_hot). A replica-bias loop that raises the unit gates is needed and is not built.
+
+16:4 stage
+----------
+
+No operating point
+   The dynamic nodes of the TSPC flip-flops float while the clocks are static, so the block's own bench ran for minutes and ended with NaN or "timestep too small", and ``rshunt`` helped only sometimes. The block bench starts its transient with ``uic`` and lets reset set the state in the first frames. The lane bench, whose operating point converged at every corner with ``rshunt`` and KLU, keeps its operating point.
+
+Retimer delay too long and uneven
+   With 1-fin TSPC stages the retimer's clock-to-output delay was 27.6 to 47 ps at tt, because the rising output takes two internal stages and the true output had an extra inverter. Stage 2 is 4 fins, stage 3 is 5 and 3 fins and the drivers are sized, which gives 23.5 to 24.4 ps at tt.
+
+Output dip of the TSPC stage
+   With a 1-fin second stage a held-high output dropped to 0.24 V on a rising clock edge. The second stage is 4 fins and the third stage pull-up 2 fins, which stops the dip at about 0.46 V.
+
+Setup push-out at ss_hot
+   With the select launched 120 ps ahead, the pre and post paths through the polarity stage kept only 26.5 ps, and the retimer delay grew to 50 ps. Each lane's select is launched one frame ahead on its own retimer clock with matched delay stages, and the retimer's first stage has 2-fin pull-ups.
+
+Device count
+   The first cut latched all four groups in every lane (1,090 devices). The groups read before the capture register changes now come straight from it, which leaves 906 devices.
+
+A loadable shift register per lane
+   A 4-bit shift register on one edge per lane changes its D input one clock-to-output delay (about 20 ps) after the edge, which misses the 30 ps hold rule. The lanes use holding latches for the late groups and a 4:1 select switched by a state launched on the lane's own retimer clock one frame ahead.
 
 Serialiser
 ----------

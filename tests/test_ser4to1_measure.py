@@ -128,8 +128,9 @@ class Stimulus(unittest.TestCase):
 
     def test_code_pins_in_driver_port_order(self):
         # main 22 = 10110, pre 0, post 10 = 1010, least significant bit first
-        self.assertEqual(code_pins((0, 22, -10)).split(),
-                         ["0", "vbench", "vbench", "0", "vbench", "0", "0", "0", "0", "vbench", "0", "vbench"])
+        main = ["0", "vbench", "vbench", "0", "vbench"]
+        post = ["0", "vbench", "0", "vbench"]
+        self.assertEqual(code_pins((0, 22, -10)).split(), main + ["0", "0", "0"] + post)
         self.assertEqual(code_pins((-4, 20, -8)).split()[5:8], ["0", "0", "vbench"])
 
     def test_code_out_of_range_fails(self):
