@@ -53,8 +53,8 @@ class Corner:
         self.cwire = float(env.get("SIGNOFF_CWIRE", "0.15e-15"))
         self.seed = env.get("SIGNOFF_SEED") or ""
 
-    def includes(self):
-        return ".include %s\n.include %s\n" % (self.header, self.netlist)
+    def includes(self, netlist=None):
+        return ".include %s\n.include %s\n" % (self.header, self.netlist if netlist is None else netlist)
 
 
 def cpu_seconds():
