@@ -38,10 +38,11 @@ pending:
 
 test: lint unit signoff pending
 
-# eye, bathtub and training from the last signoff run
+# eye, bathtub and training from the last signoff run; make duty-loop draws the duty settling
 plots: channel
 	python -m channel.plot_loss
 	python -m bench.plot_eye
+	python -m bench.plot_eye --worst
 	python -m model.plot_bathtub
 	python -m verif.plot_training
 
@@ -76,6 +77,48 @@ lane-corners: channel
 
 blocks: setup
 	signoff sim $(CONFIG) ser16to4 ser4to1 driver return_loss clk_buf --corner $(CORNERS) --out build/blocks
+
+# block benches at the corners crossed within the specification's ranges, kept out of CI
+# by a configuration of their own outside signoff/
+CROSSED := crossed/pintrel_crossed.toml
+
+.PHONY: crossed-corners
+crossed-corners: setup
+	signoff sim $(CROSSED) ser16to4 ser4to1 driver return_loss clk_buf duty -j 2 --out build/crossed
+
+# level ratio over the mismatch seeds, SEED_JOBS seeds at a time with their corners side by side
+SEEDS := 1 2 3 4 5 6 7 8
+SEED_CORNERS := ss_hot,ss_cold
+SEED_JOBS := 2
+SEED_RUNS := build/level_ratio_seeds
+
+# duty loop of ck0 on transistors at tt, seed 1, at most DUTY_DECISIONS decisions of 110 ns
+DUTY_DECISIONS := 24
+DUTY_LOOP_RUNS := build/duty_loop
+
+.PHONY: duty-loop
+duty-loop: setup
+	signoff sim $(CONFIG) duty_loop --corner tt -D duty_decisions=$(DUTY_DECISIONS) --out $(DUTY_LOOP_RUNS)
+	python -m bench.plot_duty_settling $(DUTY_LOOP_RUNS)
+
+.PHONY: level-ratio-seeds
+# a seed that fails goes on to the table as a failure, and the generator then fails the target
+level-ratio-seeds: channel
+	rm -rf $(SEED_RUNS)
+	-printf '%s\n' $(SEEDS) | xargs -P $(SEED_JOBS) -I{} signoff sim $(CONFIG) lane_seed --corner $(SEED_CORNERS) -D lane_seed={} -j 2 --out $(SEED_RUNS)/seed{}
+	python -m bench.level_ratio_seeds $(SEED_RUNS) --seeds $(SEEDS) --corners $(SEED_CORNERS)
+
+# every wire load doubled at tt and the slow corners, against the last signoff run; a bench that is
+# missing or fails goes on to the table as not run or failed, and the generator then fails the target
+WIRE_LOAD := 2
+WIRE_LOAD_BENCHES := lane model ser16to4 ser4to1 driver return_loss duty
+WIRE_LOAD_RUN := build/wire_loads
+
+.PHONY: wire-loads
+wire-loads: channel
+	rm -rf $(WIRE_LOAD_RUN)
+	-PINTREL_WIRE_LOAD=$(WIRE_LOAD) signoff sim $(CONFIG) $$(python -m bench.wire_loads --configured $(WIRE_LOAD_BENCHES)) --corner tt,ss_hot,ss_cold --out $(WIRE_LOAD_RUN)
+	python -m bench.wire_loads --doubled $(WIRE_LOAD_RUN) --factor $(WIRE_LOAD)
 
 clean:
 	rm -rf build

@@ -4,26 +4,30 @@
 .subckt clk_buf ckin ckout dcc0 dcc1 dcc2 dcc3 dcc4 dcc5 vdd vss
 
 * set path, rising edge of ckout
-* a half-scale copy of the reset path at code 0, so that code 0 stays neutral over corners
-Nset_up set_ramp ckin vdd vdd pmos_lvt l=21n nfin=8 asej={fin_area(8)} adej={fin_area(8)} psej={fin_perimeter(8)} pdej={fin_perimeter(8)}
-Nset_down set_drain ckin vss vss nmos_lvt l=21n nfin=8 asej={fin_area(8)} adej={fin_area(8)} psej={fin_perimeter(8)} pdej={fin_perimeter(8)}
-Rset set_ramp set_drain {6200*rscale}
-Nset_load_on vss set_ramp vss vss nmos_lvt l=21n nfin=64 asej={fin_area(64)} adej={fin_area(64)} psej={fin_perimeter(64)} pdej={fin_perimeter(64)}
-Nset_load_off vdd set_ramp vdd vss nmos_lvt l=21n nfin=64 asej={fin_area(64)} adej={fin_area(64)} psej={fin_perimeter(64)} pdej={fin_perimeter(64)}
-* same pull-up as the reset gate, so that both ramps trip at one level
-Nset_trip_pa set_stack vss vdd vdd pmos_lvt l=21n nfin=10 asej={fin_area(10)} adej={fin_area(10)} psej={fin_perimeter(10)} pdej={fin_perimeter(10)}
-Nset_trip_pb set_stack vss vdd vdd pmos_lvt l=21n nfin=10 asej={fin_area(10)} adej={fin_area(10)} psej={fin_perimeter(10)} pdej={fin_perimeter(10)}
-Nset_trip_pc set_p set_ramp set_stack vdd pmos_lvt l=21n nfin=10 asej={fin_area(10)} adej={fin_area(10)} psej={fin_perimeter(10)} pdej={fin_perimeter(10)}
-Nset_trip_n set_p set_ramp vss vss nmos_lvt l=21n nfin=5 asej={fin_area(5)} adej={fin_area(5)} psej={fin_perimeter(5)} pdej={fin_perimeter(5)}
-Nset_inv_p set_n set_p vdd vdd pmos_lvt l=21n nfin=6 asej={fin_area(6)} adej={fin_area(6)} psej={fin_perimeter(6)} pdej={fin_perimeter(6)}
-Nset_inv_n set_n set_p vss vss nmos_lvt l=21n nfin=5 asej={fin_area(5)} adej={fin_area(5)} psej={fin_perimeter(5)} pdej={fin_perimeter(5)}
+* an RC ramp like the reset path's, so that code 0 stays neutral over corners. the trip gate's
+* own input is most of the ramp's load, and the resistor sets the delay to match code 0.
+Nset_up set_ramp ckin vdd vdd pmos_lvt l=21n nfin=16 asej={fin_area(16)} adej={fin_area(16)} psej={fin_perimeter(16)} pdej={fin_perimeter(16)}
+Nset_down set_drain ckin vss vss nmos_lvt l=21n nfin=16 asej={fin_area(16)} adej={fin_area(16)} psej={fin_perimeter(16)} pdej={fin_perimeter(16)}
+Rset set_ramp set_drain {3360*rscale}
+Nset_load_on vss set_ramp vss vss nmos_lvt l=21n nfin=4 asej={fin_area(4)} adej={fin_area(4)} psej={fin_perimeter(4)} pdej={fin_perimeter(4)}
+Nset_load_off vdd set_ramp vdd vss nmos_lvt l=21n nfin=4 asej={fin_area(4)} adej={fin_area(4)} psej={fin_perimeter(4)} pdej={fin_perimeter(4)}
+* the reset gate's ratios at 16 times its fins, so that both ramps trip at one level. the slow ramp
+* turns each threshold offset here into rising-edge skew, which nothing corrects.
+Nset_trip_pa set_stack vss vdd vdd pmos_lvt l=21n nfin=160 asej={fin_area(160)} adej={fin_area(160)} psej={fin_perimeter(160)} pdej={fin_perimeter(160)}
+Nset_trip_pb set_stack vss vdd vdd pmos_lvt l=21n nfin=160 asej={fin_area(160)} adej={fin_area(160)} psej={fin_perimeter(160)} pdej={fin_perimeter(160)}
+Nset_trip_pc set_p set_ramp set_stack vdd pmos_lvt l=21n nfin=160 asej={fin_area(160)} adej={fin_area(160)} psej={fin_perimeter(160)} pdej={fin_perimeter(160)}
+Nset_trip_n set_p set_ramp vss vss nmos_lvt l=21n nfin=80 asej={fin_area(80)} adej={fin_area(80)} psej={fin_perimeter(80)} pdej={fin_perimeter(80)}
+Nset_inv_p set_n set_p vdd vdd pmos_lvt l=21n nfin=36 asej={fin_area(36)} adej={fin_area(36)} psej={fin_perimeter(36)} pdej={fin_perimeter(36)}
+Nset_inv_n set_n set_p vss vss nmos_lvt l=21n nfin=30 asej={fin_area(30)} adej={fin_area(30)} psej={fin_perimeter(30)} pdej={fin_perimeter(30)}
 
 * reset path, falling edge of ckout
 Nreset_inv_p reset_in ckin vdd vdd pmos_lvt l=21n nfin=10 asej={fin_area(10)} adej={fin_area(10)} psej={fin_perimeter(10)} pdej={fin_perimeter(10)}
 Nreset_inv_n reset_in ckin vss vss nmos_lvt l=21n nfin=8 asej={fin_area(8)} adej={fin_area(8)} psej={fin_perimeter(8)} pdej={fin_perimeter(8)}
 Nreset_up reset_ramp reset_in vdd vdd pmos_lvt l=21n nfin=16 asej={fin_area(16)} adej={fin_area(16)} psej={fin_perimeter(16)} pdej={fin_perimeter(16)}
 Nreset_down reset_drain reset_in vss vss nmos_lvt l=21n nfin=16 asej={fin_area(16)} adej={fin_area(16)} psej={fin_perimeter(16)} pdej={fin_perimeter(16)}
-Rreset reset_ramp reset_drain {3100*rscale}  $ sets the code step with the dac fins
+* the step follows the resistor, and over the crossed corners it spans 1.96 to 1 against the
+* 2 to 1 of its limits, so the value centres that span between 0.3 and 0.6 ps
+Rreset reset_ramp reset_drain {2960*rscale}  $ sets the code step with the dac fins
 
 * duty code dac
 * nmos varactors with source and drain on a control line, enabled when the line is low.

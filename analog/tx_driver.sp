@@ -18,9 +18,11 @@ Npass gate code_b vbn vdd pmos_lvt l=21n nfin=1 asej={fin_area(1)} adej={fin_are
 Nclamp gate code_b vss vss nmos_lvt l=21n nfin=1 asej={fin_area(1)} adej={fin_area(1)} psej={fin_perimeter(1)} pdej={fin_perimeter(1)}
 
 * tail
-* two 49-fin devices in series pull less with drain voltage than one 25-fin device
-Ntop tail gate mid vss nmos_lvt l=21n nfin={49*weight} asej={fin_area(49*weight)} adej={fin_area(49*weight)} psej={fin_perimeter(49*weight)} pdej={fin_perimeter(49*weight)}
-Nbottom mid gate vss vss nmos_lvt l=21n nfin={49*weight} asej={fin_area(49*weight)} adej={fin_area(49*weight)} psej={fin_perimeter(49*weight)} pdej={fin_perimeter(49*weight)}
+* two devices in series pull less with drain voltage than one
+* at 2.4 uA a fin the stack stays nearer saturation on the 0.13 to 0.15 V tail of ss_hot, where
+* 49-fin devices lost 6.6% at full code
+Ntop tail gate mid vss nmos_lvt l=21n nfin={105*weight} asej={fin_area(105*weight)} adej={fin_area(105*weight)} psej={fin_perimeter(105*weight)} pdej={fin_perimeter(105*weight)}
+Nbottom mid gate vss vss nmos_lvt l=21n nfin={105*weight} asej={fin_area(105*weight)} adej={fin_area(105*weight)} psej={fin_perimeter(105*weight)} pdej={fin_perimeter(105*weight)}
 
 * wire load
 Cw_tail tail vss {cwire}

@@ -5,13 +5,16 @@
 + main0 main1 main2 main3 main4 pre0 pre1 pre2 post0 post1 post2 post3 pre_neg post_neg
 + dcc0_0 dcc0_1 dcc0_2 dcc0_3 dcc0_4 dcc0_5 dcc1_0 dcc1_1 dcc1_2 dcc1_3 dcc1_4 dcc1_5
 + dcc2_0 dcc2_1 dcc2_2 dcc2_3 dcc2_4 dcc2_5 dcc3_0 dcc3_1 dcc3_2 dcc3_3 dcc3_4 dcc3_5
-+ txp txn
++ ds_sel0 ds_sel1 ds_chop ds_strobe ds_out txp txn
 
 * quarter-rate clocks
 Xclock0 ck0 cko0 dcc0_0 dcc0_1 dcc0_2 dcc0_3 dcc0_4 dcc0_5 vdd vss clk_buf
 Xclock1 ck90 cko90 dcc1_0 dcc1_1 dcc1_2 dcc1_3 dcc1_4 dcc1_5 vdd vss clk_buf
 Xclock2 ck180 cko180 dcc2_0 dcc2_1 dcc2_2 dcc2_3 dcc2_4 dcc2_5 vdd vss clk_buf
 Xclock3 ck270 cko270 dcc3_0 dcc3_1 dcc3_2 dcc3_3 dcc3_4 dcc3_5 vdd vss clk_buf
+
+* duty sensor on the clocks at the main serialiser's inputs
+Xsense cko0 cko90 cko180 cko270 ds_sel0 ds_sel1 ds_chop ds_strobe ds_out vdd vss duty_sensor
 
 * 16:4 with main, pre and post copies
 Xser16 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 cko0 cko90 cko180 cko270

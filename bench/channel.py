@@ -1,8 +1,9 @@
-"""Channel bench: differential insertion loss and the transient pulse against the inverse FFT of S21."""
+"""Channel bench: loss of both modes, mode conversion, and the transient pulse against the inverse FFT of Sdd21."""
 
 import os
 import sys
 from pathlib import Path
+from typing import NamedTuple
 
 import numpy as np
 
@@ -22,9 +23,21 @@ PULSE_START = 20e-12
 TRAN_STOP = 8e-9
 TRAN_STEP = 0.5e-12
 
+# an exactly symmetric pair converts only rounding error, which is printed as this floor
+CONVERSION_FLOOR_DB = -200.0
+
 
 class MeasureError(ValueError):
     pass
+
+
+class Run(NamedTuple):
+    freq: np.ndarray
+    sdd21: np.ndarray
+    scd21: np.ndarray
+    scc21: np.ndarray
+    time: np.ndarray
+    volts: np.ndarray
 
 
 def pulse_source(sign):
@@ -53,7 +66,11 @@ def deck(include, subckt, extra_includes=()):
         "rln outn 0 50",
         ".control",
         "ac lin %d 0 %g" % (AC_POINTS, AC_STOP),
-        "wrdata channel_ac.txt real(v(outp)-v(outn)) imag(v(outp)-v(outn))",
+        "wrdata channel_ac.txt real(v(outp)-v(outn)) imag(v(outp)-v(outn))"
+        " real(v(outp)+v(outn)) imag(v(outp)+v(outn))",
+        "alter vn acphase = 0",
+        "ac lin %d 0 %g" % (AC_POINTS, AC_STOP),
+        "wrdata channel_cm.txt real(v(outp)+v(outn)) imag(v(outp)+v(outn))",
         "tran %g %g 0 %g" % (TRAN_STEP, TRAN_STOP, TRAN_STEP),
         "wrdata channel_tran.txt v(outp)-v(outn)",
         ".endc",
@@ -63,26 +80,32 @@ def deck(include, subckt, extra_includes=()):
 
 
 def simulate(folder, include=None, subckt="backplane", extra_includes=()):
-    """Runs the channel between 50 ohm ports; returns (freq, sdd21) and (time, far-end volts)."""
+    """Runs the channel between 50 ohm ports: mixed-mode S21 from two ac sweeps, and the far-end pulse."""
     folder = Path(folder)
     include = Path(include or CHANNEL)
     if not include.is_file():
         raise spice.SimulationError("missing %s" % include)
-    for path in (folder / "channel_ac.txt", folder / "channel_tran.txt"):
+    outputs = [folder / name for name in ("channel_ac.txt", "channel_cm.txt", "channel_tran.txt")]
+    for path in outputs:
         if path.exists():
             path.unlink()
     spice.run(deck(include.resolve(), subckt, extra_includes), folder, "channel")
 
-    freq, (real, imag) = spice.read_wrdata(folder / "channel_ac.txt", 2)
-    if len(freq) != AC_POINTS:
-        raise spice.SimulationError("ac gave %d points, expected %d" % (len(freq), AC_POINTS))
-    time, (volts,) = spice.read_wrdata(folder / "channel_tran.txt", 1)
+    freq, (diff_real, diff_imag, sum_real, sum_imag) = spice.read_wrdata(outputs[0], 4)
+    common_freq, (common_real, common_imag) = spice.read_wrdata(outputs[1], 2)
+    for sweep in (freq, common_freq):
+        if len(sweep) != AC_POINTS:
+            raise spice.SimulationError("ac gave %d points, expected %d" % (len(sweep), AC_POINTS))
+    if not np.array_equal(freq, common_freq):
+        raise spice.SimulationError("the two ac sweeps have different frequencies")
+    time, (volts,) = spice.read_wrdata(outputs[2], 1)
     if time[-1] < TRAN_STOP * 0.999:
         raise spice.SimulationError("transient stopped at %g s" % time[-1])
 
-    # a matched load takes half of the source, so Sdd21 is twice the far end over the source
-    sdd21 = 2 * (real + 1j * imag) / PULSE_VOLTS
-    return (freq, sdd21), (time, volts)
+    # a matched load takes half of each source, so a mode's S21 is twice the far-end difference or sum
+    scale = 2 / PULSE_VOLTS
+    return Run(freq, scale * (diff_real + 1j * diff_imag), scale * (sum_real + 1j * sum_imag),
+               scale * (common_real + 1j * common_imag), time, volts)
 
 
 def check_spectrum(freq, response):
@@ -105,6 +128,17 @@ def loss_db(freq, response, at):
     if not freq[0] <= at <= freq[-1]:
         raise MeasureError("%g Hz lies outside the sweep" % at)
     return -20 * np.log10(np.interp(at, freq, np.abs(response)))
+
+
+def conversion_db(freq, response, at, floor=CONVERSION_FLOOR_DB):
+    """Mode conversion in dB at `at`, never below `floor`."""
+    freq, response, _ = check_spectrum(freq, response)
+    if not freq[0] <= at <= freq[-1]:
+        raise MeasureError("%g Hz lies outside the sweep" % at)
+    magnitude = np.interp(at, freq, np.abs(response))
+    if magnitude <= 10 ** (floor / 20):
+        return floor
+    return 20 * np.log10(magnitude)
 
 
 def pulse_spectrum(freq):
@@ -145,12 +179,14 @@ def pulse_error_pct(time, volts, ref_time, ref_volts):
 
 
 def measure(folder, include=None, subckt="backplane", extra_includes=()):
-    (freq, sdd21), (time, volts) = simulate(folder, include, subckt, extra_includes)
-    ref_time, ref_volts = reference_pulse(freq, sdd21)
+    run = simulate(folder, include, subckt, extra_includes)
+    ref_time, ref_volts = reference_pulse(run.freq, run.sdd21)
     return {
-        "loss_12g5_db": loss_db(freq, sdd21, 12.5e9),
-        "loss_6g25_db": loss_db(freq, sdd21, 6.25e9),
-        "pulse_error_pct": pulse_error_pct(time, volts, ref_time, ref_volts),
+        "loss_12g5_db": loss_db(run.freq, run.sdd21, 12.5e9),
+        "loss_6g25_db": loss_db(run.freq, run.sdd21, 6.25e9),
+        "pulse_error_pct": pulse_error_pct(run.time, run.volts, ref_time, ref_volts),
+        "cm_loss_db": loss_db(run.freq, run.scc21, 12.5e9),
+        "mode_conversion_db": conversion_db(run.freq, run.scd21, 12.5e9),
     }
 
 

@@ -10,7 +10,10 @@ PERIOD = 160e-12
 UI = PERIOD / 4
 EDGE = 10e-12
 START = 20e-12
-CYCLES = 5
+
+# the high time, delay and edges of the second cycle agree with those of the fifth within
+# 0.01 ps at tt and ss_hot, so two cycles are measured after one
+CYCLES = 3
 
 # steps of 1 ps here and 2 ps in the clock-pin run moved no row's figure by more than
 # 0.1 ps from 0.5 and 1 ps at tt and ss_hot, and cut the CPU time by about a fifth
@@ -23,10 +26,11 @@ IREF = 50e-6
 # every measured instance drives the ck0 pins of its own main, pre and post serialisers
 SERIALISERS = (("main", 2), ("pre", 1), ("post", 1))
 
-# ser16to4 clock-pin run: reset, start-up to frame 5 and one turn of the divider
+# ser16to4 clock-pin run: reset and one turn of the divider. the charge of every pin edge
+# repeats from one turn to the next from the fourth period on, at tt and ss_hot
 PIN_BUFFER = "BUFx12f_ASAP7_75t_R"
 PIN_RESET = 1.5 * PERIOD
-PIN_FIRST = 7 * PERIOD
+PIN_FIRST = 4 * PERIOD
 PIN_FRAMES = 4
 PIN_STEP = 2e-12
 PIN_WORD = 0x9D2B
@@ -122,8 +126,8 @@ def read_waves(path, columns):
 
 
 def source(vdd, phase=0, name="source"):
-    stop = START + (CYCLES + 0.5) * PERIOD
-    return spice.clock_pwl(name, name, START + EDGE / 2 + phase * UI, PERIOD, stop, vdd, EDGE)
+    # no PWL breakpoints, each of which cuts the time step at every edge
+    return spice.smooth_clock(name, name, START + EDGE / 2 + phase * UI, PERIOD, vdd, EDGE)
 
 
 def edge_capacitance(time, voltage, current, vdd, start):
@@ -164,7 +168,7 @@ def pin_deck(corner, waves):
     # phases through 0 V sources that read the pin currents
     for index, phase in enumerate(PHASES):
         name = phase + "_src"
-        lines.append(spice.clock_pwl(name, name, START + index * UI, PERIOD, stop, vdd).rstrip())
+        lines.append(spice.smooth_clock(name, name, START + index * UI, PERIOD, vdd).rstrip())
         lines.append("xbuf_%s 0 bench %s %s_buf %s" % (phase, name, phase, PIN_BUFFER))
         lines.append("vsense_%s %s_buf %s 0" % (phase, phase, phase))
     lines.append(spice.pwl("rst_src", "rst_src", 1, [PIN_RESET], [0], vdd).rstrip())
@@ -189,7 +193,7 @@ def pin_load(path, vdd, start=PIN_FIRST):
 
 
 def deck(corner, waves, clock_load, bias):
-    lines = ["clk_buf duty code sweep", corner.includes(), spice.kit_cells([DRIVER])]
+    lines = ["clk_buf duty code sweep", corner.includes(), spice.kit_schematics([DRIVER])]
     lines.append("vbench bench 0 %.6g" % corner.vdd)
     lines.append("vphases phases 0 %.6g" % corner.vdd)
     lines.append("vserial serial 0 %.6g" % corner.vdd)
@@ -224,6 +228,9 @@ def deck(corner, waves, clock_load, bias):
         # ser16to4 clock pins as the capacitance measured on a real one at this corner
         for node in clocks:
             lines.append("cpins_%s %s 0 %.6g" % (node, node, clock_load))
+        # idle duty sensor, phase 0 selected as while data flow, ds_out into a kit cell
+        lines.append("xsense%d out%d 0 0 0 0 0 0 0 sense%d serial 0 duty_sensor" % (index, index, index))
+        lines.append("xsync%d 0 bench sense%d sync%d %s" % (index, index, index, DRIVER))
 
     # uic skips the operating point, which these devices reach only through gmin stepping with
     # singular-matrix warnings; the first cycles are left out of every figure

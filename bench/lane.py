@@ -3,12 +3,14 @@
 import argparse
 import json
 import math
+import re
 import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 from bench import measure, spice, unit_pulse
+from bench.mismatch import mismatch_includes
 from bench.unit_pulse import CLOCK_BUFFER, DATA_BUFFER, FRAME, IREF, PHASES, UI
 from model.bathtub import write_bathtub
 from model.link import Link, Taps
@@ -42,7 +44,10 @@ BER = 1e-12
 MODEL_BITS = 100_000
 MODEL_SEED = 1
 
+MISMATCH_SEEDS = 8
+
 TRAINING_TIMEOUT = 1800
+RESET_TAPS = spice.ROOT / "rtl" / "reset_taps.svh"
 
 # 2 ps moves no eye figure by more than 0.1% from 1 ps at tt and takes a third fewer
 # iterations, while 4 ps doubles the iterations a step
@@ -52,8 +57,15 @@ MAX_STEP = 2e-12
 # the serialisers float with the clocks static, which stops the operating point without
 # a shunt. With 1e9 ohm gmin stepping, source stepping and the pseudo-transient all
 # failed at ss_cold; with 1e8 dynamic gmin stepping converges at all five corners. The
-# shunts carry 17.6 uA in all at tt against the lane's 7.8 mA.
-OPTIONS = ".option rshunt=1e8 pivrel=1e-2 klu\n"
+# shunts carry 17.6 uA in all at tt against the lane's 7.8 mA. With the duty sensor in
+# the lane every stepping method failed again at ss_hot, and failed or passed with small
+# changes of clk_buf or the sensor; a pivot threshold of 1e-3 converged at all five corners
+# and with the wire loads doubled at ss_hot.
+OPTIONS = ".option rshunt=1e8 pivrel=1e-3 klu\n"
+
+# the duty sensor's output latch holds either state while the strobe is low, so it is
+# started on one side
+SENSOR_START = ".nodeset v(xlane.xsense.high)=0 v(xlane.xsense.high_b)={vdd}\n"
 
 
 class LaneError(RuntimeError):
@@ -66,6 +78,7 @@ class Training:
     trials: int
     fe_offset_mv: float
     best_count: int
+    tap_fail: bool
 
 
 def clock_sources(vdd):
@@ -125,6 +138,9 @@ def tap_settings(pre, main, post):
     for phase in range(4):
         for bit in range(6):
             settings["dcc%d_%d" % (phase, bit)] = 0
+    # the duty sensor is idle while data flow
+    for name in ("ds_sel0", "ds_sel1", "ds_chop", "ds_strobe"):
+        settings[name] = 0
     return settings
 
 
@@ -134,13 +150,14 @@ def lane_ports():
     ports += ["main%d" % bit for bit in range(5)] + ["pre%d" % bit for bit in range(3)]
     ports += ["post%d" % bit for bit in range(4)] + ["pre_neg", "post_neg"]
     ports += ["dcc%d_%d" % (phase, bit) for phase in range(4) for bit in range(6)]
+    ports += ["ds_sel0", "ds_sel1", "ds_chop", "ds_strobe", "ds_out"]
     return ports + ["txp", "txn"]
 
 
-def lane_deck(corner, words, settings, stop):
+def lane_deck(corner, words, settings, stop, includes=None):
     vdd = corner.vdd
     deck = ["* pintrel lane, precoded prbs7 through pads and channel\n",
-            corner.includes(),
+            corner.includes() if includes is None else includes,
             ".include %s\n" % (spice.ROOT / "analog" / "tx_lane.sp"),
             ".include %s\n" % (spice.ROOT / "channel" / "backplane.sp"),
             spice.kit_schematics([CLOCK_BUFFER, DATA_BUFFER]),
@@ -153,10 +170,13 @@ def lane_deck(corner, words, settings, stop):
             data_sources(words, vdd),
             static_nodes(settings),
             "Xlane %s tx_lane\n" % " ".join(lane_ports()),
+            "* ds_out into the logic's synchroniser\n",
+            "Xsync 0 vddb ds_out ds_sync %s\n" % DATA_BUFFER,
             "Xchannel txp txn farp farn backplane\n",
             "* far pad and termination, fixed\n",
             "Cfarp farp 0 150f\nCfarn farn 0 150f\nRterm farp farn 100\n",
             OPTIONS,
+            SENSOR_START,
             ".tran %.3e %.6e 0 %.3e\n" % (MAX_STEP / 2, stop, MAX_STEP),
             ".save v(farp) v(farn) i(Vdd) v(clk_div)\n",
             ".control\nrun\n",
@@ -165,7 +185,7 @@ def lane_deck(corner, words, settings, stop):
     return "".join(deck)
 
 
-def transistor_lane(corner, folder, codes, precoded, delay):
+def transistor_lane(corner, folder, codes, precoded, delay, includes=None):
     """The transistor lane with the given taps, as (time, far-pad volts, supply current, stop, CPU seconds).
 
     delay runs from the opening of a bit's window at the bench clocks to its first
@@ -173,7 +193,7 @@ def transistor_lane(corner, folder, codes, precoded, delay):
     """
     words = precoded.reshape(-1, 16)
     stop = first_frame_time() + len(words) * WORD + delay + SETTLE
-    deck = lane_deck(corner, words, tap_settings(*codes), stop)
+    deck = lane_deck(corner, words, tap_settings(*codes), stop, includes)
     before = spice.cpu_seconds()
     spice.run(deck, folder, "lane", timeout=7200)
     cpu = spice.cpu_seconds() - before
@@ -184,11 +204,30 @@ def transistor_lane(corner, folder, codes, precoded, delay):
     return time, far, supply, stop, cpu
 
 
-def read_training(path):
-    """The taps that the tap search kept, from its result file.
+def read_reset_taps(path=RESET_TAPS):
+    """The taps that the logic holds after reset and restores on tap_fail, from the include of the RTL."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise LaneError("no readable reset taps in %s: %s" % (path, error)) from None
+    values = {}
+    for name in ("pre", "main", "post"):
+        found = re.findall(r"(?m)^localparam int RESET_%s = (-?\d+);$" % name.upper(), text)
+        if len(found) != 1:
+            raise LaneError("%s: RESET_%s is given %d times, not once" % (path, name.upper(), len(found)))
+        values[name] = int(found[0])
+    try:
+        return Taps(**values)
+    except ValueError as error:
+        raise LaneError("%s: %s" % (path, error)) from None
 
-    A search that ended in tap_fail raises LaneError, and so does a file that is
-    not a whole search or whose taps are not a trial of its least count.
+
+def read_training(path, reset_taps=RESET_TAPS):
+    """The taps that the logic holds after the tap search, from its result file.
+
+    A search that ended in tap_fail must hold the reset taps. Otherwise its taps must
+    be a trial of its least count. A file that is not a whole search raises LaneError.
     """
     path = Path(path)
     try:
@@ -209,8 +248,6 @@ def read_training(path):
         raise LaneError("%s lists no trials" % path)
     if not isinstance(result.get("tap_fail"), bool):
         raise LaneError("%s: tap_fail is %r, not true or false" % (path, result.get("tap_fail")))
-    if result["tap_fail"]:
-        raise LaneError("the tap search ended in tap_fail after %d trials" % len(trials))
 
     tried = []
     for number, trial in enumerate(trials, 1):
@@ -233,10 +270,16 @@ def read_training(path):
     if taps.main < 1 or taps.units > BUDGET:
         raise LaneError("%s: taps %s are outside the driver's %d units" % (path, taps, BUDGET))
 
-    # the search keeps the trial of least count, so its taps must be one of those
-    if (taps.pre, taps.main, taps.post) not in [trial[1:4] for trial in tried if trial[4] == least]:
+    # a failed search restores the reset taps, and any other keeps a trial of least count
+    if result["tap_fail"]:
+        reset = read_reset_taps(reset_taps)
+        if taps != reset:
+            raise LaneError("%s: the search ended in tap_fail with taps %s, not the reset taps %s"
+                            % (path, taps, reset))
+    elif (taps.pre, taps.main, taps.post) not in [trial[1:4] for trial in tried if trial[4] == least]:
         raise LaneError("%s: taps %s are no trial of the least count, %d" % (path, taps, least))
-    return Training(taps=taps, trials=len(tried), fe_offset_mv=float(offset), best_count=least)
+    return Training(taps=taps, trials=len(tried), fe_offset_mv=float(offset), best_count=least,
+                    tap_fail=result["tap_fail"])
 
 
 def train(pulse_path, folder):
@@ -266,10 +309,26 @@ def show(name, form, value):
     return line
 
 
+def mismatch_seed(text):
+    """The --seed option: a whole number from 1 to MISMATCH_SEEDS."""
+    try:
+        seed = int(text)
+    except ValueError:
+        seed = None
+    if seed is None or not 1 <= seed <= MISMATCH_SEEDS:
+        raise argparse.ArgumentTypeError("a mismatch seed is a whole number from 1 to %d, not %r"
+                                         % (MISMATCH_SEEDS, text))
+    return seed
+
+
 def main():
     parser = argparse.ArgumentParser(description="bench lane, or bench model with --model, at the corner of signoff")
     parser.add_argument("--model", action="store_true", help="stop after the model, as bench model")
+    parser.add_argument("--seed", type=mismatch_seed,
+                        help="draw the threshold mismatch of this seed in the transistor lane")
     arguments = parser.parse_args()
+    if arguments.model and arguments.seed is not None:
+        parser.error("--seed draws mismatch in the transistor lane, which --model does not run")
     bench = "model" if arguments.model else "lane"
     prefix = "" if arguments.model else "model_"
 
@@ -278,7 +337,11 @@ def main():
     touchstone = spice.ROOT / "build" / "channel" / "backplane.s4p"
     if not touchstone.is_file():
         raise LaneError("missing %s; run 'make channel'" % touchstone)
-    run = "bench %s at %s (python3 -m bench.lane%s)" % (bench, corner.name, " --model" if arguments.model else "")
+    options = " --model" if arguments.model else ""
+    if arguments.seed is not None:
+        options = " --seed %d" % arguments.seed
+        show("mismatch_seed", "%d", arguments.seed)
+    run = "bench %s at %s (python3 -m bench.lane%s)" % (bench, corner.name, options)
 
     # unit pulse at the lane's operating point
     start = spice.cpu_seconds()
@@ -290,11 +353,14 @@ def main():
     show("unit_pulse_cpu_s", "%.1f", spice.cpu_seconds() - start)
 
     # tap search of the rtl on the model
+    # after tap_fail the logic holds the reset taps, and the lane is judged at those
     start = spice.cpu_seconds()
     training = train(pulse_path, folder)
     taps = training.taps
+    show("tap_fail", "%d", int(training.tap_fail))
     tap_lines = [show("tap_" + name, "%d", getattr(taps, name)) for name in ("pre", "main", "post")]
     show("trials", "%d", training.trials)
+    show("best_count", "%d", training.best_count)
     show("fe_offset_mv", "%.2f", training.fe_offset_mv)
     show("training_cpu_s", "%.1f", spice.cpu_seconds() - start)
 
@@ -322,8 +388,13 @@ def main():
     bits = measure.prbs7(WORDS * 16)
     precoded = measure.precode(bits, 0)
     delay = model.phase
+
+    # a seed draws mismatch in the lane alone, so the unit pulse and the taps are those of the corner
+    includes = None
+    if arguments.seed is not None:
+        includes = mismatch_includes(corner, folder / "mismatch", arguments.seed)
     time, far_v, supply, stop, cpu = transistor_lane(corner, folder, (taps.pre, taps.main, taps.post), precoded,
-                                                     delay)
+                                                     delay, includes)
 
     # far-pad eye and decode over the compared bits
     sent = measure.levels(precoded[FIRST_COMPARED:FIRST_COMPARED + COMPARED], precoded[FIRST_COMPARED - 1])

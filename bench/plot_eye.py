@@ -1,4 +1,4 @@
-"""Far-pad eye of a transistor lane run, drawn into doc/plots/eye_tt.png."""
+"""Far-pad eye of a transistor lane run, drawn into doc/plots/eye_tt.png or the worst corner's eye_<corner>.png."""
 
 import argparse
 import sys
@@ -12,16 +12,30 @@ import numpy as np
 
 from bench import lane, measure, spice
 
-RUN = spice.ROOT / "build" / "signoff" / "pintrel" / "spec" / "lane" / "tt"
+RUNS = spice.ROOT / "build" / "signoff" / "pintrel" / "spec" / "lane"
+RUN = RUNS / "tt"
+CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot")
 
 
-def signoff_run():
-    """The lane run at tt of the last sign-off run, which the results tables also come from."""
-    missing = [name for name in ("far.txt", "figures.txt") if not (RUN / name).is_file()]
+def signoff_run(run=None):
+    """A lane run of the last sign-off run (tt unless given), which the results tables also come from."""
+    run = RUN if run is None else run
+    missing = [name for name in ("far.txt", "figures.txt") if not (run / name).is_file()]
     if missing:
         raise FileNotFoundError("the last sign-off run left no %s in %s; run 'make signoff' first, or give --run"
-                                % (" or ".join(missing), RUN))
-    return RUN
+                                % (" or ".join(missing), run))
+    return run
+
+
+def worst_run(runs=None):
+    """The corner whose lane run has the smallest eye, over every corner of the sign-off run."""
+    runs = RUNS if runs is None else runs
+    heights = {}
+    for corner in CORNERS:
+        run = signoff_run(runs / corner)
+        heights[corner] = read_figures(run / "figures.txt")["eye_height_mv"]
+    corner = min(heights, key=heights.get)
+    return corner, runs / corner
 
 
 def read_figures(path):
@@ -48,9 +62,18 @@ def shown(run):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--run", type=Path, help="lane run folder (default: that of the last sign-off run at tt)")
-    parser.add_argument("--out", type=Path, default=spice.ROOT / "doc" / "plots" / "eye_tt.png")
+    parser.add_argument("--worst", action="store_true", help="the corner of the last sign-off run with the smallest eye")
+    parser.add_argument("--out", type=Path, help="default doc/plots/eye_<corner>.png")
     args = parser.parse_args()
-    run = args.run or signoff_run()
+    if args.worst and args.run:
+        parser.error("--worst picks its run from the last sign-off run")
+    corner = "tt"
+    if args.worst:
+        corner, run = worst_run()
+    else:
+        run = args.run or signoff_run()
+        corner = run.name if run.name in CORNERS else "tt"
+    out = args.out or spice.ROOT / "doc" / "plots" / ("eye_%s.png" % corner)
 
     time, (far, _supply, _clk_div) = spice.read_wrdata(run / "far.txt", 3)
     figures = read_figures(run / "figures.txt")
@@ -70,17 +93,17 @@ def main():
                   linewidth=0.4, alpha=0.5)
     axis.set_xlabel("time from the smaller eye's best phase (ps)")
     axis.set_ylabel("far-pad differential (mV)")
-    axis.set_title("far-pad eye, transistor lane at tt (schematic)", fontsize=9)
+    axis.set_title("far-pad eye, transistor lane at %s (schematic)" % corner, fontsize=9)
     figure.text(0.01, 0.01, "taps pre %d, main %d, post %d from the tap search on the model\n"
               "%d bits compared, %d errors, smaller eye %.1f mV, %.2f UI\n"
-              "run: bench lane at tt in %s" % (figures["tap_pre"], figures["tap_main"], figures["tap_post"],
+              "run: bench lane at %s in %s" % (figures["tap_pre"], figures["tap_main"], figures["tap_post"],
                                                figures["bits_compared"], figures["errors"],
-                                               figures["eye_height_mv"], figures["eye_width_ui"], shown(run)),
+                                               figures["eye_height_mv"], figures["eye_width_ui"], corner, shown(run)),
                 fontsize=7)
     axis.grid(alpha=0.3)
     figure.tight_layout(rect=(0, 0.12, 1, 1))
-    figure.savefig(args.out)
-    print("wrote %s" % args.out)
+    figure.savefig(out)
+    print("wrote %s" % out)
 
 
 if __name__ == "__main__":

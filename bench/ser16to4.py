@@ -13,7 +13,8 @@ WORD = 4 * FRAME
 EDGE = 10e-12
 
 # a 2 ps step ceiling moved no figure by more than 0.2 ps from a 1 ps one at tt, ss_hot and
-# ff_cold, and took 40 to 50% less CPU time
+# ff_cold, and took 40 to 50% less CPU time. with the clocks' smooth edges a 3 ps one stops
+# the run at ff_cold (timestep too small at ck0)
 MAX_STEP = 2e-12
 
 PHASES = ("ck0", "ck90", "ck180", "ck270")
@@ -40,13 +41,16 @@ LAUNCH = 150e-12
 # bit 0 of the first word captured after reset is sent in frame 5
 FIRST_FRAME = 5
 
-WORDS = (0x9D2B, 0x64F0, 0xC3A5, 0x1E87, 0xB659, 0x2AD4, 0x7F3C)
-CHECKED_WORDS = 6
+# every bit of d[15:0] rises and falls, every lane of every copy carries both values and both
+# edges on each side of the polarity switch, and the word edges give all four bit pairs, all
+# within four checked words and the one launched after them
+WORDS = (0xB52A, 0xC8F2, 0x3695, 0x392B, 0xDE18)
+CHECKED_WORDS = 4
 
 # pre_neg and post_neg switch once, just ahead of the retiming edges of frame SWITCH_FRAME,
 # so that one run carries both polarities on every pre and post lane
 POLARITY = ((0, 1), (1, 0))
-SWITCH_FRAME = 17
+SWITCH_FRAME = 13
 SWITCH_LEAD = 20e-12
 
 
@@ -111,6 +115,18 @@ def output_delays(name, clock_rises, changes):
     if np.any(index < 0):
         raise MeasureError("%s: output changes before the first clock edge" % name)
     return changes - clock_rises[index]
+
+
+def retimed_outside(clock_rises, changes, skip):
+    """Output changes whose retiming edge, the last rising clock edge before each, lies outside
+    skip, a (first, last) pair or None. A change ahead of every clock edge is kept."""
+    clock_rises = check_times("clock", clock_rises)
+    changes = check_times("output", changes)
+    if skip is None:
+        return changes
+    index = np.searchsorted(clock_rises, changes, side="right") - 1
+    edges = np.where(index >= 0, clock_rises[np.maximum(index, 0)], -math.inf)
+    return changes[(edges < skip[0]) | (edges > skip[1])]
 
 
 def windows(name, opens, closes):
@@ -214,17 +230,28 @@ def inversion(copy, retime, switch):
 
 
 def coverage(words):
-    """Fails unless every lane of every copy carries both values on each side of the polarity
-    switch, and every word edge pair occurs."""
+    """Fails unless every lane of every copy carries both values and both edges on each side of
+    the polarity switch, every bit of d[15:0] rises and falls, and every word edge pair occurs."""
+    if len(words) < CHECKED_WORDS + 1:
+        raise MeasureError("%d words for %d checked ones and the next" % (len(words), CHECKED_WORDS))
     stream = serial_stream(words)
     halves = (range(FIRST_FRAME, SWITCH_FRAME - 1), range(SWITCH_FRAME + 1, FIRST_FRAME + 4 * CHECKED_WORDS))
     for frames in halves:
         for copy in COPIES:
             for lane in range(4):
-                seen = {expected(stream, copy, lane, frame, 0, 0) for frame in frames} - {None}
+                values = [expected(stream, copy, lane, frame, 0, 0) for frame in frames]
+                seen = set(values) - {None}
                 if seen != {0, 1}:
                     raise MeasureError("%s%d carries only %s in frames %d to %d"
                                        % (copy, lane, sorted(seen), frames[0], frames[-1]))
+                steps = {pair for pair in zip(values, values[1:]) if None not in pair}
+                if not {(0, 1), (1, 0)} <= steps:
+                    raise MeasureError("%s%d does not both rise and fall in frames %d to %d"
+                                       % (copy, lane, frames[0], frames[-1]))
+    for bit in range(16):
+        levels = [(word >> bit) & 1 for word in words[:CHECKED_WORDS + 1]]
+        if not {(0, 1), (1, 0)} <= set(zip(levels, levels[1:])):
+            raise MeasureError("d%d does not both rise and fall" % bit)
     pairs = {(stream[16 * n - 1], stream[16 * n]) for n in range(1, CHECKED_WORDS + 1)}
     if len(pairs) != 4:
         raise MeasureError("word edges give only %s" % sorted(pairs))
@@ -245,11 +272,10 @@ def switch_time():
 
 def sources(vdd):
     lines = []
-    stop = stop_time()
 
-    # quarter-rate phases
+    # quarter-rate phases, without the breakpoints of a PWL source, which cut the time step at every edge
     for index, phase in enumerate(PHASES):
-        lines.append(spice.clock_pwl(phase, phase + "_src", FIRST_EDGE + index * UI, FRAME, stop, vdd))
+        lines.append(spice.smooth_clock(phase, phase + "_src", FIRST_EDGE + index * UI, FRAME, vdd))
 
     # reset and polarity
     lines.append(spice.pwl("rst", "rst_src", 1, [frame_zero() - FRAME / 2], [0], vdd))
@@ -424,15 +450,17 @@ def measure(time, waves, vdd):
         opens = rises(PHASES[lane])
         spans.append(windows("lane %d" % lane, opens[opens > start], falls(PHASES[lane - 1])))
 
-    # retimer delay and window margin
+    # retimer delay and window margin, without the retimings of pre and post next to the switch,
+    # because a polarity change reaches their D inputs inside the setup time and slows the output
     delays = []
     margin = math.inf
     for copy in COPIES:
+        skip = None if switch[copy] is None else (switch[copy] - FRAME, switch[copy] + FRAME)
         for lane in range(4):
             clock = rises(RETIMER_CLOCK[lane])
             for net in ("d%s%d" % (copy, lane), "d%s%d_b" % (copy, lane)):
                 later = changes([net])
-                later = later[later > start]
+                later = retimed_outside(clock, later[later > start], skip)
                 delays.append(output_delays(net, clock, later))
                 margin = min(margin, window_margin(net, spans[lane], later))
     delays = np.concatenate(delays)

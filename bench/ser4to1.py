@@ -6,17 +6,17 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 from bench import spice
-from bench.measure import PRBS7_PERIOD, prbs7
 
 UI = 40e-12
 FRAME = 4 * UI
 IREF = 50e-6
 PHASES = ("ck0", "ck90", "ck180", "ck270")
-CLOCK_BUFFER = "BUFx6f_ASAP7_75t_R"
 
-# the data buffers are the kit's schematic views, which cut the run time by 40% and
-# moved no figure by more than 0.01 ps or 0.1 mV at tt, because the data settle long
-# before each window opens
+# the kit buffers are their schematic views. for the data buffers this cut the run time by
+# 40% and moved no figure by more than 0.01 ps or 0.1 mV at tt, because the data settle long
+# before each window opens. the extracted clock buffers gave the main serialiser's clock pins
+# 15.7 ps rising edges at tt against 11.9 ps, where clk_buf gives them 6.8 ps in the lane
+CLOCK_BUFFER = "BUFx6f_ASAP7_75t_R"
 DATA_BUFFER = "BUFx2_ASAP7_75t_R"
 
 # size and bit offset of each copy, as ser16to4 forms them
@@ -34,12 +34,13 @@ TAPS = ((0, 22, -10), (-4, 20, -8))
 CHANNEL_OHMS = 100
 
 START = 100e-12
-SETTLE_FRAMES = 2
-FRAMES = 18
+SETTLE_FRAMES = 1
+FRAMES = 10
 
-# from this seed every lane of the three copies sees all eight 3-bit sequences
-# within 18 frames, and no seed does it in fewer
-SEED = 0x59
+# copy c sends PATTERN[n + 1 + OFFSETS[c]] as bit n. after the settling frame every lane of
+# the three copies ends each of the eight 3-bit sequences, which needs 32 bits, so ten frames
+# is the least. a PRBS7 needs 18 from its best start
+PATTERN = "110111010010111110000100101101100001110110"
 MAX_STEP = 1e-12
 
 # a driver unit that is switched off leaves its tail held only by leakage, which
@@ -51,13 +52,14 @@ class MeasureError(RuntimeError):
     pass
 
 
-def streams(taps, frames=FRAMES, seed=SEED):
+def streams(taps, frames=FRAMES, pattern=PATTERN):
     """Bits of each copy per window, inverted for a negative tap, with every 3-bit sequence in every lane."""
-    period = prbs7(PRBS7_PERIOD, seed)
+    if len(pattern) < 4 * frames + 2 or set(pattern) - {"0", "1"}:
+        raise MeasureError("pattern of %d bits does not serve %d frames" % (len(pattern), frames))
     first = 4 * SETTLE_FRAMES
     result = {}
     for copy, tap in zip(TAP_ORDER, taps):
-        bits = [int(period[(n + OFFSETS[copy]) % PRBS7_PERIOD]) ^ int(tap < 0) for n in range(4 * frames)]
+        bits = [int(pattern[n + 1 + OFFSETS[copy]]) ^ int(tap < 0) for n in range(4 * frames)]
         for lane in range(4):
             found = {tuple(bits[n - 2:n + 1]) for n in range(first + 2, len(bits)) if n % 4 == lane}
             if len(found) != 8:
@@ -70,13 +72,31 @@ def window_open(bit):
     return START + bit * UI
 
 
+def data_source(name, node, initial, times, levels, vdd, edge=spice.EDGE):
+    """Behavioural source of logic levels (0 or 1) with tanh edges centred on `times`.
+
+    Its 10 to 90% time is that of a PWL ramp of `edge`, and like spice.pwl it drops changes
+    closer to time zero than one edge. It sets no breakpoints, which in this bench would
+    fall on every clock edge and cut the time step there.
+    """
+    sharpness = 2 * np.arctanh(0.8) / (0.8 * edge)
+    terms = []
+    level = initial
+    for time, value in zip(times, levels):
+        if value == level or time < edge:
+            continue
+        terms.append("%+d*(1+tanh(%.6g*(time-%.6e)))" % (value - level, sharpness, time))
+        level = value
+    return "B%s %s 0 V = %.6g*(%d+0.5*(0%s))\n" % (name, node, vdd, initial, "".join(terms))
+
+
 def sources(bits, vdd):
     lines = []
     stop = window_open(len(bits["main"])) + FRAME
 
     # quarter-rate phases, one buffer for each serialiser
     for index, phase in enumerate(PHASES):
-        lines.append(spice.clock_pwl(phase + "_src", phase + "_src", window_open(index), FRAME, stop, vdd))
+        lines.append(spice.smooth_clock(phase + "_src", phase + "_src", window_open(index), FRAME, vdd))
         for copy in COPIES:
             lines.append("Xbuf_%s_%s 0 vbench %s_src %s_%s %s\n"
                          % (phase, copy, phase, phase, copy, CLOCK_BUFFER))
@@ -88,7 +108,7 @@ def sources(bits, vdd):
             times = [window_open(4 * frame + lane) - 2 * UI for frame in range(len(lane_bits))]
             inverse = [1 - bit for bit in lane_bits]
             for node, levels in (("d%d_%s" % (lane, copy), lane_bits), ("d%d_b_%s" % (lane, copy), inverse)):
-                lines.append(spice.pwl(node + "_src", node + "_src", levels[0], times, levels, vdd))
+                lines.append(data_source(node + "_src", node + "_src", levels[0], times, levels, vdd))
                 lines.append("Xbuf_%s 0 vbench %s_src %s %s\n" % (node, node, node, DATA_BUFFER))
     return "".join(lines), stop
 
@@ -140,7 +160,7 @@ tran 0.5p %(stop)g 0 %(step)g
 %(probes)s.endc
 .end
 """ % dict(corner=corner.name, taps=" ".join("%d" % tap for tap in taps), includes=corner.includes(),
-           cells=spice.kit_cells([CLOCK_BUFFER]) + spice.kit_schematics([DATA_BUFFER]),
+           cells=spice.kit_schematics([CLOCK_BUFFER, DATA_BUFFER]),
            options=OPTIONS, vdd=corner.vdd, supplies=supplies, iref=IREF, stimulus=stimulus,
            serialisers="\n".join(serialisers), codes=code_pins(taps), channel=CHANNEL_OHMS,
            stop=stop, step=MAX_STEP, probes=probes)

@@ -1,5 +1,6 @@
 """ngspice runs for the benches: corner, run folder, kit cells and log checks."""
 
+import math
 import os
 import re
 import resource
@@ -14,6 +15,9 @@ KIT_CELLS = PDK_ROOT / "asap7" / "netlist" / "asap7sc7p5t_28_R.sp"
 KIT_SCHEMATICS = PDK_ROOT / "asap7" / "netlist" / "asap7sc7p5t_28_R.cdl"
 OSDI = PDK_ROOT / "asap7" / "models" / "osdi" / "bsimcmg.osdi"
 EDGE = 10e-12
+
+# multiplies the corner's cwire, to see how the margins move with the wire loads of a layout
+WIRE_LOAD = "PINTREL_WIRE_LOAD"
 
 # an aborted transient can still exit 0, so the log is read for these
 FATAL = (
@@ -50,11 +54,32 @@ class Corner:
         self.temp = float(env["SIGNOFF_TEMP"])
         self.rscale = float(env.get("SIGNOFF_RSCALE", "1"))
         self.cscale = float(env.get("SIGNOFF_CSCALE", "1"))
-        self.cwire = float(env.get("SIGNOFF_CWIRE", "0.15e-15"))
+        self.wire_load = wire_load(env)
+        if self.wire_load != 1 and not env.get("SIGNOFF_CWIRE"):
+            raise SimulationError("%s is %g, but the corner gives no cwire to scale" % (WIRE_LOAD, self.wire_load))
+        self.cwire = float(env.get("SIGNOFF_CWIRE", "0.15e-15")) * self.wire_load
         self.seed = env.get("SIGNOFF_SEED") or ""
 
     def includes(self, netlist=None):
-        return ".include %s\n.include %s\n" % (self.header, self.netlist if netlist is None else netlist)
+        text = ".include %s\n.include %s\n" % (self.header, self.netlist if netlist is None else netlist)
+        if self.wire_load != 1:
+            # ngspice takes the last .param of a name, in every subcircuit whichever file defines it
+            text += ".param cwire=%.6g\n" % self.cwire
+        return text
+
+
+def wire_load(env):
+    """Factor on every wire load from PINTREL_WIRE_LOAD, 1 when it is unset."""
+    if WIRE_LOAD not in env:
+        return 1.0
+    text = env[WIRE_LOAD]
+    try:
+        value = float(text)
+    except ValueError:
+        value = math.nan
+    if not math.isfinite(value) or value <= 0:
+        raise SimulationError("%s must be a positive number, not %r" % (WIRE_LOAD, text))
+    return value
 
 
 def cpu_seconds():

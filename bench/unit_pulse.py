@@ -1,6 +1,7 @@
 """Drive current of one main-tap unit at the lane's operating point, and the unit pulse file."""
 
 import argparse
+import os
 import sys
 import tomllib
 from pathlib import Path
@@ -314,6 +315,8 @@ def corner_from_limits(name, folder, limits=LIMITS, config=CONFIG):
            "SIGNOFF_DIR": str(folder), "SIGNOFF_CORNER": name, "SIGNOFF_PROCESS": corner["process"],
            "SIGNOFF_VDD": repr(corner["vdd"]), "SIGNOFF_TEMP": str(corner["temp"]), "SIGNOFF_SEED": "1"}
     env.update({"SIGNOFF_%s" % key.upper(): repr(value) for key, value in params.items()})
+    if spice.WIRE_LOAD in os.environ:
+        env[spice.WIRE_LOAD] = os.environ[spice.WIRE_LOAD]
     return spice.Corner(env)
 
 

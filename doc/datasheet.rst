@@ -67,14 +67,14 @@ Blocks
      - a NAND2 pulse gate per lane folded into NOR2 steering gates that drive four slvt switch pairs over one lvt tail, 288/size ohm loads (size 2 for main, 1 for pre and post)
      - 57 each
    * - tx_driver
-     - binary-weighted units, each with its own 13-fin lvt switch pair over two stacked 49-fin tail devices, switched at the tail gates by its code bit, 50 ohm loads
+     - binary-weighted units, each with its own 13-fin lvt switch pair over two stacked 105-fin tail devices, switched at the tail gates by its code bit, 50 ohm loads
      - 96
    * - clk_buf (x4)
      - rising edge from a fixed path, falling edge from an RC ramp loaded by a binary nmos varactor DAC, joined in a small latch
      - 58 each
    * - bias
-     - the reference split 2:3 through resistors into two diodes of the same current density, one line for the driver (vbn) and one for the serialiser tails (vbs)
-     - 2
+     - the reference split 2:3 through resistors into two diodes of the same current density, one for the serialiser tails (vbs) and one copied by stacked mirrors into the units' tail stack at 1/13 scale (vbn)
+     - 14
    * - tx_pad
      - 150 fF per side with its ESD, half to each rail
      - 0
@@ -84,14 +84,109 @@ Logic and training
 
 The logic (``rtl/``) runs on a 781.25 MHz word clock divided from clk_div and holds the PRBS7 and PRBS31 generators, the precoder, the 2:1 stage that launches d[15:0] at 1.5625 GHz, the register block, the duty loop and the tap search. Its ports and registers are listed in ``rtl/README.rst``.
 
-The tap search starts from the reset taps (pre 0, main 22, post -10, the least-squares taps of the typical unit pulse) and makes two passes, each scanning post, pre and main over their whole ranges within 32 units. Each trial writes all taps at once and raises fe_req with a 16-bit tag. The far end answers through the FE_ANSWER register with its error count and the same tag, counted with each threshold moved 21 mV into its eye. The lowest count wins, and an equal count goes to the setting with more units. A trial without an answer in time, or a best count above fe_limit, sets tap_fail and restores the reset taps. The benches ``model`` and ``lane`` run this search in Icarus on the model of the lane at each corner, and the transistor lane then runs with the taps it kept.
+The tap search starts from the reset taps (pre 0, main 22, post -10, the least-squares taps of the typical unit pulse) and makes two passes, each scanning post, pre and main over their whole ranges within 32 units. Each trial writes all taps at once and raises fe_req with a 16-bit tag. The far end answers through the FE_ANSWER register with its error count and the same tag, counted with each threshold moved 21 mV into its eye. The lowest count wins, and an equal count goes to the setting with more units. A trial without an answer in time, or a best count above fe_limit, sets tap_fail and restores the reset taps. The benches ``model`` and ``lane`` run this search in Icarus on the model of the lane at each corner, print tap_fail as a figure, and then judge the model and the transistor lane at the taps that the logic holds, which after tap_fail are the reset taps. Row training requires tap_fail to be 0 on the model at every corner.
 
-The duty loop finds, for each phase, the trip code of the chopped sensor in both chop states and sets the phase's code to their mean, which cancels the comparator's offset. A phase on a rail, after 128 decisions without a reversal or with trip codes more than 24 apart sets dcc_fail and gets back the code it had before the loop. The duty sensor itself is not built yet, so the loop runs only in the logic bench against the model's sensor.
+The duty loop finds, for each phase, the trip code of the chopped sensor in both chop states and sets the phase's code to their mean, which cancels the comparator's offset. A phase on a rail, after 128 decisions without a reversal or with trip codes more than 24 apart sets dcc_fail and gets back the code it had before the loop. Bench ``duty`` runs the same loop in Icarus on a model whose trip points and code steps come from transistor runs of each mismatch seed, and then applies the settled codes to the transistor clock path (see Duty correction below).
+
+Choosing FE_OFFSET
+~~~~~~~~~~~~~~~~~~
+
+The far end counts a bit when its sample lies within fe_offset of a threshold, so the counts rank settings only once the smaller eye is below about twice fe_offset. With 2032 bits a trial and an fe_limit of 500, the search ends in tap_fail once the largest eye that any setting gives falls below about 1.7 times fe_offset. The default of 21 mV (FE_OFFSET 84) suits the schematic lane at ss_hot, whose reset taps give a 43.35 mV eye and a count of 30.
+
+For a weaker lane or a longer channel, FE_OFFSET should be lowered to about 0.45 of the smaller eye that the model gives at the reset taps, which keeps the best count at a few tens of bits. A larger offset makes the count follow how many samples lie near the thresholds rather than the worst of them, so the search moves to taps with less margin, and a lane 20% weaker than the schematic at ss_hot ends in tap_fail with 20.28 mV of margin left at the reset taps. Once the counts saturate, the search's best setting is far off (pre 0, main 29, post 3 at a scale of 0.8, with a margin of -19.06 mV), and the lane keeps working only because tap_fail restores the reset taps. After tap_fail, FE_OFFSET can be lowered and the search started again, since the reset taps stay in place meanwhile.
+
+The table gives the search on the model with the ss_hot unit pulse of bench ``model`` (schematic, run of 2026-12-21 08:13 UTC) scaled to stand for a weaker lane. Each cell gives the best count and the taps that the logic holds with the margin at an estimated 1e-12 (1 mV rms noise, 0.4 ps rms random jitter). The searches at scales 1.0 and 0.8 with 21 mV ran on the RTL in Icarus. The others were replayed outside the benches by a Python copy of the search, which gives the RTL's trials, counts and taps at both of those points.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Scale
+     - Eye at reset taps (mV)
+     - 21 mV
+     - 17 mV
+     - 14 mV
+   * - 1.0
+     - 43.35
+     - 30, reset taps, 28.17 mV
+     - 0, reset taps, 28.17 mV
+     - 0, reset taps, 28.17 mV
+   * - 0.9
+     - 39.02
+     - 240, (0, 23, -9), 21.30 mV
+     - 0, reset taps, 24.24 mV
+     - 0, reset taps, 24.24 mV
+   * - 0.85
+     - 36.85
+     - 478, (0, 23, -9), 19.50 mV
+     - 11, reset taps, 22.27 mV
+     - 0, reset taps, 22.27 mV
+   * - 0.8
+     - 34.68
+     - tap_fail (690), reset taps, 20.28 mV
+     - 56, (0, 23, -9), 17.69 mV
+     - 0, reset taps, 20.28 mV
+   * - 0.7
+     - 30.35
+     - tap_fail (809), reset taps, 16.28 mV
+     - 413, (0, 23, -9), 14.05 mV
+     - 14, reset taps, 16.28 mV
+   * - 0.6
+     - 26.01
+     - tap_fail (998), reset taps, 12.25 mV
+     - tap_fail (758), reset taps, 12.25 mV
+     - 276, (0, 23, -9), 10.36 mV
+
+When every setting near the reset taps counts 0, the search keeps the reset taps, which already use all 32 units, so an offset well below half the eye finds nothing better than they are.
 
 Channel
 -------
 
-The bench channel is 14 inches of 100 ohm differential stripline: a 3 inch line card, a connector, an 8 inch backplane, a connector and a 3 inch line card. Each side is a 50 ohm line with the coupling left out. Every inch is a lumped loss section followed by an ideal lossless line; the skin loss is a chain of series R-L pairs fitted to the square root of frequency and the dielectric loss a set of shunt R-C branches fitted to G proportional to frequency. Each connector is 45 fF, 90 pH and 45 fF. The far pads (150 fF per side) and the 100 ohm differential termination belong to the bench and do not move with the corner. The ladder is written by ``channel/gen_backplane.py``, which also writes the Touchstone file that the model reads.
+The bench channel is 14 inches of edge-coupled 100 ohm stripline: a 3 inch line card, a connector, an 8 inch backplane, a connector and a 3 inch line card. Both traces of a pair are centred between two planes, with the geometry below. The odd-mode and even-mode impedances come from the closed form for coupled strips of zero thickness in S. B. Cohn, Shielded Coupled-Strip Transmission Line (IRE Transactions on Microwave Theory and Techniques, October 1955). The ladder holds the odd mode at exactly 50 ohm and takes the even mode from that formula.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Section
+     - Trace width
+     - Spacing
+     - Plane spacing
+     - eps_r
+     - Odd mode (Cohn)
+     - Even mode (Cohn)
+   * - line card
+     - 125 um
+     - 150 um
+     - 300 um
+     - 4.2
+     - 49.8 ohm
+     - 57.9 ohm
+   * - backplane
+     - 180 um
+     - 200 um
+     - 400 um
+     - 3.9
+     - 49.8 ohm
+     - 57.6 ohm
+
+Every inch is a lumped loss section followed by an ideal lossless line. The skin loss is a chain of series R-L pairs fitted to the square root of frequency, and the dielectric loss a set of shunt R-C branches fitted to G proportional to frequency. Each trace runs to the planes through one such inch at the even-mode impedance, and a third copy of the inch, scaled to 735 ohm on the line card and 759 ohm on the backplane, runs between the two traces. In a homogeneous dielectric this line between the traces is the pair's coupling capacitance and mutual inductance together, and it brings the odd mode down to 50 ohm. All three copies are scaled from one section, so both modes have one delay and one loss per inch. The even mode's series resistance, dc included, is therefore 15% above the odd mode's, which overstates its conductor loss by about as much. Each connector is 45 fF, 90 pH and 45 fF a side in the odd mode. Its pins are coupled with k = 0.071 and its pads carry 3.0 fF between them, so its even mode keeps the backplane's ratio of 1.15 to the odd-mode impedance. The far pads (150 fF per side) and the 100 ohm differential termination belong to the bench and do not move with the corner. The ladder is written by ``channel/gen_backplane.py``, which also writes the Touchstone file that the model reads.
+
+Bench ``channel`` gives the figures below, pad to pad with the pads excluded, between 50 ohm ports (``signoff sim signoff/pintrel.toml channel``, 2026-12-21 07:01 UTC, channel model in ngspice ac and transient). The common-mode loss is Scc21 with 25 ohm common-mode ports, and the mode conversion is Scd21, the common mode at the far end per differential wave sent. The conversion is printed as the ac analysis gives it, floored at -200 dB. The pair is exactly symmetric, so the analysis gives only rounding error (about -290 dB) and the figure reads the floor.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - differential loss at 12.5 GHz (loss_12g5_db)
+     - 16.012 dB
+   * - differential loss at 6.25 GHz (loss_6g25_db)
+     - 8.654 dB
+   * - common-mode loss at 12.5 GHz (cm_loss_db)
+     - 15.990 dB
+   * - differential to common-mode conversion at 12.5 GHz (mode_conversion_db)
+     - -200 dB (the floor)
+   * - transient pulse against the inverse FFT of Sdd21 (pulse_error_pct)
+     - 0.02%
 
 .. image:: plots/channel_loss.png
 
@@ -117,3 +212,631 @@ The eye below is the transistor lane's at tt on the schematic, with the taps tha
 .. image:: plots/training.png
 
 .. include:: results.rst
+
+Level ratio over mismatch
+-------------------------
+
+The level_ratio row is read on the differential far-pad voltage of a lane without mismatch, so it shows only the imbalance between the P and N halves that the circuits have by design. ``make level-ratio-seeds`` runs the transistor lane again at ss_hot and ss_cold for each of the mismatch seeds 1 to 8 (bench ``lane_seed``, ``python3 -m bench.lane --seed N``). Every transistor of the lane's blocks gets a threshold offset of its own, drawn with a sigma of 34 mV over the square root of its fin count, while the kit buffer cells of the bench get none. The unit pulse and the tap search on the model are those of the corner without mismatch, so each seed runs with the taps of its corner. Each run sends the same pattern as bench ``lane`` and compares 256 bits, because the eye height needs both halves of the precoded PRBS7.
+
+.. level-ratio-seeds: written by make level-ratio-seeds (python -m bench.level_ratio_seeds) from its runs; do not edit
+
+The sweep has not been run on this design yet.
+
+.. end of level-ratio-seeds
+
+Duty correction
+---------------
+
+Each clk_buf moves only the falling edge of its phase, by 0.41 to 0.45 ps a code at tt over the mismatch seeds. The duty sensor sits on the four clock buffer outputs at the main serialiser's clock input. It chops the selected phase against its complement ahead of the selector, averages the pair in a filter of 100 kohm and 190 fF a side and compares the two filter outputs in a strobed comparator, whose decision is swapped back with the chop state. The loop in the logic finds the trip code of each phase in both chop states and sets their mean.
+
+Bench ``duty`` checks the loop at every corner over the mismatch seeds 1 to 8, with a threshold offset on every transistor of the IP. The phases enter through kit buffer cells with 4 ps on their falling edges (ck0 and ck180 late, ck90 and ck270 early). The four clk_buf drive the clock pins of the three serialisers, a capacitor equal to the ser16to4 clock pins measured at the corner, and the sensor. For each seed the bench makes three kinds of transistor run, all from one deck structure:
+
+- one run that steps the sensor through every phase in chop low and then in chop high, with ck0 and ck90 sensed at codes (-13, 5, -13, 5) and ck180 and ck270 at (-5, 13, -5, 13), which gives each phase's code step and the selector's own error (the mean of v(drive_p) - v(drive_n) over one period, converted to ps, less the phase's duty error at the serialiser clock input, read from its last whole pulse before the next change),
+- short runs with the clocks held and the filter preset by .ic, which find the comparator's threshold by a bisection of five runs,
+- a run of the clock path with the settled codes.
+
+The first two give the duty error at which ds_out flips for each phase and chop state. The RTL loop then runs in Icarus on a model with those trip points and code steps, and the settled codes go to the third run, where the duty error (high time less 80 ps at vdd/2), the rising-edge skew between adjacent phases and the four windows are read at the serialiser clock inputs. The chop residual is the mean of the two chop states' sensor errors. All figures are from the schematic. The rows of ss_cold, ff_cold and ff_hot come from runs of ``signoff sim signoff/pintrel.toml duty --corner C`` on 2026-12-21 with the earlier drive run, whose true duty errors were read from pulses in flight at a change, so that their chop residuals read 0.05 to 0.10 ps low. The rows of tt and ss_hot come from the bench as it now stands, run as ``python -m bench.duty`` on the netlists and corner headers of the sign-off runs of the same day (runs outside sign-off on 2026-12-21).
+
+.. list-table:: Duty loop over 8 mismatch seeds (bench duty, schematic)
+   :header-rows: 1
+
+   * - Corner
+     - Residual duty error
+     - Chop residual
+     - Rising-edge skew
+     - Window error
+     - CPU time
+   * - limit
+     - 2 ps
+     - 0.25 ps
+     - 0.7 ps
+     - 2.7 ps
+     -
+   * - tt
+     - 0.59 ps
+     - 0.44 ps
+     - 3.42 ps
+     - 3.51 ps
+     - 740 s
+   * - ss_hot
+     - 0.77 ps
+     - 0.47 ps
+     - 5.08 ps
+     - 4.11 ps
+     - 736 s
+   * - ss_cold
+     - 0.63 ps
+     - 0.36 ps
+     - 4.53 ps
+     - 4.81 ps
+     - 796 s
+   * - ff_cold
+     - 0.80 ps
+     - 0.32 ps
+     - 2.94 ps
+     - 2.90 ps
+     - 875 s
+   * - ff_hot
+     - 0.62 ps
+     - 0.27 ps
+     - 3.10 ps
+     - 2.83 ps
+     - 879 s
+
+Every phase of every seed settled without dcc_fail. At tt the residual that the transistor clock path shows with the settled codes is within 0.08 ps of the model's for all 32 phases.
+
+The residual meets its row at every corner. The rising-edge skew and so the windows miss their rows at every corner. Adjacent phases differ by up to 2.9 to 5.1 ps from 40 ps over the seeds, although the sources are exact and the kit buffers carry no mismatch. The rising edge of clk_buf comes through an RC ramp that copies the falling-edge path, and the threshold offsets of the gate that reads the ramp are the likely cause, which no run has isolated yet. The selector's own error reaches 3.2 ps in one chop state and chopping removes most of it, but the mean of the two states leaves 0.44 ps at tt and 0.47 ps at ss_hot at the worst phase and seed, and 0.27 to 0.36 ps at the other corners in the earlier runs, which read low. The bench takes 12 to 13 CPU minutes a corner (740 s at tt and 736 s at ss_hot) against the 6 of the plan's ledger, mostly in the run that steps the sensor through its eight states. Before a whole period is averaged, each state waits 220 to 240 ps after a change of ds_sel or ds_chop, because the first drive edges of the newly selected branch differ from the later ones by up to 0.26 ps. All three are on ``signoff/pending``.
+
+Duty loop on transistors
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make duty-loop`` closes the loop of ck0 on transistors for mismatch seed 1 at tt, in the deck of bench ``duty``. Each decision is a transistor run of the whole decision time of the RTL loop (80 word cycles of ds_wait and the strobe, 110 ns), with the code, ds_sel and ds_chop that the RTL in Icarus holds at that strobe, and the filter starts from the voltages at the end of the run before. The comparator is strobed at the end of the run and its ds_out goes back to the RTL. The first run starts from the filter voltages that the model gives for the start code. The loop starts ck0 at the code where the model puts the trip in the low chop state, and it stops after DUTY_DECISIONS decisions.
+
+It was run once, as ``signoff sim signoff/pintrel.toml duty_loop --corner tt -D duty_decisions=4`` on 2026-12-21 (schematic). The model of seed 1 from the same deck puts the trip of ck0 between codes -7 and -6 in the low chop state and between -8 and -7 in the high one, so it expects the loop to settle at -7 after four decisions. The decisions below had finished when this page was written, and each took 21 to 23 CPU minutes.
+
+.. list-table:: Duty loop of ck0 on transistors, tt, seed 1 (make duty-loop, schematic)
+   :header-rows: 1
+
+   * - Decision
+     - Code
+     - ds_chop
+     - ds_out
+     - filter_p - filter_n at the strobe
+     - Duty error of ck0
+     - CPU time
+   * - 1
+     - -6
+     - 0
+     - 1
+     - 4.95 mV
+     - 0.57 ps
+     - 1274 s
+   * - 2
+     - -7
+     - 0
+     - 1
+     - 1.33 mV
+     - 0.17 ps
+     - 1243 s
+   * - 3
+     - -8
+     - 0
+     - 0
+     - -2.77 mV
+     - -0.29 ps
+     - 1362 s
+
+The low chop state reversed between codes -8 and -7, one code below the model. At code -7 the comparator gave 1 with 1.33 mV on the filter, where the runs with the clocks held put its threshold at 4.31 mV, so with the clocks running its threshold lies at least 3 mV (0.34 ps of duty error) lower. That shift moves both trip points with opposite signs, as the comparator's offset does, so it cancels in the settled code to within a code. The loop had not yet reached the high chop state's reversal, so no settled code on transistors is recorded.
+
+.. image:: plots/duty_settling.png
+
+Wire loads
+----------
+
+No block is drawn yet, so the wire loads of a layout are stood in for by doubling the wire load of every local net (cwire, 0.15 fF at every corner, so 0.30 fF). ``make wire-loads`` runs the benches lane, model, ser16to4, ser4to1, driver, return_loss and duty again at tt, ss_hot and ss_cold with PINTREL_WIRE_LOAD=2, which every bench applies through its corner, and ``python -m bench.wire_loads`` then writes the table below. It compares each row at each corner with the same row and corner of the last sign-off run. The generator fails unless every deck of both runs took the corner's cwire times the run's factor and both runs simulated the same cells. Rows that hold at some corners only (energy at tt, driver_wrong_side at ss_hot and ss_cold) are measured at all three corners in the doubled run and compared where the sign-off run has them.
+
+.. wire-loads: written by make wire-loads (python -m bench.wire_loads) from its run and the last sign-off run; do not edit
+
+The nominal figures come from the sign-off run, report.json of 2026-12-21 06:15 UTC (signoff 1.6c, verdict OPEN), with cwire at 0.15 fF on every local net. The figures with scaled wire loads come from ``signoff sim`` with PINTREL_WIRE_LOAD=2 (values.csv of 2026-12-21 06:53 UTC), with cwire at 0.3 fF. Every figure comes from the schematic netlists, or from the model where the source column says so. The margin is the distance to the nearer limit and is negative where the limit is missed. A bench that left no results in a run is marked not run.
+
+.. list-table:: Margins with nominal and doubled wire loads
+   :header-rows: 1
+
+   * - Row
+     - Corner
+     - Source
+     - Nominal wire load
+     - Wire load x2
+     - Change
+     - Limit
+   * - ``eye_height``
+     - tt
+     - schematic
+     - 43.64 mV, margin 13.64 mV
+     - not run
+     - not compared
+     - at least 30 mV
+   * - ``eye_height``
+     - ss_hot
+     - schematic
+     - 37.77 mV, margin 7.77 mV
+     - not run
+     - not compared
+     - at least 30 mV
+   * - ``eye_height``
+     - ss_cold
+     - schematic
+     - 44.86 mV, margin 14.86 mV
+     - not run
+     - not compared
+     - at least 30 mV
+   * - ``eye_width``
+     - tt
+     - schematic
+     - 0.784 UI, margin 0.434 UI
+     - not run
+     - not compared
+     - at least 0.35 UI
+   * - ``eye_width``
+     - ss_hot
+     - schematic
+     - 0.752 UI, margin 0.402 UI
+     - not run
+     - not compared
+     - at least 0.35 UI
+   * - ``eye_width``
+     - ss_cold
+     - schematic
+     - 0.838 UI, margin 0.488 UI
+     - not run
+     - not compared
+     - at least 0.35 UI
+   * - ``level_ratio``
+     - tt
+     - schematic
+     - 0.994, margin 0.094
+     - not run
+     - not compared
+     - 0.9 to 1.1
+   * - ``level_ratio``
+     - ss_hot
+     - schematic
+     - 0.994, margin 0.094
+     - not run
+     - not compared
+     - 0.9 to 1.1
+   * - ``level_ratio``
+     - ss_cold
+     - schematic
+     - 0.994, margin 0.094
+     - not run
+     - not compared
+     - 0.9 to 1.1
+   * - ``ser16to4_setup``
+     - tt
+     - schematic
+     - 51.43 ps, margin 21.43 ps
+     - not run
+     - not compared
+     - at least 30 ps
+   * - ``ser16to4_setup``
+     - ss_hot
+     - schematic
+     - 41.73 ps, margin 11.73 ps
+     - not run
+     - not compared
+     - at least 30 ps
+   * - ``ser16to4_setup``
+     - ss_cold
+     - schematic
+     - 44.4 ps, margin 14.4 ps
+     - not run
+     - not compared
+     - at least 30 ps
+   * - ``ser16to4_hold``
+     - tt
+     - schematic
+     - 48.59 ps, margin 18.59 ps
+     - not run
+     - not compared
+     - at least 30 ps
+   * - ``ser16to4_hold``
+     - ss_hot
+     - schematic
+     - 62.91 ps, margin 32.91 ps
+     - not run
+     - not compared
+     - at least 30 ps
+   * - ``ser16to4_hold``
+     - ss_cold
+     - schematic
+     - 61.11 ps, margin 31.11 ps
+     - not run
+     - not compared
+     - at least 30 ps
+   * - ``retimer_delay_min``
+     - tt
+     - schematic
+     - 21.42 ps, margin 6.42 ps
+     - not run
+     - not compared
+     - at least 15 ps
+   * - ``retimer_delay_min``
+     - ss_hot
+     - schematic
+     - 27.44 ps, margin 12.44 ps
+     - not run
+     - not compared
+     - at least 15 ps
+   * - ``retimer_delay_min``
+     - ss_cold
+     - schematic
+     - 25.3 ps, margin 10.3 ps
+     - not run
+     - not compared
+     - at least 15 ps
+   * - ``retimer_delay_max``
+     - tt
+     - schematic
+     - 23.98 ps, margin 11.02 ps
+     - not run
+     - not compared
+     - at most 35 ps
+   * - ``retimer_delay_max``
+     - ss_hot
+     - schematic
+     - 30.7 ps, margin 4.3 ps
+     - not run
+     - not compared
+     - at most 35 ps
+   * - ``retimer_delay_max``
+     - ss_cold
+     - schematic
+     - 28.1 ps, margin 6.9 ps
+     - not run
+     - not compared
+     - at most 35 ps
+   * - ``serialiser_swing``
+     - tt
+     - schematic
+     - 339.5 mV, margin 39.5 mV
+     - 339.4 mV, margin 39.4 mV
+     - -0.1 mV
+     - at least 300 mV
+   * - ``serialiser_swing``
+     - ss_hot
+     - schematic
+     - 313.7 mV, margin 13.7 mV
+     - not run
+     - not compared
+     - at least 300 mV
+   * - ``serialiser_swing``
+     - ss_cold
+     - schematic
+     - 331.2 mV, margin 31.2 mV
+     - not run
+     - not compared
+     - at least 300 mV
+   * - ``serialiser_edge``
+     - tt
+     - schematic
+     - 10.53 ps, margin 4.47 ps
+     - 10.61 ps, margin 4.39 ps
+     - +0.08 ps
+     - at most 15 ps
+   * - ``serialiser_edge``
+     - ss_hot
+     - schematic
+     - 12.61 ps, margin 2.39 ps
+     - not run
+     - not compared
+     - at most 15 ps
+   * - ``serialiser_edge``
+     - ss_cold
+     - schematic
+     - 11.61 ps, margin 3.39 ps
+     - not run
+     - not compared
+     - at most 15 ps
+   * - ``driver_wrong_side``
+     - tt
+     - schematic
+     - not judged at tt
+     - 0.877 %, margin 4.123 %
+     - not compared
+     - at most 5 %, at ss_hot and ss_cold
+   * - ``driver_wrong_side``
+     - ss_hot
+     - schematic
+     - 3.272 %, margin 1.728 %
+     - not run
+     - not compared
+     - at most 5 %, at ss_hot and ss_cold
+   * - ``driver_wrong_side``
+     - ss_cold
+     - schematic
+     - 0.908 %, margin 4.092 %
+     - not run
+     - not compared
+     - at most 5 %, at ss_hot and ss_cold
+   * - ``driver_code_error``
+     - tt
+     - schematic
+     - 1.4 %, margin 3.6 %
+     - 1.4 %, margin 3.6 %
+     - 0 %
+     - at most 5 %
+   * - ``driver_code_error``
+     - ss_hot
+     - schematic
+     - 4.29 %, margin 0.71 %
+     - not run
+     - not compared
+     - at most 5 %
+   * - ``driver_code_error``
+     - ss_cold
+     - schematic
+     - 3.39 %, margin 1.61 %
+     - not run
+     - not compared
+     - at most 5 %
+   * - ``return_loss``
+     - tt
+     - schematic
+     - 8.82 dB, margin 0.82 dB
+     - 8.81 dB, margin 0.81 dB
+     - -0.01 dB
+     - at least 8 dB
+   * - ``return_loss``
+     - ss_hot
+     - schematic
+     - 8.27 dB, margin 0.27 dB
+     - not run
+     - not compared
+     - at least 8 dB
+   * - ``return_loss``
+     - ss_cold
+     - schematic
+     - 8.31 dB, margin 0.31 dB
+     - not run
+     - not compared
+     - at least 8 dB
+   * - ``duty_residual``
+     - tt
+     - schematic
+     - not run
+     - not run
+     - not compared
+     - at most 2 ps
+   * - ``duty_residual``
+     - ss_hot
+     - schematic
+     - not run
+     - not run
+     - not compared
+     - at most 2 ps
+   * - ``duty_residual``
+     - ss_cold
+     - schematic
+     - not run
+     - not run
+     - not compared
+     - at most 2 ps
+   * - ``margin_1e12``
+     - tt
+     - model
+     - 29.07 mV, margin 19.07 mV
+     - not run
+     - not compared
+     - at least 10 mV
+   * - ``margin_1e12``
+     - ss_hot
+     - model
+     - 23.57 mV, margin 13.57 mV
+     - not run
+     - not compared
+     - at least 10 mV
+   * - ``margin_1e12``
+     - ss_cold
+     - model
+     - 29.68 mV, margin 19.68 mV
+     - not run
+     - not compared
+     - at least 10 mV
+   * - ``energy``
+     - tt
+     - schematic
+     - 0.407 pJ/bit, margin 1.193 pJ/bit
+     - not run
+     - not compared
+     - at most 1.6 pJ/bit, at tt
+   * - ``energy``
+     - ss_hot
+     - schematic
+     - not judged at ss_hot
+     - not judged at ss_hot
+     - not compared
+     - at most 1.6 pJ/bit, at tt
+   * - ``energy``
+     - ss_cold
+     - schematic
+     - not judged at ss_cold
+     - not judged at ss_cold
+     - not compared
+     - at most 1.6 pJ/bit, at tt
+
+.. end of wire-loads
+
+Crossed corners
+---------------
+
+The locked corners move supply, temperature and the passives together, the slow process with 0.665 V and resistors and capacitors 10% high, the fast process with 0.735 V and them 10% low. ``make crossed-corners`` runs the block benches at six corners that take these apart within the specification's ranges, listed below. The corners and the rows of the blocks, with the limits of the sign-off configuration, are held in ``crossed/pintrel_crossed.toml``, a configuration of its own outside ``signoff/``, so that CI does not run it while ``signoff sim`` reads it as it reads the sign-off configuration. The cwire of every corner is 0.15 fF.
+
+.. list-table:: Crossed corners
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - Supply
+     - Junction
+     - rscale and cscale
+   * - ss_cold_high_vdd
+     - ss
+     - 0.735 V
+     - 0 C
+     - 1.1
+   * - ff_hot_low_vdd
+     - ff
+     - 0.665 V
+     - 100 C
+     - 0.9
+   * - ss_cold_low_rc
+     - ss
+     - 0.665 V
+     - 0 C
+     - 0.9
+   * - ss_hot_low_rc
+     - ss
+     - 0.665 V
+     - 100 C
+     - 0.9
+   * - ff_cold_high_rc
+     - ff
+     - 0.735 V
+     - 0 C
+     - 1.1
+   * - ff_hot_high_rc
+     - ff
+     - 0.735 V
+     - 100 C
+     - 1.1
+
+The figures below come from ``signoff sim crossed/pintrel_crossed.toml`` on 2026-12-21, one run of each bench over the six corners between 07:55 and 08:45 UTC, on the schematic netlists. clk_buf ran with the reset resistor of 2960 ohm and ser16to4 with its delays taken away from the polarity switch (see below). Bench duty, at 13 to 14 CPU minutes a corner, was run only at ss_hot_low_rc and ff_cold_high_rc, the corners of the smallest and largest code step.
+
+.. list-table:: Rows at the crossed corners, schematic
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - ss_cold_high_vdd
+     - ff_hot_low_vdd
+     - ss_cold_low_rc
+     - ss_hot_low_rc
+     - ff_cold_high_rc
+     - ff_hot_high_rc
+   * - ``ser16to4_setup``
+     - at least 30 ps
+     - 48.87
+     - 52.59
+     - 44.41
+     - 41.76
+     - 57.32
+     - 55.31
+   * - ``ser16to4_hold``
+     - at least 30 ps
+     - 53.23
+     - 45.95
+     - 60.99
+     - 62.94
+     - 38.05
+     - 41.14
+   * - ``retimer_delay_min``
+     - at least 15 ps
+     - 22.97
+     - 21.31
+     - 25.3
+     - 27.45
+     - 18.0
+     - 19.74
+   * - ``retimer_delay_max``
+     - at most 35 ps
+     - 25.72
+     - 23.9
+     - 28.12
+     - 30.66
+     - 20.26
+     - 22.5
+   * - ``serialiser_swing``
+     - at least 300 mV
+     - 361.5
+     - 309.5
+     - 285.6
+     - 271.1
+     - 382.2
+     - 374.5
+   * - ``serialiser_edge``
+     - at most 15 ps
+     - 11.25
+     - 10.17
+     - 10.23
+     - 11.04
+     - 11.79
+     - 12.4
+   * - ``driver_wrong_side``
+     - at most 5 %
+     - 2.517
+     - 1.822
+     - 1.143
+     - 3.919
+     - 0.508
+     - 3.547
+   * - ``driver_code_error``
+     - at most 5 %
+     - 1.36
+     - 2.61
+     - 1.78
+     - 3.01
+     - 1.15
+     - 2.71
+   * - ``return_loss``
+     - at least 8 dB
+     - 7.99
+     - 9.0
+     - 10.14
+     - 9.87
+     - 7.59
+     - 7.69
+   * - ``duty_code_step``
+     - 0.3 to 0.6 ps
+     - 0.3917
+     - 0.4447
+     - 0.3184
+     - 0.3037
+     - 0.5947
+     - 0.5519
+   * - ``duty_code_range``
+     - at least 9 ps
+     - 12.01
+     - 13.61
+     - 9.76
+     - 9.281
+     - 18.17
+     - 16.85
+   * - ``duty_rise_shift``
+     - at most 1 ps
+     - 0.02574
+     - 0.02892
+     - 0.01857
+     - 0.02726
+     - 0.0426
+     - 0.04518
+   * - ``clock_edge``
+     - at most 15 ps
+     - 8.317
+     - 8.292
+     - 8.929
+     - 10.77
+     - 6.577
+     - 7.757
+   * - ``duty_residual``
+     - at most 2 ps
+     - not run
+     - not run
+     - not run
+     - 7.919
+     - 0.4189
+     - not run
+
+Three rows are missed. The serialiser swing falls to 285.6 mV at ss_cold_low_rc and 271.1 mV at ss_hot_low_rc, because the swing is the tail current times the load resistor, and the tail current follows the bench's fixed 50 uA reference while the load follows rscale. At ss_hot, with rscale at 1.1, the same circuit gives 314.3 mV. The return loss falls to 7.99 dB at ss_cold_high_vdd, 7.59 dB at ff_cold_high_rc and 7.69 dB at ff_hot_high_rc. At these corners the pad's 150 fF a side grows with cscale, the termination with rscale, and the driver's output capacitance is 59 to 70 fF a side, against 38 to 66 fF at the other crossed corners. At ff_cold_high_rc the return loss is 8.07 and 8.60 dB with cscale at 1.0 and 0.9, and 7.85 and 8.16 dB with rscale at 1.0 and 0.9 (bench return_loss with ``--at``). The duty residual is 7.919 ps at ss_hot_low_rc, where seeds 3 and 4 set dcc_fail. With a code step near 0.30 ps their sensor trip points lie 25 to 32 codes apart (8.2 ps at ck0 of seed 3), beyond the loop's 24 codes. The three rows stay missed in the crossed configuration.
+
+The crossed corners also showed two faults that were mended and are described in the failures notes. The code step of clk_buf was 0.6185 ps at ff_cold_high_rc with the earlier reset resistor of 3100 ohm, and the longest retimer delay read 35.19 ps at ss_cold_high_vdd from a retiming next to the bench's polarity switch.

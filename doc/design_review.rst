@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by readers who had only the specification and the plan. Each finding below is a case that was worked through by hand and failed. The plan was corrected for every one of them. A second reading of the corrected plan added the cases R2.1 to R2.4. After the first lane was built, its netlists and benches were read and a few short runs were made, which gave the cases R1 to R6 and N2 to N5, and the later rows record changes of the architecture made while they were fixed. No limit was eased for any fix.
+The plan was reviewed before design work by readers who had only the specification and the plan. Each finding below is a case that was worked through by hand and failed. The plan was corrected for every one of them. A second reading of the corrected plan added the cases R2.1 to R2.4. After the first lane was built, its netlists and benches were read and a few short runs were made, which gave the cases R1 to R6 and N1 to N5, and the later rows record changes of the architecture made while they were fixed. No limit was eased for any fix.
 
 A covering test marked pending is not built yet. It is listed in ``signoff/pending`` under the key given.
 
@@ -33,7 +33,7 @@ A covering test marked pending is not built yet. It is listed in ``signoff/pendi
      - Stopping the chopped loop at the first disagreement leaves up to the raw sensor offset, and a sensor with no offset never disagrees, so the loop runs to its decision limit and flags a failure.
      - serious
      - The loop finds the trip code in each chop state and sets their mean.
-     - bench ``logic``, case duty_loop_settles (offsets of 0, 1.5 and 2.6 ps both ways at steps of 0.3 and 0.6 ps); pending: the duty row (``pintrel:spec:duty_residual``)
+     - bench ``logic``, case duty_loop_settles (offsets of 0, 1.5 and 2.6 ps both ways at steps of 0.3 and 0.6 ps), and bench ``duty`` at every corner (row duty_residual, 0.62 to 0.92 ps at the worst phase and seed of each corner over 8 mismatch seeds, no dcc_fail)
    * - S5
      - A dead comparator behind the output chopper makes every pair of decisions disagree, so a phase ended at its start code with the full error and no failure flag.
      - serious
@@ -48,7 +48,7 @@ A covering test marked pending is not built yet. It is listed in ``signoff/pendi
      - Eight seeds at five corners, each closing the duty loop through 100 ns transistor decisions, cost about 670 CPU minutes against 240.
      - serious
      - Sensor offsets and code steps come from short transistor runs, the loop runs in the RTL on the model, and the settled codes are checked on a few nanoseconds of the clock path. The full loop is a make target.
-     - pending: bench ``duty`` (``pintrel:spec:duty_residual``) and the CI time in the README
+     - bench ``duty`` at every corner and ``make duty-loop``. The bench takes 728 to 879 CPU seconds a corner against the ledger's 360, which is on ``signoff/pending`` (``duty_cpu``)
    * - M1
      - ck(k+2) rises 60 ps after the window centre, not 80, so the margins depend on the retimer's delay.
      - minor
@@ -62,18 +62,18 @@ A covering test marked pending is not built yet. It is listed in ``signoff/pendi
    * - M3
      - Triode switches for 8 mA put 30 to 40 fF of drain on each output against 44 fF available at ss.
      - minor
-     - Driver capacitance budgeted at 40 fF per side. The driver has 47 to 60 fF per side over the corners with the far end across the pads (bench ``driver``), over that budget, and meets the return-loss row with 8.27 dB at ss_hot. The budget miss is on ``signoff/pending`` (``driver_output_cap``).
-     - bench ``return_loss`` (row return_loss) and the output capacitance printed by bench ``driver``
+     - Driver capacitance budgeted at 40 fF per side. The driver has 52 to 69 fF per side over the corners with the far end across the pads (bench ``driver``), over that budget, and meets the return-loss row with 8.17 dB at ss_hot. The budget miss is on ``signoff/pending`` (``driver_output_cap``).
+     - bench ``return_loss`` (row return_loss) and the output capacitance printed by bench ``driver``, and the planted fault pad_cap_per_rail, whose 300 fF pads take the row to 4.55 to 5.87 dB over the corners
    * - M4
      - The strobe is synchronous with the clocks, so filter ripple is a fixed offset that chopping keeps.
      - minor
-     - Filter time constant of 13 to 27 ns and 0.25 ps of ripple in the budget.
-     - pending: duty_sensor bench (``duty_sensor``)
+     - Filter time constant of 13 to 27 ns and 0.25 ps of ripple in the budget. The filter is 100 kohm and 190 fF a side, 15.4 to 23.1 ns over the corners, with 0.11 to 0.19 ps of ripple.
+     - bench ``duty_sensor`` at every corner (rows sensor_filter_tau, sensor_filter_tau_short, sensor_ripple, sensor_decision)
    * - M5
      - The rise-fall skew of the stage that forms the complement outside the chopper shifts the settled duty by half of it, 2.5 to 9.3 ps in a kit inverter.
      - minor
      - The complement is formed inside the chopper, or its skew is held to 0.2 ps.
-     - pending: bench ``duty`` (``duty_sensor``)
+     - bench ``duty`` at every corner (row duty_chop_residual, 0.27 to 0.40 ps over the corners, missed, on ``signoff/pending``)
    * - M6
      - A code step while data flow flips every bit and can pass through an extreme code.
      - minor
@@ -98,7 +98,7 @@ A covering test marked pending is not built yet. It is listed in ``signoff/pendi
      - On the differential voltage the level ratio reads about 1.0 by symmetry and shows only P/N imbalance.
      - minor
      - The datasheet adds the ratio over 8 mismatch seeds of the driver and serialisers.
-     - pending: a make target over seeds (``level_ratio_seeds``)
+     - ``make level-ratio-seeds`` (bench ``lane_seed``, seeds 1 to 8 at ss_hot and ss_cold) and its table in the datasheet, pending until the whole sweep has run (``level_ratio_seeds``)
    * - M11
      - The divider that clocks the logic cannot be reset by the logic.
      - minor
@@ -108,12 +108,12 @@ A covering test marked pending is not built yet. It is listed in ``signoff/pendi
      - A phase selector ahead of the duty sensor's filter that lengthens the high time by 2.5 ps is not cancelled by chopping, so the real loop leaves 2.5 ps while a sensor offset measured over a few nanoseconds with a preset filter misses it.
      - serious
      - The duty bench measures, on transistors, the mean difference between the filter's two drive signals over whole clock periods for each phase, chop state, seed and corner, and the model's sensor and the timing budget carry it.
-     - pending: duty_sensor and bench ``duty`` (``duty_sensor``, ``pintrel:spec:duty_residual``)
+     - bench ``duty`` at every corner, which feeds those errors into the trip points of the model's sensor before the RTL loop runs on it (rows duty_residual, 0.62 to 0.92 ps over the corners, and duty_chop_residual, 0.27 to 0.40 ps over the corners, missed)
    * - R2.2
      - A duty code that moves the rising edge restores the high time while leaving unequal windows (32 and 48 ps for a 4 ps error), and no row sees the lost width.
      - serious
      - The duty code moves only the falling edge, and the rising edge may move by at most 1 ps over the code range. The duty bench also checks the four window widths with the settled codes.
-     - bench ``clk_buf`` (row duty_rise_shift); pending: the window widths in bench ``duty`` (``pintrel:spec:duty_residual``)
+     - bench ``clk_buf`` (row duty_rise_shift) and bench ``duty`` at every corner (row duty_window_error, 2.83 to 4.81 ps, missed, on ``signoff/pending``)
    * - R2.3
      - PRBS7 has 63 zeros, so the precoded pattern inverts after 127 bits and repeats only after 254. Eyes taken over 127 bits can read several millivolts too large.
      - serious
@@ -148,12 +148,27 @@ A covering test marked pending is not built yet. It is listed in ``signoff/pendi
      - The driver bench had no 100 ohm across the pads, so the on side dropped 0.44 V at ss against about 0.33 V in the lane, and the wrong-side share and the full-code error were taken at a worse point than the lane's.
      - serious
      - The driver and return-loss decks put 100 ohm across the pads, common mode free, and read the wrong-side share and the tap currents from the switches' drain currents. The full-code error still read 15.5% at ss_hot, so every unit now carries its own slice of the switch pair and stays near one tail voltage at any code.
-     - bench ``driver`` (rows driver_wrong_side, driver_code_error) and bench ``return_loss`` (row return_loss) at every corner; the units' 214 to 240 uA against the plan's 250 uA is on ``signoff/pending`` (``driver_unit_current``)
+     - bench ``driver`` (rows driver_wrong_side, driver_code_error) and bench ``return_loss`` (row return_loss) at every corner; the units' 229 to 265 uA against the plan's 250 uA is on ``signoff/pending`` (``driver_unit_current``)
    * - R6
      - Trip codes lie 2 x offset / step apart, so a 2.6 ps sensor offset at the fast corners' 0.3 ps step puts them 17.3 codes apart, and a limit of 16 codes would fail a good sensor.
      - serious
      - dcc_fail on trip codes more than 24 apart.
      - bench ``logic``, case duty_loop_settles at 2.6 ps and a 0.3 ps step
+   * - R7
+     - With the complement formed after the selector, the selector's rise-fall error shifts both trip points alike and the loop settles at minus that error. A kit inverter's skew runs to several ps over corners, and 0.5 ps breaks the 2 ps residual.
+     - serious
+     - Chopping is done ahead of the selector, so that the selector's error changes sign with the chop state, and what chopping leaves is held to 0.25 ps by a row.
+     - bench ``duty`` at every corner (row duty_chop_residual): 0.27 to 0.40 ps at the worst phase and seed of each corner, missed, on ``signoff/pending``. The selector's own error is up to 3.25 ps in one chop state, so chopping removes most of it
+   * - R8
+     - A window differs from 40 ps by one phase's duty residual plus the rising-edge skew of two phases, which nothing corrects, so a 2 ps window limit fails while the duty row passes.
+     - serious
+     - A row for the rising-edge skew (0.7 ps over the seeds) and a window limit of 2.7 ps.
+     - bench ``duty`` at every corner with the settled codes (rows duty_rise_skew, 2.94 to 5.08 ps, and duty_window_error, 2.83 to 4.81 ps, both missed, on ``signoff/pending``). With clk_buf's set trip gate at 16 times its fins, 2.30 and 2.29 ps at tt and 3.17 and 3.11 ps at ss_hot, other corners not rerun
+   * - N1
+     - The ladder held two uncoupled 50 ohm lines, so the common mode saw 25 ohm and nothing converted between the modes.
+     - minor
+     - Every inch couples the traces by a line between them, which carries the coupling capacitance and mutual inductance of a homogeneous stripline, and every connector couples its pins (k = 0.071) and its pads. The odd mode stays at 50 ohm and the even mode is 57.9 ohm on the line card and 57.6 ohm on the backplane, from Cohn's closed form for coupled strips of zero thickness. The differential response is unchanged (16.012 and 8.654 dB), and bench ``model`` keeps its taps and margins (29.07 mV at tt, 23.57 mV at ss_hot).
+     - bench ``channel`` (rows channel_loss_nyquist, channel_loss_quarter, channel_pulse; figures cm_loss_db 15.990 dB and mode_conversion_db at its -200 dB floor, run of 2026-12-21 07:01 UTC) and ``tests/test_channel.py`` (common-mode reflection of the Touchstone file against Ze, coupled pairs with known modes in both orders)
    * - N2
      - At tt the reset taps are already the least-squares optimum, so a tap search that never moves passes.
      - minor
@@ -184,3 +199,18 @@ A covering test marked pending is not built yet. It is listed in ``signoff/pendi
      - minor
      - Each pass scans post, pre and main over their whole ranges, main giving or taking the current that keeps the total within 32 units, and an equal count goes to the setting with more units. A search takes at most 151 trials.
      - bench ``logic``, cases search_from_reset_taps, search_from_main_only and search_from_swapped_taps, each within 5% of the exhaustive best on the model
+   * - Bias
+     - Every unit ran at its full-code tail voltage, so the units gave 214 to 240 uA against the plan's 250 uA and the smaller eye at the far pad was 37.77 mV at ss_hot. A replica bias that brought the units to 243 uA at ss_hot broke the code-error (6.56%) and wrong-side (5.01%) rows there.
+     - minor
+     - Tail devices of 105 fins (2.4 uA a fin), biased by the same stack at 1/13 scale on a stacked copy of the 20 uA line. The units are 229 to 265 uA over the corners and 247.5 uA at tt, the slow corners held under 250 uA by the code-error and wrong-side rows.
+     - bench ``driver`` and bench ``return_loss`` at every corner (4.40% on the off side, 4.08% code error and 8.17 dB at ss_hot), bench ``model`` at ss_hot and tt (43.19 and 48.01 mV) and bench ``lane`` at ss_hot and tt (41.81 and 46.4 mV, no error in 256 bits at either), schematic; the stretch eye at ss_hot stays on ``signoff/pending`` (``eye_height_stretch``) after the three attempts in the failures notes
+   * - Offset
+     - The far end's thresholds sit a fixed 21 mV into each eye and the search fails above 500 of its 2032 bits, so tap_fail follows the eye's height rather than its margin. A lane 20% weaker than the schematic at ss_hot ends in tap_fail with 20.28 mV of margin at 1e-12 left at the reset taps, and at a scale of 0.85 the counts already prefer (0, 23, -9), with 2.8 mV less margin than the reset taps. A search that ended in tap_fail also stopped benches ``model`` and ``lane`` with no figure, so a circuit fault that weakened the lane was no catch.
+     - minor
+     - The register defaults stay, because 21 mV still gives counts that rank settings at ss_hot (30 at the reset taps) and 17 mV gives none there. The datasheet sets FE_OFFSET at about 0.45 of the expected eye for a weaker lane or channel. Benches ``model`` and ``lane`` print tap_fail and judge the lane at the reset taps that the logic restores.
+     - row training (``model.tap_fail``) at every corner, the planted fault bias_tail_copy_fins (units near half their current: tap_fail 1 at tt and ss_hot with margins of 12.15 and 12.64 mV, model), ``tests/test_lane.py``, and the table of scaled unit pulses in the datasheet
+   * - Crossed
+     - The locked corners move supply, temperature and the passives together, so a block that hangs on one of them alone is never judged at its worst. At ff, 0 C, 0.735 V with the passives 10% high the clk_buf code step reached 0.6185 ps against 0.6, at ss, 100 C, 0.665 V with the passives 10% low the serialiser swing fell to 271.1 mV against 300, and at ff, 0 C with the passives 10% high the return loss fell to 7.59 dB against 8.
+     - serious
+     - A configuration of six crossed corners outside CI, ``crossed/pintrel_crossed.toml``, and ``make crossed-corners``. The clk_buf reset resistor was re-centred to 2960 ohm, which brings the step to 0.3037 to 0.5947 ps over the crossings. The swing, the return loss and the duty residual at the crossings stay open on ``signoff/pending``.
+     - ``make crossed-corners``, run of 2026-12-21 07:55 to 08:45 UTC (schematic), and the table in the datasheet's section Crossed corners

@@ -18,6 +18,12 @@ Loss above target after the fit change
 Relative header path
    The channel bench broke when the corner header was given as a relative path, because ngspice runs inside the run folder. Include paths are resolved to absolute ones.
 
+Trace resistance bypassed by the coupling line
+   A first cut of the coupled inch kept each trace's dc resistance outside the three scaled copies, so that the even mode would keep the trace's own dc resistance. The line between the traces then closed a loop of inductors and lossless lines with no resistance in it, and the odd-mode current went round the trace resistance at dc (the far end read the lossless 0.25 V at 0 Hz). Every copy now carries its scaled share of the dc resistance, so the odd mode has exactly the trace resistance and the even mode 15% more.
+
+Singular ideal pair
+   The ideal coupled pairs of the bench's test cases, three lossless lines with nothing else, form a loop without resistance at dc, and ngspice stopped the ac sweep at 0 Hz with a singular matrix. The line between the traces of each test pair starts with 1 mohm, which moves its losses by less than 1e-4 dB.
+
 Driver and bias
 ---------------
 
@@ -51,6 +57,15 @@ Stacked and low-density units
 Return loss against slice width
    Slices of 14, 13 and 12 fins a unit gave 8.14, 8.28 and 8.44 dB of return loss at ss_hot. The 12-fin slice left 3.76% on the off side and 208 uA units, so 13 fins was kept.
 
+Unit current at the slow corners
+   With its own slice every unit runs at its full-code tail voltage, which gave 214 to 240 uA units against the plan's 250 uA. A replica of a unit in the bias (a 1-fin switch with its gate at vdd over two 4-fin tail devices, gate tied to the switch's drain, on a copy of the 20 uA line) raised them to 237 to 268 uA, 243 uA at ss_hot. At ss_hot, however, the full-code error rose to 6.56% and the off side took 5.01%. There the 13-fin switch needs about 0.52 V of gate drive, which leaves the tail at 0.13 to 0.15 V, below the knee of the 49-fin stack, so the units lose current as the on side falls at full code. The tail devices are now 105 fins each (2.4 uA a fin), which lowers the knee, and vbn comes from the same stack at 1/13 scale on the copied 20 uA. The units are 229 to 265 uA over the corners and 247.5 uA at tt, with a full-code error of 4.08% and 4.40% on the off side at ss_hot. The slow corners stay about 8% under 250 uA because more current there breaks the code-error and wrong-side rows, and a wider slice the return-loss row (see the stretch eye under lane bring-up).
+
+Copy of the 20 uA line
+   Single-device nmos and pmos mirrors copied the 20 uA line 12% low at ss_hot, because the pmos diode and vbn sit up to 0.2 V from the drain of the reference diode. A stack of two 4-fin nmos devices and stacks of four 12-fin pmos devices hold the copy between 19.1 and 20.1 uA over the corners.
+
+Replica switch at low tail density
+   With low-density tails (one 98-fin device) and their low gate voltage, a replica whose switch drains into vbn left the switch in triode at ff_hot (vbn 0.27 V, replica tail 0.20 V), which raised the units there to 283 uA. The tail copy has no switch. It does not follow the units' tail voltage, so the units sit 4% under the ratio of fins at tt and 8% under 250 uA at the slow corners.
+
 16:4 stage
 ----------
 
@@ -77,6 +92,12 @@ Complement output against the serialiser load
 
 Run time of the 16:4 bench
    The bench ran once with pre_neg low and post_neg high and once the other way, 8.5 to 11 CPU minutes at tt. It now switches both inputs once, just ahead of the retimings of frame 17, and leaves out the retimings of pre and post within a frame of the switch, so one run checks every pre and post lane at both polarities. With the time step held to 2 ps instead of 1 ps, which moved no figure by more than 0.2 ps at tt, ss_hot and ff_cold, a corner takes 2.5 to 3.2 CPU minutes.
+
+Time step of 3 ps with smooth clocks
+   The bench's phases became tanh sources without breakpoints, four checked words took the place of six, and the run fell from 189 to 122 CPU seconds at tt. A 3 ps step ceiling on top of that gave 85 seconds and moved no row's figure by more than 0.2 ps at tt and ss_hot, but the run stopped with "timestep too small" at ck0 at ff_cold and at the fast corners with 0.735 V and 1.1 passives, with Gear integration too. The ceiling stays at 2 ps, which ran at every corner and every crossed corner.
+
+Retimer delay next to the polarity switch
+   At the slow process with 0.735 V and 0 C the longest retimer delay read 35.19 ps, against 35 ps allowed. It came from post lane 0 in the retiming just after the polarity switch, whose D input changed inside the setup time. The bench left those retimings out of the setup and hold margins only. They are now left out of the delays and window margins as well, which gives 25.72 ps there and moves no row's figure at tt or ss_hot by more than 0.2 ps.
 
 Serialiser
 ----------
@@ -117,6 +138,65 @@ Compressed top steps
 Operating point with many instances
    The operating point of 17 instances at ss_cold failed with the default solver. The bench starts the transient with ``uic`` and leaves the first cycles out; the results match the operating-point run to 0.01 ps.
 
+Code step at the crossed corners
+   The code step follows the reset resistor (about as its 0.86th power) as well as the process. At the fast process with 0.735 V, 0 C and 1.1 passives it was 0.6185 ps against 0.6 ps allowed, and at the slow process with 0.665 V, 100 C and 0.9 passives 0.3151 ps, a spread of 1.96 to 1 against the 2 to 1 of the limits. The reset resistor went from 3100 to 2960 ohm, and the set resistor with it from 6200 to 5920 ohm to keep code 0 neutral, which centres the spread at 0.3037 and 0.5947 ps (0.4191 ps at tt, 0.3566 ps at ss_hot). The margin at those two corners is about 1%, so a step that follows the resistor less is still wanted.
+
+Rising-edge skew under mismatch
+   Bench ``duty`` gave 2.94 to 5.08 ps of rising-edge skew between adjacent phases over the corners against 0.7 ps, and 2.83 to 4.81 ps of window error against 2.7 ps. Its clock-path deck was run at tt with code 0 and the four clk_buf instances given explicit threshold offsets (one draw at the bench's sigma, and 10 mV steps on one device of each instance). The set path's trip gate moved the rising edges by 1.27 ps rms over the four phases of the draw, the output driver chain by 0.63 ps, the set ramp's drivers and varactors by 0.26 ps, the set inverter by 0.22 ps, the latch by 0.14 ps, the reset release by 0.02 ps and the serialiser and sensor loads by 0.01 ps, and the groups added up to the full draw within 0.05 ps. Per sigma of each device the largest shares were the trip gate's ramp-side pmos (0.079 ps/mV, 0.84 ps), its nmos (0.039 ps/mV, 0.59 ps), the first driver nmos (0.34 ps), the set inverter nmos (0.26 ps), the ramp pull-down (0.19 ps), the latch's set pmos (0.18 ps) and the second driver pmos (0.16 ps), 1.17 ps rss in all. The row allows about 0.24 ps rss over 8 seeds. The ramp's slope where the gate reads it is fixed by the delay that matches code 0, so only more fins lower the trip gate's share. Four changes were tried.
+
+   The first gave the trip gate 4 times its fins. Its two devices then left 0.53 ps rss in the same deck.
+
+   The second gave the trip gate 16 times its fins, the set inverter 6 times and the ramp drivers twice, replaced the ramp varactors (64 fins each) by 4-fin ones, so that the gate's input is most of the ramp's load, and took the set resistor to 3960 ohm to hold the delay. It also widened the latch's pull-ups to 24 fins, its reset pull-down to 12 and the first three driver stages two to three times. The set path then left 0.46 ps rss and the latch and driver stages 0.24 ps. Bench ``clk_buf`` met its rows (step 0.4289 ps at tt and 0.3622 ps at ss_hot, range 13.19 and 11.08 ps, rise shift 0.061 and 0.069 ps, edges 7.12 and 9.64 ps, 444 and 368 uW), but the step rose by 2.3% at tt, which would take the fast crossed corner past 0.6 ps. The latch and driver changes alone moved it the same way (0.4283 ps) and the set path alone did not (0.4194 ps), so the latch and driver went back.
+
+   The third was a copy of the original set path at 8 times its fins and an eighth of its resistance (740 ohm), with the latch and driver of the second. It took 461 uW at tt and put code 0 12 ps off neutral, because the drivers' own resistance then set less of the delay, and it was dropped before a mismatch run.
+
+   The fourth, which is kept, is the set path of the second with the original latch and driver and a 3360 ohm set resistor. In the clock-path deck the set path leaves 0.41 ps rss and the eight largest devices 0.59 ps. Bench ``clk_buf`` gave a step of 0.419 ps at tt and 0.3558 ps at ss_hot against 0.4191 and 0.3566 ps before, a range of 12.84 and 10.89 ps, a rise shift of 0.031 and 0.072 ps, edges of 7.92 and 10.79 ps (7.91 and 10.8 ps before), 383 and 320 uW against 247 and 204 uW, and a code-0 error of -0.67 and -0.53 ps against -0.72 and -0.89 ps. The clock input carries 65 gate fins against 49. Bench ``duty`` gave a rising-edge skew of 2.30 ps at tt and 3.17 ps at ss_hot against 3.42 and 5.08 ps before, and a window error of 2.29 and 3.11 ps against 3.51 and 4.11 ps, so the window row is met at tt. The other corners were not run. At ss_hot seed 3 set dcc_fail on ck270, whose chop trip points lay 9.40 ps apart, 26.7 codes at its 0.352 ps step against 24 allowed, so that phase kept code 0 and the residual row read 3.33 ps. With the original set path, the drive and comparator runs of the same seed put them 9.04 ps apart at a 0.353 ps step, 25.6 codes, so at the re-centred step this seed's comparator offset (-14.4 mV) breaks the 24-code rule either way, and the wider set path adds 0.36 ps to it. The loop itself was not run with the original set path. An earlier run at ss_hot with the 3100 ohm reset resistor passed with 9.24 ps at a 0.371 ps step. What is left comes mostly from the first driver stage (0.34 ps), whose widening moves the code step, and the trip gate (0.34 ps).
+
+Duty sensor
+-----------
+
+Threshold mismatch ahead of the chopper
+   The first front end formed the true side of each phase through two inverters and the complement through an always-on pass gate and an inverter, 4 and 5 fins each, all ahead of the chopper. Every threshold that a clock edge crosses turns its mismatch into duty error, and what chopping left spread by about 0.4 ps (one sigma over seeds 1 to 8 at tt, in short decks of the sensor alone on clock ramps of 6.7 ps), against 0.25 ps. Most of it came from the second stage, whose input edges are slower than the clock's. The true side is now the clock net itself through the chopper's pass gates, with no threshold, and the complement is one inverter on the clock net. In the same decks that inverter left 0.27 ps at worst over the eight seeds at ss_hot with 16 and 13 fins, and 0.17 ps with 30 and 23 fins. At 29 and 23 fins it puts about 5 fF on each clock net, about as much as the main serialiser's clock pins, and the slowest clock edge at tt moved from 6.75 to 7.9 ps (bench ``clk_buf``).
+
+Complement error against the clock edge rate
+   Sized on ideal clock ramps, the complement inverter left 0 to -0.02 ps over tt, ss_hot and ff_cold. Behind clk_buf with its serialiser loads it left -0.22 ps at ss_hot and +0.02 ps at ff_cold, because what it leaves moves with the edge rate of the clock, and the chop-averaged trip points of bench ``duty`` sat 0.19 ps off on average over its seeds at ss_hot. A capacitor that slowed the complement towards the clock's edge rate narrowed that spread by less than 0.03 ps and was not kept. With 28 and 23 fins, what is left without mismatch behind clk_buf is -0.07 ps at ss_hot, -0.04 ps at ss_cold, +0.02 ps at tt, +0.01 ps at ff_hot and +0.09 ps at ff_cold, and with 30 and 23 fins -0.22 ps at ss_hot, -0.08 ps at tt and +0.02 ps at ff_cold. The inverter has 29 and 23 fins, between the two, which was not run behind clk_buf.
+
+Operating point of the unit-pulse deck
+   With an idle sensor on the clocks of each copy, the unit-pulse deck's transient operating point failed at tt after source stepping ("Transient op failed, timestep too small"), with 28, 29 or 30 fins in the complement inverter and the current clk_buf, while its ac operating point converged. A nodeset on the sensor's set-reset latch did not help. Without the sensor the same deck converges, and the lane deck with the sensor converges by dynamic gmin stepping. The unit-pulse deck carries no sensor, so its clocks lack the sensor's 5 fF a phase that the lane carries.
+
+Slicing against a reference
+   Chopping each phase against a fixed half-supply reference, with the complement formed in a differential slicer after the selector, leaves no threshold ahead of the chopper. It was tried with a compensated capacitive divider on each clock and with resistor-loaded and complementary slicers. At 0.7 V the slicer outputs either stayed above the threshold of the CMOS stage that follows, so the drive signals did not switch, or moved in common mode with the clock swinging against a fixed reference, so the two drive signals were no mirror images and chopping left 4 ps or more. It was not kept.
+
+Strobe case pulled by the bench clocks
+   The block bench first preset the filter 0.5 ps of duty error apart and strobed 1 ns later. The bench clocks leave their kit buffers with several ps of duty error, which pulled the filter through zero before the strobe, so one case decided the other way. The filter is now preset 2 ps apart and strobed 0.5 ns after the start.
+
+Duty bench
+----------
+
+Drive mean after a change of sel or chop
+   A change of ds_sel or ds_chop cuts short the drive pulse in flight, so a mean over one period that starts 40 ps after the change read the selector's error up to 20 ps wrong at tt. At ss_hot the mean still moved by 0.1 ps in a window opened 170 ps after the change, and it came within 0.05 ps of its final value only about 200 ps after it, because the sensor's select and chop lines settle slowly. Each window now opens 240 ps after the change, and the mean over a second window 10 ps later must agree within 0.05 ps or the bench fails.
+
+Time step of the transistor runs
+   With a 3 ps step limit the high times moved by up to 0.1 ps from one period to the next. At 2 ps they read within 0.03 ps of a 1 ps run at two thirds of its CPU time, and every run of bench duty takes 2 ps. The duty loop on transistors takes 3 ps, because its filter averages over the 680 periods of a decision.
+
+Comparator runs stopped on a small time step
+   A run with the clocks held and the filter preset stopped on a too-small time step at 15 ps (seed 2, tt) at a 5 ps limit, while the same deck ran at a 2 ps or 4 ps limit, and at ff_cold four of seven such runs of one seed stopped. These runs now take a 2.5 ps limit, and a run that still stops this way is made once more with half the limit, which the bench prints.
+
+Undecided comparator at ss_hot
+   Near its threshold the comparator regenerates slowly, and one bisection run at ss_hot (seed 3) still read ds_out at 0.256 V 120 ps after the strobe, which the bench refuses as undecided. ds_out is now read 280 ps after the strobe.
+
+Clock sources with breakpoints
+   PWL clock sources put a breakpoint on every edge, which cuts the time step. The phases now come from behavioural sources without breakpoints, a sine with a moved threshold, which cut the drive and comparator runs of one seed from 78.5 to 68.8 CPU seconds at tt with the drive run 80 ps longer in the second.
+
+True duty error read from a pulse in flight
+   The drive run took each phase's true duty error from the clock pulse nearest the middle of the averaging window. In every chop-low state that pulse was still high when the next change of ds_sel or ds_chop arrived, and the change reaches the clock nets through the sensor's front ends and moved the pulse by 0.1 to 0.17 ps. A pulse in flight at a code change moved by up to 2.4 ps. The chop-low trip points were therefore 0.1 to 0.2 ps low, the chop residual 0.05 to 0.10 ps low, and ck0 of seed 3 at tt showed a code step of 0.56 ps where its clean pulses give 0.44 ps. The true error now comes from each phase's last whole pulse that falls one edge before its state ends, and the errors of one phase then agree within 0.01 ps over the states of a run. On the stored netlists of the sign-off runs the worst chop residual is 0.44 ps at tt and 0.47 ps at ss_hot against 0.38 and 0.40 ps before, and the worst residual 0.59 and 0.77 ps against 0.92 and 0.77 ps (``python -m bench.duty`` with the netlists and corner headers of those runs, in runs outside sign-off on 2026-12-21, schematic).
+
+Run time of bench duty
+   The plan gives bench duty 6 CPU minutes a corner, and it takes 12 to 15. In a profile of the drive run of seed 1 at tt nearly all of its 1,826 time points sat at the 2 ps limit, with 7,396 Newton iterations, and device evaluation took 70.5 of 77.4 s. KLU took 2.5% less. The drive run took 60 to 70% of a seed's time at tt and ss_hot, the seven comparator runs 22 to 29% and the settled-code run 8 to 11%. The comparator now runs only the five bisection levels, because the bracket must have a 0 below and a 1 above in any case, which gives the same thresholds as the seven runs for 8 of 8 seeds at ss_hot and 7 of 8 at tt, where one decision 2 mV from the threshold flipped with the common mode that the new schedule reads. Such a flip moves both trip points of a phase by one bracket (0.5 ps) in opposite directions and leaves the chop residual as it was. The drive run steps all four phases in chop low and then in chop high, so the change of chop, which needs the longest wait, comes once. It waits 220 ps after the start and after a change of ds_sel and 240 ps after the change of chop, and the run is 3,280 ps long against 3,540 ps. The selector errors move by at most 0.056 ps from those of the old schedule re-read with the new pulse choice. The bench then took 740 CPU s at tt and 736 s at ss_hot against 728 and 814 s in the sign-off runs, on a machine that ran the old drive deck of seed 1 at tt in 77 s against 65 s in the sign-off run. The wait after a change belongs to the sensor. Its select and chop lines settle within 80 ps (the period mean of chopb is within 0.2 mV of its final level 80 ps after a change of chop at tt), but the first drive edge of each polarity that the newly selected branch makes after that is up to 0.26 ps off the later ones, and it can come up to a period after the change. A wait of 180 ps after a change of ds_sel failed the 0.05 ps check at ss_hot (0.069 ps, seed 1, ck180 in chop high, where the change, which also moved the codes, fell on a rising edge of ck180). Without any wait the eight windows, the comparator and the settled-code run would still take about 53 CPU s a seed and 440 s a corner by the profile, so the plan's 45 s a seed needs fewer device evaluations a state, not only a faster sensor.
+
+Trip codes too far apart at ss_hot
+   With clk_buf's set resistor at 3360 ohm and its reset resistor at 2960 ohm, ``signoff sim signoff/pintrel.toml duty --corner ss_hot`` (run outside sign-off on 2026-12-21, schematic) set dcc_fail for ck270 of seed 3, and its residual of 3.33 ps misses the 2 ps row. Its trip points lie at -4.61 and 4.79 ps, 26.7 codes apart at its code step of 0.352 ps against the loop's 24, because the comparator's offset of -15.9 mV and a selector error of 2.7 to 2.9 ps in each chop state add. With the clk_buf and duty_sensor netlists of the earlier sign-off run the same seed had a step of 0.37 ps and settled. At tt the same tree met every duty row but the rising-edge skew (residual 0.48 ps, chop residual 0.23 ps, skew 2.30 ps, windows 2.29 ps, run outside sign-off the same day). The comparator's input pair was then raised from 16 to 64 fins and its latch devices from 4 to 16, which takes its offset to about 7 mV rms. Bench duty at ss_hot then gave -7.63 mV for seed 3, trip points of ck270 7.41 ps apart (21 codes), no dcc_fail and a residual of 0.61 ps at the worst phase and seed (run of 2026-12-21 09:58 UTC, schematic).
+
 Lane bring-up
 -------------
 
@@ -156,6 +236,12 @@ Operating point of the unit pulse deck
 Operating point at ss_cold
    In the first sign-off run of the trained lane the lane deck found no operating point at ss_cold: dynamic and true gmin stepping, source stepping and the pseudo-transient all failed on nets that float while the clocks stand still (steer nodes of the serialisers, dynamic nodes of ser16to4, a latch of clk_buf). The same deck with ck270 running from the start, so that lane 0 is open, failed the same way, so the closed windows were not the cause. At ff_hot the unit pulse deck's source stepping failed and the run stopped on its pseudo-transient start. With the shunts at 1e8 instead of 1e9 ohm, dynamic gmin stepping converged on the lane deck at all five corners in 17 to 24 CPU seconds, and source stepping on the unit pulse deck at ff_hot. The shunts carry 17.6 uA in all at tt against the lane's 7.8 mA, and the unit pulse peak at tt moved from 232.1 to 231.1 uA with the reset taps unchanged. A start from zero (uic) with the front end preset to its own operating point was tried first and dropped: ngspice ignores initial conditions on the devices' inner nodes, which then start at 0 V, and the unit gates settle through their 1-fin pass devices for nanoseconds, so the unit pulse at tt came out at 278 against 232 uA.
 
+Stretch eye at ss_hot
+   The stretch row asks for 45 mV at every corner, and the sign-off run of 2026-12-21 06:15 UTC gave 37.77 mV at ss_hot. Three attempts are recorded, each with the taps of the tap search and the coupled-line channel. The first is the driver described under driver and bias, with 229 uA units at ss_hot. Bench model gave 43.19 mV at ss_hot and 48.01 mV at tt, and bench lane gave 41.81 mV at ss_hot and 46.4 mV at tt with taps (0, 22, -10) and no error in 256 bits at either. The second kept the replica bias with 49-fin tails, 243 uA at ss_hot. Bench model gave 44.62 mV at ss_hot, but the driver missed its code-error row (6.56%) and put 5.01% on the off side. The third took 14-fin slices and 110-fin tails, 241 uA at ss_hot with a full-code error of 4.40% and 4.37% on the off side. Bench model gave 45.57 mV at ss_hot, but the return loss fell to 7.97 dB at ss_hot and 7.95 dB at ss_cold. Over the three the model's eye at ss_hot follows the unit current less its full-code error at 0.197 mV/uA, and the lane read 3.2% under the model. A 45 mV eye on transistors therefore needs about 236 uA at full code, which a 13-fin slice reaches only past the wrong-side row and a wider slice only past the return-loss row. The first driver is kept.
+
+Operating point with the duty sensor
+   With the duty sensor in the lane, the lane deck found no operating point at ss_hot: dynamic and true gmin stepping, source stepping and the transient start all failed, with singular-matrix warnings on the sensor's inner nodes among others. The sensor's output latch is bistable while the strobe is low, so the solver had no side to start from. A .nodeset of the latch (high at 0 V, high_b at vdd) lets source stepping converge at ss_hot, ss_cold and ff_cold and dynamic gmin stepping at tt and ff_hot, checked on operating-point decks of the lane at each corner. The lane decks with the mismatch of seeds 1 to 3 still failed at ss_hot and ss_cold, and seed 2 at ss_hot also with the .nodeset, so the level ratio over mismatch seeds has no table yet. With the comparator resized and the set path of clk_buf widened, the nominal deck failed again at ss_hot with the .nodeset, and operating-point decks showed that small changes of either block made it fail or pass. A pivot threshold (pivrel) of 1e-3 instead of 1e-2 converged on the operating-point decks of all five corners and of ss_hot with the wire loads doubled, and the lane bench now uses it. Seed 2 at ss_hot still fails with it.
+
 Logic
 -----
 
@@ -164,6 +250,9 @@ Trial taps one cycle behind the request
 
 Step-by-step search stalled
    Steps of one code stalled where the counts saturate. From pre and post swapped the search ended at (-4, 27, 1) with a count of 566, above fe_limit, and set tap_fail. Each pass now scans a tap over its whole range, an equal count goes to the setting with more units, and fe_offset is 21 mV.
+
+Failed search with no figure
+   With the bias's tail copy at 16 fins a device, every unit ran near half its current and the search on the model ended in tap_fail, at tt and ss_hot. The training run then exited with an error and bench ``model`` printed no figure, so the slip was no catch, although the logic of a real lane would keep running on the reset taps. A search that ends in tap_fail is now a result holding the reset taps, which bench ``model`` checks against the RTL's own reset taps before it judges the model there. The slip now gives tap_fail 1 (row training) with margins of 12.15 mV at tt and 12.64 mV at ss_hot.
 
 Precoded zero word after reset
    A registered PRBS word ahead of the precoder sent a precoded all-zero word first after reset. The PRBS output now goes straight into the precoder's register.

@@ -82,9 +82,25 @@ def differential_s21(freqs, path=None):
     return (s[:, 2, 0] - s[:, 2, 1] - s[:, 3, 0] + s[:, 3, 1]) / 2
 
 
+def common_s21(freqs, path=None):
+    s = load(path).at(freqs)
+    return (s[:, 2, 0] + s[:, 2, 1] + s[:, 3, 0] + s[:, 3, 1]) / 2
+
+
+def conversion_s21(freqs, path=None):
+    """Common mode at the far end per differential wave sent (Scd21)."""
+    s = load(path).at(freqs)
+    return (s[:, 2, 0] - s[:, 2, 1] + s[:, 3, 0] - s[:, 3, 1]) / 2
+
+
 def insertion_loss_db(freq, path=None):
     freq = np.atleast_1d(np.asarray(freq, float))
     return -20 * np.log10(np.abs(differential_s21(freq, path)))
+
+
+def common_loss_db(freq, path=None):
+    freq = np.atleast_1d(np.asarray(freq, float))
+    return -20 * np.log10(np.abs(common_s21(freq, path)))
 
 
 def far_end_transfer(freqs, r_load=50, rscale=1, cscale=1, c_driver=40e-15,

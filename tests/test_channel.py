@@ -42,6 +42,27 @@ def lowpass_pulse(time, gain, tau):
     return gain / 2 * bench.PULSE_VOLTS / bench.PULSE_EDGE * total
 
 
+def line_s21(z, theta):
+    """S21 of a lossless line of normalised impedance z and electrical length theta."""
+    return 1 / (np.cos(theta) + 0.5j * (z + 1 / z) * np.sin(theta))
+
+
+def coupled_line(freq, even, odd, delay):
+    """4-port S-matrix (inp, inn, outp, outn; 50 ohm) of a lossless pair with one delay for both modes."""
+    theta = 2 * np.pi * np.asarray(freq) * delay
+    modes = np.zeros((len(theta), 4, 4), complex)
+    for first, impedance in ((0, odd), (2, even)):
+        z = impedance / gen.Z0
+        through = line_s21(z, theta)
+        reflect = 0.5j * (z - 1 / z) * np.sin(theta) * through
+        modes[:, first, first] = modes[:, first + 1, first + 1] = reflect
+        modes[:, first, first + 1] = modes[:, first + 1, first] = through
+
+    # rows: differential in, differential out, common in, common out
+    mixing = np.array([[1, -1, 0, 0], [0, 0, 1, -1], [1, 1, 0, 0], [0, 0, 1, 1]]) / np.sqrt(2)
+    return mixing.T @ modes @ mixing
+
+
 def crossing(time, volts, level):
     k = np.argmax(volts >= level)
     return time[k - 1] + (level - volts[k - 1]) / (volts[k] - volts[k - 1]) * (time[k] - time[k - 1])
@@ -79,6 +100,39 @@ class GeneratorTest(unittest.TestCase):
             series = (skin + gen.Z0 ** 2 * dielectric) / 2
             shunt = (dielectric + skin / gen.Z0 ** 2) / 2
             np.testing.assert_allclose(series / shunt, gen.Z0 ** 2, rtol=1e-9)
+
+    def test_single_strip_limit(self):
+        # far apart, both modes tend to the zero-thickness stripline, Z0 sqrt(eps_r) = 30 pi b / (w + 0.441 b)
+        for width in (0.2e-3, 0.4e-3):
+            board = gen.BACKPLANE._replace(width=width, spacing=20e-3, planes=0.4e-3)
+            wheeler = 30 * np.pi / np.sqrt(board.eps_r) * board.planes / (width + 0.441 * board.planes)
+            even, odd = gen.mode_impedances(board)
+            self.assertAlmostEqual(even / wheeler, 1, delta=0.02)
+            self.assertAlmostEqual(odd / wheeler, 1, delta=0.02)
+
+    def test_mode_impedances(self):
+        for board in (gen.LINE_CARD, gen.BACKPLANE):
+            even, odd = gen.mode_impedances(board)
+            self.assertAlmostEqual(odd, gen.Z0, delta=0.5)
+            self.assertGreater(even, 55)
+            self.assertLess(even, 60)
+
+            # closer traces couple harder
+            near = gen.mode_impedances(board._replace(spacing=board.spacing / 2))
+            self.assertGreater(near[0], even)
+            self.assertLess(near[1], odd)
+
+            # the line between the traces brings the odd mode to 50 ohm
+            self.assertAlmostEqual(1 / gen.even_impedance(board) + 2 / gen.coupling_impedance(board), 1 / gen.Z0)
+
+    def test_connector_modes(self):
+        ground, mutual, inductance, coupling = gen.connector_parts()
+        ratio = gen.even_impedance(gen.BACKPLANE) / gen.Z0
+        self.assertAlmostEqual(ground + 2 * mutual, gen.CONNECTOR_PAD, delta=1e-20)
+        self.assertAlmostEqual(inductance * (1 - coupling), gen.CONNECTOR_PIN, delta=1e-16)
+        self.assertAlmostEqual(inductance * (1 + coupling) / ground, ratio ** 2 * gen.CONNECTOR_PIN / gen.CONNECTOR_PAD)
+        self.assertGreater(coupling, 0)
+        self.assertLess(coupling, 0.2)
 
     def test_size_and_time_constants(self):
         text = gen.netlist()
@@ -152,6 +206,38 @@ class MeasureTest(unittest.TestCase):
         error = bench.pulse_error_pct(time, 1.02 * trapezoid(time) / 2, ref_time, ref_volts)
         self.assertAlmostEqual(error, 100 * 0.02 / 1.02, places=6)
 
+    def test_conversion_and_its_floor(self):
+        freq = np.arange(0, 50e9 + 1, 10e6)
+        self.assertAlmostEqual(bench.conversion_db(freq, np.full(len(freq), 0.5), 12.5e9), -6.0206, places=3)
+        self.assertAlmostEqual(bench.conversion_db(freq, np.full(len(freq), 0.1j), 6.25e9), -20.0, places=6)
+        self.assertEqual(bench.conversion_db(freq, np.zeros(len(freq)), 12.5e9), bench.CONVERSION_FLOOR_DB)
+        self.assertEqual(bench.conversion_db(freq, np.full(len(freq), 1e-15), 12.5e9), bench.CONVERSION_FLOOR_DB)
+        self.assertAlmostEqual(bench.conversion_db(freq, np.full(len(freq), 1e-9), 12.5e9), -180.0, places=6)
+
+    def test_coupled_line_modes(self):
+        # an ideal pair a quarter wave long at 12.5 GHz, with the modes in both orders
+        freq = np.arange(0, 50e9 + 1, 10e6)
+        for even, odd, differential, common in ((100, 50, 0, 1.9382), (50, 25, 1.9382, 0)):
+            s = coupled_line(freq, even, odd, 20e-12)
+            sdd21 = (s[:, 2, 0] - s[:, 2, 1] - s[:, 3, 0] + s[:, 3, 1]) / 2
+            scc21 = (s[:, 2, 0] + s[:, 2, 1] + s[:, 3, 0] + s[:, 3, 1]) / 2
+            scd21 = (s[:, 2, 0] - s[:, 2, 1] + s[:, 3, 0] - s[:, 3, 1]) / 2
+            self.assertAlmostEqual(bench.loss_db(freq, sdd21, 12.5e9), differential, places=3)
+            self.assertAlmostEqual(bench.loss_db(freq, scc21, 12.5e9), common, places=3)
+            self.assertEqual(bench.conversion_db(freq, scd21, 12.5e9), bench.CONVERSION_FLOOR_DB)
+
+    def test_bad_conversion_input_fails(self):
+        freq = np.arange(0, 50e9 + 1, 10e6)
+        flat = np.full(len(freq), 0.1)
+        with self.assertRaises(bench.MeasureError):
+            bench.conversion_db(freq[1:], flat[1:], 12.5e9)
+        with self.assertRaises(bench.MeasureError):
+            bench.conversion_db(freq, flat[:-1], 12.5e9)
+        with self.assertRaises(bench.MeasureError):
+            bench.conversion_db(freq, np.where(freq == 1e9, np.inf, flat), 12.5e9)
+        with self.assertRaises(bench.MeasureError):
+            bench.conversion_db(freq, flat, 60e9)
+
     def test_bad_spectrum_fails(self):
         freq = np.arange(0, 50e9 + 1, 10e6)
         flat = np.ones(len(freq))
@@ -194,11 +280,13 @@ class MeasureTest(unittest.TestCase):
 class BenchCaseTest(unittest.TestCase):
     """The bench's decks on channels with known answers, through ngspice."""
 
+    NAMES = ("through", "attenuator", "delay", "lowpass", "coupled_even100", "coupled_odd25", "skew_p", "skew_n")
+
     @classmethod
     def setUpClass(cls):
         cls.folder = tempfile.TemporaryDirectory()
         cls.runs = {}
-        for name in ("through", "attenuator", "delay", "lowpass"):
+        for name in cls.NAMES:
             cls.runs[name] = bench.simulate(Path(cls.folder.name) / name, SPICE_CASES, "case_" + name)
 
     @classmethod
@@ -206,36 +294,62 @@ class BenchCaseTest(unittest.TestCase):
         cls.folder.cleanup()
 
     def test_through(self):
-        (freq, sdd21), (time, volts) = self.runs["through"]
-        self.assertAlmostEqual(bench.loss_db(freq, sdd21, 12.5e9), 0, places=3)
-        self.assertAlmostEqual(np.max(volts), bench.PULSE_VOLTS / 2, places=4)
-        self.assertAlmostEqual(np.min(volts), 0, places=4)
+        run = self.runs["through"]
+        self.assertAlmostEqual(bench.loss_db(run.freq, run.sdd21, 12.5e9), 0, places=3)
+        self.assertAlmostEqual(bench.loss_db(run.freq, run.scc21, 12.5e9), 0, places=3)
+        self.assertEqual(bench.conversion_db(run.freq, run.scd21, 12.5e9), bench.CONVERSION_FLOOR_DB)
+        self.assertAlmostEqual(np.max(run.volts), bench.PULSE_VOLTS / 2, places=4)
+        self.assertAlmostEqual(np.min(run.volts), 0, places=4)
 
     def test_attenuator(self):
-        (freq, sdd21), (time, volts) = self.runs["attenuator"]
-        self.assertAlmostEqual(bench.loss_db(freq, sdd21, 6.25e9), 6.0206, places=3)
-        self.assertAlmostEqual(bench.loss_db(freq, sdd21, 12.5e9), 6.0206, places=3)
-        self.assertAlmostEqual(np.max(volts), bench.PULSE_VOLTS / 4, places=4)
+        run = self.runs["attenuator"]
+        self.assertAlmostEqual(bench.loss_db(run.freq, run.sdd21, 6.25e9), 6.0206, places=3)
+        self.assertAlmostEqual(bench.loss_db(run.freq, run.sdd21, 12.5e9), 6.0206, places=3)
+        self.assertAlmostEqual(bench.loss_db(run.freq, run.scc21, 12.5e9), 6.0206, places=3)
+        self.assertAlmostEqual(np.max(run.volts), bench.PULSE_VOLTS / 4, places=4)
 
     def test_delay(self):
-        (freq, sdd21), (time, volts) = self.runs["delay"]
+        run = self.runs["delay"]
         rising = bench.PULSE_START + bench.PULSE_EDGE / 2 + 1e-9
-        self.assertAlmostEqual(crossing(time, volts, 0.25), rising, delta=0.2e-12)
-        ref_time, ref_volts = bench.reference_pulse(freq, sdd21)
+        self.assertAlmostEqual(crossing(run.time, run.volts, 0.25), rising, delta=0.2e-12)
+        ref_time, ref_volts = bench.reference_pulse(run.freq, run.sdd21)
         self.assertAlmostEqual(crossing(ref_time, ref_volts, 0.25), rising, delta=1e-12)
 
     def test_lowpass(self):
-        (freq, sdd21), (time, volts) = self.runs["lowpass"]
+        run = self.runs["lowpass"]
         tau = 20e-12
         for at in (6.25e9, 12.5e9):
             expected = 20 * np.log10(1.5) + 10 * np.log10(1 + (2 * np.pi * at * tau) ** 2)
-            self.assertAlmostEqual(bench.loss_db(freq, sdd21, at), expected, places=3)
-        expected = lowpass_pulse(time, 2 / 3, tau)
-        np.testing.assert_allclose(volts, expected, atol=0.005 * np.max(expected))
+            self.assertAlmostEqual(bench.loss_db(run.freq, run.sdd21, at), expected, places=3)
+        expected = lowpass_pulse(run.time, 2 / 3, tau)
+        np.testing.assert_allclose(run.volts, expected, atol=0.005 * np.max(expected))
 
         # the sweep stops at 50 GHz, which this slow roll-off still passes
-        ref_time, ref_volts = bench.reference_pulse(freq, sdd21)
-        self.assertLess(bench.pulse_error_pct(time, volts, ref_time, ref_volts), 4)
+        ref_time, ref_volts = bench.reference_pulse(run.freq, run.sdd21)
+        self.assertLess(bench.pulse_error_pct(run.time, run.volts, ref_time, ref_volts), 4)
+
+    def test_coupled_pairs_in_both_orders(self):
+        # a quarter wave at 12.5 GHz, an eighth at 6.25 GHz; the mismatched mode loses 2 / (z + 1/z)
+        quarter = -20 * np.log10(0.8)
+        eighth = 10 * np.log10(0.5 + 0.5 * 1.25 ** 2)
+        for name, differential, common in (("coupled_even100", (0, 0), (eighth, quarter)),
+                                           ("coupled_odd25", (eighth, quarter), (0, 0))):
+            run = self.runs[name]
+            for k, at in enumerate((6.25e9, 12.5e9)):
+                self.assertAlmostEqual(bench.loss_db(run.freq, run.sdd21, at), differential[k], places=3)
+                self.assertAlmostEqual(bench.loss_db(run.freq, run.scc21, at), common[k], places=3)
+            self.assertEqual(bench.conversion_db(run.freq, run.scd21, 12.5e9), bench.CONVERSION_FLOOR_DB)
+
+    def test_skew_converts_in_both_orders(self):
+        # 10 ps of skew is 45 degrees at 12.5 GHz
+        for name in ("skew_p", "skew_n"):
+            run = self.runs[name]
+            self.assertAlmostEqual(bench.conversion_db(run.freq, run.scd21, 12.5e9),
+                                   20 * np.log10(np.sin(np.pi / 8)), places=3)
+            self.assertAlmostEqual(bench.loss_db(run.freq, run.sdd21, 12.5e9),
+                                   -20 * np.log10(np.cos(np.pi / 8)), places=3)
+            self.assertAlmostEqual(bench.loss_db(run.freq, run.scc21, 12.5e9),
+                                   -20 * np.log10(np.cos(np.pi / 8)), places=3)
 
     def test_missing_channel_fails(self):
         with tempfile.TemporaryDirectory() as folder:
@@ -281,10 +395,30 @@ class TouchstoneTest(unittest.TestCase):
             np.testing.assert_allclose(network.s[:, 2, 0], network.s[:, 0, 2], atol=1e-9)
             np.testing.assert_allclose(network.s[:, 2, 0], network.s[:, 3, 1], atol=1e-9)
 
-            # at dc the ladder is its trace resistance between two 50 ohm ports
-            resistance = sum(board.dc_ohm * inches for board, inches in (seg for seg in gen.ROUTE if seg))
-            self.assertAlmostEqual(network.s[0, 0, 0].real, resistance / (resistance + 100), places=6)
-            self.assertAlmostEqual(network.s[0, 2, 0].real, 100 / (resistance + 100), places=6)
+            # at dc each mode is its trace resistance between two 50 ohm ports; the even mode's is
+            # scaled by Ze / Z0 with the rest of its section
+            segments = [segment for segment in gen.ROUTE if segment]
+            odd = sum(board.dc_ohm * inches for board, inches in segments)
+            even = sum(board.dc_ohm * inches * gen.even_impedance(board) / gen.Z0 for board, inches in segments)
+            self.assertGreater(even, 1.1 * odd)
+            s = network.s[0]
+            for sign, resistance in ((-1, odd), (1, even)):
+                self.assertAlmostEqual((s[0, 0] + sign * s[0, 1]).real, resistance / (resistance + 100), places=6)
+                self.assertAlmostEqual((s[2, 0] + sign * s[2, 1]).real, 100 / (resistance + 100), places=6)
+
+            # the common mode meets Ze against 50 ohm a side, the differential mode is matched
+            ratio = gen.even_impedance(gen.BACKPLANE) / gen.Z0
+            mismatch = (ratio - 1) / (ratio + 1)
+            low = (network.f >= 50e6) & (network.f <= 1e9)
+            common = np.max(np.abs(network.s[low, 0, 0] + network.s[low, 0, 1]))
+            self.assertAlmostEqual(common / (2 * mismatch / (1 + mismatch ** 2)), 0.95, delta=0.08)
+            self.assertLess(np.max(np.abs(network.s[low, 0, 0] - network.s[low, 0, 1])), 0.03)
+
+            # a symmetric pair converts nothing
+            conversion = model.conversion_s21(network.f, path)
+            self.assertLess(np.max(np.abs(conversion)), 1e-9)
+            self.assertAlmostEqual(model.common_loss_db(12.5e9, path)[0], figures["cm_loss_db"], places=3)
+            self.assertEqual(figures["mode_conversion_db"], bench.CONVERSION_FLOOR_DB)
             self.assertLess(np.max(np.sum(np.abs(network.s) ** 2, axis=1)), 1 + 1e-9)
 
 

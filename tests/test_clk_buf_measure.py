@@ -174,31 +174,38 @@ class PinLoadTest(unittest.TestCase):
             clk_buf.edge_capacitance(time, voltage, current[:-1], VDD, 0)
 
 
-class CodeAndPowerTest(unittest.TestCase):
+class SourceTest(unittest.TestCase):
+    """The bench's four phases, run in ngspice, each loaded by 1 kohm."""
 
-    def test_source_is_80_ps_high(self):
-        text = clk_buf.source(VDD)
-        numbers = text[text.index("(") + 1:text.rindex(")")].split()
-        time = np.array([float(value) for value in numbers[0::2]])
-        level = np.array([float(value) for value in numbers[1::2]])
-        rises = spice.crossings(time, level, VDD / 2, True)
-        falls = spice.crossings(time, level, VDD / 2, False)
-        self.assertEqual(len(rises), clk_buf.CYCLES + 1)
-        self.assertAlmostEqual((falls[0] - rises[0]) / PS, 80.0, delta=1e-6)
-        self.assertAlmostEqual((rises[1] - rises[0]) / PS, 160.0, delta=1e-6)
-        edge = clk_buf.cycle(time, level, VDD, 0)
-        self.assertAlmostEqual(edge["rise_edge"] / PS, 8.0, delta=1e-6)
+    def setUp(self):
+        folder = tempfile.TemporaryDirectory()
+        self.addCleanup(folder.cleanup)
+        nodes = ["ck%d" % phase for phase in range(4)]
+        deck = ["clocks\n"] + [clk_buf.source(VDD, phase, node) for phase, node in enumerate(nodes)]
+        deck += ["R%s %s 0 1k\n" % (node, node) for node in nodes]
+        stop = clk_buf.START + (clk_buf.CYCLES + 1) * clk_buf.PERIOD
+        deck.append(".control\ntran 0.1p %gp 0 0.1p\nwrdata clocks.txt %s\n.endc\n.end\n"
+                    % (stop / PS, " ".join("v(%s)" % node for node in nodes)))
+        spice.run("".join(deck), folder.name, "clocks")
+        self.time, self.clocks = spice.read_wrdata(Path(folder.name) / "clocks.txt", 4)
+
+    def test_measured_cycles_are_80_ps_high(self):
+        for index in range(clk_buf.CYCLES - 2, clk_buf.CYCLES):
+            start = clk_buf.START + index * clk_buf.PERIOD - clk_buf.PERIOD / 4
+            edge = clk_buf.cycle(self.time, self.clocks[0], VDD, start)
+            self.assertAlmostEqual(edge["rise"] / PS, (clk_buf.START + clk_buf.EDGE / 2) / PS + 160.0 * index,
+                                   delta=0.02)
+            self.assertAlmostEqual(edge["high"] / PS, 80.0, delta=0.02)
+            self.assertAlmostEqual(edge["rise_edge"] / PS, 8.0, delta=0.1)
 
     def test_phases_one_unit_interval_apart(self):
-        rises = []
-        for phase in range(4):
-            text = clk_buf.source(VDD, phase)
-            numbers = text[text.index("(") + 1:text.rindex(")")].split()
-            time = np.array([float(value) for value in numbers[0::2]])
-            level = np.array([float(value) for value in numbers[1::2]])
-            rises.append(spice.crossings(time, level, VDD / 2, True))
+        rises = [spice.crossings(self.time, clock, VDD / 2, True) for clock in self.clocks]
         for phase in range(1, 4):
-            self.assertAlmostEqual((rises[phase][0] - rises[0][0]) / PS, 40.0 * phase, delta=1e-6)
+            later = rises[phase][rises[phase] > rises[0][0]]
+            self.assertAlmostEqual((later[0] - rises[0][0]) / PS, 40.0 * phase, delta=0.02)
+
+
+class CodeAndPowerTest(unittest.TestCase):
 
     def test_code_bits(self):
         self.assertEqual(clk_buf.code_bits(0), [0, 0, 0, 0, 0, 0])

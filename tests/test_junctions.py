@@ -3,7 +3,7 @@ import unittest
 
 from bench.spice import ROOT
 
-CELLS = ("tx_driver", "ser4to1", "bias")
+CELLS = ("tx_driver", "ser4to1", "bias", "duty_sensor")
 FUNCTIONS = [".func fin_area(n) {n*8.64e-16}", ".func fin_perimeter(n) {(54*n+64)*1e-9}"]
 JUNCTIONS = (("asej", "fin_area"), ("adej", "fin_area"), ("psej", "fin_perimeter"), ("pdej", "fin_perimeter"))
 

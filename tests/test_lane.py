@@ -56,10 +56,61 @@ class TrainingResult(unittest.TestCase):
         self.assertEqual(lane.read_training(self.written(tied)).taps, Taps(0, 23, -9))
         self.assertEqual(lane.read_training(self.written(dict(tied, pre=-1, main=22))).taps, Taps(-1, 22, -9))
 
-    def test_tap_fail_refused(self):
+    def test_tap_fail_keeps_the_reset_taps(self):
+        training = lane.read_training(CASES / "lane_training_tap_fail.json", CASES / "lane_reset_taps.svh")
+        self.assertEqual(training.taps, Taps(0, 22, -10))
+        self.assertTrue(training.tap_fail)
+        self.assertEqual((training.trials, training.best_count), (3, 1480))
+        self.assertFalse(lane.read_training(CASES / "lane_training.json", CASES / "lane_reset_taps.svh").tap_fail)
+
+    def test_tap_fail_with_other_taps_refused(self):
+        failed = json.loads((CASES / "lane_training_tap_fail.json").read_text())
         with self.assertRaises(lane.LaneError) as caught:
-            lane.read_training(CASES / "lane_training_tap_fail.json")
-        self.assertIn("tap_fail after 3 trials", str(caught.exception))
+            lane.read_training(CASES / "lane_training_tap_fail.json", CASES / "lane_reset_taps_moved.svh")
+        self.assertIn("not the reset taps pre 0, main 21, post -11", str(caught.exception))
+        moved = self.written(dict(failed, main=21, post=-11))
+        self.assertEqual(lane.read_training(moved, CASES / "lane_reset_taps_moved.svh").taps, Taps(0, 21, -11))
+        with self.assertRaises(lane.LaneError) as caught:
+            lane.read_training(moved, CASES / "lane_reset_taps.svh")
+        self.assertIn("not the reset taps pre 0, main 22, post -10", str(caught.exception))
+        with self.assertRaises(lane.LaneError):
+            lane.read_training(self.written(dict(failed, post=10)), CASES / "lane_reset_taps.svh")
+
+    def test_tap_fail_in_either_order(self):
+        failed = json.loads((CASES / "lane_training_tap_fail.json").read_text())
+        reordered = dict(failed, trials=list(reversed(failed["trials"])))
+        for number, trial in enumerate(reordered["trials"], 1):
+            trial["tag"] = number
+        training = lane.read_training(self.written(reordered), CASES / "lane_reset_taps.svh")
+        self.assertEqual((training.taps, training.best_count), (Taps(0, 22, -10), 1480))
+
+    def test_tap_fail_keeps_the_other_checks(self):
+        failed = json.loads((CASES / "lane_training_tap_fail.json").read_text())
+        failed["trials"][1]["count"] = "1520"
+        with self.assertRaises(lane.LaneError) as caught:
+            lane.read_training(self.written(failed), CASES / "lane_reset_taps.svh")
+        self.assertIn("count of trial 2", str(caught.exception))
+
+    def test_reset_taps_of_the_logic(self):
+        self.assertEqual(lane.read_reset_taps(CASES / "lane_reset_taps.svh"), Taps(0, 22, -10))
+        self.assertEqual(lane.read_reset_taps(CASES / "lane_reset_taps_moved.svh"), Taps(0, 21, -11))
+        self.assertLessEqual(lane.read_reset_taps().units, 32)
+
+    def test_garbled_and_missing_reset_taps_refused(self):
+        for path, words in ((CASES / "lane_reset_taps_garbled.svh", "RESET_MAIN is given 0 times"),
+                            (CASES / "no_such_reset_taps.svh", "no readable reset taps"),
+                            (CASES / "lane_training.json", "RESET_PRE is given 0 times")):
+            with self.assertRaises(lane.LaneError) as caught:
+                lane.read_reset_taps(path)
+            self.assertIn(words, str(caught.exception))
+        with self.assertRaises(lane.LaneError) as caught:
+            lane.read_training(CASES / "lane_training_tap_fail.json", CASES / "lane_reset_taps_garbled.svh")
+        self.assertIn("RESET_MAIN is given 0 times", str(caught.exception))
+        twice = Path(self.folder.name) / "twice.svh"
+        twice.write_text((CASES / "lane_reset_taps.svh").read_text() + "localparam int RESET_POST = -9;\n")
+        with self.assertRaises(lane.LaneError) as caught:
+            lane.read_reset_taps(twice)
+        self.assertIn("RESET_POST is given 2 times", str(caught.exception))
 
     def test_garbled_and_missing_files_refused(self):
         for path in (CASES / "lane_training_garbled.json", CASES / "no_such_training.json"):

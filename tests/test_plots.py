@@ -26,6 +26,21 @@ class SignoffRunOnly(unittest.TestCase):
             (self.run / "far.txt").write_text("0 0 0 0 0 0\n")
             self.assertEqual(plot_eye.signoff_run(), self.run)
 
+    def test_worst_corner_has_the_smallest_eye(self):
+        for low, high in (("ss_hot", "ff_cold"), ("ff_cold", "ss_hot")):
+            with self.subTest(low=low):
+                runs = self.run / low
+                for corner in plot_eye.CORNERS:
+                    (runs / corner).mkdir(parents=True)
+                    height = {low: 37.5, high: 37.9}.get(corner, 44.0)
+                    (runs / corner / "figures.txt").write_text(
+                        FIGURES.replace("eye_height_mv = 44.62", "eye_height_mv = %s" % height))
+                    (runs / corner / "far.txt").write_text("0 0 0 0 0 0\n")
+                self.assertEqual(plot_eye.worst_run(runs), (low, runs / low))
+        (runs / "ff_hot" / "far.txt").unlink()
+        with self.assertRaisesRegex(FileNotFoundError, "no far.txt"):
+            plot_eye.worst_run(runs)
+
     def test_bathtub_needs_the_model_run(self):
         with mock.patch.object(plot_bathtub, "RUN", self.run):
             with self.assertRaisesRegex(FileNotFoundError, "tt/bathtub.txt; run 'make signoff'"):

@@ -246,13 +246,39 @@ class PolaritySwitch(unittest.TestCase):
             self.assertAlmostEqual(moves[0] / PS, bench.switch_time() / PS, places=6)
 
     def test_switch_ahead_of_its_frame(self):
-        # frames 16 and 17 hold the only retimings within a frame of the switch
+        # the two frames ahead of the switch hold the only retimings within a frame of it
         retime = [bench.frame_zero() + frame * bench.FRAME + lane * bench.UI - 2 * bench.UI
                   for frame in range(bench.FIRST_FRAME, bench.FIRST_FRAME + 4 * bench.CHECKED_WORDS)
                   for lane in range(4)]
         near = [edge for edge in retime if bench.inversion("pre", edge, bench.switch_time()) is None]
         self.assertEqual(len(near), 8)
-        self.assertAlmostEqual(min(near) / PS, (bench.frame_zero() + 16 * bench.FRAME - 2 * bench.UI) / PS)
+        first = bench.frame_zero() + (bench.SWITCH_FRAME - 1) * bench.FRAME - 2 * bench.UI
+        self.assertAlmostEqual(min(near) / PS, first / PS)
+
+
+class RetimedOutside(unittest.TestCase):
+
+    def setUp(self):
+        self.clock = np.array([0.0, 160.0, 320.0, 480.0]) * PS
+        self.changes = np.array([-5.0, 25.0, 190.0, 345.0, 505.0]) * PS
+
+    def test_changes_after_skipped_edges_are_left_out(self):
+        kept = bench.retimed_outside(self.clock, self.changes, (150 * PS, 330 * PS))
+        np.testing.assert_allclose(kept / PS, [-5, 25, 505])
+
+    def test_no_skip_keeps_every_change(self):
+        kept = bench.retimed_outside(self.clock, self.changes, None)
+        np.testing.assert_allclose(kept / PS, self.changes / PS)
+
+    def test_edge_at_the_bounds_is_skipped(self):
+        kept = bench.retimed_outside(self.clock, self.changes, (160 * PS, 320 * PS))
+        np.testing.assert_allclose(kept / PS, [-5, 25, 505])
+
+    def test_garbled_times_fail(self):
+        with self.assertRaises(bench.MeasureError):
+            bench.retimed_outside(self.clock[::-1], self.changes, None)
+        with self.assertRaises(bench.MeasureError):
+            bench.retimed_outside(self.clock, [np.nan], None)
 
 
 class Serialisers(unittest.TestCase):
@@ -325,12 +351,24 @@ class Mapping(unittest.TestCase):
         bench.coverage(bench.WORDS)
 
     def test_coverage_needs_both_values_after_the_switch(self):
-        # words 3 to 5 carry only zeros in main lane 0, which the first half does not make up for
+        # words 2 to 4 carry only zeros in main lane 0, which the first half does not make up for
         words = list(bench.WORDS)
-        for n in range(3, 6):
+        for n in range(2, 5):
             words[n] &= ~0x1111
         with self.assertRaises(bench.MeasureError):
             bench.coverage(words)
+
+    def test_coverage_needs_both_edges_of_every_bit(self):
+        # d5 falls only
+        words = list(bench.WORDS)
+        levels = [1, 1, 1, 0, 0]
+        words = [(word & ~0x20) | (level << 5) for word, level in zip(words, levels)]
+        with self.assertRaises(bench.MeasureError):
+            bench.coverage(words)
+
+    def test_coverage_needs_the_word_after_the_checked_ones(self):
+        with self.assertRaises(bench.MeasureError):
+            bench.coverage(bench.WORDS[:bench.CHECKED_WORDS])
 
     def test_coverage_of_poor_words_fails(self):
         with self.assertRaises(bench.MeasureError):

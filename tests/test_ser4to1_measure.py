@@ -1,4 +1,5 @@
 import json
+import tempfile
 import unittest
 from pathlib import Path
 
@@ -6,7 +7,8 @@ import numpy as np
 
 from bench import spice
 from bench.measure import prbs7
-from bench.ser4to1 import FRAMES, MeasureError, code_pins, combine, measure, read_waves, streams
+from bench.ser4to1 import (FRAMES, SETTLE_FRAMES, MeasureError, code_pins, combine, data_source, measure, read_waves,
+                           streams)
 from bench.spice import SimulationError
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -119,12 +121,25 @@ class Stimulus(unittest.TestCase):
     def test_every_lane_of_every_copy_ends_each_sequence(self):
         for copy, bits in streams((0, 22, -10)).items():
             for lane in range(4):
-                found = {tuple(bits[n - 2:n + 1]) for n in range(10, len(bits)) if n % 4 == lane}
+                found = {tuple(bits[n - 2:n + 1]) for n in range(4 * SETTLE_FRAMES + 2, len(bits)) if n % 4 == lane}
                 self.assertEqual(len(found), 8, (copy, lane))
 
     def test_short_pattern_fails(self):
         with self.assertRaises(MeasureError):
             streams((0, 22, -10), frames=4)
+        with self.assertRaises(MeasureError):
+            streams((0, 22, -10), frames=FRAMES + 1)
+
+    def test_pattern_missing_a_sequence_fails(self):
+        # constant and alternating bits
+        with self.assertRaises(MeasureError):
+            streams((0, 22, -10), pattern="0" * 42)
+        with self.assertRaises(MeasureError):
+            streams((0, 22, -10), pattern="01" * 21)
+
+    def test_garbled_pattern_fails(self):
+        with self.assertRaises(MeasureError):
+            streams((0, 22, -10), pattern="2" * 42)
 
     def test_code_pins_in_driver_port_order(self):
         # main 22 = 10110, pre 0, post 10 = 1010, least significant bit first
@@ -137,6 +152,38 @@ class Stimulus(unittest.TestCase):
         for taps in ((0, 32, 0), (8, 20, 0), (0, 10, -16)):
             with self.subTest(taps=taps), self.assertRaises(MeasureError):
                 code_pins(taps)
+
+
+class DataSource(unittest.TestCase):
+    """Data sources run in ngspice, each loaded by 1 kohm."""
+
+    def setUp(self):
+        folder = tempfile.TemporaryDirectory()
+        self.addCleanup(folder.cleanup)
+        times = [5e-12, 20e-12, 60e-12, 90e-12, 130e-12]
+        levels = [1, 1, 0, 0, 1]
+        deck = ["data\n", data_source("true", "true", 0, times, levels, 0.7),
+                data_source("inverse", "inverse", 1, times, [1 - level for level in levels], 0.7),
+                "Rtrue true 0 1k\nRinverse inverse 0 1k\n",
+                ".control\ntran 0.1p 200p 0 0.1p\nwrdata data.txt v(true) v(inverse)\n.endc\n.end\n"]
+        spice.run("".join(deck), folder.name, "data")
+        self.time, (self.true, self.inverse) = spice.read_wrdata(Path(folder.name) / "data.txt", 2)
+
+    def test_edges_centred_and_early_change_dropped(self):
+        for wave, rising in ((self.true, True), (self.inverse, False)):
+            found = spice.crossings(self.time, wave, 0.35, rising) / 1e-12
+            np.testing.assert_allclose(found, [20, 130], atol=0.02)
+            found = spice.crossings(self.time, wave, 0.35, not rising) / 1e-12
+            np.testing.assert_allclose(found, [60], atol=0.02)
+
+    def test_levels_and_edge_time(self):
+        # the tail of the first edge leaves about 12 uV at time zero
+        self.assertAlmostEqual(self.true[0], 0.0, delta=1e-4)
+        self.assertAlmostEqual(self.inverse[0], 0.7, delta=1e-4)
+        self.assertAlmostEqual(self.true[-1], 0.7, delta=1e-4)
+        rise_10 = spice.crossings(self.time, self.true, 0.07, True)[0]
+        rise_90 = spice.crossings(self.time, self.true, 0.63, True)[0]
+        self.assertAlmostEqual((rise_90 - rise_10) / 1e-12, 8.0, delta=0.1)
 
 
 class Worst(unittest.TestCase):

@@ -245,7 +245,7 @@ class DutySensor:
             phase = int(dut.ds_sel.value)
             chop = int(dut.ds_chop.value)
             code = self.lane.codes()[phase]
-            decision = int(bool(self.sensor.decide(self.clock.error_ps(phase, code), chop)))
+            decision = int(bool(self.sensor.decide(self.clock.error_ps(phase, code), chop, phase=phase)))
             dut.ds_out.value = decision
             self.strobes.append({"cycle": cycle, "phase": phase, "chop": chop, "code": code,
                                  "decision": decision})

@@ -9,7 +9,11 @@ from verif import build
 
 
 def train(pulse, out, work):
-    """Runs the search and returns its result; every failure raises build.BenchError."""
+    """Runs the search and returns its result.
+
+    A search that ends in tap_fail is a result, with the reset taps that the logic restores. A build or
+    simulation that fails raises build.BenchError.
+    """
     pulse, out, work = Path(pulse).resolve(), Path(out).resolve(), Path(work).resolve()
     if not pulse.is_file():
         raise build.BenchError("missing unit pulse %s" % pulse)
@@ -24,8 +28,6 @@ def train(pulse, out, work):
         result = json.loads(out.read_text())
     except (OSError, ValueError) as error:
         raise build.BenchError("no readable result in %s: %s" % (out, error)) from None
-    if result["tap_fail"]:
-        raise build.BenchError("the tap search ended in tap_fail after %d trials" % len(result["trials"]))
     return result
 
 
@@ -36,8 +38,9 @@ def main():
     parser.add_argument("--work", required=True, help="build and run folder")
     arguments = parser.parse_args()
     result = train(arguments.pulse, arguments.out, arguments.work)
-    print("taps: pre %d, main %d, post %d after %d trials" % (result["pre"], result["main"], result["post"],
-                                                                len(result["trials"])))
+    ending = "tap_fail, reset taps restored" if result["tap_fail"] else "best taps kept"
+    print("taps: pre %d, main %d, post %d after %d trials, %s" % (result["pre"], result["main"], result["post"],
+                                                                    len(result["trials"]), ending))
 
 
 if __name__ == "__main__":

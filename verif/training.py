@@ -5,7 +5,7 @@ import os
 
 import cocotb
 
-from verif.harness import FarEnd, Lane, ModelCounts, offset_mv, search
+from verif.harness import TAPS, FarEnd, Lane, ModelCounts, offset_mv, search, unpack_taps
 
 BITS_PER_TRIAL = 2032
 
@@ -18,12 +18,16 @@ async def train(dut):
     link = Link(read_unit_pulse(os.environ["TRAIN_PULSE"]))
     lane = Lane(dut)
     await lane.reset()
+    reset_taps = unpack_taps(await lane.read(TAPS))
     offset = await offset_mv(lane)
     far_end = FarEnd(lane, ModelCounts(link, offset, BITS_PER_TRIAL))
     status = await search(lane, far_end)
     assert status is not None, "tap search still busy at the cycle limit"
 
     pre, main, post = lane.lane_taps()
+    if status.tap_fail:
+        assert (pre, main, post) == reset_taps, \
+            "tap_fail left taps %s on the lane, not the reset taps %s" % ((pre, main, post), reset_taps)
     result = {"pre": pre, "main": main, "post": post, "tap_fail": status.tap_fail, "fe_offset_mv": offset,
               "bits_per_trial": BITS_PER_TRIAL,
               "trials": [{key: trial[key] for key in ("tag", "pre", "main", "post", "count")}

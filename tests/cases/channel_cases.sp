@@ -29,3 +29,33 @@ cp outp 0 0.6p
 rn inn outn 50
 cn outn 0 0.6p
 .ends case_lowpass
+
+* lossless coupled pair, quarter wave at 12.5 GHz: odd mode 50 ohm a side, even mode 100 ohm
+* Sdd21 = -j, |Scc21| = 2 / (z + 1/z) = 0.8 with z = 2, and no conversion
+* The three lines close a loop that is lossless at dc, so 1 mohm keeps the matrix regular.
+.subckt case_coupled_even100 inp inn outp outn
+tp inp 0 outp 0 z0=100 td=20p rel=10
+tn inn 0 outn 0 z0=100 td=20p rel=10
+rc inp c 1m
+tc c inn outp outn z0=200 td=20p rel=10
+.ends case_coupled_even100
+
+* the same with the modes swapped: even mode 50 ohm, odd mode 25 ohm
+.subckt case_coupled_odd25 inp inn outp outn
+tp inp 0 outp 0 z0=50 td=20p rel=10
+tn inn 0 outn 0 z0=50 td=20p rel=10
+rc inp c 1m
+tc c inn outp outn z0=100 td=20p rel=10
+.ends case_coupled_odd25
+
+* uncoupled 50 ohm lines with a 10 ps skew, 45 degrees at 12.5 GHz: |Scd21| = sin(22.5 deg)
+.subckt case_skew_p inp inn outp outn
+tp inp 0 outp 0 z0=50 td=110p rel=10
+tn inn 0 outn 0 z0=50 td=100p rel=10
+.ends case_skew_p
+
+* the same skew on the other line
+.subckt case_skew_n inp inn outp outn
+tp inp 0 outp 0 z0=50 td=100p rel=10
+tn inn 0 outn 0 z0=50 td=110p rel=10
+.ends case_skew_n

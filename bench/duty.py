@@ -1,0 +1,527 @@
+import json
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from bench import spice
+from bench.clk_buf import IREF, SERIALISERS, code_bits, pin_deck, pin_load
+from bench.mismatch import mismatch_includes
+
+PHASES = ("ck0", "ck90", "ck180", "ck270")
+PERIOD = 160e-12
+UI = PERIOD / 4
+HIGH = PERIOD / 2
+EDGE = 10e-12
+# a 2 ps step moved the high times by 0.03 ps against 1 ps at tt and took two thirds of the
+# CPU time; 3 ps moved them by up to 0.1 ps from one period to the next
+STEP = 2e-12
+QUIET_STEP = 2.5e-12
+START = 20e-12
+
+# ck0 and ck180 fall late, ck90 and ck270 early
+INJECTED = (4e-12, -4e-12, 4e-12, -4e-12)
+SEEDS = tuple(range(1, 9))
+CLOCK_DRIVER = "BUFx4_ASAP7_75t_R"
+LOGIC_DRIVER = "BUFx2_ASAP7_75t_R"
+
+# drive run: every phase in chop low, then every phase in chop high, with ck0 and ck90 sensed at
+# codes near the null of a 4 ps error at a 0.45 ps step less 4, and ck180 and ck270 at those codes plus 4
+NULL_CODES = (-9, 9, -9, 9)
+CODE_SPREAD = 4
+STATES = tuple((phase, chop) for chop in (0, 1) for phase in range(4))
+LOW_CODES = tuple(code - CODE_SPREAD for code in NULL_CODES)
+HIGH_CODES = tuple(code + CODE_SPREAD for code in NULL_CODES)
+FIRST_CHANGE = START + UI
+
+# after a change of sel or chop the first drive edge of each polarity that follows the settled
+# controls is up to 0.3 ps off the later ones, and it can come up to a period after the change.
+# at ss_hot a mean over one period moved by 0.07 ps 180 ps after a change of sel that fell on a
+# rising edge of the new phase, and by 0.14 ps 180 ps after the change of chop
+START_GUARD = 220e-12
+SELECT_GUARD = 220e-12
+CHOP_GUARD = 240e-12
+SHIFT = 10e-12
+SETTLED_TOLERANCE = 0.05e-12
+
+# comparator runs with the filter preset and the clocks held
+STROBE_AT = 80e-12
+READ_AT = 360e-12
+SPAN = 8e-12
+BISECTIONS = 5
+
+# settled codes
+SETTLED_PERIODS = 1
+MEASURED_PERIODS = 1
+
+VECTORS = ("v(cko0)", "v(cko90)", "v(cko180)", "v(cko270)", "v(xsense.drive_p)", "v(xsense.drive_n)",
+           "v(xsense.filter_p)", "v(xsense.filter_n)", "v(strobe)", "v(ds_out)")
+DRIVE_P, DRIVE_N, FILTER_P, FILTER_N, STROBE, OUT = range(4, 10)
+
+
+class MeasureError(ValueError):
+    pass
+
+
+# measurements
+
+def pulses(time, value, vdd, begin, end):
+    """(rise, fall) of every whole high pulse at vdd/2 whose rising edge lies in [begin, end)."""
+    rises = spice.crossings(time, value, vdd / 2, True)
+    falls = spice.crossings(time, value, vdd / 2, False)
+    found = []
+    for rise in rises[(rises >= begin) & (rises < end)]:
+        later = falls[falls > rise]
+        if not len(later):
+            raise MeasureError("pulse rising at %.2f ps never falls" % (rise * 1e12))
+        found.append((rise, later[0]))
+    return found
+
+
+def duty_error(time, value, vdd, begin, end):
+    """Mean high time less half a period over the whole pulses rising in [begin, end), in seconds."""
+    found = pulses(time, value, vdd, begin, end)
+    if not found:
+        raise MeasureError("no whole clock pulse rises between %.1f and %.1f ps" % (begin * 1e12, end * 1e12))
+    return float(np.mean([fall - rise for rise, fall in found])) - HIGH
+
+
+def last_error(time, value, vdd, begin, end):
+    """High time less half a period of the last whole pulse between begin and end, in seconds."""
+    rises = spice.crossings(time, value, vdd / 2, True)
+    falls = spice.crossings(time, value, vdd / 2, False)
+    inside = [(rise, falls[falls > rise][0]) for rise in rises[rises >= begin]
+              if np.any((falls > rise) & (falls < end))]
+    if not inside:
+        raise MeasureError("no whole clock pulse between %.1f and %.1f ps" % (begin * 1e12, end * 1e12))
+    rise, fall = inside[-1]
+    return float(fall - rise) - HIGH
+
+
+def mean_over(time, value, begin, end):
+    """Time average of value over [begin, end]."""
+    time, value = spice.check_waveform(time, value)
+    if not time[0] <= begin < end <= time[-1]:
+        raise MeasureError("window %.1f to %.1f ps lies outside the waveform" % (begin * 1e12, end * 1e12))
+    inside = (time > begin) & (time < end)
+    times = np.concatenate(([begin], time[inside], [end]))
+    values = np.concatenate(([np.interp(begin, time, value)], value[inside], [np.interp(end, time, value)]))
+    return float(np.trapezoid(values, times) / (end - begin))
+
+
+def sensed_error(mean_v, chop, vdd):
+    """Duty error that a mean drive difference stands for, in seconds, from mean = vdd * error / 80 ps."""
+    sign = 1 if chop == 0 else -1
+    return sign * mean_v * HIGH / vdd
+
+
+def trip_point(error, mean_v, threshold_v, chop, vdd):
+    """Duty error at which ds_out flips, and the selector's own error, both in seconds.
+
+    error is the phase's true duty error and mean_v the mean drive difference seen
+    with it. The selector's error is the sensed error less the true one. ds_out
+    is 1 while the drive difference is above the comparator's threshold in chop
+    low, and below it in chop high, where the output is swapped back.
+    """
+    selector = sensed_error(mean_v, chop, vdd) - error
+    return sensed_error(threshold_v, chop, vdd) - selector, selector
+
+
+def code_steps(errors):
+    """Per phase (step, error at code 0) in seconds from {(code per phase): [error per phase]} at two codes."""
+    if len(errors) != 2:
+        raise MeasureError("code steps need two sets of codes, got %d" % len(errors))
+    (low_codes, low_errors), (high_codes, high_errors) = errors.items()
+    result = []
+    for phase in range(len(PHASES)):
+        span = high_codes[phase] - low_codes[phase]
+        if span == 0:
+            raise MeasureError("%s: both runs at code %d give no step" % (PHASES[phase], low_codes[phase]))
+        step = (high_errors[phase] - low_errors[phase]) / span
+        if not step > 0:
+            raise MeasureError("%s: the high time falls as the code rises (%.3g ps a step)"
+                               % (PHASES[phase], step * 1e12))
+        result.append((step, low_errors[phase] - low_codes[phase] * step))
+    return result
+
+
+def rise_skews(phase_pulses):
+    """Each rising edge less the last rise of the phase before it, less 40 ps, in seconds."""
+    skews = []
+    for phase, found in enumerate(phase_pulses):
+        before = np.array([rise for rise, _ in phase_pulses[phase - 1]])
+        for rise, _ in found:
+            earlier = before[(before < rise) & (before > rise - 2 * UI)]
+            if len(earlier):
+                skews.append(rise - earlier[-1] - UI)
+    if not skews:
+        raise MeasureError("no adjacent rising edges to compare")
+    return skews
+
+
+def window_errors(phase_pulses):
+    """Each serialiser window less 40 ps, in seconds, with its lane.
+
+    Lane k opens on the rising edge of ck(k) and closes on the falling edge of
+    ck(k-1), from the ck(k-1) pulse that rose last before it.
+    """
+    windows = []
+    for lane, found in enumerate(phase_pulses):
+        for rise, _ in found:
+            closing = [fall for other, fall in phase_pulses[lane - 1] if rise - 2 * UI < other < rise]
+            if closing:
+                windows.append((lane, closing[-1] - rise - UI))
+    missing = set(range(len(phase_pulses))) - {lane for lane, _ in windows}
+    if missing:
+        raise MeasureError("no window of lanes %s" % sorted(missing))
+    return windows
+
+
+def worst(values):
+    """(value, key) of the largest magnitude in {key: value}; a missing or non-finite value fails."""
+    if not values:
+        raise MeasureError("nothing to take the worst of")
+    for key, value in values.items():
+        if value is None or not np.isfinite(value):
+            raise MeasureError("%s has no finite value" % (key,))
+    key = max(values, key=lambda item: abs(values[item]))
+    return values[key], key
+
+
+def bisect(decide, low, high, count):
+    """Bracket (a, b) of width (high - low) / 2**count where decide(level) goes from 0 to 1.
+
+    The ends themselves are not run. Both ends of the bracket must have been decided, 0 below
+    and 1 above, so a comparator that does not flip, or flips within one bracket of low or
+    high, fails.
+    """
+    decided = set()
+    for _ in range(count):
+        middle = (low + high) / 2
+        decision = decide(middle)
+        decided.add(decision)
+        if decision:
+            high = middle
+        else:
+            low = middle
+    if decided != {0, 1}:
+        raise MeasureError("decision %s at every level from %.4g to %.4g" % (decided.pop(), low, high))
+    return low, high
+
+
+def logic_level(value, vdd, what):
+    if value > 0.8 * vdd:
+        return 1
+    if value < 0.2 * vdd:
+        return 0
+    raise MeasureError("%s is undecided at %.3f V" % (what, value))
+
+
+# decks
+
+def skewed_clock(name, node, first_rise, high, vdd, edge=EDGE):
+    """Behavioural clock of one period with rising edges centred on first_rise + n periods and a high time
+    of its own, made by moving the threshold on a sine and the sine with it.
+
+    Like spice.smooth_clock it sets no breakpoints, which would cut the time step at every edge.
+    The slope at a crossing falls by cos(asin(threshold)), 0.3% for a 4 ps error.
+    """
+    omega = 2 * np.pi / PERIOD
+    threshold = np.sin(omega * (HIGH - high) / 2)
+    sharpness = 2 * np.arctanh(0.8) * PERIOD / (2 * np.pi * 0.8 * edge)
+    shift = (high - HIGH) / 2
+    return "B%s %s 0 V = %.6g*0.5*(1+tanh(%.6g*(sin(%.12g*(time-%.6e))-(%.9g))))\n" % (
+        name, node, vdd, sharpness, omega, first_rise + shift, threshold)
+
+
+class Deck:
+    """One deck structure for every run of a seed, so that each run draws the same mismatch."""
+
+    def __init__(self, corner, includes, pins, bias):
+        self.corner = corner
+        self.includes = includes
+        self.pins = pins
+        self.bias = bias
+
+    def text(self, title, codes, logic, stop, clocks=True, filters=None, step=STEP, keep_from=0.0):
+        """codes is [(time, codes of the four phases)], starting at time zero."""
+        vdd = self.corner.vdd
+        lines = [title, self.includes, spice.kit_schematics([CLOCK_DRIVER, LOGIC_DRIVER])]
+        lines.append("vbench bench 0 %.6g" % vdd)
+        lines.append("vdd vdd 0 %.6g" % vdd)
+
+        # phases with the injected error on their falling edges
+        for index, phase in enumerate(PHASES):
+            name = phase + "_src"
+            if clocks:
+                lines.append(skewed_clock(name, name, START + EDGE / 2 + index * UI, HIGH + INJECTED[index],
+                                          vdd).rstrip())
+            else:
+                lines.append("V%s %s 0 0" % (name, name))
+            lines.append("xdrive_%s 0 bench %s %s %s" % (phase, name, phase, CLOCK_DRIVER))
+
+        # duty codes, static but for the steps of the schedule
+        if codes[0][0] != 0:
+            raise MeasureError("the code schedule must start at time zero")
+        for index in range(len(PHASES)):
+            for bit in range(6):
+                levels = [code_bits(phase_codes[index])[bit] for _, phase_codes in codes]
+                node = "dcc%d_%d" % (index, bit)
+                lines.append(spice.pwl(node, node, levels[0], [time for time, _ in codes[1:]], levels[1:],
+                                       vdd).rstrip())
+
+        # sensor controls from the logic
+        for node in ("sel0", "sel1", "chop", "strobe"):
+            initial, times, levels = logic[node]
+            lines.append(spice.pwl(node + "_src", node + "_src", initial, times, levels, vdd).rstrip())
+            lines.append("xdrive_%s 0 bench %s_src %s %s" % (node, node, node, LOGIC_DRIVER))
+
+        # bias for the serialiser tails
+        lines.append("iref bench iref %.6g" % IREF)
+        lines.append("xbias iref vbn vbs vdd 0 bias")
+
+        # the lane's clock path and the sensor on it
+        outputs = " ".join("cko" + phase[2:] for phase in PHASES)
+        for index, phase in enumerate(PHASES):
+            pins = " ".join("dcc%d_%d" % (index, bit) for bit in range(6))
+            lines.append("xclock%d %s cko%s %s vdd 0 clk_buf" % (index, phase, phase[2:], pins))
+        for copy, size in SERIALISERS:
+            data = " ".join("vdd 0" if lane % 2 else "0 vdd" for lane in range(4))
+            lines.append("xser_%s %s %s vbs %sp %sn vdd 0 ser4to1 size=%d" % (copy, data, outputs, copy, copy, size))
+        # ser16to4 clock pins as the capacitance measured on a real one at this corner
+        for phase in PHASES:
+            lines.append("cpins_%s cko%s 0 %.6g" % (phase, phase[2:], self.pins[phase]))
+        lines.append("xsense %s sel0 sel1 chop strobe ds_out vdd 0 duty_sensor" % outputs)
+        # the logic's synchroniser input
+        lines.append("xsync 0 bench ds_out sync %s" % LOGIC_DRIVER)
+
+        preset = dict(self.bias)
+        if filters is not None:
+            preset.update({"xsense.filter_p": filters[0], "xsense.filter_n": filters[1]})
+        lines.append(spice.initial_conditions(preset).rstrip())
+
+        # uic, as in the clock buffer's bench, because these devices reach an operating point
+        # only through gmin stepping; every figure leaves out the first period
+        lines.append(".tran %.6gp %.6gp %.6gp %.6gp uic" % (STEP * 1e12, stop * 1e12, keep_from * 1e12, step * 1e12))
+        lines.append(".control\nrun\nwrdata %s.txt %s\n.endc\n.end\n" % (title, " ".join(VECTORS)))
+        return "\n".join(lines)
+
+    def run(self, folder, name, codes, logic, stop, **options):
+        # the start from uic can stop on a too-small time step at one step limit and pass at another,
+        # so such a run is made once more with half the limit
+        try:
+            spice.run(self.text(name, codes, logic, stop, **options), folder, name)
+        except spice.SimulationError as error:
+            log = Path(folder) / (name + ".log")
+            if not (log.is_file() and "timestep too small" in log.read_text().lower()):
+                raise
+            options["step"] = options.get("step", STEP) / 2
+            print("# %s: %s, run again with a %.3g ps step limit" % (name, error, options["step"] * 1e12), flush=True)
+            spice.run(self.text(name, codes, logic, stop, **options), folder, name)
+        try:
+            return spice.read_wrdata(Path(folder) / (name + ".txt"), len(VECTORS))
+        except ValueError as error:
+            raise MeasureError("%s: %s" % (name, error))
+
+
+def held(sel=0, chop=0, strobe=0):
+    return {"sel0": (sel & 1, [], []), "sel1": (sel >> 1, [], []), "chop": (chop, [], []),
+            "strobe": (strobe, [], [])}
+
+
+def drive_schedule():
+    """Change time and window opening of each state, the code schedule and the stop time of the drive run.
+
+    A window takes one period and the check 10 ps later, and the next change waits one edge more.
+    """
+    changes, opens = [], []
+    change = FIRST_CHANGE
+    for index, (phase, chop) in enumerate(STATES):
+        if index == 0:
+            guard = START_GUARD
+        elif chop != STATES[index - 1][1]:
+            guard = CHOP_GUARD
+        else:
+            guard = SELECT_GUARD
+        changes.append(change)
+        opens.append(change + guard)
+        change = opens[-1] + PERIOD + SHIFT + EDGE
+    codes = [(0, state_codes(STATES[0]))]
+    for time, state in zip(changes[1:], STATES[1:]):
+        if state_codes(state) != codes[-1][1]:
+            codes.append((time, state_codes(state)))
+    return changes, opens, codes, change
+
+
+def state_codes(state):
+    return LOW_CODES if state[0] < 2 else HIGH_CODES
+
+
+def drive_logic(changes):
+    logic = {}
+    for node, pick in (("sel0", lambda state: state[0] & 1), ("sel1", lambda state: state[0] >> 1),
+                       ("chop", lambda state: state[1])):
+        logic[node] = (pick(STATES[0]), changes[1:], [pick(state) for state in STATES[1:]])
+    logic["strobe"] = (0, [], [])
+    return logic
+
+
+def measure_drive(time, values, vdd, opens, ends):
+    """[(true error of the sensed phase, mean drive difference)] for each state, and every phase's
+    error in each state, in seconds and volts.
+
+    The mean is taken over one period and again over the period 10 ps later, and the
+    two must agree, which they do only once the drive has settled. A clock pulse in flight
+    at a change of sel, chop or code moves by up to 2.4 ps, so each phase's true error comes
+    from its last whole pulse that falls one edge before the state ends.
+    """
+    drive = values[DRIVE_P] - values[DRIVE_N]
+    sensed, errors = [], []
+    for (phase, chop), start, end in zip(STATES, opens, ends):
+        mean = mean_over(time, drive, start, start + PERIOD)
+        later = mean_over(time, drive, start + SHIFT, start + SHIFT + PERIOD)
+        moved = abs(sensed_error(later - mean, chop, vdd))
+        if moved > SETTLED_TOLERANCE:
+            raise MeasureError("sensed %s chop %d: the drive mean moves by %.3f ps within 10 ps"
+                               % (PHASES[phase], chop, moved * 1e12))
+        state_errors = [last_error(time, values[index], vdd, start - PERIOD, end - EDGE)
+                        for index in range(len(PHASES))]
+        sensed.append((state_errors[phase], mean))
+        errors.append(state_errors)
+    return sensed, errors
+
+
+def measure_settled(time, values, vdd):
+    begin = START + SETTLED_PERIODS * PERIOD
+    end = begin + MEASURED_PERIODS * PERIOD
+    errors = [duty_error(time, values[index], vdd, begin, end) for index in range(len(PHASES))]
+    found = [pulses(time, values[index], vdd, begin - PERIOD / 2, end) for index in range(len(PHASES))]
+    return errors, rise_skews(found), window_errors(found)
+
+
+def comparator_threshold(deck, folder, common, vdd):
+    """Filter difference at the strobe at which ds_out rises in chop low, in volts.
+
+    The clocks are held, so the filter drifts by about 35 mV/ns toward the held drive;
+    the bracket is taken from the differences seen at the strobe.
+    """
+    span = vdd * SPAN / HIGH
+    logic = held()
+    logic["strobe"] = (0, [STROBE_AT], [1])
+    runs = []
+
+    def decide(difference):
+        name = "comparator_%02d" % len(runs)
+        time, values = deck.run(folder, name, [(0, (0,) * len(PHASES))], logic, READ_AT, clocks=False,
+                                filters=(common + difference / 2, common - difference / 2), step=QUIET_STEP)
+        strobe = spice.crossings(time, values[STROBE], vdd / 2, True)
+        strobe = strobe[strobe > STROBE_AT / 2]
+        if len(strobe) != 1:
+            raise MeasureError("%s: %d strobe edges" % (name, len(strobe)))
+        seen = float(np.interp(strobe[0], time, values[FILTER_P] - values[FILTER_N]))
+        decision = logic_level(values[OUT][-1], vdd, "%s ds_out" % name)
+        runs.append((seen, decision))
+        return decision
+
+    bisect(decide, -span, span, BISECTIONS)
+    ones = [seen for seen, decision in runs if decision]
+    zeros = [seen for seen, decision in runs if not decision]
+    return (min(ones) + max(zeros)) / 2
+
+
+def seed_parameters(deck, folder, vdd):
+    """Code steps, trip points and sensor errors of one seed, in seconds."""
+    changes, opens, codes, stop = drive_schedule()
+    time, values = deck.run(folder, "drive", codes, drive_logic(changes), stop)
+    sensed, errors = measure_drive(time, values, vdd, opens, changes[1:] + [stop])
+    steps = code_steps({codes: np.mean([state_errors for state, state_errors in zip(STATES, errors)
+                                        if state_codes(state) == codes], axis=0)
+                        for codes in (LOW_CODES, HIGH_CODES)})
+    common = mean_over(time, (values[DRIVE_P] + values[DRIVE_N]) / 2, opens[0], opens[-1] + PERIOD + SHIFT)
+    threshold = comparator_threshold(deck, folder, common, vdd)
+
+    trips, selector = [[None, None] for _ in PHASES], [[None, None] for _ in PHASES]
+    for (phase, chop), (error, mean) in zip(STATES, sensed):
+        trips[phase][chop], selector[phase][chop] = trip_point(error, mean, threshold, chop, vdd)
+    return {"steps": [step for step, _ in steps], "zero_code": [zero for _, zero in steps], "trips": trips,
+            "selector": selector, "threshold": threshold, "common": common}
+
+
+def main():
+    corner = spice.Corner()
+    folder = Path(corner.dir)
+    vdd = corner.vdd
+
+    spice.run(pin_deck(corner, "pins.txt"), folder / "pins", "pins")
+    pins = pin_load(folder / "pins" / "pins.txt", vdd)
+    bias = spice.bias_point(corner, folder / "bias", IREF)
+
+    decks, parameters = {}, {}
+    for seed in SEEDS:
+        seed_folder = folder / ("seed%d" % seed)
+        decks[seed] = Deck(corner, mismatch_includes(corner, seed_folder, seed).rstrip(), pins, bias)
+        parameters[seed] = seed_parameters(decks[seed], seed_folder, vdd)
+        print("# seed %d: steps %s ps, trips %s ps, comparator %.2f mV" % (
+            seed, " ".join("%.3f" % (1e12 * step) for step in parameters[seed]["steps"]),
+            " ".join("%.2f/%.2f" % (1e12 * low, 1e12 * high) for low, high in parameters[seed]["trips"]),
+            1e3 * parameters[seed]["threshold"]), flush=True)
+
+    # the RTL loop on the model of each seed
+    from verif import build
+    from verif.duty_settle import settle
+    cases = [{"steps_ps": [1e12 * step for step in parameters[seed]["steps"]],
+              "injected_ps": [1e12 * error for error in parameters[seed]["zero_code"]],
+              "trip_ps": [[1e12 * trip for trip in pair] for pair in parameters[seed]["trips"]]}
+             for seed in SEEDS]
+    try:
+        settled = settle(cases, folder / "logic")
+    except build.BenchError as error:
+        raise MeasureError("duty loop on the model: %s" % error)
+
+    residual, chopped, skew, window = {}, {}, {}, {}
+    failed = 0
+    records = []
+    for seed, case, result in zip(SEEDS, cases, settled):
+        failed += bin(result["fail"]).count("1")
+        codes = tuple(result["codes"])
+        time, values = decks[seed].run(folder / ("seed%d" % seed), "settled", [(0, codes)], held(),
+                                       START + (SETTLED_PERIODS + MEASURED_PERIODS) * PERIOD + HIGH + UI)
+        errors, skews, windows = measure_settled(time, values, vdd)
+        for phase in range(len(PHASES)):
+            residual[(seed, PHASES[phase])] = errors[phase]
+            chopped[(seed, PHASES[phase])] = -sum(parameters[seed]["trips"][phase]) / 2
+        for index, value in enumerate(skews):
+            skew[(seed, index)] = value
+        for index, (lane, value) in enumerate(windows):
+            window[(seed, lane, index)] = value
+        records.append({"seed": seed, "codes": codes, "fail": result["fail"], "decisions": result["decisions"],
+                        "model_error_ps": result["model_error_ps"], "error_ps": [1e12 * value for value in errors],
+                        "steps_ps": case["steps_ps"], "zero_code_ps": case["injected_ps"], "trip_ps": case["trip_ps"],
+                        "selector_ps": [[1e12 * value for value in pair] for pair in parameters[seed]["selector"]],
+                        "comparator_mv": 1e3 * parameters[seed]["threshold"],
+                        "rise_skew_ps": [1e12 * value for value in skews],
+                        "window_error_ps": [[lane, 1e12 * value] for lane, value in windows]})
+        print("# seed %d: codes %s, fail %#x, residual %s ps" % (
+            seed, " ".join("%d" % code for code in codes), result["fail"],
+            " ".join("%.2f" % (1e12 * value) for value in errors)))
+    (folder / "duty.json").write_text(json.dumps(records, indent=1))
+
+    worst_residual, where = worst(residual)
+    worst_chopped, chopped_where = worst(chopped)
+    print("# worst residual at seed %d %s, worst chop residual at seed %d %s" % (where + chopped_where))
+    print("residual_ps = %.4g" % abs(1e12 * worst_residual))
+    print("chop_residual_ps = %.4g" % abs(1e12 * worst_chopped))
+    print("rise_skew_ps = %.4g" % abs(1e12 * worst(skew)[0]))
+    print("window_error_ps = %.4g" % abs(1e12 * worst(window)[0]))
+    print("dcc_fail = %d" % failed)
+    print("pin_load_ff = %.4g" % (1e15 * max(pins.values())))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, MeasureError, OSError) as error:
+        print("duty: %s" % error, file=sys.stderr)
+        sys.exit(1)
+    finally:
+        spice.print_cpu()

@@ -10,6 +10,8 @@ The lane trains itself. The logic's tap search runs on the model of the lane at 
     ^ tap_search, dcc_loop, regs             ^ clk_div out     ^                   ^ vbn
                                              |                 |                   |
                           ck0..ck270 --> clk_buf x4 (6-bit duty code)            bias <-- iref 50 uA
+                                                 |
+                                             duty_sensor --ds_out--> dcc_loop
 ```
 
 The datasheet is [doc/datasheet.rst](doc/datasheet.rst), the logic's ports and registers are in [rtl/README.rst](rtl/README.rst), the design review is in [doc/design_review.rst](doc/design_review.rst), and the failures met while building the lane are in [doc/failures.rst](doc/failures.rst).
@@ -79,7 +81,16 @@ make test    # lint, unit tests, then signoff run signoff/pintrel.toml, then the
 
 Both commands first create `.venv` and install the Python packages of `requirements.txt` (numpy, scipy, scikit-rf, matplotlib, cocotb), and write the channel's Touchstone file under `build/channel/`. CI runs `.ci/run`, which installs Icarus and Verilator from the distribution's packages where they are missing, calls `make test`, and writes its own wall and processor time to `build/ci_times.txt`.
 
-After a sign-off run, `make results` writes the table above and [doc/results.rst](doc/results.rst) from it, and `make plots` redraws the eye, the bathtub and the training trace at tt. `make model`, `make logic` and `make reset` run one bench at tt. Longer runs are make targets: `make lane-corners` runs the lane at all five corners and `make blocks` runs every block bench at every corner.
+After a sign-off run, `make results` writes the table above and [doc/results.rst](doc/results.rst) from it, and `make plots` redraws the eye, the bathtub and the training trace at tt. `make model`, `make logic` and `make reset` run one bench at tt. Longer runs are make targets whose results are recorded in the datasheet:
+
+| Target | Run |
+|---|---|
+| `make lane-corners` | the lane at all five corners |
+| `make blocks` | every block bench at every corner |
+| `make wire-loads` | the lane, the model and the block and duty benches at tt, ss_hot and ss_cold with every wire load doubled, and the datasheet's wire-load table |
+| `make level-ratio-seeds` | the transistor lane with the mismatch of seeds 1 to 8 at both slow corners, and the datasheet's table of the level ratio |
+| `make crossed-corners` | the block benches at the crossed corners of `crossed/pintrel_crossed.toml`, which CI does not run |
+| `make duty-loop` | the duty loop of ck0 closed on transistors, one 110 ns run a decision, and its settling trace |
 
 ## Open items
 
@@ -96,5 +107,6 @@ After a sign-off run, `make results` writes the table above and [doc/results.rst
 | bench/ | the benches that signoff runs, the measurement code, the results generator and the plots |
 | model/ | the lane model: channel network, unit pulse and taps, eyes, statistical eye, bit runs and the duty loop |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
+| crossed/ | the configuration of the crossed corners, outside CI |
 | doc/ | datasheet, design review, failures, results and plots |
 | tests/ | unit tests, with their inputs in tests/cases/ and the planted faults in tests/faults/ |
