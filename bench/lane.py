@@ -185,6 +185,15 @@ def lane_deck(corner, words, settings, stop, includes=None):
     return "".join(deck)
 
 
+def run_stop(needed):
+    """The transient's stop time, half a step past a whole number of steps beyond needed.
+
+    A stop on a whole number of 2 ps steps left the last step one rounding error long
+    at ss_hot, and ngspice aborted it as a time step too small after the whole run.
+    """
+    return (math.ceil(needed / MAX_STEP - 1e-6) + 0.5) * MAX_STEP
+
+
 def transistor_lane(corner, folder, codes, precoded, delay, includes=None):
     """The transistor lane with the given taps, as (time, far-pad volts, supply current, stop, CPU seconds).
 
@@ -192,7 +201,7 @@ def transistor_lane(corner, folder, codes, precoded, delay, includes=None):
     cursor at the far pad, and sets how long the run goes on past the last word.
     """
     words = precoded.reshape(-1, 16)
-    stop = first_frame_time() + len(words) * WORD + delay + SETTLE
+    stop = run_stop(first_frame_time() + len(words) * WORD + delay + SETTLE)
     deck = lane_deck(corner, words, tap_settings(*codes), stop, includes)
     before = spice.cpu_seconds()
     spice.run(deck, folder, "lane", timeout=7200)

@@ -224,6 +224,8 @@ The sweep has not been run on this design yet.
 
 .. end of level-ratio-seeds
 
+The sweep was started once, on 2026-12-21 at 09:17 UTC, with the duty sensor in the lane. The lane deck found no operating point at ss_hot or ss_cold for seeds 1 to 3, and the sweep was stopped. With the sensor latch's start set by .nodeset and a pivot threshold of 1e-3, which made the deck without mismatch converge at all five corners, seed 2 at ss_hot still found none, so the table stays empty. Before the sensor was added, seed 1 at ss_hot gave a level ratio of 0.999, a 34.94 mV eye and no error in 256 bits (schematic).
+
 Duty correction
 ---------------
 

@@ -1,6 +1,7 @@
 import contextlib
 import io
 import json
+import math
 import re
 import tempfile
 import unittest
@@ -198,6 +199,17 @@ class Deck(unittest.TestCase):
         self.assertIsNotNone(tran)
         self.assertAlmostEqual(float(tran.group(2)), 16e-9)
         self.assertIn("wrdata far.txt v(farp)-v(farn) i(Vdd) v(clk_div)", self.deck)
+
+
+class RunStop(unittest.TestCase):
+    def test_half_a_step_past_the_needed_time(self):
+        for needed in (16e-9, 16.001e-9, 16.956e-9, 17.9999e-9):
+            with self.subTest(needed=needed):
+                stop = lane.run_stop(needed)
+                self.assertGreaterEqual(stop, needed)
+                self.assertLess(stop - needed, 1.5 * lane.MAX_STEP)
+                steps = stop / lane.MAX_STEP
+                self.assertAlmostEqual(steps - math.floor(steps), 0.5, places=6)
 
 
 def run_clocks(sources, nodes, stop, folder):
