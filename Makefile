@@ -113,11 +113,12 @@ level-ratio-seeds: channel
 WIRE_LOAD := 2
 WIRE_LOAD_BENCHES := lane model ser16to4 ser4to1 driver return_loss duty
 WIRE_LOAD_RUN := build/wire_loads
+WIRE_LOAD_JOBS := 8
 
 .PHONY: wire-loads
 wire-loads: channel
 	rm -rf $(WIRE_LOAD_RUN)
-	-PINTREL_WIRE_LOAD=$(WIRE_LOAD) signoff sim $(CONFIG) $$(python -m bench.wire_loads --configured $(WIRE_LOAD_BENCHES)) --corner tt,ss_hot,ss_cold --out $(WIRE_LOAD_RUN)
+	-PINTREL_WIRE_LOAD=$(WIRE_LOAD) signoff sim $(CONFIG) $$(python -m bench.wire_loads --configured $(WIRE_LOAD_BENCHES)) --corner tt,ss_hot,ss_cold -j $(WIRE_LOAD_JOBS) --out $(WIRE_LOAD_RUN)
 	python -m bench.wire_loads --doubled $(WIRE_LOAD_RUN) --factor $(WIRE_LOAD)
 
 clean:

@@ -25,28 +25,45 @@ SEEDS = tuple(range(1, 9))
 CLOCK_DRIVER = "BUFx4_ASAP7_75t_R"
 LOGIC_DRIVER = "BUFx2_ASAP7_75t_R"
 
-# drive run: every phase in chop low, then every phase in chop high, with ck0 and ck90 sensed at
-# codes near the null of a 4 ps error at a 0.45 ps step less 4, and ck180 and ck270 at those codes plus 4
+# drive run: ck0 and ck90 sensed in both chop states with every phase at codes near the null of a
+# 4 ps error at a 0.45 ps step less 4, then ck180 and ck270 with every phase at those codes plus 4
 NULL_CODES = (-9, 9, -9, 9)
 CODE_SPREAD = 4
-STATES = tuple((phase, chop) for chop in (0, 1) for phase in range(4))
 LOW_CODES = tuple(code - CODE_SPREAD for code in NULL_CODES)
 HIGH_CODES = tuple(code + CODE_SPREAD for code in NULL_CODES)
-FIRST_CHANGE = START + UI
+# every change flips one control bit, and the codes change only once
+STATES = ((0, 0), (0, 1), (1, 1), (1, 0), (3, 0), (3, 1), (2, 1), (2, 0))
 
-# after a change of sel or chop the first drive edge of each polarity that follows the settled
-# controls is up to 0.3 ps off the later ones, and it can come up to a period after the change.
-# at ss_hot a mean over one period moved by 0.07 ps 180 ps after a change of sel that fell on a
-# rising edge of the new phase, and by 0.14 ps 180 ps after the change of chop
-START_GUARD = 220e-12
-SELECT_GUARD = 220e-12
-CHOP_GUARD = 240e-12
-SHIFT = 10e-12
+# After a change of sel or chop the new selection reaches the sensor 21 (ff_cold) to 41 ps (ss_hot)
+# later. Drive edges behind clock edges that come less than 120 ps after that are off by up to 7 ps
+# at first and 0.3 ps later on, and the later ones by at most 0.02 ps. So each change comes
+# SETTLE_LEAD ahead of a source edge of the new phase, and the window opens WINDOW_OPEN after that
+# edge, once the drive edge behind the clock edge before it has passed at ss_hot.
+SETTLE_LEAD = 65e-12
+WINDOW_OPEN = 84e-12
+# a change reaches the drive no sooner than this
+DISTURB = 20e-12
+# the first state starts at time zero and senses from the first rising source edge after this,
+# which follows a whole pulse of the clock path's own start
+FIRST_EDGE = 100e-12
+# The first drive edge of a window came 34 to 43 ps after it opened at tt and 57 to 69 ps at ss_hot
+# over 8 seeds, and doubled wire loads delay it by 7 to 8 ps at ss_hot. Its copy a period later
+# must pass before the next change can reach the drive.
+FIRST_DRIVE_EDGE = 85e-12
+CHECK_END = FIRST_DRIVE_EDGE + PERIOD
 SETTLED_TOLERANCE = 0.05e-12
 
-# comparator runs with the filter preset and the clocks held
+# Clock edges move by up to 0.1 ps within 110 ps of a change of sel or chop, pulses by up to 0.03 ps
+# within 180 ps of a change of code, and the first pulse after power-up by 1 ps. The code steps take
+# only pulses that rise after these times and fall before the next change.
+CLOCK_SETTLE = 130e-12
+CODE_SETTLE = 200e-12
+START_SETTLE = 200e-12
+
+# comparator runs with the filter preset and the clocks held; at ss_hot ds_out rises by 215 ps
+# even 30 uV above the threshold
 STROBE_AT = 80e-12
-READ_AT = 360e-12
+READ_AT = 280e-12
 SPAN = 8e-12
 BISECTIONS = 5
 
@@ -84,18 +101,6 @@ def duty_error(time, value, vdd, begin, end):
     if not found:
         raise MeasureError("no whole clock pulse rises between %.1f and %.1f ps" % (begin * 1e12, end * 1e12))
     return float(np.mean([fall - rise for rise, fall in found])) - HIGH
-
-
-def last_error(time, value, vdd, begin, end):
-    """High time less half a period of the last whole pulse between begin and end, in seconds."""
-    rises = spice.crossings(time, value, vdd / 2, True)
-    falls = spice.crossings(time, value, vdd / 2, False)
-    inside = [(rise, falls[falls > rise][0]) for rise in rises[rises >= begin]
-              if np.any((falls > rise) & (falls < end))]
-    if not inside:
-        raise MeasureError("no whole clock pulse between %.1f and %.1f ps" % (begin * 1e12, end * 1e12))
-    rise, fall = inside[-1]
-    return float(fall - rise) - HIGH
 
 
 def mean_over(time, value, begin, end):
@@ -300,6 +305,8 @@ class Deck:
             preset.update({"xsense.filter_p": filters[0], "xsense.filter_n": filters[1]})
         lines.append(spice.initial_conditions(preset).rstrip())
 
+        # KLU factors these matrices in half the time of the default solver, with the same waveforms within 40 nV
+        lines.append(".options klu")
         # uic, as in the clock buffer's bench, because these devices reach an operating point
         # only through gmin stepping; every figure leaves out the first period
         lines.append(".tran %.6gp %.6gp %.6gp %.6gp uic" % (STEP * 1e12, stop * 1e12, keep_from * 1e12, step * 1e12))
@@ -329,32 +336,45 @@ def held(sel=0, chop=0, strobe=0):
             "strobe": (strobe, [], [])}
 
 
+def source_edges(phase, stop):
+    """Centres of the rising and of the falling edges of a phase's source clock from time zero to stop."""
+    rises = START + EDGE / 2 + phase * UI + PERIOD * np.arange(-1, int(stop / PERIOD) + 1)
+    falls = rises + HIGH + INJECTED[phase]
+    return [edges[(edges >= 0) & (edges < stop)] for edges in (rises, falls)]
+
+
 def drive_schedule():
     """Change time and window opening of each state, the code schedule and the stop time of the drive run.
 
-    A window takes one period and the check 10 ps later, and the next change waits one edge more.
+    The first state needs no change and starts at time zero. Each later change comes SETTLE_LEAD
+    ahead of a source edge of the new phase, the first edge that lets the window before it and
+    the copy of its first drive edge pass before the change can reach the drive.
     """
     changes, opens = [], []
-    change = FIRST_CHANGE
-    for index, (phase, chop) in enumerate(STATES):
+    for index, (phase, _) in enumerate(STATES):
         if index == 0:
-            guard = START_GUARD
-        elif chop != STATES[index - 1][1]:
-            guard = CHOP_GUARD
+            edges = source_edges(phase, FIRST_EDGE + 2 * PERIOD)[0]
+            earliest = FIRST_EDGE
         else:
-            guard = SELECT_GUARD
-        changes.append(change)
-        opens.append(change + guard)
-        change = opens[-1] + PERIOD + SHIFT + EDGE
-    codes = [(0, state_codes(STATES[0]))]
-    for time, state in zip(changes[1:], STATES[1:]):
-        if state_codes(state) != codes[-1][1]:
-            codes.append((time, state_codes(state)))
-    return changes, opens, codes, change
+            edges = np.sort(np.concatenate(source_edges(phase, opens[-1] + 3 * PERIOD)))
+            earliest = opens[-1] + CHECK_END - DISTURB + SETTLE_LEAD
+        edge = float(edges[edges >= earliest][0])
+        changes.append(0.0 if index == 0 else edge - SETTLE_LEAD)
+        opens.append(edge + WINDOW_OPEN)
+    codes = [(0.0, state_codes(0))]
+    for index in range(1, len(STATES)):
+        if state_codes(index) != codes[-1][1]:
+            codes.append((changes[index], state_codes(index)))
+    return changes, opens, codes, opens[-1] + CHECK_END
 
 
-def state_codes(state):
-    return LOW_CODES if state[0] < 2 else HIGH_CODES
+def state_ends(changes, stop):
+    """Time of each state up to which its drive is its own, before the next change can reach it."""
+    return [change + DISTURB for change in changes[1:]] + [stop]
+
+
+def state_codes(index):
+    return LOW_CODES if STATES[index][0] < 2 else HIGH_CODES
 
 
 def drive_logic(changes):
@@ -366,29 +386,102 @@ def drive_logic(changes):
     return logic
 
 
-def measure_drive(time, values, vdd, opens, ends):
-    """[(true error of the sensed phase, mean drive difference)] for each state, and every phase's
-    error in each state, in seconds and volts.
+def window_error(time, clock, drive, vdd, chop, begin, end):
+    """High time less half a period of the two clock edges behind drive_p's edges in [begin, end), in seconds.
 
-    The mean is taken over one period and again over the period 10 ps later, and the
-    two must agree, which they do only once the drive has settled. A clock pulse in flight
-    at a change of sel, chop or code moves by up to 2.4 ps, so each phase's true error comes
-    from its last whole pulse that falls one edge before the state ends.
+    drive_p follows the clock in chop low and its complement in chop high, each of its edges less
+    than half a period after the clock edge that causes it. When the window holds a falling clock edge
+    ahead of a rising one, they belong to two pulses and the high time is taken across the period,
+    which is what the window's mean sees.
+    """
+    edges = {}
+    for rising in (True, False):
+        found = spice.crossings(time, drive, vdd / 2, rising)
+        found = found[(found >= begin) & (found < end)]
+        if len(found) != 1:
+            raise MeasureError("%d %s drive edges between %.1f and %.1f ps" % (
+                len(found), "rising" if rising else "falling", begin * 1e12, end * 1e12))
+        clock_rising = rising == (chop == 0)
+        causes = spice.crossings(time, clock, vdd / 2, clock_rising)
+        causes = causes[(causes < found[0]) & (causes > found[0] - HIGH)]
+        if not len(causes):
+            raise MeasureError("no clock edge within %.0f ps ahead of the drive edge at %.1f ps"
+                               % (HIGH * 1e12, found[0] * 1e12))
+        edges[clock_rising] = causes[-1]
+    return (edges[False] - edges[True]) % PERIOD - HIGH
+
+
+def edge_shift(time, drive, begin, end):
+    """Time from the first edge of the drive difference in [begin, begin + PERIOD) to the next edge
+    of the same direction, less a period, in seconds. That next edge must come before end.
+
+    One edge moved by some time moves the window's sensed error by as much, so the result
+    compares directly with SETTLED_TOLERANCE.
+    """
+    edges = {rising: spice.crossings(time, drive, 0.0, rising) for rising in (True, False)}
+    first, rising = None, None
+    for direction, found in edges.items():
+        found = found[(found >= begin) & (found < begin + PERIOD)]
+        if len(found) and (first is None or found[0] < first):
+            first, rising = found[0], direction
+    if first is None:
+        raise MeasureError("no drive edge between %.1f and %.1f ps" % (begin * 1e12, (begin + PERIOD) * 1e12))
+    later = edges[rising][edges[rising] > first + PERIOD / 2]
+    if not len(later) or later[0] >= end:
+        raise MeasureError("the %s drive edge at %.1f ps has no copy a period later before %.1f ps" % (
+            "rising" if rising else "falling", first * 1e12, end * 1e12))
+    return float(later[0] - first) - PERIOD
+
+
+def measure_drive(time, values, vdd, opens, ends):
+    """[(true error of the sensed phase, mean drive difference, edge shift)] for each state, in seconds
+    and volts.
+
+    The true error comes from the clock edges behind the window's own drive edges, so that a clock
+    edge still moving after a change of code is seen alike by both.
     """
     drive = values[DRIVE_P] - values[DRIVE_N]
-    sensed, errors = [], []
+    sensed = []
     for (phase, chop), start, end in zip(STATES, opens, ends):
+        # The first drive edge of the window is the one nearest the change, and the schedule keeps
+        # its copy a period later inside the state, so the check always has an edge to compare. The
+        # second edge is not compared, because its copy would take about 80 ps more a state.
+        shift = edge_shift(time, drive, start, end)
+        if abs(shift) > SETTLED_TOLERANCE:
+            raise MeasureError("sensed %s chop %d: the first drive edge of the window is %.3f ps off its copy "
+                               "a period later" % (PHASES[phase], chop, shift * 1e12))
         mean = mean_over(time, drive, start, start + PERIOD)
-        later = mean_over(time, drive, start + SHIFT, start + SHIFT + PERIOD)
-        moved = abs(sensed_error(later - mean, chop, vdd))
-        if moved > SETTLED_TOLERANCE:
-            raise MeasureError("sensed %s chop %d: the drive mean moves by %.3f ps within 10 ps"
-                               % (PHASES[phase], chop, moved * 1e12))
-        state_errors = [last_error(time, values[index], vdd, start - PERIOD, end - EDGE)
-                        for index in range(len(PHASES))]
-        sensed.append((state_errors[phase], mean))
-        errors.append(state_errors)
-    return sensed, errors
+        error = window_error(time, values[phase], values[DRIVE_P], vdd, chop, start, start + PERIOD)
+        sensed.append((error, mean, shift))
+    return sensed
+
+
+def settled_from(changes, codes):
+    """Time of each state from which clock pulses rise settled."""
+    code_changes = {time for time, _ in codes[1:]}
+    return [START_SETTLE if index == 0 else change + (CODE_SETTLE if change in code_changes else CLOCK_SETTLE)
+            for index, change in enumerate(changes)]
+
+
+def code_errors(time, values, vdd, changes, codes, stop):
+    """{codes: mean high time less half a period of each phase} over the whole pulses that rise settled
+    and fall before the next change, in seconds. A phase without such a pulse at some codes fails."""
+    ends = changes[1:] + [stop]
+    found = {}
+    for index, (begin, end) in enumerate(zip(settled_from(changes, codes), ends)):
+        lists = found.setdefault(state_codes(index), [[] for _ in PHASES])
+        for phase in range(len(PHASES)):
+            rises = spice.crossings(time, values[phase], vdd / 2, True)
+            falls = spice.crossings(time, values[phase], vdd / 2, False)
+            for rise in rises[(rises >= begin) & (rises < end)]:
+                later = falls[falls > rise]
+                if len(later) and later[0] < end:
+                    lists[phase].append(later[0] - rise - HIGH)
+    for key, lists in found.items():
+        for phase, errors in enumerate(lists):
+            if not errors:
+                raise MeasureError("%s: no settled pulse at code %d" % (PHASES[phase], key[phase]))
+    return {key: [float(np.mean(errors)) for errors in lists] for key, lists in found.items()}
 
 
 def measure_settled(time, values, vdd):
@@ -432,19 +525,30 @@ def comparator_threshold(deck, folder, common, vdd):
 def seed_parameters(deck, folder, vdd):
     """Code steps, trip points and sensor errors of one seed, in seconds."""
     changes, opens, codes, stop = drive_schedule()
-    time, values = deck.run(folder, "drive", codes, drive_logic(changes), stop)
-    sensed, errors = measure_drive(time, values, vdd, opens, changes[1:] + [stop])
-    steps = code_steps({codes: np.mean([state_errors for state, state_errors in zip(STATES, errors)
-                                        if state_codes(state) == codes], axis=0)
-                        for codes in (LOW_CODES, HIGH_CODES)})
-    common = mean_over(time, (values[DRIVE_P] + values[DRIVE_N]) / 2, opens[0], opens[-1] + PERIOD + SHIFT)
+    # The filter starts where it sits in the loop. From 0 V it charges all through the run, and its
+    # load on the two drive inverters moved each sensed mean by up to 0.08 ps at tt and 0.14 ps at
+    # ss_hot, with opposite signs in the two chop states.
+    time, values = deck.run(folder, "drive", codes, drive_logic(changes), stop, filters=(vdd / 2, vdd / 2))
+    sensed = measure_drive(time, values, vdd, opens, state_ends(changes, stop))
+    steps = code_steps(code_errors(time, values, vdd, changes, codes, stop))
+    common = mean_over(time, (values[DRIVE_P] + values[DRIVE_N]) / 2, opens[0], opens[-1] + PERIOD)
     threshold = comparator_threshold(deck, folder, common, vdd)
 
     trips, selector = [[None, None] for _ in PHASES], [[None, None] for _ in PHASES]
-    for (phase, chop), (error, mean) in zip(STATES, sensed):
+    for (phase, chop), (error, mean, _) in zip(STATES, sensed):
         trips[phase][chop], selector[phase][chop] = trip_point(error, mean, threshold, chop, vdd)
     return {"steps": [step for step, _ in steps], "zero_code": [zero for _, zero in steps], "trips": trips,
-            "selector": selector, "threshold": threshold, "common": common}
+            "selector": selector, "threshold": threshold, "common": common,
+            "edge_shifts": [shift for _, _, shift in sensed]}
+
+
+def seed_decks(corner, folder, seeds):
+    """A Deck for each mismatch seed, with the ser16to4 clock pin load and the bias point of this corner."""
+    spice.run(pin_deck(corner, "pins.txt"), folder / "pins", "pins")
+    pins = pin_load(folder / "pins" / "pins.txt", corner.vdd)
+    bias = spice.bias_point(corner, folder / "bias", IREF)
+    return {seed: Deck(corner, mismatch_includes(corner, folder / ("seed%d" % seed), seed).rstrip(), pins, bias)
+            for seed in seeds}
 
 
 def main():
@@ -452,19 +556,15 @@ def main():
     folder = Path(corner.dir)
     vdd = corner.vdd
 
-    spice.run(pin_deck(corner, "pins.txt"), folder / "pins", "pins")
-    pins = pin_load(folder / "pins" / "pins.txt", vdd)
-    bias = spice.bias_point(corner, folder / "bias", IREF)
-
-    decks, parameters = {}, {}
+    decks = seed_decks(corner, folder, SEEDS)
+    parameters = {}
     for seed in SEEDS:
-        seed_folder = folder / ("seed%d" % seed)
-        decks[seed] = Deck(corner, mismatch_includes(corner, seed_folder, seed).rstrip(), pins, bias)
-        parameters[seed] = seed_parameters(decks[seed], seed_folder, vdd)
-        print("# seed %d: steps %s ps, trips %s ps, comparator %.2f mV" % (
+        parameters[seed] = seed_parameters(decks[seed], folder / ("seed%d" % seed), vdd)
+        print("# seed %d: steps %s ps, trips %s ps, comparator %.2f mV, largest edge shift %.3f ps" % (
             seed, " ".join("%.3f" % (1e12 * step) for step in parameters[seed]["steps"]),
             " ".join("%.2f/%.2f" % (1e12 * low, 1e12 * high) for low, high in parameters[seed]["trips"]),
-            1e3 * parameters[seed]["threshold"]), flush=True)
+            1e3 * parameters[seed]["threshold"],
+            1e12 * max(abs(shift) for shift in parameters[seed]["edge_shifts"])), flush=True)
 
     # the RTL loop on the model of each seed
     from verif import build
@@ -499,6 +599,7 @@ def main():
                         "steps_ps": case["steps_ps"], "zero_code_ps": case["injected_ps"], "trip_ps": case["trip_ps"],
                         "selector_ps": [[1e12 * value for value in pair] for pair in parameters[seed]["selector"]],
                         "comparator_mv": 1e3 * parameters[seed]["threshold"],
+                        "edge_shift_ps": [1e12 * shift for shift in parameters[seed]["edge_shifts"]],
                         "rise_skew_ps": [1e12 * value for value in skews],
                         "window_error_ps": [[lane, 1e12 * value] for lane, value in windows]})
         print("# seed %d: codes %s, fail %#x, residual %s ps" % (
@@ -514,7 +615,7 @@ def main():
     print("rise_skew_ps = %.4g" % abs(1e12 * worst(skew)[0]))
     print("window_error_ps = %.4g" % abs(1e12 * worst(window)[0]))
     print("dcc_fail = %d" % failed)
-    print("pin_load_ff = %.4g" % (1e15 * max(pins.values())))
+    print("pin_load_ff = %.4g" % (1e15 * max(decks[SEEDS[0]].pins.values())))
 
 
 if __name__ == "__main__":

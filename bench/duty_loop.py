@@ -14,8 +14,6 @@ from pathlib import Path
 import numpy as np
 
 from bench import duty, spice
-from bench.clk_buf import IREF, pin_deck, pin_load
-from bench.mismatch import mismatch_includes
 
 SEED = 1
 DECISIONS = 24
@@ -117,12 +115,8 @@ def main():
     folder = Path(corner.dir)
     vdd = corner.vdd
 
-    spice.run(pin_deck(corner, "pins.txt"), folder / "pins", "pins")
-    pins = pin_load(folder / "pins" / "pins.txt", vdd)
-    bias = spice.bias_point(corner, folder / "bias", IREF)
+    deck = duty.seed_decks(corner, folder, [SEED])[SEED]
     seed_folder = folder / ("seed%d" % SEED)
-    includes = mismatch_includes(corner, seed_folder, SEED).rstrip()
-    deck = duty.Deck(corner, includes, pins, bias)
     model = duty.seed_parameters(deck, seed_folder, vdd)
 
     # ck0 starts at the model's trip code in chop low, the others at the model's null
@@ -133,7 +127,7 @@ def main():
     drive = vdd * (error + model["selector"][0][0]) / duty.HIGH
     interval = (WAIT_CYCLES + 6) * WORD_CYCLE
     config = {"environment": {key: os.environ[key] for key in ENVIRONMENT if key in os.environ},
-              "includes": includes, "pins": pins, "bias": bias, "folder": str(seed_folder),
+              "includes": deck.includes, "pins": deck.pins, "bias": deck.bias, "folder": str(seed_folder),
               "filters": [model["common"] + drive / 2, model["common"] - drive / 2],
               "start_codes": codes, "wait_cycles": WAIT_CYCLES, "first_interval": interval,
               "decisions": arguments.decisions}

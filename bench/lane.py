@@ -32,10 +32,23 @@ RST_FALL = FRAME0 - 40e-12
 FIRST_FRAME = 5
 LAUNCH = 200e-12
 
-WORDS = 20
 FIRST_COMPARED = 24
 COMPARED = 256
-SETTLE = 2 * FRAME
+
+# far-pad reach of the measurement beyond a compared bit: the lock searches 4 UI either
+# way of the expected first bit, and the eye's phase scan, run on with the labels
+# moved by one bit, samples up to 1.5 UI past a bit
+LOCK_REACH = 4 * UI
+PHASE_REACH = 1.5 * UI
+
+# a bit reaches the far pad at most 2 UI ahead of its first cursor, one UI through the
+# pre tap and one of the channel's precursor, which is 1e-3 to 2e-3 of the main cursor there
+# and below 2e-5 of it a UI further out at tt and ss_hot
+PRECURSOR_BITS = 2
+
+# the data sources hold the last word, so the lane sends it again after the words
+# sent, and the words must therefore reach every bit that the last far-pad sample sees
+WORDS = math.ceil((FIRST_COMPARED + COMPARED + math.ceil((LOCK_REACH + PHASE_REACH) / UI) + PRECURSOR_BITS) / 16)
 
 # noise, jitter and error rate of the statistical eye and the bit run
 NOISE_MV = 1.0
@@ -53,19 +66,24 @@ RESET_TAPS = spice.ROOT / "rtl" / "reset_taps.svh"
 # iterations, while 4 ps doubles the iterations a step
 MAX_STEP = 2e-12
 
-# a tap at code 0 leaves its tail nodes held only by leakage, and the dynamic nodes of
-# the serialisers float with the clocks static, which stops the operating point without
-# a shunt. With 1e9 ohm gmin stepping, source stepping and the pseudo-transient all
-# failed at ss_cold; with 1e8 dynamic gmin stepping converges at all five corners. The
-# shunts carry 17.6 uA in all at tt against the lane's 7.8 mA. With the duty sensor in
-# the lane every stepping method failed again at ss_hot, and failed or passed with small
-# changes of clk_buf or the sensor; a pivot threshold of 1e-3 converged at all five corners
-# and with the wire loads doubled at ss_hot.
-OPTIONS = ".option rshunt=1e8 pivrel=1e-3 klu\n"
+# the operating point is found by source stepping alone. With the start below, gmin stepping
+# still failed at ss_hot with mismatch seed 2 after 50 CPU s, where source stepping took
+# 113 iterations. The 1e8 ohm shunts carry 17.6 uA in all at tt against the lane's 7.8 mA.
+# The start no longer needs them (tt and ss_cold converged without), and they stay so that
+# the lane's figures are taken as before.
+OPTIONS = ".option rshunt=1e8 klu gminsteps=0\n"
 
-# the duty sensor's output latch holds either state while the strobe is low, so it is
-# started on one side
-SENSOR_START = ".nodeset v(xlane.xsense.high)=0 v(xlane.xsense.high_b)={vdd}\n"
+# level of each phase at ser16to4's clock pins at time zero, as clock_sources starts them
+PHASES_AT_START = {"ck0": 1, "ck90": 0, "ck180": 0, "ck270": 0}
+
+# nets of ser16to4 that the held flops set at time zero: b2 leaves the capture clock low,
+# of the load enables only load2 is open, and the discharged capture register gives every
+# word bit a 1
+SER16TO4_NETS_AT_START = dict({"capture_clock": 0, "load0": 0, "load1": 0, "load2": 1, "load3": 0},
+                              **{"word%d" % bit: 1 for bit in range(16)})
+
+SER16TO4 = spice.ROOT / "analog" / "ser16to4.sp"
+TX_LANE = spice.ROOT / "analog" / "tx_lane.sp"
 
 
 class LaneError(RuntimeError):
@@ -105,6 +123,11 @@ def clk_div_rise(edge):
 
 def first_frame_time():
     return FRAME0 + FIRST_FRAME * FRAME
+
+
+def last_sample(delay):
+    """Latest far-pad time that the lock and the eye can read for the compared bits."""
+    return first_frame_time() + (FIRST_COMPARED + COMPARED - 1) * UI + delay + LOCK_REACH + PHASE_REACH
 
 
 def data_sources(words, vdd):
@@ -154,6 +177,85 @@ def lane_ports():
     return ports + ["txp", "txn"]
 
 
+def instances(netlist, subckt):
+    """The instances of a subcircuit in a netlist, as (name, nets, cell) with parameters left out."""
+    body = re.search(r"(?ims)^\.subckt %s .*?^\.ends" % re.escape(subckt), netlist)
+    if not body:
+        raise LaneError("no subcircuit %s in its netlist" % subckt)
+    found = []
+    for line in re.sub(r"\n\+", " ", body.group(0)).splitlines():
+        words = [word for word in line.split() if "=" not in word]
+        if len(words) > 2 and words[0][0] in "Xx":
+            found.append((words[0].lower(), words[1:-1], words[-1]))
+    return found
+
+
+def net_level(levels, instance, net):
+    if net not in levels:
+        raise LaneError("%s is on %s, whose level at time zero is not known" % (instance, net))
+    return levels[net]
+
+
+def stored_nodes(netlist, levels):
+    """ser16to4's nodes that the start holds, as {node: level 0 or 1}, from its netlist and the
+    levels of its nets at time zero.
+
+    A tspc flop on a high clock leaves its first two stages floating, and on a low clock
+    its last. These start discharged. A closed latch holds its loop, which starts at 0.
+    An open latch is held at its input too, because near a fifth of the supply its keeper
+    still fights the 1-fin pass gate. In source stepping at tt with seed 3 the node of one
+    such latch moved by 80 mV within 0.7 mV of supply there, which the stepping could not
+    follow. A net without a level in levels raises LaneError.
+    """
+    floating = {"ser16to4_state": {1: ("xstore.x", "xstore.y"), 0: ("x",)},
+                "ser16to4_flop": {1: ("xstore.x", "xstore.y"), 0: ("x",)},
+                "ser16to4_retimer": {1: ("x1", "y"), 0: ("x",)}}
+    nodes, count = {}, 0
+    for name, nets, cell in instances(netlist, "ser16to4"):
+        if cell == "ser16to4_latch":
+            nodes[name + ".n"] = net_level(levels, name, nets[0]) if net_level(levels, name, nets[1]) else 0
+        elif cell in floating:
+            nodes.update(("%s.%s" % (name, node), 0) for node in floating[cell][net_level(levels, name, nets[1])])
+        else:
+            continue
+        count += 1
+    if not count:
+        raise LaneError("ser16to4's netlist has no flop or latch")
+    return nodes
+
+
+def start_conditions(vdd, ser16to4=SER16TO4, tx_lane=TX_LANE):
+    """The .ic line that starts the lane's stored nodes at defined levels.
+
+    ser16to4's dynamic nodes start discharged and its closed latches hold a 0, which is
+    the state that leakage and the shunts had given them at tt. Each clk_buf's latch starts
+    at the level of its phase. Near a sixth of the supply in source stepping at ff_cold with
+    seed 6, the latch of the high phase sat at two thirds of that supply, and its four driver
+    stages switched within 0.6 mV of supply, which the stepping could not follow. The duty
+    sensor's output latch holds either state while the strobe is low, and starts with
+    ds_out low.
+    """
+    try:
+        block, lane = Path(ser16to4).read_text(), Path(tx_lane).read_text()
+    except OSError as error:
+        raise LaneError("no readable netlist: %s" % error) from None
+    held, found = {}, set()
+    for name, nets, cell in instances(lane, "tx_lane"):
+        path = "xlane.%s." % name
+        found.add(cell)
+        if cell == "ser16to4":
+            nodes = stored_nodes(block, dict(PHASES_AT_START, **SER16TO4_NETS_AT_START))
+            held.update((path + node, level * vdd) for node, level in nodes.items())
+        elif cell == "clk_buf":
+            held[path + "latch"] = net_level(PHASES_AT_START, name, nets[0]) * vdd
+        elif cell == "duty_sensor":
+            held.update(spice.sensor_start("xlane." + name, vdd))
+    missing = {"ser16to4", "clk_buf", "duty_sensor"} - found
+    if missing:
+        raise LaneError("tx_lane has no %s to start" % ", ".join(sorted(missing)))
+    return spice.initial_conditions(held)
+
+
 def lane_deck(corner, words, settings, stop, includes=None):
     vdd = corner.vdd
     deck = ["* pintrel lane, precoded prbs7 through pads and channel\n",
@@ -176,7 +278,7 @@ def lane_deck(corner, words, settings, stop, includes=None):
             "* far pad and termination, fixed\n",
             "Cfarp farp 0 150f\nCfarn farn 0 150f\nRterm farp farn 100\n",
             OPTIONS,
-            SENSOR_START,
+            start_conditions(vdd),
             ".tran %.3e %.6e 0 %.3e\n" % (MAX_STEP / 2, stop, MAX_STEP),
             ".save v(farp) v(farn) i(Vdd) v(clk_div)\n",
             ".control\nrun\n",
@@ -198,10 +300,12 @@ def transistor_lane(corner, folder, codes, precoded, delay, includes=None):
     """The transistor lane with the given taps, as (time, far-pad volts, supply current, stop, CPU seconds).
 
     delay runs from the opening of a bit's window at the bench clocks to its first
-    cursor at the far pad, and sets how long the run goes on past the last word.
+    cursor at the far pad, and sets how long the run goes on past the last compared bit.
     """
     words = precoded.reshape(-1, 16)
-    stop = run_stop(first_frame_time() + len(words) * WORD + delay + SETTLE)
+    if len(words) < WORDS:
+        raise LaneError("%d words sent, and the compared bits need %d" % (len(words), WORDS))
+    stop = run_stop(last_sample(delay))
     deck = lane_deck(corner, words, tap_settings(*codes), stop, includes)
     before = spice.cpu_seconds()
     spice.run(deck, folder, "lane", timeout=7200)
@@ -408,7 +512,7 @@ def main():
     # far-pad eye and decode over the compared bits
     sent = measure.levels(precoded[FIRST_COMPARED:FIRST_COMPARED + COMPARED], precoded[FIRST_COMPARED - 1])
     expected = first_frame_time() + FIRST_COMPARED * UI + delay
-    t_first = measure.lock(time, far_v, sent, UI, expected - 4 * UI, expected + 4 * UI)
+    t_first = measure.lock(time, far_v, sent, UI, expected - LOCK_REACH, expected + LOCK_REACH)
     eye = measure.measure_eye(time, far_v, sent, t_first, UI)
     errors, compared = measure.compare(eye.decoded, bits[FIRST_COMPARED:FIRST_COMPARED + COMPARED])
 

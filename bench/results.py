@@ -271,6 +271,26 @@ def collect(configuration, report, values):
     return results
 
 
+def corner_table(configuration, values):
+    """(header, rows) of every row's figure at each corner, the worst where a corner has several."""
+    header = ["Row"] + list(configuration.corners) + ["Limit"]
+    rows = []
+    for row in configuration.rows:
+        by_corner = {}
+        for value, where, _ in values.get(row.name, []):
+            by_corner.setdefault(corner_of(where, configuration.corners), []).append((value, where))
+        cells = [row.name]
+        for corner in configuration.corners:
+            if corner in by_corner:
+                cells.append(quantity(worst(row, by_corner[corner])[0], row.unit))
+            elif row.corners and corner not in row.corners:
+                cells.append("not a row here")
+            else:
+                cells.append("no figure")
+        rows.append(cells + [limit_text(row)])
+    return header, rows
+
+
 def read_cpu(log):
     """Seconds of the one cpu_s figure that a bench run printed into its command.log."""
     log = Path(log)
@@ -399,7 +419,7 @@ def check_times(report):
     return rows
 
 
-def results_page(report, results, bench_table, label, ci_times=None):
+def results_page(report, results, bench_table, label, ci_times=None, corners=None):
     header, rows, total = bench_table
     specification = [result_cells(result) for result in results if result.row.specification]
     budgets = [result_cells(result) for result in results if not result.row.specification]
@@ -413,6 +433,12 @@ def results_page(report, results, bench_table, label, ci_times=None):
     if budgets:
         lines += ["", "Block budgets", "~~~~~~~~~~~~~", ""]
         lines += rst_table("Rows that the project adds for its block budgets", RESULT_HEADER, budgets, literal=True)
+    if corners is not None:
+        lines += ["", "Every corner", "~~~~~~~~~~~~", "",
+                  "Each row's figure at each corner of the same run, the worst of a corner where a bench "
+                  "prints several. A row that the specification judges at fewer corners is measured only there.",
+                  ""]
+        lines += rst_table("Rows at every corner", corners[0], corners[1], literal=True)
     lines += ["", "Simulation time", "~~~~~~~~~~~~~~~", "",
               "Every bench prints its own processor time as its last figure, cpu_s, the user and system time of "
               "the bench and of every process it ran. The table gives it in minutes for each bench run of the "
@@ -463,7 +489,7 @@ def build(run, config=CONFIG, root=ROOT, ci_path=CI_TIMES):
     bench_table = ledger(configuration, bench_cpu(run))
     label = run_label(run, report)
     ci_times = read_ci_times(ci_path, run / "report.json")
-    return (results_page(report, results, bench_table, label, ci_times),
+    return (results_page(report, results, bench_table, label, ci_times, corner_table(configuration, values)),
             readme_block(results, bench_table, label, ci_times))
 
 

@@ -339,6 +339,15 @@ def initial_conditions(values):
     return ".ic %s\n" % " ".join("v(%s)=%.6g" % (node, value) for node, value in sorted(values.items()))
 
 
+def sensor_start(instance, vdd):
+    """Start of a duty_sensor's output latch, {net: volts} for initial_conditions, with its out low.
+
+    The latch holds either state while the strobe is low, so a deck that leaves it free
+    starts in whichever state the solver happens to find.
+    """
+    return {instance + ".high": 0.0, instance + ".high_b": vdd}
+
+
 def bias_point(corner, folder, iref, name="bias_point"):
     """Operating point of the bias block alone on the bench reference, as {net: volts}.
 

@@ -35,9 +35,11 @@ LEAD = FRAME / 2
 MAX_STEP = 1e-12
 
 # frame of the unit pulse in lane 0, frames it is kept for, and the frame of the
-# first of four lone bits, one for each lane, that time the lane windows
+# lone bit of lane 1. The unit pulse also times lane 0. Past 4 UI after its peak the
+# drive current stays below 5e-4 of the peak, and a record of 3 frames moves the
+# model's eye and margin by 0.04% or less from one of 6 frames at tt and ss_hot.
 PULSE_FRAME = 2
-PULSE_FRAMES = 6
+PULSE_FRAMES = 3
 LANES_FRAME = PULSE_FRAME + PULSE_FRAMES
 LANES = 4
 
@@ -85,12 +87,20 @@ def window_centre(frame, lane):
     return frame * FRAME + lane * UI + CLOCK_DELAY + UI / 2
 
 
-def lane_bits(lane):
-    """Frames in which a lane of the main serialiser carries a 1."""
-    frames = [LANES_FRAME + lane]
-    if lane == 0:
-        frames.insert(0, PULSE_FRAME)
-    return frames
+def timing_frame(lane):
+    """Frame of the one bit that a lane of the main serialiser carries.
+
+    The bits follow each other 5 UI apart. A pulse rises from 1e-3 of its peak 1 UI
+    ahead of the peak and has a bump of 3e-3 of it 3 UI after, so at 4 UI two
+    neighbours would overlap at that level.
+    """
+    return PULSE_FRAME if lane == 0 else LANES_FRAME + lane - 1
+
+
+def timing_window(lane):
+    """Span searched for the half-peak crossings of a lane's bit."""
+    expected = window_centre(timing_frame(lane), lane)
+    return expected - FRAME / 2 + UI / 2, expected + FRAME / 2 + UI
 
 
 def data_source(name, frames, lane, vdd, invert):
@@ -106,7 +116,7 @@ def data_source(name, frames, lane, vdd, invert):
 
 
 def stop_time():
-    return window_centre(LANES_FRAME + LANES - 1, LANES - 1) + FRAME
+    return timing_window(LANES - 1)[1]
 
 
 def pulse_deck(corner, taps, stop):
@@ -145,7 +155,7 @@ def pulse_deck(corner, taps, stop):
         # main lanes from kit buffers, pre and post held at their quiet levels
         data = []
         for lane in range(LANES):
-            frames = lane_bits(lane) if sending else []
+            frames = [timing_frame(lane)] if sending else []
             for suffix, invert in (("", False), ("_b", True)):
                 name = "%s_main%d%s" % (copy, lane, suffix)
                 deck.append(data_source(name, frames, lane, vdd, invert))
@@ -221,9 +231,8 @@ def lane_offsets(time, current):
     """Timing error of each lane's window centre from its lone bit, less that of lane 0, in ps."""
     centres, peaks = [], []
     for lane in range(LANES):
-        expected = window_centre(LANES_FRAME + lane, lane)
-        centre, peak = half_level_centre(time, current, expected - FRAME / 2 + UI / 2, expected + FRAME / 2 + UI)
-        centres.append(centre - expected)
+        centre, peak = half_level_centre(time, current, *timing_window(lane))
+        centres.append(centre - window_centre(timing_frame(lane), lane))
         peaks.append(peak)
     if min(peaks) < 0.8 * max(peaks):
         raise PulseError("lone bits of the four lanes peak unequally: %s uA"

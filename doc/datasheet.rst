@@ -48,8 +48,18 @@ Ports
    * - dcc0_0 to dcc3_5
      - in
      - duty codes of ck0 to ck270, two's complement, bit 5 is the sign
-
-The duty sensor ports (ds_sel, ds_chop, ds_strobe, ds_out) are not on the lane yet, because the duty sensor is not built.
+   * - ds_sel0, ds_sel1
+     - in
+     - phase that the duty sensor reads (0 is ck0, 3 is ck270)
+   * - ds_chop
+     - in
+     - swaps the sensed phase and its complement ahead of the selector, and the comparator's output with them
+   * - ds_strobe
+     - in
+     - the comparator decides on its rising edge
+   * - ds_out
+     - out
+     - high when the sensed phase is high for more than half its period, held until the next strobe
 
 Blocks
 ------
@@ -75,6 +85,9 @@ Blocks
    * - bias
      - the reference split 2:3 through resistors into two diodes of the same current density, one for the serialiser tails (vbs) and one copied by stacked mirrors into the units' tail stack at 1/13 scale (vbn)
      - 14
+   * - duty_sensor
+     - a chopper per phase ahead of a 4:1 selector, 100 kohm and 190 fF filters, a StrongARM comparator with a set-reset latch, and the output swapped back with the chop state
+     - 137
    * - tx_pad
      - 150 fF per side with its ESD, half to each rail
      - 0
@@ -229,65 +242,19 @@ The sweep was started once, on 2026-12-21 at 09:17 UTC, with the duty sensor in 
 Duty correction
 ---------------
 
-Each clk_buf moves only the falling edge of its phase, by 0.41 to 0.45 ps a code at tt over the mismatch seeds. The duty sensor sits on the four clock buffer outputs at the main serialiser's clock input. It chops the selected phase against its complement ahead of the selector, averages the pair in a filter of 100 kohm and 190 fF a side and compares the two filter outputs in a strobed comparator, whose decision is swapped back with the chop state. The loop in the logic finds the trip code of each phase in both chop states and sets their mean.
+Each clk_buf moves only the falling edge of its phase, by about 0.42 ps a code at tt. The duty sensor sits on the four clock buffer outputs at the main serialiser's clock input. It chops the selected phase against its complement ahead of the selector, averages the pair in a filter of 100 kohm and 190 fF a side and compares the two filter outputs in a strobed comparator, whose decision is swapped back with the chop state. The loop in the logic finds the trip code of each phase in both chop states and sets their mean.
 
 Bench ``duty`` checks the loop at every corner over the mismatch seeds 1 to 8, with a threshold offset on every transistor of the IP. The phases enter through kit buffer cells with 4 ps on their falling edges (ck0 and ck180 late, ck90 and ck270 early). The four clk_buf drive the clock pins of the three serialisers, a capacitor equal to the ser16to4 clock pins measured at the corner, and the sensor. For each seed the bench makes three kinds of transistor run, all from one deck structure:
 
-- one run that steps the sensor through every phase in chop low and then in chop high, with ck0 and ck90 sensed at codes (-13, 5, -13, 5) and ck180 and ck270 at (-5, 13, -5, 13), which gives each phase's code step and the selector's own error (the mean of v(drive_p) - v(drive_n) over one period, converted to ps, less the phase's duty error at the serialiser clock input, read from its last whole pulse before the next change),
+- a drive run that senses ck0 and ck90 in both chop states with the phases at codes (-13, 5, -13, 5), and then ck270 and ck180 with them at (-5, 13, -5, 13), which gives each phase's code step and the selector's own error in each chop state (the mean of v(drive_p) - v(drive_n) over one period, converted to ps, less the phase's duty error read from the clock edges behind the same drive edges),
 - short runs with the clocks held and the filter preset by .ic, which find the comparator's threshold by a bisection of five runs,
 - a run of the clock path with the settled codes.
 
-The first two give the duty error at which ds_out flips for each phase and chop state. The RTL loop then runs in Icarus on a model with those trip points and code steps, and the settled codes go to the third run, where the duty error (high time less 80 ps at vdd/2), the rising-edge skew between adjacent phases and the four windows are read at the serialiser clock inputs. The chop residual is the mean of the two chop states' sensor errors. All figures are from the schematic. The rows of ss_cold, ff_cold and ff_hot come from runs of ``signoff sim signoff/pintrel.toml duty --corner C`` on 2026-12-21 with the earlier drive run, whose true duty errors were read from pulses in flight at a change, so that their chop residuals read 0.05 to 0.10 ps low. The rows of tt and ss_hot come from the bench as it now stands, run as ``python -m bench.duty`` on the netlists and corner headers of the sign-off runs of the same day (runs outside sign-off on 2026-12-21).
+In the drive run each change of ds_sel or ds_chop flips one control bit and comes 65 ps ahead of a source edge of the newly sensed phase, and the state's window opens 84 ps after that edge. A window counts only if its first drive edge, the one nearest the change, comes back exactly one period later to within 0.05 ps, and the bench fails otherwise.
 
-.. list-table:: Duty loop over 8 mismatch seeds (bench duty, schematic)
-   :header-rows: 1
+The first two runs give the duty error at which ds_out flips for each phase and chop state. The RTL loop then runs in Icarus on a model with those trip points and code steps, and the settled codes go to the third run, where the duty error (high time less 80 ps at vdd/2), the rising-edge skew between adjacent phases and the four windows are read at the serialiser clock inputs. The chop residual is the mean of the two chop states' sensor errors. All figures are from the schematic, and the figures of every corner of the last sign-off run are in the table "Rows at every corner" of the results page (rows duty_residual, duty_chop_residual, duty_rise_skew and duty_window_error).
 
-   * - Corner
-     - Residual duty error
-     - Chop residual
-     - Rising-edge skew
-     - Window error
-     - CPU time
-   * - limit
-     - 2 ps
-     - 0.25 ps
-     - 0.7 ps
-     - 2.7 ps
-     -
-   * - tt
-     - 0.59 ps
-     - 0.44 ps
-     - 3.42 ps
-     - 3.51 ps
-     - 740 s
-   * - ss_hot
-     - 0.77 ps
-     - 0.47 ps
-     - 5.08 ps
-     - 4.11 ps
-     - 736 s
-   * - ss_cold
-     - 0.63 ps
-     - 0.36 ps
-     - 4.53 ps
-     - 4.81 ps
-     - 796 s
-   * - ff_cold
-     - 0.80 ps
-     - 0.32 ps
-     - 2.94 ps
-     - 2.90 ps
-     - 875 s
-   * - ff_hot
-     - 0.62 ps
-     - 0.27 ps
-     - 3.10 ps
-     - 2.83 ps
-     - 879 s
-
-Every phase of every seed settled without dcc_fail. At tt the residual that the transistor clock path shows with the settled codes is within 0.08 ps of the model's for all 32 phases.
-
-The residual meets its row at every corner. The rising-edge skew and so the windows miss their rows at every corner. Adjacent phases differ by up to 2.9 to 5.1 ps from 40 ps over the seeds, although the sources are exact and the kit buffers carry no mismatch. The rising edge of clk_buf comes through an RC ramp that copies the falling-edge path, and the threshold offsets of the gate that reads the ramp are the likely cause, which no run has isolated yet. The selector's own error reaches 3.2 ps in one chop state and chopping removes most of it, but the mean of the two states leaves 0.44 ps at tt and 0.47 ps at ss_hot at the worst phase and seed, and 0.27 to 0.36 ps at the other corners in the earlier runs, which read low. The bench takes 12 to 13 CPU minutes a corner (740 s at tt and 736 s at ss_hot) against the 6 of the plan's ledger, mostly in the run that steps the sensor through its eight states. Before a whole period is averaged, each state waits 220 to 240 ps after a change of ds_sel or ds_chop, because the first drive edges of the newly selected branch differ from the later ones by up to 0.26 ps. All three are on ``signoff/pending``.
+The residual meets its row at every corner without dcc_fail. The rising-edge skew, and with it the window error, miss their rows. The rising edge of clk_buf comes through its set trip gate and first driver stage, and their threshold offsets spread the edge of one phase by about 0.6 ps rms at tt against about 0.24 ps that the 0.7 ps row needs over 8 seeds. The chop residual misses at the slow corners, because the complement inverter ahead of the chopper is the one part of the sensor that chopping does not cancel, and its rise-fall error follows the clock edge rate. The bench takes about 10 CPU minutes a corner (583 s at tt and 551 s at ss_hot in runs of ``signoff sim signoff/pintrel.toml duty`` at 13:33 UTC on 2026-12-21) against the 6 of the plan's ledger. Each of the eight states needs about 150 ps for the new selection to settle and a period and a half for its window and the check. The four misses are on ``signoff/pending``, with the attempts in the failures notes.
 
 Duty loop on transistors
 ~~~~~~~~~~~~~~~~~~~~~~~~

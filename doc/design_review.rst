@@ -164,6 +164,11 @@ A covering test marked pending is not built yet. It is listed in ``signoff/pendi
      - serious
      - A row for the rising-edge skew (0.7 ps over the seeds) and a window limit of 2.7 ps.
      - bench ``duty`` at every corner with the settled codes (rows duty_rise_skew, 2.94 to 5.08 ps, and duty_window_error, 2.83 to 4.81 ps, both missed, on ``signoff/pending``). With clk_buf's set trip gate at 16 times its fins, 2.30 and 2.29 ps at tt and 3.17 and 3.11 ps at ss_hot, other corners not rerun
+   * - R9
+     - The model measures clk_buf, bias, ser4to1 and tx_driver through the unit pulse but never ser16to4, so a fault planted in ser16to4 could move no model row.
+     - serious
+     - The fault on a model row is planted in the bias, which the unit pulse measures. bias_tail_copy_fins gives the stacked tail copy too few fins, so the units run near half their current.
+     - the planted fault bias_tail_copy_fins, caught in CI by row training (``model.tap_fail``)
    * - N1
      - The ladder held two uncoupled 50 ohm lines, so the common mode saw 25 ohm and nothing converted between the modes.
      - minor
@@ -209,6 +214,16 @@ A covering test marked pending is not built yet. It is listed in ``signoff/pendi
      - minor
      - The register defaults stay, because 21 mV still gives counts that rank settings at ss_hot (30 at the reset taps) and 17 mV gives none there. The datasheet sets FE_OFFSET at about 0.45 of the expected eye for a weaker lane or channel. Benches ``model`` and ``lane`` print tap_fail and judge the lane at the reset taps that the logic restores.
      - row training (``model.tap_fail``) at every corner, the planted fault bias_tail_copy_fins (units near half their current: tap_fail 1 at tt and ss_hot with margins of 12.15 and 12.64 mV, model), ``tests/test_lane.py``, and the table of scaled unit pulses in the datasheet
+   * - Start
+     - The lane's operating point had no defined state at the slow corners with mismatch. ser16to4's dynamic nodes float while the clocks stand still, its latches, the clk_buf latches and the sensor latch can each hold either state, and source stepping stopped near a fifth of the supply on open ser16to4 latches and on a clk_buf latch.
+     - serious
+     - The lane deck holds every node that stores state at its level at time zero with an .ic that is released when the transient starts, and the operating point is found by source stepping alone.
+     - ``tests/test_lane_start.py``, operating-point decks of the lane at the five corners, nominal, with the wire loads doubled and with mismatch seeds 1 to 8 (2026-12-21 14:08 to 14:18 UTC, schematic), and ``make level-ratio-seeds``
+   * - Settled
+     - The duty bench compared each drive mean over one period with the mean 10 ps later, which differ only by what falls in two 10 ps slots. No drive edge fell in them in any window at tt or ss_hot, so the check could not fail.
+     - minor
+     - Each window's first drive edge, the one nearest the change of ds_sel or ds_chop, must come back one period later to within 0.05 ps, and a window without such an edge fails.
+     - ``tests/test_duty.py`` (an edge 0.2 ps off fails in each state, either edge first) and bench ``duty`` at every corner
    * - Crossed
      - The locked corners move supply, temperature and the passives together, so a block that hangs on one of them alone is never judged at its worst. At ff, 0 C, 0.735 V with the passives 10% high the clk_buf code step reached 0.6185 ps against 0.6, at ss, 100 C, 0.665 V with the passives 10% low the serialiser swing fell to 271.1 mV against 300, and at ff, 0 C with the passives 10% high the return loss fell to 7.59 dB against 8.
      - serious

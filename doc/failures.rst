@@ -174,7 +174,7 @@ Duty bench
 ----------
 
 Drive mean after a change of sel or chop
-   A change of ds_sel or ds_chop cuts short the drive pulse in flight, so a mean over one period that starts 40 ps after the change read the selector's error up to 20 ps wrong at tt. At ss_hot the mean still moved by 0.1 ps in a window opened 170 ps after the change, and it came within 0.05 ps of its final value only about 200 ps after it, because the sensor's select and chop lines settle slowly. Each window now opens 240 ps after the change, and the mean over a second window 10 ps later must agree within 0.05 ps or the bench fails.
+   A change of ds_sel or ds_chop cuts short the drive pulse in flight, so a mean over one period that starts 40 ps after the change read the selector's error up to 20 ps wrong at tt. At ss_hot the mean still moved by 0.1 ps in a window opened 170 ps after the change, and it came within 0.05 ps of its final value only about 200 ps after it, because the sensor's select and chop lines settle slowly. Each window now opens 240 ps after the change, and the mean over a second window 10 ps later must agree within 0.05 ps or the bench fails. The bench has since replaced the fixed wait with changes timed against the clock edges, and the second mean with a check that the window's first drive edge comes one period ahead of its copy within 0.05 ps.
 
 Time step of the transistor runs
    With a 3 ps step limit the high times moved by up to 0.1 ps from one period to the next. At 2 ps they read within 0.03 ps of a 1 ps run at two thirds of its CPU time, and every run of bench duty takes 2 ps. The duty loop on transistors takes 3 ps, because its filter averages over the 680 periods of a decision.
@@ -189,13 +189,31 @@ Clock sources with breakpoints
    PWL clock sources put a breakpoint on every edge, which cuts the time step. The phases now come from behavioural sources without breakpoints, a sine with a moved threshold, which cut the drive and comparator runs of one seed from 78.5 to 68.8 CPU seconds at tt with the drive run 80 ps longer in the second.
 
 True duty error read from a pulse in flight
-   The drive run took each phase's true duty error from the clock pulse nearest the middle of the averaging window. In every chop-low state that pulse was still high when the next change of ds_sel or ds_chop arrived, and the change reaches the clock nets through the sensor's front ends and moved the pulse by 0.1 to 0.17 ps. A pulse in flight at a code change moved by up to 2.4 ps. The chop-low trip points were therefore 0.1 to 0.2 ps low, the chop residual 0.05 to 0.10 ps low, and ck0 of seed 3 at tt showed a code step of 0.56 ps where its clean pulses give 0.44 ps. The true error now comes from each phase's last whole pulse that falls one edge before its state ends, and the errors of one phase then agree within 0.01 ps over the states of a run. On the stored netlists of the sign-off runs the worst chop residual is 0.44 ps at tt and 0.47 ps at ss_hot against 0.38 and 0.40 ps before, and the worst residual 0.59 and 0.77 ps against 0.92 and 0.77 ps (``python -m bench.duty`` with the netlists and corner headers of those runs, in runs outside sign-off on 2026-12-21, schematic).
+   The drive run took each phase's true duty error from the clock pulse nearest the middle of the averaging window. In every chop-low state that pulse was still high when the next change of ds_sel or ds_chop arrived, and the change reaches the clock nets through the sensor's front ends and moved the pulse by 0.1 to 0.17 ps. A pulse in flight at a code change moved by up to 2.4 ps. The chop-low trip points were therefore 0.1 to 0.2 ps low, the chop residual 0.05 to 0.10 ps low, and ck0 of seed 3 at tt showed a code step of 0.56 ps where its clean pulses give 0.44 ps. The true error now comes from each phase's last whole pulse that falls one edge before its state ends, and the errors of one phase then agree within 0.01 ps over the states of a run. The bench has since replaced that pulse with the two clock edges behind the window's own drive edges, and takes the code steps from the whole pulses that rise settled after a change and fall before the next one. On the stored netlists of the sign-off runs the worst chop residual is 0.44 ps at tt and 0.47 ps at ss_hot against 0.38 and 0.40 ps before, and the worst residual 0.59 and 0.77 ps against 0.92 and 0.77 ps (``python -m bench.duty`` with the netlists and corner headers of those runs, in runs outside sign-off on 2026-12-21, schematic).
 
 Run time of bench duty
    The plan gives bench duty 6 CPU minutes a corner, and it takes 12 to 15. In a profile of the drive run of seed 1 at tt nearly all of its 1,826 time points sat at the 2 ps limit, with 7,396 Newton iterations, and device evaluation took 70.5 of 77.4 s. KLU took 2.5% less. The drive run took 60 to 70% of a seed's time at tt and ss_hot, the seven comparator runs 22 to 29% and the settled-code run 8 to 11%. The comparator now runs only the five bisection levels, because the bracket must have a 0 below and a 1 above in any case, which gives the same thresholds as the seven runs for 8 of 8 seeds at ss_hot and 7 of 8 at tt, where one decision 2 mV from the threshold flipped with the common mode that the new schedule reads. Such a flip moves both trip points of a phase by one bracket (0.5 ps) in opposite directions and leaves the chop residual as it was. The drive run steps all four phases in chop low and then in chop high, so the change of chop, which needs the longest wait, comes once. It waits 220 ps after the start and after a change of ds_sel and 240 ps after the change of chop, and the run is 3,280 ps long against 3,540 ps. The selector errors move by at most 0.056 ps from those of the old schedule re-read with the new pulse choice. The bench then took 740 CPU s at tt and 736 s at ss_hot against 728 and 814 s in the sign-off runs, on a machine that ran the old drive deck of seed 1 at tt in 77 s against 65 s in the sign-off run. The wait after a change belongs to the sensor. Its select and chop lines settle within 80 ps (the period mean of chopb is within 0.2 mV of its final level 80 ps after a change of chop at tt), but the first drive edge of each polarity that the newly selected branch makes after that is up to 0.26 ps off the later ones, and it can come up to a period after the change. A wait of 180 ps after a change of ds_sel failed the 0.05 ps check at ss_hot (0.069 ps, seed 1, ck180 in chop high, where the change, which also moved the codes, fell on a rising edge of ck180). Without any wait the eight windows, the comparator and the settled-code run would still take about 53 CPU s a seed and 440 s a corner by the profile, so the plan's 45 s a seed needs fewer device evaluations a state, not only a faster sensor.
 
 Trip codes too far apart at ss_hot
    With clk_buf's set resistor at 3360 ohm and its reset resistor at 2960 ohm, ``signoff sim signoff/pintrel.toml duty --corner ss_hot`` (run outside sign-off on 2026-12-21, schematic) set dcc_fail for ck270 of seed 3, and its residual of 3.33 ps misses the 2 ps row. Its trip points lie at -4.61 and 4.79 ps, 26.7 codes apart at its code step of 0.352 ps against the loop's 24, because the comparator's offset of -15.9 mV and a selector error of 2.7 to 2.9 ps in each chop state add. With the clk_buf and duty_sensor netlists of the earlier sign-off run the same seed had a step of 0.37 ps and settled. At tt the same tree met every duty row but the rising-edge skew (residual 0.48 ps, chop residual 0.23 ps, skew 2.30 ps, windows 2.29 ps, run outside sign-off the same day). The comparator's input pair was then raised from 16 to 64 fins and its latch devices from 4 to 16, which takes its offset to about 7 mV rms. Bench duty at ss_hot then gave -7.63 mV for seed 3, trip points of ck270 7.41 ps apart (21 codes), no dcc_fail and a residual of 0.61 ps at the worst phase and seed (run of 2026-12-21 09:58 UTC, schematic).
+
+Run time of bench duty with timed changes
+   Bench duty took 56.5 CPU minutes over five corners in the sign-off run of 2026-12-21 10:47 UTC against the plan's 30, with waits of 220 to 240 ps after each change. Drive runs of seed 1 with 800 ps states at tt, ss_hot, ss_cold and ff_cold, with the sensor's enable and chop lines written out, showed that a new selection reaches the sensor 21 to 41 ps after a change of ds_sel or ds_chop. Drive edges behind clock edges less than about 120 ps after that were off by up to 7 ps at first and 0.3 ps later on, and all later ones were within 0.02 ps. Clock edges at the serialiser inputs moved by up to 0.1 ps within 110 ps of a change of ds_sel or ds_chop, and pulses by up to 0.03 ps within 180 ps of a change of code. Each change now comes 65 ps ahead of a source edge of the newly sensed phase, the window opens 84 ps after that edge, every change flips one control bit, the codes change once, and the first window opens on the second pulse of ck0. The true error comes from the two clock edges behind the window's own drive edges, and the code steps from pulses that rise 130 ps after a change of ds_sel or ds_chop (200 ps after the change of code) and fall before the next change. The drive run is 2,789 ps long against 3,280 ps. With 800 ps states in the same order, the selector errors read at the windows agreed within 0.005 ps with those read up to 400 ps later at tt and ss_hot.
+
+   The 10 ps check does not see any of this. In the runs at tt and ss_hot no drive edge fell in either of the two slots that it compares, in any of the 128 windows, and in the sign-off run this was so for 6 of the 8 windows of seed 1 at tt and 7 of 8 at ss_hot. A check that compares each window's first drive edges with the same edges a period later would need about 65 ps more a state.
+
+   The drive run started the filter at 0 V, and it charged all through the run. Its load on the two drive inverters moved the sensed means of ck0 of seed 1 by 0.07 ps at tt and 0.13 ps at ss_hot, in opposite directions in the two chop states, and left a drift of about 0.01 ps a nanosecond, so a state's reading depended on its place in the run. The filter now starts at vdd/2. From the sign-off run the trip points then moved by up to 0.09 ps at tt and 0.17 ps at ss_hot, the mean of a phase's two trip points by up to 0.012 and 0.020 ps (worst chop residual 0.2319 against 0.2315 ps at tt, 0.3992 against 0.3905 ps at ss_hot), and the loop settled one code away on 4 of the 32 phases at each corner, which left the worst residual, skew and window error as they were. Seed 3 at tt read its comparator threshold one bracket lower (-8.69 against -4.29 mV), because the drive's common mode, which the comparator runs take, is now 14 mV higher, and the decision 2 mV from the threshold flipped. The code steps moved by up to 0.006 ps at tt and 0.0007 ps at ss_hot, and the errors at code 0 by up to 0.073 and 0.009 ps. At tt a clock pulse at one code depends on the run's history by up to 0.06 ps (ck270 of seed 4 at the low codes read -3.78 to -3.80 ps in the first 1.1 ns of the new run and -3.74 ps in the later states of the sign-off run), and the new run takes all its low-code pulses in its first half.
+
+   ds_out rose 143 to 199 ps after the start of a comparator run at the five corners, and 211 ps after it at ss_hot 30 uV above the threshold. The comparator runs now end at 280 ps instead of 360 ps, which gave the same decisions and the same filter difference at the strobe on all 200 comparator decks of the sign-off run. With a 5 ps step limit 30 of those decks stopped on a too-small step, with 4 ps 4 of 80, and at 4 ps one decision at ss_cold flipped, so the limit stays at 2.5 ps. KLU halves the factor time, about 2% of a run, with waveforms within 40 nV of the default solver.
+
+   Bench duty then took 570.5 CPU s at tt and 599.0 s at ss_hot against 700.0 and 683.1 s in the sign-off run (runs of 2026-12-21 12:48 and 12:56 UTC, schematic). The CPU time of one drive deck varied from 33 to 50 s on this machine, so Newton iterations are the firmer measure: seed 1 at tt took 5,977 against 6,994 in the drive run, 377 against 442 in a comparator run and 989 in the settled-code run as before, 13% fewer a seed. The plan's 6 minutes a corner is still missed. Each state needs about 150 ps for the sensor to settle and 170 ps for its window and check, each 2 ps step takes about 4 Newton iterations of 590 devices, and the ser16to4 pin load run takes about 33 s of each corner.
+
+Settled check that could not fail
+   The drive run compared each window's mean with the mean over the period 10 ps later. The two differ only by what happens in the first and last 10 ps, and in the runs of 2026-12-21 12:48 (tt) and 12:56 UTC (ss_hot) no drive edge fell there in any of the 128 windows, so the check passed by seeing nothing. The check now takes the first edge of the drive difference in each window, which is the edge nearest the change, and fails unless the next edge of the same direction comes one period later within 0.05 ps and before the next change can reach the drive. Over the 8 seeds that edge came 34 to 43 ps after the window opened at tt and 57 to 69 ps at ss_hot, and with the wire loads doubled it came 7 to 8 ps later at ss_hot (wire-load run of 2026-12-21 09:38 UTC against the same netlists with nominal loads). The window and its check therefore take 245 ps instead of 170 ps. A change to a phase 40 ps away now waits about 40 ps longer for a source edge than the other changes, and the order of the states already has the fewest such changes that a single change of code allows. The drive run is 3,398 ps long against 2,789 ps, and seed 1 at tt took 7,242 Newton iterations against 5,977. The window's second edge is not compared, because its copy would take about 80 ps more a state.
+
+   In the long runs of seed 1 with 800 ps states (2026-12-21 12:47 UTC, schematic), the first edges matched their copies within 0.001 ps at tt and 0.010 ps at ss_hot. Windows opened 80 ps early take in the last unsettled edge, and they failed the check in all 7 changed states at tt and in 5 of 7 at ss_hot, by 0.05 to 0.32 ps.
+
+   Bench duty then found edge shifts of at most 0.002 ps at tt and 0.011 ps at ss_hot over 64 windows each, the same comparator thresholds and the same settled codes (runs of 2026-12-21 13:33 UTC, schematic). The residual, skew and window rows read as before (0.4819, 2.298 and 2.294 ps at tt, 0.6143, 3.166 and 3.114 ps at ss_hot). The chop residual read 0.2361 ps at tt and 0.4132 ps at ss_hot against 0.2319 and 0.3992 ps, because the mean of a phase's two trip points moved by up to 0.006 and 0.015 ps with the longer states. The bench took 583.4 CPU s at tt and 551.1 s at ss_hot against 570.5 and 599.0 s. By Newton iterations a seed now takes about 14% more, which the spread of CPU time on this machine hides.
 
 Lane bring-up
 -------------
@@ -230,6 +248,9 @@ Run time of the lane
 Run time of the lane against 1.0 CPU second a bit
    The plan asks for 1.0 CPU second a simulated bit. Three attempts are recorded. The first is the change above, which gave 1.68 s a bit at ss_cold and 1.82 to 1.96 at the other corners of the first sign-off run. The second loosened the solver on the first 6 ns of the tt deck: reltol 2e-3 took 3% less CPU time and vntol 10 uV with abstol 0.1 nA 2% less, with the far-end waveform within 1 uV of the default, and gear integration took 3% more and moved the waveform by 2.3 mV. The third raised the step limit to 3 ps, which took 9% less but moved the far-end waveform by up to 3.0 mV (0.86 mV rms), more than the 0.1% the lane's figures may move, so it was dropped. The run counts explain it: the 2 ps limit sets every step (3,069 steps in 6 ns, none rejected), each step takes 4.1 Newton iterations, and each iteration 23 ms, nearly all of it in the evaluation of the lane's 1,389 BSIM-CMG devices. 1.0 s a bit needs 50 ms a step, about half the evaluations, which only fewer devices would give, and no block, load or wire may be removed. The figure stays on the pending list at the sign-off run's value.
 
+Runs longer than their measurements
+   The sign-off run of 2026-12-21 10:47 UTC took 196.5 CPU minutes against 180. The transistor lane sent 20 words and went on for two frames after the last word reached the far pad, about 43 UI past the last sample that the lock and the eye can read. The unit pulse deck, which benches model and lane and the fault bias_tail_copy_fins run at every corner, kept 6 frames of the pulse and timed each lane from a further lone bit, 2.16 ns in all. The lane now stops half a step after the last compared bit's sample, allowing 4 UI for the lock search and 1.5 UI for the eye's phase scan, and it sends 18 words, because a bit reaches the far pad at most 2 UI ahead of its first cursor. At tt it simulated 380 bits instead of 423 (698 against 834 CPU seconds). The far-pad waveform was identical up to 12.3 ns, where the dropped words' source corners begin, and within 0.13 mV after it, and every figure of the transistor lane came out as in the sign-off run. The unit pulse record is now 3 frames long and is sample for sample the start of the former one. Lane 0 is timed from the unit pulse itself, so the deck stops at 1.48 ns. The model's eye and margin moved by 0.04% or less at tt and ss_hot, with the same taps and counts from the tap search. Its eye width at tt moved by 0.16% (0.854 to 0.853 UI), because the drive current has a slow tail, still about 1e-4 of its peak where the former record ended, that is now cut sooner. The lane offsets moved by up to 0.01 ps. A lone bit 5 UI ahead of another still leaves 3e-4 to 5e-4 of its peak there, and that tail had moved each former reading by 0.004 ps at tt and 0.009 ps at ss_hot. A unit pulse in frame 1 would save another 0.16 ns, but it then falls in the first clock cycle after the operating point, and the margin at ss_hot moved by 0.075% against 0.037% in frame 2, so it was not kept.
+
 Operating point of the unit pulse deck
    gmin stepping failed on the unit pulse deck at every corner after 10 to 29 CPU seconds, and source stepping then converged. Source stepping alone reaches the same node voltages, within 10 nV, in 1 to 3 s, so the deck skips gmin stepping.
 
@@ -241,6 +262,9 @@ Stretch eye at ss_hot
 
 Operating point with the duty sensor
    With the duty sensor in the lane, the lane deck found no operating point at ss_hot: dynamic and true gmin stepping, source stepping and the transient start all failed, with singular-matrix warnings on the sensor's inner nodes among others. The sensor's output latch is bistable while the strobe is low, so the solver had no side to start from. A .nodeset of the latch (high at 0 V, high_b at vdd) lets source stepping converge at ss_hot, ss_cold and ff_cold and dynamic gmin stepping at tt and ff_hot, checked on operating-point decks of the lane at each corner. The lane decks with the mismatch of seeds 1 to 3 still failed at ss_hot and ss_cold, and seed 2 at ss_hot also with the .nodeset, so the level ratio over mismatch seeds has no table yet. With the comparator resized and the set path of clk_buf widened, the nominal deck failed again at ss_hot with the .nodeset, and operating-point decks showed that small changes of either block made it fail or pass. A pivot threshold (pivrel) of 1e-3 instead of 1e-2 converged on the operating-point decks of all five corners and of ss_hot with the wire loads doubled, and the lane bench now uses it. Seed 2 at ss_hot still fails with it.
+
+Stored state at the operating point
+   The operating-point failures of the entry above came from the lane's stored state. While the clocks stand still, 41 dynamic nodes of ser16to4 float (the first two stages of each TSPC flop on a high clock and the last stage on a low one). Leakage and the shunts left them between 0.08 and 0.6 V, where the gates they drive conduct, and its closed latches and the sensor's latch could take either state. Holding these nodes with .ic let source stepping converge on 47 of 50 operating-point decks (the five corners, each nominal, with the wire loads doubled and with mismatch seeds 1 to 8). In the other three, stepping the supplies by hand showed two more stored states that the stepping could not follow. Near a fifth of the supply, an open latch of ser16to4 still fights its 1-fin pass gate with its keeper, and its node moved by 80 mV within 0.7 mV of supply at tt with seed 3. At ff_cold with seed 6, the latch of the clk_buf of ck0 sat at two thirds of a sixth of the supply, and its four driver stages switched within 0.6 mV. The lane deck now holds every node that stores state at time zero until the transient starts: the dynamic nodes of ser16to4 discharged, its closed latches at 0 and its open latches at their input, the latch of each clk_buf at its phase, and the sensor's latch with ds_out low. These are the logic states that the operating point had at tt before. The operating point is found by source stepping alone, because gmin stepping still failed at ss_hot with seed 2 after 50 CPU seconds. All 50 decks then converged, each run to 300 ps in 17 to 37 CPU seconds, where the operating point alone had taken 36 CPU seconds at tt. A pivot threshold of 1e-3 is ngspice's default, so the deck sets none. The lane bench at tt gave the figures of the sign-off run of 2026-12-21 10:47 UTC (no error in 256 bits, 46.39 mV, 0.822 UI, level ratio 0.987, 0.448 pJ/bit). No circuit was changed. The dynamic nodes and latches are ser16to4's by design, and a sensor latch reset by a low strobe would no longer hold ds_out until the next rising strobe edge.
 
 Logic
 -----

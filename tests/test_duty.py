@@ -5,8 +5,8 @@ from pathlib import Path
 
 import numpy as np
 
-from bench import duty
-from bench.duty import HIGH, PERIOD, UI, MeasureError
+from bench import duty, spice
+from bench.duty import HIGH, PERIOD, PHASES, UI, MeasureError
 from bench.duty_loop import read_trace, start_code, write_trace
 
 VDD = 0.7
@@ -48,19 +48,6 @@ class Pulses(unittest.TestCase):
     def test_inverted_clock_reads_the_other_sign(self):
         wave = clocks(self.time, (3 * PS, 0, 0, 0))[0]
         self.assertAlmostEqual(duty.duty_error(self.time, VDD - wave, VDD, 200 * PS, 700 * PS) / PS, -3, places=3)
-
-    def test_last_whole_pulse_in_a_span(self):
-        waves = clocks(self.time, (2 * PS, -3 * PS, 0, 0))
-        # ck90 rises at 60 ps and every 160 ps after, so its pulse rising at 380 ps falls at 457 ps
-        self.assertAlmostEqual(duty.last_error(self.time, waves[1], VDD, 200 * PS, 460 * PS) / PS, -3, places=3)
-        wave = square(self.time, [100 * PS, 260 * PS, 420 * PS], [HIGH, HIGH + 2 * PS, HIGH - 1 * PS])
-        self.assertAlmostEqual(duty.last_error(self.time, wave, VDD, 0, 500 * PS) / PS, -1, places=3)
-        # the pulse that is still high at the end is left out
-        self.assertAlmostEqual(duty.last_error(self.time, wave, VDD, 0, 490 * PS) / PS, 2, places=3)
-        with self.assertRaises(MeasureError):
-            duty.last_error(self.time, np.zeros_like(self.time), VDD, 0, 1000 * PS)
-        with self.assertRaises(MeasureError):
-            duty.last_error(self.time, wave, VDD, 430 * PS, 490 * PS)
 
     def test_no_pulse_fails(self):
         with self.assertRaises(MeasureError):
@@ -216,80 +203,272 @@ class Bisection(unittest.TestCase):
             duty.logic_level(0.35, VDD, "out")
 
 
+DELAY = 96 * PS
+
+
+def lane_clocks(time, changes, codes, steps, zeros, delay=DELAY, late=2.4 * PS, moved=0.5 * PS):
+    """The four phases of the drive run after a clock path of the given delay, with a high time
+    of zero + step * code, a pulse in flight at a change falling `late` later and a pulse rising
+    within CLOCK_SETTLE of a change `moved` longer."""
+    waves = []
+    for phase in range(4):
+        rises = duty.START + duty.EDGE / 2 + phase * UI + delay + PERIOD * np.arange(-1, int(time[-1] / PERIOD) + 2)
+        highs = []
+        for rise in rises:
+            code = [pair for when, pair in codes if when <= rise][-1][phase] if rise >= 0 else codes[0][1][phase]
+            high = HIGH + zeros[phase] + steps[phase] * code
+            if any(rise < change < rise + high for change in changes[1:]):
+                high += late
+            elif any(change <= rise < change + duty.CLOCK_SETTLE for change in changes[1:]):
+                high += moved
+            highs.append(high)
+        waves.append(square(time, rises, highs))
+    return waves
+
+
 class Drive(unittest.TestCase):
-    """Synthetic drive run: each state's drive carries the sensed phase with a known selector error."""
+    """Synthetic drive run: each state's drive follows the sensed phase 25 ps late with a known selector error."""
 
     SELECTOR = {(phase, chop): (0.25 * phase - 0.5 + chop) * PS for phase in range(4) for chop in (0, 1)}
+    STEPS = (0.40 * PS, 0.45 * PS, 0.50 * PS, 0.42 * PS)
+    ZEROS = (4 * PS, -4 * PS, 4.5 * PS, -3 * PS)
 
-    def waves(self, settle=True):
-        changes, opens, _, stop = duty.drive_schedule()
+    def waves(self, delay=DELAY, moved=0.5 * PS, off=None):
+        """off is (state, time) to move the first drive edge of that state's window by."""
+        changes, opens, codes, stop = duty.drive_schedule()
         time = np.arange(0, stop, STEP)
-        errors = (1 * PS, -2 * PS, 0.5 * PS, 3 * PS)
-        # a pulse still high at a change falls 2.4 ps late
-        phases = []
-        for index, error in enumerate(errors):
-            rises = 20 * PS + index * UI + PERIOD * np.arange(-1, int(stop / PERIOD) + 2)
-            highs = [HIGH + error + (2.4 * PS if any(rise < change < rise + HIGH for change in changes) else 0)
-                     for rise in rises]
-            phases.append(square(time, rises, highs))
+        phases = lane_clocks(time, changes, codes, self.STEPS, self.ZEROS, delay, moved=moved)
         drive_p, drive_n = np.zeros_like(time), np.zeros_like(time)
-        for index, ((phase, chop), change, start) in enumerate(zip(duty.STATES, changes, opens)):
-            end = changes[index + 1] if index + 1 < len(changes) else stop
-            # the drive follows the controls 20 ps late
+        ends = changes[1:] + [stop]
+        for index, ((phase, chop), change, start, end) in enumerate(zip(duty.STATES, changes, opens, ends)):
             inside = (time >= change + 20 * PS) & (time < end + 20 * PS)
-            rises = 20 * PS + phase * UI + PERIOD * np.arange(-1, int(stop / PERIOD) + 2)
-            high = HIGH + errors[phase] + self.SELECTOR[(phase, chop)]
-            true = square(time, rises, [high] * len(rises))
-            if not settle:
-                # the drive level still moving inside the window
-                true = true * np.where(time > start + 40 * PS, 1.2, 1.0)
-            drive_p[inside] = (true if chop == 0 else VDD - true)[inside]
-            drive_n[inside] = (VDD - true if chop == 0 else true)[inside]
-        values = phases + [drive_p, drive_n] + [np.zeros_like(time)] * 4
-        return time, values, opens, changes[1:] + [stop], errors
+            rises = spice.crossings(time, phases[phase], VDD / 2, True)
+            falls = spice.crossings(time, phases[phase], VDD / 2, False)
+            highs = [falls[falls > rise][0] - rise if np.any(falls > rise) else HIGH for rise in rises]
+            follow_rises = rises + 25 * PS
+            follow_highs = np.array(highs) + self.SELECTOR[(phase, chop)]
+            if off is not None and off[0] == index:
+                follow_falls = follow_rises + follow_highs
+                rise = np.nonzero(follow_rises >= start)[0][0]
+                fall = np.nonzero(follow_falls >= start)[0][0]
+                if follow_rises[rise] < follow_falls[fall]:
+                    follow_rises[rise] += off[1]
+                    follow_highs[rise] -= off[1]
+                else:
+                    follow_highs[fall] += off[1]
+            follow = square(time, follow_rises, follow_highs)
+            drive_p[inside] = (follow if chop == 0 else VDD - follow)[inside]
+            drive_n[inside] = (VDD - follow if chop == 0 else follow)[inside]
+        return time, phases + [drive_p, drive_n] + [np.zeros_like(time)] * 4, changes, opens, codes, stop
+
+    def measure(self, **options):
+        time, values, changes, opens, _, stop = self.waves(**options)
+        return duty.measure_drive(time, values, VDD, opens, duty.state_ends(changes, stop))
 
     def test_selector_errors_come_back(self):
-        time, values, opens, ends, errors = self.waves()
-        sensed, state_errors = duty.measure_drive(time, values, VDD, opens, ends)
-        for (phase, chop), (error, mean) in zip(duty.STATES, sensed):
+        sensed = self.measure(moved=0)
+        self.assertEqual(len(sensed), len(duty.STATES))
+        for (phase, chop), (error, mean, shift) in zip(duty.STATES, sensed):
             with self.subTest(phase=phase, chop=chop):
-                self.assertAlmostEqual(error / PS, errors[phase] / PS, places=3)
+                code = (duty.LOW_CODES if phase < 2 else duty.HIGH_CODES)[phase]
+                self.assertAlmostEqual(error / PS, (self.ZEROS[phase] + self.STEPS[phase] * code) / PS, places=3)
                 selector = duty.sensed_error(mean, chop, VDD) - error
                 self.assertAlmostEqual(selector / PS, self.SELECTOR[(phase, chop)] / PS, places=2)
-        self.assertEqual(len(state_errors), len(duty.STATES))
+                self.assertAlmostEqual(shift / PS, 0, places=4)
 
-    def test_unsettled_drive_fails(self):
-        time, values, opens, ends, _ = self.waves(settle=False)
+    def test_settled_from_the_fastest_to_the_slowest_clock_path(self):
+        # the drive follows 25 ps behind the clock, so 125 ps puts the first edge as late as at ss_hot
+        for delay in (80 * PS, 125 * PS):
+            with self.subTest(delay=delay / PS):
+                self.assertEqual(len(self.measure(delay=delay, moved=0)), len(duty.STATES))
+
+    def test_first_edge_off_its_copy_fails_whichever_edge_it_is(self):
+        directions = set()
+        for index, (phase, chop) in enumerate(duty.STATES):
+            time, values, _, opens, _, _ = self.waves(moved=0)
+            drive = values[duty.DRIVE_P] - values[duty.DRIVE_N]
+            firsts = {rising: spice.crossings(time, drive, 0, rising) for rising in (True, False)}
+            directions.add(min((found[found >= opens[index]][0], rising) for rising, found in firsts.items())[1])
+            for late in (0.2 * PS, -0.2 * PS):
+                with self.subTest(state=index, late=late / PS):
+                    with self.assertRaisesRegex(MeasureError, "sensed %s chop %d: the first drive edge of the "
+                                                "window is %.3f ps off" % (PHASES[phase], chop, -late / PS)):
+                        self.measure(moved=0, off=(index, late))
+        self.assertEqual(directions, {True, False})
+
+    def test_edge_within_the_tolerance_passes(self):
+        sensed = self.measure(moved=0, off=(3, 0.03 * PS))
+        self.assertAlmostEqual(sensed[3][2] / PS, -0.03, places=4)
+
+    def test_code_steps_leave_out_moved_pulses(self):
+        for delay in np.arange(80, 126, 5) * PS:
+            with self.subTest(delay=delay / PS):
+                time, values, changes, _, codes, stop = self.waves(delay=delay)
+                steps = duty.code_steps(duty.code_errors(time, values, VDD, changes, codes, stop))
+                for phase, (step, zero) in enumerate(steps):
+                    self.assertAlmostEqual(step / PS, self.STEPS[phase] / PS, places=4)
+                    self.assertAlmostEqual(zero / PS, self.ZEROS[phase] / PS, places=3)
+
+    def test_phase_without_settled_pulse_fails(self):
+        time, values, changes, _, codes, stop = self.waves()
+        values[2] = np.zeros_like(time)
         with self.assertRaises(MeasureError):
-            duty.measure_drive(time, values, VDD, opens, ends)
+            duty.code_errors(time, values, VDD, changes, codes, stop)
 
-    def test_schedule(self):
-        changes, opens, codes, stop = duty.drive_schedule()
+
+class Schedule(unittest.TestCase):
+
+    def setUp(self):
+        self.changes, self.opens, self.codes, self.stop = duty.drive_schedule()
+
+    def test_every_state_once_with_one_control_bit_a_change(self):
         self.assertEqual(sorted(duty.STATES), [(phase, chop) for phase in range(4) for chop in (0, 1)])
-        chops = [chop for _, chop in duty.STATES]
-        self.assertEqual(sum(1 for before, after in zip(chops, chops[1:]) if before != after), 1)
-        for index, (change, start) in enumerate(zip(changes, opens)):
+        for before, after in zip(duty.STATES, duty.STATES[1:]):
+            flipped = (before[0] ^ after[0]) | ((before[1] ^ after[1]) << 2)
+            self.assertEqual(bin(flipped).count("1"), 1, (before, after))
+
+    def test_change_leads_a_source_edge_of_the_sensed_phase(self):
+        self.assertEqual(self.changes[0], 0)
+        for index, ((phase, _), change, start) in enumerate(zip(duty.STATES, self.changes, self.opens)):
             with self.subTest(state=index):
+                rises, falls = duty.source_edges(phase, self.stop)
+                edge = start - duty.WINDOW_OPEN
+                edges = rises if index == 0 else np.concatenate((rises, falls))
+                self.assertTrue(np.any(np.isclose(edges, edge, atol=1e-15)))
                 if index == 0:
-                    guard = duty.START_GUARD
-                elif chops[index] != chops[index - 1]:
-                    guard = duty.CHOP_GUARD
+                    self.assertGreaterEqual(edge, duty.FIRST_EDGE)
                 else:
-                    guard = duty.SELECT_GUARD
-                self.assertAlmostEqual(start - change, guard)
-                # the next change starts its edge after the check window closes
-                end = changes[index + 1] if index + 1 < len(changes) else stop
-                self.assertGreaterEqual(end - EDGE / 2, start + duty.SHIFT + PERIOD)
-                # the last whole clock pulse of the state rises at least 100 ps after the change
-                self.assertGreaterEqual(end - EDGE - PERIOD - HIGH - 5 * PS, change + 100 * PS)
-        # ck0 and ck90 sensed at the low codes, ck180 and ck270 at the high codes, which change only with a state
-        self.assertEqual([high - low for low, high in zip(duty.LOW_CODES, duty.HIGH_CODES)],
-                         [2 * duty.CODE_SPREAD] * 4)
-        self.assertEqual(codes[0][0], 0)
-        for (phase, chop), change in zip(duty.STATES, changes):
-            held = [pair for time, pair in codes if time <= change][-1]
+                    self.assertAlmostEqual(edge - change, duty.SETTLE_LEAD)
+
+    def test_window_and_check_end_before_a_change_reaches_the_drive(self):
+        ends = duty.state_ends(self.changes, self.stop)
+        self.assertEqual(len(ends), len(self.opens))
+        self.assertGreater(duty.CHECK_END, PERIOD)
+        for index, start in enumerate(self.opens):
+            with self.subTest(state=index):
+                end = start + duty.CHECK_END
+                if index + 1 == len(self.opens):
+                    self.assertAlmostEqual(self.stop, end)
+                    self.assertEqual(ends[index], self.stop)
+                    continue
+                arrives = self.changes[index + 1] + duty.DISTURB
+                self.assertAlmostEqual(ends[index], arrives)
+                self.assertLessEqual(end, arrives + 1e-15)
+                # source edges of a phase are at most 84 ps apart, so no earlier edge would have done
+                self.assertLess(arrives - end, HIGH + 4 * PS)
+
+    def test_codes_change_once_with_a_state(self):
+        self.assertEqual(self.codes[0], (0, duty.LOW_CODES))
+        self.assertEqual(len(self.codes), 2)
+        self.assertEqual(self.codes[1][1], duty.HIGH_CODES)
+        self.assertIn(self.codes[1][0], self.changes)
+        self.assertEqual([high - low for low, high in zip(duty.LOW_CODES, duty.HIGH_CODES)], [2 * duty.CODE_SPREAD] * 4)
+        for index, ((phase, _), change) in enumerate(zip(duty.STATES, self.changes)):
+            held = [pair for time, pair in self.codes if time <= change][-1]
             self.assertEqual(held, duty.LOW_CODES if phase < 2 else duty.HIGH_CODES)
-        self.assertTrue(set(time for time, _ in codes[1:]) <= set(changes))
+            self.assertEqual(duty.state_codes(index), held)
+
+    def test_settling_times(self):
+        settled = duty.settled_from(self.changes, self.codes)
+        self.assertEqual(settled[0], duty.START_SETTLE)
+        for change, begin in zip(self.changes[1:], settled[1:]):
+            expected = duty.CODE_SETTLE if change == self.codes[1][0] else duty.CLOCK_SETTLE
+            self.assertAlmostEqual(begin - change, expected)
+
+    def test_source_edges(self):
+        rises, falls = duty.source_edges(1, 400 * PS)
+        np.testing.assert_allclose(rises / PS, [65, 225, 385], atol=1e-9)
+        np.testing.assert_allclose(falls / PS, [141, 301], atol=1e-9)
+
+
+class EdgeShift(unittest.TestCase):
+
+    def setUp(self):
+        self.time = np.arange(0, 800 * PS, STEP)
+        self.rises = 30 * PS + PERIOD * np.arange(-1, 6)
+        self.highs = np.full(len(self.rises), 84 * PS)
+
+    def drive(self):
+        return 2 * square(self.time, self.rises, self.highs) - VDD
+
+    def test_settled_drive_with_either_edge_first(self):
+        # from 100 ps the pulse rising at 30 ps falls first, from 150 ps the next one rises first
+        for begin in (100 * PS, 150 * PS):
+            with self.subTest(begin=begin / PS):
+                shift = duty.edge_shift(self.time, self.drive(), begin, 500 * PS)
+                self.assertAlmostEqual(shift / PS, 0, places=4)
+
+    def test_first_falling_edge_off_its_copy(self):
+        for late in (0.2 * PS, -0.2 * PS):
+            with self.subTest(late=late / PS):
+                self.highs[1] = 84 * PS + late
+                shift = duty.edge_shift(self.time, self.drive(), 100 * PS, 500 * PS)
+                self.assertAlmostEqual(shift / PS, -late / PS, places=4)
+
+    def test_first_rising_edge_off_its_copy(self):
+        for late in (0.2 * PS, -0.2 * PS):
+            with self.subTest(late=late / PS):
+                self.rises[2] = 190 * PS + late
+                self.highs[2] = 84 * PS - late
+                shift = duty.edge_shift(self.time, self.drive(), 150 * PS, 500 * PS)
+                self.assertAlmostEqual(shift / PS, -late / PS, places=4)
+
+    def test_only_the_first_edge_is_compared(self):
+        self.highs[2] = 84.2 * PS
+        shift = duty.edge_shift(self.time, self.drive(), 150 * PS, 500 * PS)
+        self.assertAlmostEqual(shift / PS, 0, places=4)
+
+    def test_window_without_an_edge_fails(self):
+        with self.assertRaisesRegex(MeasureError, "no drive edge between 100.0 and 260.0 ps"):
+            duty.edge_shift(self.time, np.full_like(self.time, VDD), 100 * PS, 500 * PS)
+
+    def test_copy_after_the_end_of_the_state_fails(self):
+        # the first edge falls at 114 ps and its copy at 274 ps
+        with self.assertRaisesRegex(MeasureError, "falling drive edge at 114.0 ps has no copy"):
+            duty.edge_shift(self.time, self.drive(), 100 * PS, 270 * PS)
+        drive = self.drive()
+        drive[self.time > 200 * PS] = VDD
+        with self.assertRaisesRegex(MeasureError, "no copy a period later before 500.0 ps"):
+            duty.edge_shift(self.time, drive, 100 * PS, 500 * PS)
+
+
+class WindowError(unittest.TestCase):
+
+    def setUp(self):
+        self.time = np.arange(0, 800 * PS, STEP)
+        self.clock = square(self.time, 20 * PS + PERIOD * np.arange(-1, 6), [HIGH + 2 * PS] * 7)
+
+    def drive(self, chop, delay=25 * PS, selector=0.5 * PS):
+        follow = square(self.time, 20 * PS + delay + PERIOD * np.arange(-1, 6), [HIGH + 2 * PS + selector] * 7)
+        return follow if chop == 0 else VDD - follow
+
+    def test_high_time_in_both_chop_states_and_across_the_period(self):
+        for chop in (0, 1):
+            for begin in (30 * PS, 90 * PS, 150 * PS):
+                for delay in (17 * PS, 45 * PS):
+                    with self.subTest(chop=chop, begin=begin / PS, delay=delay / PS):
+                        drive = self.drive(chop, delay=delay)
+                        error = duty.window_error(self.time, self.clock, drive, VDD, chop, begin, begin + PERIOD)
+                        self.assertAlmostEqual(error / PS, 2.0, places=3)
+
+    def test_falling_edge_of_the_pulse_before_is_paired(self):
+        # the window holds the fall of the pulse rising at 20 ps and the rise at 180 ps
+        clock = square(self.time, 20 * PS + PERIOD * np.arange(-1, 6), [HIGH + 2 * PS, HIGH + 2 * PS, HIGH - 1 * PS]
+                       + [HIGH + 2 * PS] * 4)
+        error = duty.window_error(self.time, clock, self.drive(0), VDD, 0, 150 * PS, 150 * PS + PERIOD)
+        self.assertAlmostEqual(error / PS, -1.0, places=3)
+
+    def test_wrong_chop_or_a_missing_edge_fails(self):
+        with self.assertRaises(MeasureError):
+            duty.window_error(self.time, np.zeros_like(self.time), self.drive(0), VDD, 0, 150 * PS, 310 * PS)
+        with self.assertRaises(MeasureError):
+            duty.window_error(self.time, self.clock, np.zeros_like(self.time), VDD, 0, 150 * PS, 310 * PS)
+        with self.assertRaises(MeasureError):
+            duty.window_error(self.time, self.clock, self.drive(0, delay=-10 * PS), VDD, 0, 150 * PS, 310 * PS)
+        with self.assertRaises(MeasureError):
+            duty.window_error(self.time, self.clock, self.drive(1), VDD, 0, 150 * PS, 310 * PS)
+        with self.assertRaises(MeasureError):
+            duty.window_error(self.time, self.clock, self.drive(0), VDD, 0, 150 * PS, 400 * PS)
 
 
 class Trace(unittest.TestCase):

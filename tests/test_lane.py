@@ -212,6 +212,60 @@ class RunStop(unittest.TestCase):
                 self.assertAlmostEqual(steps - math.floor(steps), 0.5, places=6)
 
 
+class MeasuredSpan(unittest.TestCase):
+    """The run ends where the lock and the eye stop reading, with the words that reach it."""
+
+    delay = 2.5375e-9
+
+    def far_pad(self, shift, stop):
+        """Far-pad levels of the sent words, 20 mV a step, first cursors shift after the nominal ones."""
+        precoded = measure.precode(measure.prbs7(lane.WORDS * 16), 0)
+        levels = measure.levels(precoded, 0)
+        cursors = lane.first_frame_time() + self.delay + shift + np.arange(len(levels)) * lane.UI
+        time = np.arange(0, stop, 0.5e-12)
+        return time, np.interp(time, cursors, 0.02 * levels, left=0.0), precoded
+
+    def measured(self, time, far, precoded):
+        first, last = lane.FIRST_COMPARED, lane.FIRST_COMPARED + lane.COMPARED
+        sent = measure.levels(precoded[first:last], precoded[first - 1])
+        expected = lane.first_frame_time() + first * lane.UI + self.delay
+        t_first = measure.lock(time, far, sent, lane.UI, expected - lane.LOCK_REACH, expected + lane.LOCK_REACH)
+        eye = measure.measure_eye(time, far, sent, t_first, lane.UI)
+        return t_first - expected, eye, measure.compare(eye.decoded, measure.prbs7(last)[first:])
+
+    def test_typical_run_ends_43_bits_sooner(self):
+        self.assertEqual(lane.WORDS, 18)
+        self.assertAlmostEqual(lane.last_sample(self.delay), 15.1975e-9, delta=1e-16)
+        self.assertAlmostEqual(lane.run_stop(lane.last_sample(self.delay)) / lane.UI, 380, delta=0.5)
+
+    def test_words_reach_the_last_sample_and_no_further(self):
+        reach = (lane.LOCK_REACH + lane.PHASE_REACH) / lane.UI
+        needed = lane.FIRST_COMPARED + lane.COMPARED + reach + lane.PRECURSOR_BITS
+        self.assertGreaterEqual(lane.WORDS * 16, needed)
+        self.assertLess((lane.WORDS - 1) * 16, needed)
+
+    def test_late_lane_measured_whole(self):
+        stop = lane.run_stop(lane.last_sample(self.delay))
+        for shift in (-3.5 * lane.UI, 0.0, 3.5 * lane.UI):
+            with self.subTest(shift=shift):
+                offset, eye, (errors, compared) = self.measured(*self.far_pad(shift, stop))
+                self.assertAlmostEqual(offset, shift, delta=0.6e-12)
+                self.assertAlmostEqual(eye.height_mv, 20.0, delta=0.1)
+                self.assertEqual((errors, compared), (0, 256))
+
+    def test_shorter_run_fails(self):
+        stop = lane.last_sample(self.delay) - 2 * lane.UI
+        with self.assertRaisesRegex(ValueError, "waveform covers"):
+            self.measured(*self.far_pad(3.5 * lane.UI, stop))
+
+    def test_too_few_words_refused(self):
+        precoded = measure.precode(measure.prbs7((lane.WORDS - 1) * 16), 0)
+        with tempfile.TemporaryDirectory() as folder:
+            with self.assertRaisesRegex(lane.LaneError, "need 18"):
+                lane.transistor_lane(SimpleNamespace(name="tt", vdd=0.7), folder, (0, 22, -10), precoded, self.delay)
+            self.assertEqual(list(Path(folder).iterdir()), [])
+
+
 def run_clocks(sources, nodes, stop, folder):
     """Clock sources, each node loaded by 1 kohm, run in ngspice; time and one waveform a node."""
     deck = ["clocks\n"] + list(sources) + ["R%s %s 0 1k\n" % (node, node) for node in nodes]

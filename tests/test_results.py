@@ -106,6 +106,38 @@ class KnownFigures(CaseRun):
         self.assertEqual(block.count("\n| `"), 7)
 
 
+class EveryCorner(CaseRun):
+    def table(self):
+        configuration = results.read_configuration(CONFIG, ROOT)
+        header, rows = results.corner_table(configuration, results.read_values(self.values_path))
+        return header, {cells[0]: dict(zip(header[1:], cells[1:])) for cells in rows}
+
+    def test_figures_by_corner(self):
+        header, rows = self.table()
+        self.assertEqual(header[0], "Row")
+        self.assertEqual(header[-1], "Limit")
+        self.assertEqual((rows["eye_height"]["tt"], rows["eye_height"]["ss_hot"]), ("49.31 mV", "43.8 mV"))
+        self.assertEqual((rows["level_ratio"]["tt"], rows["level_ratio"]["ss_hot"]), ("0.995", "1.06"))
+
+    def test_row_without_figure(self):
+        _, rows = self.table()
+        self.assertEqual(rows["margin_1e12"]["tt"], "no figure")
+        self.assertEqual(rows["errors_typical"]["ss_hot"], "not a row here")
+
+    def test_page_holds_the_table(self):
+        page, _ = self.build()
+        self.assertIn("Rows at every corner", page)
+        self.assertLess(page.index("Every corner"), page.index("Simulation time"))
+
+    def test_worst_of_a_corner_both_orders(self):
+        configuration = results.read_configuration(CONFIG, ROOT)
+        for pairs in ([(45.0, "tt", "schematic"), (41.0, "tt, seed 2", "schematic")],
+                      [(41.0, "tt, seed 2", "schematic"), (45.0, "tt", "schematic")]):
+            _, rows = results.corner_table(configuration, {"eye_height": pairs})
+            eye = [cells for cells in rows if cells[0] == "eye_height"][0]
+            self.assertEqual(eye[1 + configuration.corners.index("tt")], "41 mV")
+
+
 class WorstCorner(unittest.TestCase):
     def test_lower_limit_both_orders(self):
         row = results.Row("eye", low=30)

@@ -1,3 +1,4 @@
+import re
 import tempfile
 import unittest
 from pathlib import Path
@@ -7,8 +8,9 @@ import numpy as np
 
 from bench import spice, unit_pulse
 from model.transmitter import UnitPulse, read_unit_pulse, write_unit_pulse
-from bench.unit_pulse import (DT, FRAME, LANES_FRAME, LEAD, PULSE_FRAME, UI, PulseError, drive_current,
-                              half_level_centre, lane_offsets, side_capacitance, window_centre)
+from bench.unit_pulse import (DT, FRAME, LANES, LANES_FRAME, LEAD, PULSE_FRAME, RETIME, UI, PulseError,
+                              drive_current, half_level_centre, lane_offsets, side_capacitance, timing_frame,
+                              timing_window, window_centre)
 
 
 def triangle(time, start, peak, end, height):
@@ -112,10 +114,10 @@ class PulseTiming(unittest.TestCase):
             half_level_centre(self.time, current, 700e-12, 800e-12)
 
     def lone_bits(self, offsets, heights=(1, 1, 1, 1)):
-        time = np.arange(0, (LANES_FRAME + 6) * FRAME, DT)
+        time = np.arange(0, unit_pulse.stop_time(), DT)
         current = np.zeros_like(time)
         for lane, (offset, height) in enumerate(zip(offsets, heights)):
-            centre = window_centre(LANES_FRAME + lane, lane) + 18e-12 + offset
+            centre = window_centre(timing_frame(lane), lane) + 18e-12 + offset
             current += triangle(time, centre - 30e-12, centre, centre + 30e-12, height * 1e-2)
         return time, current
 
@@ -125,6 +127,10 @@ class PulseTiming(unittest.TestCase):
             found = lane_offsets(time, current)
             expected = [1e12 * (offset - offsets[0]) for offset in offsets]
             np.testing.assert_allclose(found, expected, atol=0.01)
+
+    def test_a_late_unit_pulse_moves_the_other_lanes_early(self):
+        time, current = self.lone_bits((0.8e-12, 0.0, 0.0, 0.0))
+        np.testing.assert_allclose(lane_offsets(time, current), [0.0, -0.8, -0.8, -0.8], atol=0.01)
 
     def test_lane_without_its_bit(self):
         time, current = self.lone_bits((0, 0, 0, 0), heights=(1, 1, 0.5, 1))
@@ -154,10 +160,8 @@ class Run(unittest.TestCase):
         time = np.arange(0, stop, 0.05e-12)
         current = np.zeros_like(time)
         units = 2 * self.unit * taps[1]
-        unit_centre = window_centre(PULSE_FRAME, 0) + 18e-12
-        current += triangle(time, unit_centre - 25e-12, unit_centre, unit_centre + 35e-12, units)
         for lane, offset in enumerate(self.offsets):
-            centre = window_centre(LANES_FRAME + lane, lane) + 18e-12 + offset
+            centre = window_centre(timing_frame(lane), lane) + 18e-12 + offset
             current += triangle(time, centre - 25e-12, centre, centre + 35e-12, units)
         sending = respond(time, current, capacitance, 1.0) - 0.072
         quiet = np.full_like(time, -0.072)
@@ -184,7 +188,7 @@ class Run(unittest.TestCase):
         self.assertAlmostEqual(pulse.current.max(), self.unit, delta=0.01 * self.unit)
         self.assertAlmostEqual(pulse.current.sum() * DT, self.unit * 30e-12, delta=0.005 * self.unit * 30e-12)
         peak = np.argmax(pulse.current) * DT - LEAD
-        self.assertAlmostEqual(peak, window_centre(PULSE_FRAME, 0) + 18e-12 - PULSE_FRAME * FRAME,
+        self.assertAlmostEqual(peak, window_centre(PULSE_FRAME, 0) + 18e-12 + self.offsets[0] - PULSE_FRAME * FRAME,
                                delta=2 * DT)
         self.assertAlmostEqual(len(pulse.current) * DT, (LANES_FRAME - PULSE_FRAME) * FRAME + LEAD, delta=DT)
 
@@ -207,6 +211,38 @@ class Run(unittest.TestCase):
             np.savetxt(folder / "pulse.txt", rows)
             with self.assertRaisesRegex(PulseError, "wrong sign"):
                 unit_pulse.read_run(self.corner, folder)
+
+
+class FramePlan(unittest.TestCase):
+
+    def test_unit_pulse_times_lane_0_and_lone_bits_the_others(self):
+        self.assertEqual([timing_frame(lane) for lane in range(LANES)], [2, 5, 6, 7])
+        self.assertAlmostEqual(unit_pulse.stop_time(), 1480e-12, delta=1e-16)
+
+    def test_lone_bits_start_after_the_record(self):
+        record_end = LANES_FRAME * FRAME
+        self.assertAlmostEqual(record_end - (PULSE_FRAME * FRAME - LEAD), 560e-12, delta=1e-16)
+        for lane in range(1, LANES):
+            rise = window_centre(timing_frame(lane) - 1, lane) + RETIME
+            self.assertGreater(rise, record_end + UI / 2, "lane %d" % lane)
+
+    def test_one_bit_a_lane_in_the_sending_copy_only(self):
+        corner = SimpleNamespace(vdd=0.7, includes=lambda: ".include header\n")
+        deck = unit_pulse.pulse_deck(corner, unit_pulse.RESET_TAPS, unit_pulse.stop_time())
+        for lane in range(LANES):
+            points = re.search(r"(?m)^Va_main%d_src a_main%d_src 0 PWL\((.*)\)$" % (lane, lane), deck).group(1)
+            values = [float(value) for value in points.split()]
+            edges = [(values[i] + values[i + 2]) / 2 for i in range(2, len(values), 4)]
+            first = window_centre(timing_frame(lane) - 1, lane) + RETIME
+            np.testing.assert_allclose(edges, [first, first + FRAME], atol=1e-15)
+            self.assertRegex(deck, r"(?m)^Vb_main%d_src b_main%d_src 0 PWL\(0 0\)$" % (lane, lane))
+
+    def test_lone_bits_5_ui_apart(self):
+        centres = [window_centre(timing_frame(lane), lane) for lane in range(1, LANES)]
+        np.testing.assert_allclose(np.diff(centres), 5 * UI, atol=1e-16)
+        for lane in range(LANES - 1):
+            following = window_centre(timing_frame(lane + 1), lane + 1)
+            self.assertLessEqual(timing_window(lane)[1], following - 2 * UI + 1e-16, "lane %d" % lane)
 
 
 class Codes(unittest.TestCase):
