@@ -36,7 +36,15 @@ pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-test: lint unit signoff pending
+# the unit tests run beside the sign-off run, their log printed after it; either failing fails the target
+test: lint channel
+	@mkdir -p build
+	@status=0; \
+	python -m unittest discover -s tests -v > build/unit.log 2>&1 & unit=$$!; \
+	signoff run $(CONFIG) || status=1; \
+	if wait $$unit; then tail -n 4 build/unit.log; else status=1; cat build/unit.log; echo "unit tests failed"; fi; \
+	echo "signoff/pending:"; cat signoff/pending; \
+	exit $$status
 
 # eye, bathtub and training from the last signoff run; make duty-loop draws the duty settling
 plots: channel

@@ -1,3 +1,4 @@
+import concurrent.futures
 import json
 import sys
 from pathlib import Path
@@ -22,6 +23,8 @@ START = 20e-12
 # ck0 and ck180 fall late, ck90 and ck270 early
 INJECTED = (4e-12, -4e-12, 4e-12, -4e-12)
 SEEDS = tuple(range(1, 9))
+# seeds run two at a time, one ngspice each, so that the bench's wall time fits the sign-off run
+SEED_WORKERS = 2
 CLOCK_DRIVER = "BUFx4_ASAP7_75t_R"
 LOGIC_DRIVER = "BUFx2_ASAP7_75t_R"
 
@@ -551,15 +554,25 @@ def seed_decks(corner, folder, seeds):
             for seed in seeds}
 
 
+def in_parallel(jobs, workers=SEED_WORKERS):
+    """Results of the jobs in their order, run side by side; the first failure, in job order, is raised."""
+    pool = concurrent.futures.ThreadPoolExecutor(max_workers=workers)
+    try:
+        futures = [pool.submit(job) for job in jobs]
+        return [future.result() for future in futures]
+    finally:
+        pool.shutdown(wait=True, cancel_futures=True)
+
+
 def main():
     corner = spice.Corner()
     folder = Path(corner.dir)
     vdd = corner.vdd
 
     decks = seed_decks(corner, folder, SEEDS)
-    parameters = {}
+    parameters = dict(zip(SEEDS, in_parallel(
+        [lambda seed=seed: seed_parameters(decks[seed], folder / ("seed%d" % seed), vdd) for seed in SEEDS])))
     for seed in SEEDS:
-        parameters[seed] = seed_parameters(decks[seed], folder / ("seed%d" % seed), vdd)
         print("# seed %d: steps %s ps, trips %s ps, comparator %.2f mV, largest edge shift %.3f ps" % (
             seed, " ".join("%.3f" % (1e12 * step) for step in parameters[seed]["steps"]),
             " ".join("%.2f/%.2f" % (1e12 * low, 1e12 * high) for low, high in parameters[seed]["trips"]),
@@ -581,11 +594,13 @@ def main():
     residual, chopped, skew, window = {}, {}, {}, {}
     failed = 0
     records = []
-    for seed, case, result in zip(SEEDS, cases, settled):
+    stop = START + (SETTLED_PERIODS + MEASURED_PERIODS) * PERIOD + HIGH + UI
+    runs = in_parallel([lambda seed=seed, result=result: decks[seed].run(
+        folder / ("seed%d" % seed), "settled", [(0, tuple(result["codes"]))], held(), stop)
+        for seed, result in zip(SEEDS, settled)])
+    for seed, case, result, (time, values) in zip(SEEDS, cases, settled, runs):
         failed += bin(result["fail"]).count("1")
         codes = tuple(result["codes"])
-        time, values = decks[seed].run(folder / ("seed%d" % seed), "settled", [(0, codes)], held(),
-                                       START + (SETTLED_PERIODS + MEASURED_PERIODS) * PERIOD + HIGH + UI)
         errors, skews, windows = measure_settled(time, values, vdd)
         for phase in range(len(PHASES)):
             residual[(seed, PHASES[phase])] = errors[phase]

@@ -233,11 +233,121 @@ The level_ratio row is read on the differential far-pad voltage of a lane withou
 
 .. level-ratio-seeds: written by make level-ratio-seeds (python -m bench.level_ratio_seeds) from its runs; do not edit
 
-The sweep has not been run on this design yet.
+The table below comes from the transistor lane on the schematic netlists, run by ``make level-ratio-seeds`` into build/level_ratio_seeds (the last run finished at 2026-12-21 15:12 UTC).
+
+.. list-table:: Level ratio of the transistor lane over mismatch seeds, schematic
+   :header-rows: 1
+
+   * - Seed
+     - Corner
+     - Level ratio
+     - Eye height
+     - Errors
+     - Bits compared
+   * - 1
+     - ss_hot
+     - 0.991
+     - 35.77 mV
+     - 0
+     - 256
+   * - 2
+     - ss_hot
+     - 0.984
+     - 40.28 mV
+     - 0
+     - 256
+   * - 3
+     - ss_hot
+     - 0.980
+     - 37.92 mV
+     - 0
+     - 256
+   * - 4
+     - ss_hot
+     - 0.970
+     - 35.60 mV
+     - 0
+     - 256
+   * - 5
+     - ss_hot
+     - 0.990
+     - 42.17 mV
+     - 0
+     - 256
+   * - 6
+     - ss_hot
+     - 0.991
+     - 34.72 mV
+     - 0
+     - 256
+   * - 7
+     - ss_hot
+     - 1.002
+     - 34.89 mV
+     - 0
+     - 256
+   * - 8
+     - ss_hot
+     - 0.979
+     - 44.06 mV
+     - 0
+     - 256
+   * - 1
+     - ss_cold
+     - 0.988
+     - 35.38 mV
+     - 0
+     - 256
+   * - 2
+     - ss_cold
+     - 0.980
+     - 40.50 mV
+     - 0
+     - 256
+   * - 3
+     - ss_cold
+     - 0.977
+     - 38.90 mV
+     - 0
+     - 256
+   * - 4
+     - ss_cold
+     - 0.970
+     - 36.65 mV
+     - 0
+     - 256
+   * - 5
+     - ss_cold
+     - 0.985
+     - 44.99 mV
+     - 0
+     - 256
+   * - 6
+     - ss_cold
+     - 0.988
+     - 37.82 mV
+     - 0
+     - 256
+   * - 7
+     - ss_cold
+     - 0.999
+     - 41.73 mV
+     - 0
+     - 256
+   * - 8
+     - ss_cold
+     - 0.978
+     - 51.79 mV
+     - 0
+     - 256
+
+The worst level ratio is 0.970 (seed 4, ss_hot), within the specification's 0.9 to 1.1. The smallest eye is 34.72 mV (seed 6, ss_hot). The finished runs made 0 errors in 4096 compared bits.
+
+The runs took 221.7 CPU minutes in all.
 
 .. end of level-ratio-seeds
 
-The sweep was started once, on 2026-12-21 at 09:17 UTC, with the duty sensor in the lane. The lane deck found no operating point at ss_hot or ss_cold for seeds 1 to 3, and the sweep was stopped. With the sensor latch's start set by .nodeset and a pivot threshold of 1e-3, which made the deck without mismatch converge at all five corners, seed 2 at ss_hot still found none, so the table stays empty. Before the sensor was added, seed 1 at ss_hot gave a level ratio of 0.999, a 34.94 mV eye and no error in 256 bits (schematic).
+Each run starts from the stored states that the lane deck holds while its operating point is found, because with mismatch at the slow corners the deck found no operating point without them (see Stored state at the operating point in the failures notes).
 
 Duty correction
 ---------------

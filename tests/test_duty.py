@@ -580,3 +580,32 @@ class SettlingPlot(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class SideBySide(unittest.TestCase):
+    def test_results_in_job_order(self):
+        import time
+        jobs = [lambda: (time.sleep(0.05), 1)[1], lambda: 2, lambda: 3]
+        self.assertEqual(duty.in_parallel(jobs), [1, 2, 3])
+
+    def test_first_failure_in_job_order_both_ways(self):
+        def fail(text):
+            def job():
+                raise duty.MeasureError(text)
+            return job
+        for jobs, text in (([fail("first"), fail("second")], "first"), ([lambda: 1, fail("second")], "second")):
+            with self.assertRaises(duty.MeasureError) as caught:
+                duty.in_parallel(jobs)
+            self.assertEqual(str(caught.exception), text)
+
+    def test_jobs_left_after_a_failure_are_not_started(self):
+        started = []
+
+        def fail():
+            raise duty.MeasureError("stop")
+
+        jobs = [fail] + [lambda index=index: started.append(index) for index in range(6)]
+        with self.assertRaises(duty.MeasureError):
+            duty.in_parallel(jobs, workers=1)
+        # the one worker may take the next job before the failure is seen, never more
+        self.assertLessEqual(len(started), 1)

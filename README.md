@@ -72,7 +72,7 @@ The bench runs took the processor time below, from the cpu_s figure that every b
 | fault tap_tag_unchecked, logic | 0.8 |
 <!-- end of results -->
 
-Lane figures come from 256 consecutive compared bits, both halves of the precoded PRBS7, so they prove no low error rate. The model's error count and margin are estimates with 1 mV rms noise at the far pad and 0.4 ps rms random jitter. The level ratio is read on the differential far-pad voltage of a lane without mismatch, so it shows only P/N imbalance, and its spread over mismatch seeds has no table yet, because the lane with mismatch found no operating point at the slow corners.
+Lane figures come from 256 consecutive compared bits, both halves of the precoded PRBS7, so they prove no low error rate. The model's error count and margin are estimates with 1 mV rms noise at the far pad and 0.4 ps rms random jitter. The level ratio is read on the differential far-pad voltage of a lane without mismatch, so it shows only P/N imbalance. Its spread over mismatch seeds 1 to 8 at ss_hot and ss_cold is in the datasheet's section Level ratio over mismatch, written there by `make level-ratio-seeds` from its own runs.
 
 ## Use
 
@@ -80,7 +80,7 @@ The project needs ngspice 45 with OSDI support, the ASAP7 kit under `$PDK_ROOT` 
 
 ```
 make lane    # the transistor lane at the typical corner, trained on the model, with its figures
-make test    # lint, unit tests, then signoff run signoff/pintrel.toml, then the pending list
+make test    # lint, then the unit tests beside signoff run signoff/pintrel.toml, then the pending list
 ```
 
 Both commands first create `.venv` and install the Python packages of `requirements.txt` (numpy, scipy, scikit-rf, matplotlib, cocotb), and write the channel's Touchstone file under `build/channel/`. CI runs `.ci/run`, which installs Icarus and Verilator from the distribution's packages where they are missing, calls `make test`, and writes its own wall and processor time to `build/ci_times.txt`.
