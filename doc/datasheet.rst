@@ -8,7 +8,7 @@ All figures in this datasheet come from schematic netlists (no layout exists yet
 Operation
 ---------
 
-The lane is quarter rate. Four 6.25 GHz phases (ck0, ck90, ck180, ck270, 40 ps apart) come from the bench, each through a clk_buf with a 6-bit duty code. ser16to4 divides ck0 by four into clk_div (1.5625 GHz), captures a 16-bit word from the logic on the falling edge of clk_div, and forms the main, pre and post copies of the data, the pre copy one UI early and the post copy one UI late. Each of its twelve lanes is retimed on the rising edge of ck(k+2). Three CML 4:1 serialisers switch lane k during the window in which ck(k) and ck(k-1) are both high, and drive the three taps of a current-summing CML driver with 50 ohm loads. Tap currents are binary-weighted units mirrored from a 50 uA reference, at most 32 units in all. A unit is 250 uA in the plan and 214.08 to 240.47 uA over the corners in the driver as built (bench ``driver``, figure unit_ua, schematic, in the sign-off run that the results below name), because each unit runs at its full-code tail voltage.
+The lane is quarter rate. Four 6.25 GHz phases (ck0, ck90, ck180, ck270, 40 ps apart) come from the bench, each through a clk_buf with a 6-bit duty code. ser16to4 divides ck0 by four into clk_div (1.5625 GHz), captures a 16-bit word from the logic on the falling edge of clk_div, and forms the main, pre and post copies of the data, the pre copy one UI early and the post copy one UI late. Each of its twelve lanes is retimed on the rising edge of ck(k+2). Three CML 4:1 serialisers switch lane k during the window in which ck(k) and ck(k-1) are both high, and drive the three taps of a current-summing CML driver with 50 ohm loads. Tap currents are binary-weighted units mirrored from a 50 uA reference, at most 32 units in all. A unit is 250 uA in the plan and 229.07 (ss_hot) to 265.24 uA (ff_hot) over the corners in the driver as built (bench ``driver``, figure unit_ua, schematic, in the sign-off run that the results below name). The slow corners stay under 250 uA, because more current there breaks the code-error and wrong-side rows.
 
 Bit 0 of each word is sent first. After rst falls, frame 0 begins on the first rising edge of ck0 that comes at least 80 ps later at ser16to4, clk_div first rises at the start of frame 1, and bit n of the first word captured leaves in lane n mod 4 of frame 5 + n div 4.
 
@@ -216,9 +216,11 @@ The published design (Mandich and Sinsky, Electrical duobinary signaling for bac
 Results
 -------
 
-The eye below is the transistor lane's at tt on the schematic, with the taps that the tap search kept on the model. The bathtub is the model's statistical eye at tt, the vertical opening of each eye at an estimated 1e-12 against the sampling phase, with 1 mV rms noise at the far pad, 0.4 ps rms random jitter and the serialiser lanes' measured timing offsets. The training trace shows the tap search's trials and counts on the model at tt from the logic bench. ``make plots`` draws all three from the last sign-off run, and each plot names what it shows. The tables that follow are written by ``make results`` from the same run, which they name.
+The eye below is the transistor lane's at tt on the schematic, with the taps that the tap search kept on the model. The bathtub is the model's statistical eye at tt, the vertical opening of each eye at an estimated 1e-12 against the sampling phase, with 1 mV rms noise at the far pad, 0.4 ps rms random jitter and the serialiser lanes' measured timing offsets. The training trace shows the tap search's trials and counts on the model at tt from the logic bench. The second eye is that of the corner with the smallest eye in the same run. ``make plots`` draws all four from the last sign-off run, and each plot names what it shows. The tables that follow are written by ``make results`` from the same run, which they name.
 
 .. image:: plots/eye_tt.png
+
+.. image:: plots/eye_ss_hot.png
 
 .. image:: plots/bathtub_tt.png
 
@@ -416,7 +418,7 @@ No block is drawn yet, so the wire loads of a layout are stood in for by doublin
 
 .. wire-loads: written by make wire-loads (python -m bench.wire_loads) from its run and the last sign-off run; do not edit
 
-The nominal figures come from the sign-off run, report.json of 2026-12-21 06:15 UTC (signoff 1.6c, verdict OPEN), with cwire at 0.15 fF on every local net. The figures with scaled wire loads come from ``signoff sim`` with PINTREL_WIRE_LOAD=2 (values.csv of 2026-12-21 06:53 UTC), with cwire at 0.3 fF. Every figure comes from the schematic netlists, or from the model where the source column says so. The margin is the distance to the nearer limit and is negative where the limit is missed. A bench that left no results in a run is marked not run.
+The nominal figures come from the sign-off run, report.json of 2026-12-21 16:13 UTC (signoff 1.6c, verdict OPEN), with cwire at 0.15 fF on every local net. The figures with scaled wire loads come from ``signoff sim`` with PINTREL_WIRE_LOAD=2 (values.csv of 2026-12-21 15:01 UTC), with cwire at 0.3 fF. Every figure comes from the schematic netlists, or from the model where the source column says so. The margin is the distance to the nearer limit and is negative where the limit is missed. A bench that left no results in a run is marked not run.
 
 .. list-table:: Margins with nominal and doubled wire loads
    :header-rows: 1
@@ -431,148 +433,148 @@ The nominal figures come from the sign-off run, report.json of 2026-12-21 06:15 
    * - ``eye_height``
      - tt
      - schematic
-     - 43.64 mV, margin 13.64 mV
-     - not run
+     - 46.39 mV, margin 16.39 mV
+     - no figure (bench failed)
      - not compared
      - at least 30 mV
    * - ``eye_height``
      - ss_hot
      - schematic
-     - 37.77 mV, margin 7.77 mV
-     - not run
+     - 41.97 mV, margin 11.97 mV
+     - no figure (bench failed)
      - not compared
      - at least 30 mV
    * - ``eye_height``
      - ss_cold
      - schematic
-     - 44.86 mV, margin 14.86 mV
-     - not run
+     - 45.6 mV, margin 15.6 mV
+     - no figure (bench failed)
      - not compared
      - at least 30 mV
    * - ``eye_width``
      - tt
      - schematic
-     - 0.784 UI, margin 0.434 UI
-     - not run
+     - 0.822 UI, margin 0.472 UI
+     - no figure (bench failed)
      - not compared
      - at least 0.35 UI
    * - ``eye_width``
      - ss_hot
      - schematic
-     - 0.752 UI, margin 0.402 UI
-     - not run
+     - 0.828 UI, margin 0.478 UI
+     - no figure (bench failed)
      - not compared
      - at least 0.35 UI
    * - ``eye_width``
      - ss_cold
      - schematic
-     - 0.838 UI, margin 0.488 UI
-     - not run
+     - 0.826 UI, margin 0.476 UI
+     - no figure (bench failed)
      - not compared
      - at least 0.35 UI
    * - ``level_ratio``
      - tt
      - schematic
-     - 0.994, margin 0.094
-     - not run
+     - 0.987, margin 0.087
+     - no figure (bench failed)
      - not compared
      - 0.9 to 1.1
    * - ``level_ratio``
      - ss_hot
      - schematic
-     - 0.994, margin 0.094
-     - not run
+     - 0.99, margin 0.09
+     - no figure (bench failed)
      - not compared
      - 0.9 to 1.1
    * - ``level_ratio``
      - ss_cold
      - schematic
-     - 0.994, margin 0.094
-     - not run
+     - 0.988, margin 0.088
+     - no figure (bench failed)
      - not compared
      - 0.9 to 1.1
    * - ``ser16to4_setup``
      - tt
      - schematic
-     - 51.43 ps, margin 21.43 ps
-     - not run
+     - 51.45 ps, margin 21.45 ps
+     - no figure (bench failed)
      - not compared
      - at least 30 ps
    * - ``ser16to4_setup``
      - ss_hot
      - schematic
-     - 41.73 ps, margin 11.73 ps
-     - not run
+     - 41.76 ps, margin 11.76 ps
+     - no figure (bench failed)
      - not compared
      - at least 30 ps
    * - ``ser16to4_setup``
      - ss_cold
      - schematic
-     - 44.4 ps, margin 14.4 ps
-     - not run
+     - 44.41 ps, margin 14.41 ps
+     - no figure (bench failed)
      - not compared
      - at least 30 ps
    * - ``ser16to4_hold``
      - tt
      - schematic
-     - 48.59 ps, margin 18.59 ps
-     - not run
+     - 48.53 ps, margin 18.53 ps
+     - no figure (bench failed)
      - not compared
      - at least 30 ps
    * - ``ser16to4_hold``
      - ss_hot
      - schematic
-     - 62.91 ps, margin 32.91 ps
-     - not run
+     - 62.94 ps, margin 32.94 ps
+     - no figure (bench failed)
      - not compared
      - at least 30 ps
    * - ``ser16to4_hold``
      - ss_cold
      - schematic
-     - 61.11 ps, margin 31.11 ps
-     - not run
+     - 60.99 ps, margin 30.99 ps
+     - no figure (bench failed)
      - not compared
      - at least 30 ps
    * - ``retimer_delay_min``
      - tt
      - schematic
-     - 21.42 ps, margin 6.42 ps
-     - not run
+     - 21.52 ps, margin 6.52 ps
+     - no figure (bench failed)
      - not compared
      - at least 15 ps
    * - ``retimer_delay_min``
      - ss_hot
      - schematic
-     - 27.44 ps, margin 12.44 ps
-     - not run
+     - 27.45 ps, margin 12.45 ps
+     - no figure (bench failed)
      - not compared
      - at least 15 ps
    * - ``retimer_delay_min``
      - ss_cold
      - schematic
      - 25.3 ps, margin 10.3 ps
-     - not run
+     - no figure (bench failed)
      - not compared
      - at least 15 ps
    * - ``retimer_delay_max``
      - tt
      - schematic
      - 23.98 ps, margin 11.02 ps
-     - not run
+     - no figure (bench failed)
      - not compared
      - at most 35 ps
    * - ``retimer_delay_max``
      - ss_hot
      - schematic
-     - 30.7 ps, margin 4.3 ps
-     - not run
+     - 30.66 ps, margin 4.34 ps
+     - no figure (bench failed)
      - not compared
      - at most 35 ps
    * - ``retimer_delay_max``
      - ss_cold
      - schematic
-     - 28.1 ps, margin 6.9 ps
-     - not run
+     - 28.12 ps, margin 6.88 ps
+     - no figure (bench failed)
      - not compared
      - at most 35 ps
    * - ``serialiser_swing``
@@ -585,148 +587,148 @@ The nominal figures come from the sign-off run, report.json of 2026-12-21 06:15 
    * - ``serialiser_swing``
      - ss_hot
      - schematic
-     - 313.7 mV, margin 13.7 mV
-     - not run
-     - not compared
+     - 313.6 mV, margin 13.6 mV
+     - 313.4 mV, margin 13.4 mV
+     - -0.2 mV
      - at least 300 mV
    * - ``serialiser_swing``
      - ss_cold
      - schematic
      - 331.2 mV, margin 31.2 mV
-     - not run
-     - not compared
+     - 331.1 mV, margin 31.1 mV
+     - -0.1 mV
      - at least 300 mV
    * - ``serialiser_edge``
      - tt
      - schematic
-     - 10.53 ps, margin 4.47 ps
+     - 10.54 ps, margin 4.46 ps
      - 10.61 ps, margin 4.39 ps
-     - +0.08 ps
+     - +0.07 ps
      - at most 15 ps
    * - ``serialiser_edge``
      - ss_hot
      - schematic
-     - 12.61 ps, margin 2.39 ps
-     - not run
-     - not compared
+     - 12.32 ps, margin 2.68 ps
+     - 12.43 ps, margin 2.57 ps
+     - +0.11 ps
      - at most 15 ps
    * - ``serialiser_edge``
      - ss_cold
      - schematic
-     - 11.61 ps, margin 3.39 ps
-     - not run
-     - not compared
+     - 11.55 ps, margin 3.45 ps
+     - 11.66 ps, margin 3.34 ps
+     - +0.11 ps
      - at most 15 ps
    * - ``driver_wrong_side``
      - tt
      - schematic
      - not judged at tt
-     - 0.877 %, margin 4.123 %
+     - 1.298 %, margin 3.702 %
      - not compared
      - at most 5 %, at ss_hot and ss_cold
    * - ``driver_wrong_side``
      - ss_hot
      - schematic
-     - 3.272 %, margin 1.728 %
-     - not run
-     - not compared
+     - 4.395 %, margin 0.605 %
+     - 4.395 %, margin 0.605 %
+     - 0 %
      - at most 5 %, at ss_hot and ss_cold
    * - ``driver_wrong_side``
      - ss_cold
      - schematic
-     - 0.908 %, margin 4.092 %
-     - not run
-     - not compared
+     - 1.384 %, margin 3.616 %
+     - 1.384 %, margin 3.616 %
+     - 0 %
      - at most 5 %, at ss_hot and ss_cold
    * - ``driver_code_error``
      - tt
      - schematic
-     - 1.4 %, margin 3.6 %
-     - 1.4 %, margin 3.6 %
+     - 1.25 %, margin 3.75 %
+     - 1.25 %, margin 3.75 %
      - 0 %
      - at most 5 %
    * - ``driver_code_error``
      - ss_hot
      - schematic
-     - 4.29 %, margin 0.71 %
-     - not run
-     - not compared
+     - 4.08 %, margin 0.92 %
+     - 4.08 %, margin 0.92 %
+     - 0 %
      - at most 5 %
    * - ``driver_code_error``
      - ss_cold
      - schematic
-     - 3.39 %, margin 1.61 %
-     - not run
-     - not compared
+     - 2.62 %, margin 2.38 %
+     - 2.62 %, margin 2.38 %
+     - 0 %
      - at most 5 %
    * - ``return_loss``
      - tt
      - schematic
-     - 8.82 dB, margin 0.82 dB
-     - 8.81 dB, margin 0.81 dB
+     - 8.58 dB, margin 0.58 dB
+     - 8.58 dB, margin 0.58 dB
+     - 0 dB
+     - at least 8 dB
+   * - ``return_loss``
+     - ss_hot
+     - schematic
+     - 8.17 dB, margin 0.17 dB
+     - 8.17 dB, margin 0.17 dB
+     - 0 dB
+     - at least 8 dB
+   * - ``return_loss``
+     - ss_cold
+     - schematic
+     - 8.2 dB, margin 0.2 dB
+     - 8.19 dB, margin 0.19 dB
      - -0.01 dB
      - at least 8 dB
-   * - ``return_loss``
-     - ss_hot
-     - schematic
-     - 8.27 dB, margin 0.27 dB
-     - not run
-     - not compared
-     - at least 8 dB
-   * - ``return_loss``
-     - ss_cold
-     - schematic
-     - 8.31 dB, margin 0.31 dB
-     - not run
-     - not compared
-     - at least 8 dB
    * - ``duty_residual``
      - tt
      - schematic
-     - not run
-     - not run
-     - not compared
+     - 0.4819 ps, margin 1.518 ps
+     - 0.404 ps, margin 1.596 ps
+     - -0.0779 ps
      - at most 2 ps
    * - ``duty_residual``
      - ss_hot
      - schematic
-     - not run
-     - not run
-     - not compared
+     - 0.6143 ps, margin 1.386 ps
+     - 8.452 ps, margin -6.452 ps, missed
+     - +7.838 ps
      - at most 2 ps
    * - ``duty_residual``
      - ss_cold
      - schematic
-     - not run
-     - not run
-     - not compared
+     - 0.7736 ps, margin 1.226 ps
+     - 0.5576 ps, margin 1.442 ps
+     - -0.216 ps
      - at most 2 ps
    * - ``margin_1e12``
      - tt
      - model
-     - 29.07 mV, margin 19.07 mV
-     - not run
-     - not compared
+     - 32.5 mV, margin 22.5 mV
+     - 32.48 mV, margin 22.48 mV
+     - -0.02 mV
      - at least 10 mV
    * - ``margin_1e12``
      - ss_hot
      - model
-     - 23.57 mV, margin 13.57 mV
-     - not run
-     - not compared
+     - 28.13 mV, margin 18.13 mV
+     - 28.44 mV, margin 18.44 mV
+     - +0.31 mV
      - at least 10 mV
    * - ``margin_1e12``
      - ss_cold
      - model
-     - 29.68 mV, margin 19.68 mV
-     - not run
-     - not compared
+     - 31.5 mV, margin 21.5 mV
+     - 31.66 mV, margin 21.66 mV
+     - +0.16 mV
      - at least 10 mV
    * - ``energy``
      - tt
      - schematic
-     - 0.407 pJ/bit, margin 1.193 pJ/bit
-     - not run
+     - 0.448 pJ/bit, margin 1.152 pJ/bit
+     - no figure (bench failed)
      - not compared
      - at most 1.6 pJ/bit, at tt
    * - ``energy``
@@ -745,6 +747,8 @@ The nominal figures come from the sign-off run, report.json of 2026-12-21 06:15 
      - at most 1.6 pJ/bit, at tt
 
 .. end of wire-loads
+
+Two benches failed at ss_hot with the wire loads doubled. ser16to4 held the wrong bit in 87 of its 175 lane windows, with a longest retimer delay of 54.53 ps, and the lane at ss_hot then found no bit alignment within 4 UI of the model's. Because one corner of each gave no value, ``signoff sim`` wrote none of their rows, and the table above marks them failed at every corner, although at tt and ss_cold both passed in their logs (lane eye 46.75 and 45.96 mV with no error in 256 bits, ser16to4 retimer delay at most 26.28 and 31.09 ps). Bench duty at ss_hot settled 4 to 10 codes further negative, and one phase ended in dcc_fail, so its residual reads 8.452 ps. Neither cause has been mended, and both stay on ``signoff/pending`` (wire_loads) with a note in the failures notes.
 
 Crossed corners
 ---------------
@@ -916,6 +920,6 @@ The figures below come from ``signoff sim crossed/pintrel_crossed.toml`` on 2026
      - 0.4189
      - not run
 
-Three rows are missed. The serialiser swing falls to 285.6 mV at ss_cold_low_rc and 271.1 mV at ss_hot_low_rc, because the swing is the tail current times the load resistor, and the tail current follows the bench's fixed 50 uA reference while the load follows rscale. At ss_hot, with rscale at 1.1, the same circuit gives 314.3 mV. The return loss falls to 7.99 dB at ss_cold_high_vdd, 7.59 dB at ff_cold_high_rc and 7.69 dB at ff_hot_high_rc. At these corners the pad's 150 fF a side grows with cscale, the termination with rscale, and the driver's output capacitance is 59 to 70 fF a side, against 38 to 66 fF at the other crossed corners. At ff_cold_high_rc the return loss is 8.07 and 8.60 dB with cscale at 1.0 and 0.9, and 7.85 and 8.16 dB with rscale at 1.0 and 0.9 (bench return_loss with ``--at``). The duty residual is 7.919 ps at ss_hot_low_rc, where seeds 3 and 4 set dcc_fail. With a code step near 0.30 ps their sensor trip points lie 25 to 32 codes apart (8.2 ps at ck0 of seed 3), beyond the loop's 24 codes. The three rows stay missed in the crossed configuration.
+Three rows are missed. The serialiser swing falls to 285.6 mV at ss_cold_low_rc and 271.1 mV at ss_hot_low_rc, because the swing is the tail current times the load resistor, and the tail current follows the bench's fixed 50 uA reference while the load follows rscale. At ss_hot, with rscale at 1.1, the same circuit gives 314.3 mV. The return loss falls to 7.99 dB at ss_cold_high_vdd, 7.59 dB at ff_cold_high_rc and 7.69 dB at ff_hot_high_rc. At these corners the pad's 150 fF a side grows with cscale, the termination with rscale, and the driver's output capacitance is 59 to 70 fF a side, against 38 to 66 fF at the other crossed corners. At ff_cold_high_rc the return loss is 8.07 and 8.60 dB with cscale at 1.0 and 0.9, and 7.85 and 8.16 dB with rscale at 1.0 and 0.9 (bench return_loss with ``--at``). The duty residual is 7.919 ps at ss_hot_low_rc, where seeds 3 and 4 set dcc_fail. With a code step near 0.30 ps their sensor trip points lie 25 to 32 codes apart (8.2 ps at ck0 of seed 3), beyond the loop's 24 codes. The three rows stay missed in the crossed configuration. Bench duty was run again at ss_hot_low_rc after the comparator was resized for offset and the drive run was retimed (``signoff sim crossed/pintrel_crossed.toml duty --corner ss_hot_low_rc``, 2026-12-21 13:16 UTC, schematic). Its residual is 9.869 ps with dcc_fail on four phases. ck270 of seed 3 has its trip points 25.3 codes apart, and ck0 of seeds 3 and 4 and ck180 of seed 5 need trip codes of -37 to -32, at or past the end of the code range, because their errors at code 0 are 8.25 to 9.76 ps at a 0.30 ps step.
 
 The crossed corners also showed two faults that were mended and are described in the failures notes. The code step of clk_buf was 0.6185 ps at ff_cold_high_rc with the earlier reset resistor of 3100 ohm, and the longest retimer delay read 35.19 ps at ss_cold_high_vdd from a retiming next to the bench's polarity switch.

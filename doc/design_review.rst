@@ -108,12 +108,12 @@ A covering test marked pending is not built yet. It is listed in ``signoff/pendi
      - A phase selector ahead of the duty sensor's filter that lengthens the high time by 2.5 ps is not cancelled by chopping, so the real loop leaves 2.5 ps while a sensor offset measured over a few nanoseconds with a preset filter misses it.
      - serious
      - The duty bench measures, on transistors, the mean difference between the filter's two drive signals over whole clock periods for each phase, chop state, seed and corner, and the model's sensor and the timing budget carry it.
-     - bench ``duty`` at every corner, which feeds those errors into the trip points of the model's sensor before the RTL loop runs on it (rows duty_residual, 0.62 to 0.92 ps over the corners, and duty_chop_residual, 0.27 to 0.40 ps over the corners, missed)
+     - bench ``duty`` at every corner, which feeds those errors into the trip points of the model's sensor before the RTL loop runs on it (rows duty_residual, 0.48 to 0.77 ps over the corners, met, and duty_chop_residual, 0.16 to 0.41 ps over the corners, missed at ss_hot and ss_cold, sign-off run of 2026-12-21 16:13 UTC)
    * - R2.2
      - A duty code that moves the rising edge restores the high time while leaving unequal windows (32 and 48 ps for a 4 ps error), and no row sees the lost width.
      - serious
      - The duty code moves only the falling edge, and the rising edge may move by at most 1 ps over the code range. The duty bench also checks the four window widths with the settled codes.
-     - bench ``clk_buf`` (row duty_rise_shift) and bench ``duty`` at every corner (row duty_window_error, 2.83 to 4.81 ps, missed, on ``signoff/pending``)
+     - bench ``clk_buf`` (row duty_rise_shift) and bench ``duty`` at every corner (row duty_window_error, 1.92 to 3.11 ps, missed at ss_hot and ss_cold, sign-off run of 2026-12-21 16:13 UTC, on ``signoff/pending``)
    * - R2.3
      - PRBS7 has 63 zeros, so the precoded pattern inverts after 127 bits and repeats only after 254. Eyes taken over 127 bits can read several millivolts too large.
      - serious
@@ -158,12 +158,12 @@ A covering test marked pending is not built yet. It is listed in ``signoff/pendi
      - With the complement formed after the selector, the selector's rise-fall error shifts both trip points alike and the loop settles at minus that error. A kit inverter's skew runs to several ps over corners, and 0.5 ps breaks the 2 ps residual.
      - serious
      - Chopping is done ahead of the selector, so that the selector's error changes sign with the chop state, and what chopping leaves is held to 0.25 ps by a row.
-     - bench ``duty`` at every corner (row duty_chop_residual): 0.27 to 0.40 ps at the worst phase and seed of each corner, missed, on ``signoff/pending``. The selector's own error is up to 3.25 ps in one chop state, so chopping removes most of it
+     - bench ``duty`` at every corner (row duty_chop_residual): 0.16 to 0.41 ps at the worst phase and seed of each corner, missed at ss_hot and ss_cold, on ``signoff/pending`` (sign-off run of 2026-12-21 16:13 UTC). The selector's own error is up to 3.18 ps in one chop state, so chopping removes most of it
    * - R8
      - A window differs from 40 ps by one phase's duty residual plus the rising-edge skew of two phases, which nothing corrects, so a 2 ps window limit fails while the duty row passes.
      - serious
      - A row for the rising-edge skew (0.7 ps over the seeds) and a window limit of 2.7 ps.
-     - bench ``duty`` at every corner with the settled codes (rows duty_rise_skew, 2.94 to 5.08 ps, and duty_window_error, 2.83 to 4.81 ps, both missed, on ``signoff/pending``). With clk_buf's set trip gate at 16 times its fins, 2.30 and 2.29 ps at tt and 3.17 and 3.11 ps at ss_hot, other corners not rerun
+     - bench ``duty`` at every corner with the settled codes (rows duty_rise_skew, 1.86 to 3.17 ps, missed at every corner, and duty_window_error, 1.92 to 3.11 ps, missed at ss_hot and ss_cold, sign-off run of 2026-12-21 16:13 UTC), both on ``signoff/pending``
    * - R9
      - The model measures clk_buf, bias, ser4to1 and tx_driver through the unit pulse but never ser16to4, so a fault planted in ser16to4 could move no model row.
      - serious

@@ -99,6 +99,9 @@ Time step of 3 ps with smooth clocks
 Retimer delay next to the polarity switch
    At the slow process with 0.735 V and 0 C the longest retimer delay read 35.19 ps, against 35 ps allowed. It came from post lane 0 in the retiming just after the polarity switch, whose D input changed inside the setup time. The bench left those retimings out of the setup and hold margins only. They are now left out of the delays and window margins as well, which gives 25.72 ps there and moves no row's figure at tt or ss_hot by more than 0.2 ps.
 
+Doubled wire loads at ss_hot
+   With every wire load doubled (cwire 0.30 fF), bench ser16to4 at ss_hot read 87 of its 175 lane windows wrong, a longest retimer delay of 54.53 ps against 35 ps (30.66 ps with nominal wire loads) and a setup margin of 9.09 ps, and the lane at ss_hot found no bit alignment within 4 UI of the model's (``make wire-loads``, run finished 2026-12-21 15:01 UTC, schematic). At tt and ss_cold both benches passed with the same wire loads. So many wrong windows point to a word or frame taken at the wrong edge rather than to one slow retimer, but the cause has not been found, and the case stays on the pending list (wire_loads). In the same run bench duty at ss_hot settled 4 to 10 codes further negative than with nominal wire loads, ck0 of seed 4 ended in dcc_fail with its code restored to 0, and the residual read 8.452 ps against 2 ps. The clock buffer's own duty error grows with the wire load, and the loop's code range and trip spread leave no room for it at ss_hot. No fix has been made.
+
 Serialiser
 ----------
 
