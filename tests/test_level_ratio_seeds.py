@@ -14,7 +14,7 @@ from bench.level_ratio_seeds import Run, SeedsError
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
-RUN_LOG = (CASES / "lane_seed_run.log").read_text()
+RUN_LOG = (CASES / "lane_seed_run.txt").read_text()
 LIMITS = (0.9, 1.1)
 DATASHEET = CASES / "level_ratio_seeds_datasheet.rst"
 
@@ -43,7 +43,7 @@ class ReadRun(unittest.TestCase):
         return seeds.read_run(CASES / case, seed, "ss_hot")
 
     def test_known_figures(self):
-        run = self.read("lane_seed_run.log")
+        run = self.read("lane_seed_run.txt")
         self.assertEqual((run.seed, run.corner, run.failure), (3, "ss_hot", ""))
         self.assertAlmostEqual(run.level_ratio, 0.962)
         self.assertAlmostEqual(run.eye_height_mv, 37.12)
@@ -52,31 +52,31 @@ class ReadRun(unittest.TestCase):
         self.assertAlmostEqual(run.ratio_margin(LIMITS), 0.062)
 
     def test_failed_run_kept_with_its_reason(self):
-        run = self.read("lane_seed_failed.log")
+        run = self.read("lane_seed_failed.txt")
         self.assertIsNone(run.level_ratio)
         self.assertEqual(run.failure, "ngspice: timestep too small; time = 4.1e-09")
         self.assertAlmostEqual(run.cpu_s, 301.5)
 
     def test_cut_off_run_is_a_failure(self):
-        run = self.read("lane_seed_cut_off.log")
+        run = self.read("lane_seed_cut_off.txt")
         self.assertIn("stopped without level_ratio", run.failure)
         self.assertIsNone(run.cpu_s)
 
     def test_garbled_figure_refused(self):
         with self.assertRaisesRegex(SeedsError, "level_ratio"):
-            self.read("lane_seed_garbled.log")
+            self.read("lane_seed_garbled.txt")
 
     def test_unparsed_line_refused(self):
         with self.assertRaisesRegex(SeedsError, "unparsed"):
-            self.read("lane_seed_unparsed.log")
+            self.read("lane_seed_unparsed.txt")
 
     def test_missing_log_refused(self):
         with self.assertRaisesRegex(SeedsError, "missing"):
-            self.read("lane_seed_absent.log")
+            self.read("lane_seed_absent.txt")
 
     def test_figures_of_another_seed_refused(self):
         with self.assertRaisesRegex(SeedsError, "seed 3, not 4"):
-            self.read("lane_seed_run.log", seed=4)
+            self.read("lane_seed_run.txt", seed=4)
 
     def test_repeated_figure_refused(self):
         with tempfile.TemporaryDirectory() as folder:
@@ -184,7 +184,7 @@ class Datasheet(unittest.TestCase):
 
     def test_failed_run_recorded_and_target_fails(self):
         code, text = self.generate({(1, "ss_hot"): run_log(1, 0.985, 39.20),
-                                    (2, "ss_hot"): (CASES / "lane_seed_failed.log").read_text().replace(
+                                    (2, "ss_hot"): (CASES / "lane_seed_failed.txt").read_text().replace(
                                         "mismatch_seed = 3", "mismatch_seed = 2")}, corners="ss_hot")
         self.assertEqual(code, 1)
         self.assertIn("failed: ngspice: timestep too small", text)
