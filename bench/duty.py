@@ -470,12 +470,12 @@ def code_errors(time, values, vdd, changes, codes, stop):
     """{codes: mean high time less half a period of each phase} over the whole pulses that rise settled
     and fall before the next change, in seconds. A phase without such a pulse at some codes fails."""
     ends = changes[1:] + [stop]
+    edges = [(spice.crossings(time, value, vdd / 2, True), spice.crossings(time, value, vdd / 2, False))
+             for value in values[:len(PHASES)]]
     found = {}
     for index, (begin, end) in enumerate(zip(settled_from(changes, codes), ends)):
         lists = found.setdefault(state_codes(index), [[] for _ in PHASES])
-        for phase in range(len(PHASES)):
-            rises = spice.crossings(time, values[phase], vdd / 2, True)
-            falls = spice.crossings(time, values[phase], vdd / 2, False)
+        for phase, (rises, falls) in enumerate(edges):
             for rise in rises[(rises >= begin) & (rises < end)]:
                 later = falls[falls > rise]
                 if len(later) and later[0] < end:
