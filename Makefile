@@ -116,18 +116,21 @@ level-ratio-seeds: channel
 	-printf '%s\n' $(SEEDS) | xargs -P $(SEED_JOBS) -I{} signoff sim $(CONFIG) lane_seed --corner $(SEED_CORNERS) -D lane_seed={} -j 2 --out $(SEED_RUNS)/seed{}
 	python -m bench.level_ratio_seeds $(SEED_RUNS) --seeds $(SEEDS) --corners $(SEED_CORNERS)
 
-# every wire load doubled at tt and the slow corners, against the last signoff run; a bench that is
-# missing or fails goes on to the table as not run or failed, and the generator then fails the target
-WIRE_LOAD := 2
-WIRE_LOAD_BENCHES := lane model ser16to4 ser4to1 driver return_loss duty
+# scaled wire loads against the last signoff run, one signoff sim call a bench and corner; a run that fails or
+# is missing goes on to the table, and the generator then fails the target
+# ser4to1 and duty run two ngspice processes each, so WIRE_LOAD_JOBS stays below the core count
 WIRE_LOAD_RUN := build/wire_loads
-WIRE_LOAD_JOBS := 8
+WIRE_LOAD_JOBS := 6
 
 .PHONY: wire-loads
 wire-loads: channel
 	rm -rf $(WIRE_LOAD_RUN)
-	-PINTREL_WIRE_LOAD=$(WIRE_LOAD) signoff sim $(CONFIG) $$(python -m bench.wire_loads --configured $(WIRE_LOAD_BENCHES)) --corner tt,ss_hot,ss_cold -j $(WIRE_LOAD_JOBS) --out $(WIRE_LOAD_RUN)
-	python -m bench.wire_loads --doubled $(WIRE_LOAD_RUN) --factor $(WIRE_LOAD)
+	@mkdir -p $(WIRE_LOAD_RUN)
+	python -m bench.wire_loads --runs --scaled $(WIRE_LOAD_RUN) > $(WIRE_LOAD_RUN)/runs.txt
+	-xargs -P $(WIRE_LOAD_JOBS) -L 1 bash -c 'mkdir -p "$$(dirname "$$4")"; \
+		PINTREL_WIRE_LOAD=$$1 signoff sim $(CONFIG) $$2 --corner $$3 --out "$$4" > "$$4.log" 2>&1' run \
+		< $(WIRE_LOAD_RUN)/runs.txt
+	python -m bench.wire_loads --scaled $(WIRE_LOAD_RUN)
 
 clean:
 	rm -rf build

@@ -414,9 +414,51 @@ The low chop state reversed between codes -8 and -7, one code below the model. A
 Wire loads
 ----------
 
-No block is drawn yet, so the wire loads of a layout are stood in for by doubling the wire load of every local net (cwire, 0.15 fF at every corner, so 0.30 fF). ``make wire-loads`` runs the benches lane, model, ser16to4, ser4to1, driver, return_loss and duty again at tt, ss_hot and ss_cold with PINTREL_WIRE_LOAD=2, which every bench applies through its corner, and ``python -m bench.wire_loads`` then writes the table below. It compares each row at each corner with the same row and corner of the last sign-off run. The generator fails unless every deck of both runs took the corner's cwire times the run's factor and both runs simulated the same cells. Rows that hold at some corners only (energy at tt, driver_wrong_side at ss_hot and ss_cold) are measured at all three corners in the doubled run and compared where the sign-off run has them.
+No block is drawn yet, so the wiring of a layout is stood in for by scaling the wire load of every local net (cwire, 0.15 fF at every corner). ``make wire-loads`` runs the benches lane, duty, model, ser16to4, clk_buf, ser4to1, duty_sensor, driver and return_loss at tt, ss_hot and ss_cold with every wire load doubled (PINTREL_WIRE_LOAD=2, 0.30 fF), which every bench applies through its corner. As a margin run it also runs ser16to4 and the lane at ss_hot with three times the wire load (0.45 fF). Each bench and corner is a ``signoff sim`` call of its own, in build/wire_loads/x2/BENCH/CORNER/ with the call's own output beside it in CORNER.log, so that a corner that fails leaves the figures of the others. Up to WIRE_LOAD_JOBS calls (6) run side by side, and every ngspice process runs one thread. The whole set takes over an hour of CPU time, so CI does not run it.
+
+``python -m bench.wire_loads`` then writes the tables below from these runs and the last sign-off run in build/signoff/pintrel/. They hold every row of the sign-off configuration that these benches feed, at all three corners, and the block figures listed below. Each figure is read from the command.log of its bench run, and a row's figure must agree with the values.csv of the same run. A row that the specification judges at some corners only (energy at tt, driver_wrong_side at ss_hot and ss_cold) is shown without a margin elsewhere. The margin is the distance to the nearer limit, and a missed limit is set in bold. The change column gives how the margin moved, or how the figure moved where it has no limit.
+
+.. list-table:: Block figures without a row of their own
+   :header-rows: 1
+
+   * - Figure
+     - Limit in the table
+     - Measures
+   * - ``ser16to4.capture_setup_ps``
+     - at least 30 ps
+     - setup margin in ser16to4 after the flop's own setup time
+   * - ``ser16to4.capture_hold_ps``
+     - at least 30 ps
+     - hold margin in ser16to4 after the flop's own hold time
+   * - ``ser16to4.clk_div_period_error_ps``
+     - none
+     - largest departure of a clk_div period from four ck0 periods
+   * - ``ser16to4.clk_div_delay_ps``
+     - none
+     - delay of clk_div after its ck0 edge
+   * - ``ser16to4.window_margin_ps``
+     - none
+     - least distance of a retimed lane's change from the edges of its serialiser window
+   * - ``driver.output_cap_ff``
+     - at most 40 fF
+     - driver output capacitance of one side at the pad
+   * - ``clk_buf.error_at_zero_ps``
+     - none
+     - duty error of clk_buf at code 0
+   * - ``duty.dcc_fail``
+     - none
+     - phases whose duty loop ended in dcc_fail
+   * - ``model.margin_pattern_mv``
+     - none
+     - the model's eye opening at an estimated 1e-12 from the PRBS7 pattern alone
+
+The limits of 30 ps and 40 fF are the plan's budgets. The plan asks only that the setup and hold margins of ser16to4 stay positive with every wire load doubled, while the table gives their margin against the 30 ps that holds with nominal wire loads.
+
+A run whose bench stopped is marked failed with the last line that the bench printed besides its figures, or with the line of ``signoff sim`` on it where the bench printed none. A figure that it printed before it stopped is shown beside the reason but given no margin. A log that ends without cpu_s belongs to a bench that was cut off, which is also marked failed. A run that was never made is marked not run, and a figure that a passing run does not print is marked not printed, naming its bench and corner. In each of these cases the generator writes the tables and then exits with an error, which fails the target (``--partial`` keeps the exit status at 0). It stops without writing when a values.csv or log is garbled, when a log disagrees with its values.csv, when a deck ran with another cwire than the corner's times the run's factor, or when a run simulated other cells than the sign-off run.
 
 .. wire-loads: written by make wire-loads (python -m bench.wire_loads) from its run and the last sign-off run; do not edit
+
+The table below was written by the earlier form of ``make wire-loads``, which ran all three corners of a bench in one ``signoff sim`` call, and the runs of the present target have not been made yet. Where one corner of a bench failed, that call wrote none of the bench's rows, so the table marks them failed at every corner.
 
 The nominal figures come from the sign-off run, report.json of 2026-12-21 16:13 UTC (signoff 1.6c, verdict OPEN), with cwire at 0.15 fF on every local net. The figures with scaled wire loads come from ``signoff sim`` with PINTREL_WIRE_LOAD=2 (values.csv of 2026-12-21 15:01 UTC), with cwire at 0.3 fF. Every figure comes from the schematic netlists, or from the model where the source column says so. The margin is the distance to the nearer limit and is negative where the limit is missed. A bench that left no results in a run is marked not run.
 
@@ -746,9 +788,9 @@ The nominal figures come from the sign-off run, report.json of 2026-12-21 16:13 
      - not compared
      - at most 1.6 pJ/bit, at tt
 
-.. end of wire-loads
-
 Two benches failed at ss_hot with the wire loads doubled. ser16to4 held the wrong bit in 87 of its 175 lane windows, with a longest retimer delay of 54.53 ps, and the lane at ss_hot then found no bit alignment within 4 UI of the model's. Because one corner of each gave no value, ``signoff sim`` wrote none of their rows, and the table above marks them failed at every corner, although at tt and ss_cold both passed in their logs (lane eye 46.75 and 45.96 mV with no error in 256 bits, ser16to4 retimer delay at most 26.28 and 31.09 ps). Bench duty at ss_hot settled 4 to 10 codes further negative, and one phase ended in dcc_fail, so its residual reads 8.452 ps. Neither cause has been mended, and both stay on ``signoff/pending`` (wire_loads) with a note in the failures notes.
+
+.. end of wire-loads
 
 Crossed corners
 ---------------

@@ -299,6 +299,9 @@ A decode that could not fail
 Eye height on a coarse phase grid
    Each eye peaks in a cusp over the sampling phase. On a 0.5 ps grid the lane's upper eye at tt read 49.31 mV against 49.72 mV, and a waveform 0.35 ps later read 0.7% higher, which looked like an error of the 2 ps step. The scan now runs on a 0.01 ps grid, where the height settles within 0.02 mV.
 
+Wire-load table without whole benches
+   ``make wire-loads`` ran every bench at tt, ss_hot and ss_cold in one ``signoff sim`` call. In its run with every wire load doubled (finished 2026-12-21 15:01 UTC, schematic), ser16to4 and the lane failed at ss_hot alone, and signoff wrote none of their rows, so the datasheet table marked them failed at all three corners although both had passed at tt and ss_cold by their logs. Each bench and corner is now a call of its own, and the generator reads every figure from the bench's log, checked against the run's values.csv, and marks a failed or missing run with the reason from its log.
+
 Model
 -----
 

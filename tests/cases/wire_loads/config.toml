@@ -23,8 +23,8 @@ name = "model"
 command = "python3 -m bench.lane --model"
 
 [[bench]]
-name = "ser4to1"
-command = "python3 -m bench.ser4to1"
+name = "ser16to4"
+command = "python3 -m bench.ser16to4"
 
 [[bench]]
 name = "return_loss"
@@ -38,27 +38,12 @@ unit = "mV"
 about = "smaller duobinary eye at the far pad, transistors (schematic)"
 
 [[spec]]
-name = "energy"
-figure = "lane.energy_pj_per_bit"
-max = 1.6
-unit = "pJ/bit"
-corners = ["tt"]
-reason = "the specification gives the energy at the typical corner"
-about = "supply energy per bit, transistors (schematic)"
-
-[[spec]]
-name = "serialiser_edge"
-figure = "ser4to1.edge_ps"
-max = 15
-unit = "ps"
-about = "slowest 10 to 90% edge at the driver inputs, transistors (schematic)"
-
-[[spec]]
-name = "return_loss"
-figure = "return_loss.min_db"
-min = 8
-unit = "dB"
-about = "differential return loss at the transmit pad, transistors (schematic)"
+name = "eye_height_stretch"
+figure = "lane.eye_height_mv"
+min = 42
+unit = "mV"
+stretch = true
+about = "smaller duobinary eye at the far pad, transistors (schematic)"
 
 [[spec]]
 name = "level_ratio"
@@ -68,6 +53,15 @@ max = 1.1
 about = "upper over lower level spacing at the far pad, transistors (schematic)"
 
 [[spec]]
+name = "energy"
+figure = "lane.energy_pj_per_bit"
+max = 1.6
+unit = "pJ/bit"
+corners = ["tt"]
+reason = "the specification gives the energy at the typical corner"
+about = "supply energy per bit, transistors (schematic)"
+
+[[spec]]
 name = "margin_1e12"
 figure = "model.margin_mv"
 min = 10
@@ -75,8 +69,22 @@ unit = "mV"
 about = "vertical opening of the smaller eye at an estimated 1e-12, model"
 
 [[spec]]
-name = "duty_residual"
-figure = "duty.residual_ps"
-max = 2
+name = "ser16to4_setup"
+figure = "ser16to4.setup_margin_ps"
+min = 30
 unit = "ps"
-about = "worst duty error after correction, transistors (schematic)"
+about = "worst setup margin of ser16to4, transistors (schematic)"
+
+[[spec]]
+name = "retimer_delay_max"
+figure = "ser16to4.retimer_delay_max_ps"
+max = 35
+unit = "ps"
+about = "longest clock-to-output delay of the retimers, transistors (schematic)"
+
+[[spec]]
+name = "return_loss"
+figure = "return_loss.min_db"
+min = 8
+unit = "dB"
+about = "differential return loss at the transmit pad, transistors (schematic)"

@@ -91,7 +91,7 @@ After a sign-off run, `make results` writes the table above and [doc/results.rst
 |---|---|
 | `make lane-corners` | the lane at all five corners |
 | `make blocks` | every block bench at every corner |
-| `make wire-loads` | the lane, the model and the block and duty benches at tt, ss_hot and ss_cold with every wire load doubled, and the datasheet's wire-load table |
+| `make wire-loads` | the lane, the model and the block and duty benches at tt, ss_hot and ss_cold with every wire load doubled, ser16to4 and the lane at ss_hot with three times the wire load, each bench and corner in a run of its own, and the datasheet's wire-load tables |
 | `make level-ratio-seeds` | the transistor lane with the mismatch of seeds 1 to 8 at both slow corners, and the datasheet's table of the level ratio |
 | `make crossed-corners` | the block benches at the crossed corners of `crossed/pintrel_crossed.toml`, which CI does not run |
 | `make duty-loop` | the duty loop of ck0 closed on transistors, one 110 ns run a decision, and its settling trace |
