@@ -493,13 +493,16 @@ def summary(collected, lines, factor):
                        results.quantity(round(line.nominal.margin - line.scaled.margin, 9), unit),
                        100 * (line.nominal.margin - line.scaled.margin) / line.nominal.margin,
                        results.quantity(line.nominal.margin, unit)))
+    text.append(missed_text(lines, factor))
+    return " ".join(text)
+
+
+def missed_text(lines, factor):
     missed = ["%s at %s" % (line.figure.name, line.corner) for line in lines
               if line.scaled.margin is not None and line.scaled.margin < 0 and not line.figure.row.stretch]
     if missed:
-        text.append("With wire load x%g these limits are missed: %s." % (factor, ", ".join(missed)))
-    else:
-        text.append("No limit is missed with wire load x%g by a figure that a run gave." % factor)
-    return " ".join(text)
+        return "With wire load x%g these limits are missed: %s." % (factor, ", ".join(missed))
+    return "No limit is missed with wire load x%g by a figure that a run gave." % factor
 
 
 def block(collected, plan=PLAN):
@@ -534,6 +537,7 @@ def block(collected, plan=PLAN):
                  % ("es" if len(benches) > 1 else "", " and ".join(benches), " and ".join(corners), factor,
                     femtofarads([value * factor for value in cwire])), ""]
         text += rst_table("Margin run with wire load x%g" % factor, header, cells)
+        text += ["", missed_text(extra, factor)]
 
     text += ["", summary(collected, main, main_factor), ""]
     text += rst_table("Runs with scaled wire loads", ["Bench", "Corner", "Wire load", "Status", "Finished",

@@ -178,6 +178,8 @@ class MarginRun(CaseRuns):
         self.assertEqual(cells[("ser16to4.capture_setup_ps", "ss_hot")][3:], ["33 ps, margin 3 ps", "-7.5 ps"])
         self.assertNotIn(("retimer_delay_max", "tt"), cells)
         self.assertIn("The margin run takes benches ser16to4 and lane at ss_hot with wire load x3", text)
+        self.assertIn("With wire load x3 these limits are missed: ser16to4_setup at ss_hot, retimer_delay_max at "
+                      "ss_hot.", text)
 
     def test_missing_triple_load_run_is_not_run(self):
         tables, _, gaps = self.tables()
