@@ -482,6 +482,7 @@ def main():
     link = Link(pulse, touchstone=touchstone)
     model = link.eye(taps)
     statistical = link.statistical_eye(taps, noise_mv=NOISE_MV, rj_ps=JITTER_PS, ber=BER)
+    pattern = link.statistical_eye(taps, noise_mv=NOISE_MV, rj_ps=JITTER_PS, ber=BER, data="pattern")
     bit_run = link.bit_run(taps, bits=MODEL_BITS, seed=MODEL_SEED, noise_mv=NOISE_MV, rj_ps=JITTER_PS)
     write_bathtub(folder / "bathtub.txt", statistical, taps, corner.name, run)
     for name, form, value in (("eye_height_mv", "%.2f", model.height_mv),
@@ -490,6 +491,7 @@ def main():
                               ("eye_width_ui", "%.3f", model.width_ui),
                               ("level_ratio", "%.3f", model.level_ratio),
                               ("margin_mv", "%.2f", statistical.margin_mv),
+                              ("margin_pattern_mv", "%.2f", pattern.margin_mv),
                               ("bits", "%d", bit_run.bits),
                               ("errors", "%d", bit_run.errors)):
         show(prefix + name, form, value)

@@ -7,8 +7,9 @@ from pathlib import Path
 import numpy as np
 
 COLUMNS = "phase_ps upper_mv lower_mv"
-KEYS = ("corner", "run", "taps", "ber", "noise_mv", "rj_ps", "bits", "smaller", "margin_mv", "best_phase_s",
-        "columns")
+KEYS = ("corner", "run", "taps", "data", "ber", "noise_mv", "rj_ps", "bits", "smaller", "margin_mv",
+        "best_phase_s", "columns")
+DATA = {"random": "random precoded data", "pattern": "precoded PRBS7"}
 KEY_LINE = re.compile(r"#\s*([a-z_]+)\s*=\s*(.*?)\s*$")
 ROUNDING_MV = 0.002
 
@@ -20,6 +21,7 @@ class Bathtub:
     corner: str
     run: str
     taps: tuple
+    data: str
     ber: float
     noise_mv: float
     rj_ps: float
@@ -37,10 +39,14 @@ def write_bathtub(path, statistical, taps, corner, run):
     run = " ".join(str(run).split())
     if not run or not re.fullmatch(r"[A-Za-z0-9_]+", str(corner)):
         raise ValueError("write_bathtub: name the run and the corner")
-    lines = ["# bathtub of the smaller duobinary eye at an estimated %g, model" % statistical.ber,
+    if statistical.data not in DATA:
+        raise ValueError("write_bathtub: data must be one of %s, got %r" % (", ".join(DATA), statistical.data))
+    lines = ["# bathtub of the smaller duobinary eye at an estimated %g, model, %s"
+             % (statistical.ber, DATA[statistical.data]),
              "# corner = %s" % corner,
              "# run = %s" % run,
              "# taps = %d %d %d" % (taps.pre, taps.main, taps.post),
+             "# data = %s" % statistical.data,
              "# ber = %g" % statistical.ber,
              "# noise_mv = %g" % statistical.noise_mv,
              "# rj_ps = %g" % statistical.rj_ps,
@@ -84,6 +90,8 @@ def read_bathtub(path):
         raise ValueError("%s: header has no %s" % (path, ", ".join(missing)))
     if values["columns"] != COLUMNS:
         raise ValueError("%s: columns are %r, expected %r" % (path, values["columns"], COLUMNS))
+    if values["data"] not in DATA:
+        raise ValueError("%s: data %r is neither random nor pattern" % (path, values["data"]))
     if values["smaller"] not in ("upper", "lower"):
         raise ValueError("%s: smaller eye %r is neither upper nor lower" % (path, values["smaller"]))
     try:
@@ -105,7 +113,7 @@ def read_bathtub(path):
     found = min(upper.max(), lower.max())
     if abs(stated - found) > ROUNDING_MV:
         raise ValueError("%s: margin_mv %.3f does not match the rows, which give %.3f" % (path, stated, found))
-    return Bathtub(corner=values["corner"], run=values["run"], taps=taps, ber=numbers["ber"],
+    return Bathtub(corner=values["corner"], run=values["run"], taps=taps, data=values["data"], ber=numbers["ber"],
                    noise_mv=numbers["noise_mv"], rj_ps=numbers["rj_ps"], bits=bits, smaller=values["smaller"],
                    margin_mv=stated, best_phase=numbers["best_phase_s"], phase_ps=phase, upper_mv=upper,
                    lower_mv=lower)

@@ -3,11 +3,26 @@
 from dataclasses import dataclass
 
 import numpy as np
-from scipy.special import log_ndtr, logsumexp, ndtri
+from scipy.special import log_ndtr, logsumexp, ndtr, ndtri
 
 # heights within a microvolt of the best count as the best, so a flat eye is taken at its centre
 PLATEAU = 1e-6
 BISECTIONS = 40
+
+# voltage grid of the random-data distribution, in steps of the smallest Gaussian sigma
+STEPS_PER_SIGMA = 16
+
+# grid points beyond the reach of the small cursors' spread, in its standard deviations and in steps
+SPREAD_REACH = 16
+SPREAD_STEPS = 32
+NEGLIGIBLE = 1e-30
+GROUP = 16
+
+# a tail leaves out grid points further than this from the threshold, which add below 1e-23
+WINDOW_SIGMAS = 10
+
+# cursors below this part of the largest one at every lane and phase are left out
+CUT = 1e-6
 
 
 @dataclass
@@ -31,7 +46,11 @@ class Eye:
 
 @dataclass
 class StatisticalEye:
-    """Vertical openings at an estimated error rate: margin in mV, phases in s, openings in mV over phases."""
+    """Vertical openings at an estimated error rate: margin in mV, phases in s, openings in mV over phases.
+
+    data is "random" for random precoded data, where bits is the span of cursors
+    convolved, or "pattern" for the precoded PRBS7, where bits is the pattern's length.
+    """
 
     margin_mv: float
     smaller: str
@@ -43,6 +62,7 @@ class StatisticalEye:
     noise_mv: float
     rj_ps: float
     bits: int
+    data: str = "pattern"
 
 
 def check_levels(levels, count):
@@ -187,4 +207,156 @@ def margins(mean, sigma, levels, ber):
     sigma = np.broadcast_to(sigma, mean.shape)
     upper = tail_bound(mean[top], sigma[top], ber, True) - tail_bound(mean[middle], sigma[middle], ber, False)
     lower = tail_bound(mean[middle], sigma[middle], ber, True) - tail_bound(mean[bottom], sigma[bottom], ber, False)
+    return upper, lower
+
+def cursor_distribution(cursors, step):
+    """Distribution of sum_j b_j h_j over independent b_j = +1 or -1 at 1/2 each, on the grid i step.
+
+    cursors holds one row a case and one column a cursor h_j (V). Returns the grid
+    offsets i and the probabilities, one row a case and one column an offset.
+    """
+    cursors = np.asarray(cursors, float)
+    if cursors.ndim != 2 or cursors.shape[0] == 0 or not np.all(np.isfinite(cursors)):
+        raise ValueError("cursors must be a finite array of cases by cursors")
+    if not (np.isfinite(step) and step > 0):
+        raise ValueError("the grid step must be positive, got %r" % (step,))
+
+    # A cursor between grid points is split over the two points on either side with
+    # weights that keep its variance h^2. A plain linear split adds up to h times the
+    # step to the variance of every cursor, which over some hundred small cursors is
+    # a fair part of the 1 mV noise.
+    scaled = np.abs(cursors) / step
+    whole = np.floor(scaled).astype(int)
+    part = (scaled ** 2 - whole ** 2) / (2 * whole + 1)
+
+    # Cursors below one step spread over every grid point out to their count, with
+    # vanishing probability, so the grid stops well past the deviation of their sum.
+    support = np.sum(whole + (part > 0), axis=1)
+    small = np.sqrt(np.sum(np.where(whole == 0, part, 0.0), axis=1))
+    large = np.sum(whole + ((whole > 0) & (part > 0)), axis=1)
+    reaches = np.minimum(support, large + np.ceil(SPREAD_REACH * small) + SPREAD_STEPS).astype(int)
+
+    # cases of similar reach together, each group on its own grid
+    reach = int(reaches.max())
+    probability = np.zeros((cursors.shape[0], 2 * reach + 1))
+    order = np.argsort(reaches, kind="stable")
+    for first in range(0, len(order), GROUP):
+        cases = order[first:first + GROUP]
+        own = int(reaches[cases].max())
+        grid = spread(whole[cases], part[cases], own)
+        cut = support[cases] > own
+        if np.any(grid[cut][:, [0, -1]] > NEGLIGIBLE):
+            raise ValueError("cursor_distribution: a grid of %d points is too narrow for the cursors" % (2 * own + 1))
+        probability[cases, reach - own:reach + own + 1] = grid
+    return np.arange(-reach, reach + 1), probability
+
+
+def spread(whole, part, reach):
+    """Convolves each case's cursors one at a time, cases grouped by the grid points a cursor falls between."""
+    edge = int(whole.max(initial=0)) + 1
+    width = 2 * reach + 1
+    padded = np.zeros((whole.shape[0], width + 2 * edge))
+    padded[:, edge + reach] = 1.0
+    for j in range(whole.shape[1]):
+        shifts = np.unique(whole[:, j])
+        moved = np.empty((whole.shape[0], width))
+        for shift in shifts:
+            cases = slice(None) if len(shifts) == 1 else whole[:, j] == shift
+            block = padded[cases]
+            weight = part[cases, j][:, None]
+            down, up = edge - shift, edge + shift
+            near = block[:, down:down + width] + block[:, up:up + width]
+            far = block[:, down - 1:down - 1 + width] + block[:, up + 1:up + 1 + width]
+            moved[cases] = (1 - weight) / 2 * near + weight / 2 * far
+        padded[:, edge:edge + width] = moved
+    return padded[:, edge:edge + width]
+
+
+def mixture_bound(values, probability, centres, sigma, ber, below):
+    """Threshold y at which a class crosses it with mean probability ber under random data.
+
+    Member m of the class is the sample centre_m + x + Gaussian(sigma), with the
+    other cursors' sum x on the grid values at the member's probabilities.
+    centres is a list of lanes-by-phases arrays, all members equally likely, and
+    probability is lanes by grid points by phases. below as in tail_bound.
+    """
+    sign = 1.0 if below else -1.0
+    members = len(centres) * probability.shape[0]
+    centres = np.stack(centres)
+    bound = np.empty(probability.shape[2])
+    for first in range(0, len(bound), GROUP):
+        phases = slice(first, first + GROUP)
+        bound[phases] = crossing(values, probability[:, :, phases], centres[:, :, phases], sigma[:, phases],
+                                 ber, sign, members)
+    return bound
+
+
+def crossing(values, probability, centres, sigma, ber, sign, members):
+    # a member's own rate is at most members ber, so only the near tail of its sum counts
+    ordered = probability if sign > 0 else probability[:, ::-1]
+    reached = np.cumsum(ordered, axis=1) >= min(1.0, 2 * members * ber)
+    quantile = np.where(np.any(reached, axis=1), np.argmax(reached, axis=1), ordered.shape[1] - 1)
+    near = (values if sign > 0 else values[::-1])[quantile]
+    limit = np.max(sign * near + WINDOW_SIGMAS * sigma)
+    kept = (sign * values <= limit) & (probability.max(axis=(0, 2)) > NEGLIGIBLE)
+    probability = probability[:, kept, :]
+    points = centres[:, :, None, :] + values[kept][None, None, :, None]
+    spread = sigma[None, :, None, :]
+
+    # every member crosses at ber or less on the outer side and at members ber or more on the inner
+    outer = np.where(probability[None] > 0, points + sign * ndtri(ber) * spread, np.nan)
+    inner = centres + near[None]
+    if sign > 0:
+        low, high = np.nanmin(outer, axis=(0, 1, 2)), inner.max(axis=(0, 1))
+    else:
+        low, high = inner.min(axis=(0, 1)), np.nanmax(outer, axis=(0, 1, 2))
+    for _ in range(BISECTIONS):
+        middle = (low + high) / 2
+        rate = np.sum(probability[None] * ndtr(sign * (middle - points) / spread), axis=(0, 1, 2)) / members
+        rising = rate > ber if sign > 0 else rate < ber
+        high = np.where(rising, middle, high)
+        low = np.where(rising, low, middle)
+    return (low + high) / 2
+
+
+def random_margins(cursors, sigma, ber):
+    """Vertical openings of the upper and lower eyes at an estimated ber under random precoded data (V).
+
+    cursors[r, j, phase] is the weight (V) of symbol s[k-j] = 2 p[k-j] - 1 in
+    sample k of lane r, so that cursors 0 and 1 set the class of the bit (top for
+    h0 + h1, bottom for -h0 - h1, middle for +-(h0 - h1)) and every other cursor adds
+    +h or -h with probability 1/2. sigma[r, phase] is the Gaussian of the far-pad
+    noise and the jitter. Lanes are equally likely, and each class's error rate is
+    its mean over the lanes, as in margins.
+    """
+    cursors = np.asarray(cursors, float)
+    sigma = np.asarray(sigma, float)
+    if not 0 < ber < 0.5:
+        raise ValueError("ber must lie between 0 and 0.5, got %r" % (ber,))
+    if cursors.ndim != 3 or cursors.shape[0] == 0 or cursors.shape[1] < 2 or cursors.shape[2] == 0:
+        raise ValueError("cursors must be lanes by cursors (the two main ones first) by phases")
+    if sigma.shape != (cursors.shape[0], cursors.shape[2]):
+        raise ValueError("sigma must be lanes by phases, %s, got %s"
+                         % ((cursors.shape[0], cursors.shape[2]), sigma.shape))
+    if not (np.all(np.isfinite(cursors)) and np.all(np.isfinite(sigma)) and np.all(sigma > 0)):
+        raise ValueError("cursors must be finite and sigma finite and positive")
+    lanes, _, phases = cursors.shape
+
+    # distribution of the other cursors, one row a lane and phase
+    largest = np.abs(cursors).max(axis=1)
+    others = cursors[:, 2:, :]
+    others = others[:, np.any(np.abs(others) > CUT * largest[:, None, :], axis=(0, 2)), :]
+    others = others.transpose(0, 2, 1).reshape(lanes * phases, -1)
+    step = sigma.min() / STEPS_PER_SIGMA
+    offsets, probability = cursor_distribution(others, step)
+    values = offsets * step
+    probability = probability.reshape(lanes, phases, -1).transpose(0, 2, 1)
+
+    first, second = cursors[:, 0, :], cursors[:, 1, :]
+    top, bottom = first + second, -first - second
+    middles = [first - second, second - first]
+    upper = (mixture_bound(values, probability, [top], sigma, ber, True)
+             - mixture_bound(values, probability, middles, sigma, ber, False))
+    lower = (mixture_bound(values, probability, middles, sigma, ber, True)
+             - mixture_bound(values, probability, [bottom], sigma, ber, False))
     return upper, lower

@@ -11,7 +11,7 @@ from scipy.signal import fftconvolve
 from bench import measure
 from model import channel
 from model.bathtub import write_bathtub
-from model.eye import Eye, StatisticalEye, judge, margins, pick_smaller
+from model.eye import Eye, StatisticalEye, best, judge, margins, pick_smaller, random_margins
 from model.taps import fit_taps
 from model.transmitter import BUDGET, LANES, MAX_MAIN, MAX_POST, MAX_PRE, Taps, drive, read_unit_pulse
 
@@ -21,6 +21,7 @@ UI = 40e-12
 PATTERN = 2 * measure.PRECODED_PERIOD
 SPAN = 12e-9
 COARSE_STEP = 2e-12
+RANDOM_STEP = 1e-12
 FINALISTS = 16
 CHUNK = 16
 
@@ -134,8 +135,64 @@ class Link:
         samples = self._samples(drive(self.symbols, taps), self._mean)
         return judge(self.phases, samples, self.levels, self.ui)
 
-    def statistical_eye(self, taps, noise_mv=1.0, rj_ps=0.4, ber=1e-12):
+    def statistical_eye(self, taps, noise_mv=1.0, rj_ps=0.4, ber=1e-12, data="random"):
         """Openings of both eyes at an estimated ber against phase, and the smaller eye's at its best phase.
+
+        With data "random" the precoded symbols are independent and equally likely
+        +1 or -1, as scrambled traffic gives them. Sample k of lane r at phase t sees
+        symbol s[k-j] through the cursor
+            h_r[j](t) = pre g_r[j+1](t) + main g_r[j](t) + post g_r[j-1](t),
+            g_r[i](t) = f_P(i T + t - offset[(r - i) mod 4]),
+        over one pattern period of j, so the cursors past 20.3 ns fold onto that span.
+        Cursors 0 and 1 set the class of the bit, and the two values of every other
+        cursor are convolved (random_margins). The Gaussian has the variance
+            sigma_n^2 + sigma_j^2 (pre^2 + main^2 + post^2) sum_i g_r'[i](t)^2,
+        the far-pad noise and, to first order, the random jitter of every slot with
+        its drive squared at its mean over random data.
+
+        With data "pattern" the samples are those of the precoded PRBS7 (see
+        _pattern_eye), whose 508 bits never show the worst sequences.
+        """
+        if not noise_mv > 0 or not rj_ps >= 0:
+            raise ValueError("statistical_eye: noise must be positive and jitter not negative")
+        if data == "pattern":
+            return self._pattern_eye(taps, noise_mv, rj_ps, ber)
+        if data != "random":
+            raise ValueError("statistical_eye: data must be random or pattern, got %r" % (data,))
+
+        # The random-data eye is scanned in steps of about 1 ps and then in dt around
+        # each eye's best, because its cost grows with the phases. The eye peaks in a
+        # cusp where the two main cursors balance, so the fine steps are needed there.
+        stride = max(1, int(round(RANDOM_STEP / self.pulse.dt)))
+        coarse = np.arange(0, len(self.phases), stride)
+        upper, lower = self._random_openings(taps, self.phases[coarse], noise_mv, rj_ps, ber)
+        fine = set()
+        for values in (upper, lower):
+            peak = coarse[best(values)]
+            fine.update(range(max(0, peak - stride + 1), min(len(self.phases), peak + stride)))
+        fine = np.array(sorted(fine.difference(coarse)), int)
+        if len(fine):
+            fine_upper, fine_lower = self._random_openings(taps, self.phases[fine], noise_mv, rj_ps, ber)
+            order = np.argsort(np.concatenate((coarse, fine)))
+            coarse = np.concatenate((coarse, fine))[order]
+            upper = np.concatenate((upper, fine_upper))[order]
+            lower = np.concatenate((lower, fine_lower))[order]
+        return self._judged(self.phases[coarse], upper, lower, ber, noise_mv, rj_ps, PATTERN, "random")
+
+    def _random_openings(self, taps, phases, noise_mv, rj_ps, ber):
+        slots = np.arange(PATTERN)
+        lane_of_slot = (np.arange(LANES)[:, None] - slots[None, :]) % LANES
+        pulse = self._cursors(phases, self.folded)[lane_of_slot, slots[None, :]]
+        cursors = taps.pre * np.roll(pulse, -1, axis=1) + taps.main * pulse + taps.post * np.roll(pulse, 1, axis=1)
+        variance = np.full((LANES, len(phases)), (noise_mv * 1e-3) ** 2)
+        if rj_ps > 0:
+            slope = self._cursors(phases, self.slope)[lane_of_slot, slots[None, :]]
+            drive_squared = taps.pre ** 2 + taps.main ** 2 + taps.post ** 2
+            variance += (rj_ps * 1e-12) ** 2 * drive_squared * np.sum(slope ** 2, axis=1)
+        return random_margins(cursors, np.sqrt(variance), ber)
+
+    def _pattern_eye(self, taps, noise_mv, rj_ps, ber):
+        """Statistical eye of the precoded PRBS7 over its 508 bits.
 
         Sample k at phase t is Gaussian with the noiseless mean v_k(t) and variance
             sigma_n^2 + sigma_j^2 sum_m d[m]^2 f_P'(k T + t - m T - offset[m mod 4])^2,
@@ -144,8 +201,6 @@ class Link:
         Each eye's opening is the span of thresholds that its outer bits fall
         inside, and its inner bits outside, with a mean probability of at most ber.
         """
-        if not noise_mv > 0 or not rj_ps >= 0:
-            raise ValueError("statistical_eye: noise must be positive and jitter not negative")
         weights = drive(self.symbols, taps)
         mean = self._samples(weights, self._mean)
         variance = np.full(mean.shape, (noise_mv * 1e-3) ** 2)
@@ -155,11 +210,15 @@ class Link:
             slope_sum = np.maximum(self._samples(weights ** 2, self._spread), 0.0)
             variance += (rj_ps * 1e-12) ** 2 * slope_sum
         upper, lower = margins(mean, np.sqrt(variance), self.levels, ber)
+        return self._judged(self.phases, upper, lower, ber, noise_mv, rj_ps, PATTERN, "pattern")
+
+    @staticmethod
+    def _judged(phases, upper, lower, ber, noise_mv, rj_ps, bits, data):
         smaller, index = pick_smaller(upper, lower)
         margin = (upper if smaller == "upper" else lower)[index]
-        return StatisticalEye(margin_mv=float(margin * 1e3), smaller=smaller, phase=float(self.phases[index]),
-                              phases=self.phases.copy(), upper_mv=upper * 1e3, lower_mv=lower * 1e3,
-                              ber=ber, noise_mv=noise_mv, rj_ps=rj_ps, bits=PATTERN)
+        return StatisticalEye(margin_mv=float(margin * 1e3), smaller=smaller, phase=float(phases[index]),
+                              phases=phases.copy(), upper_mv=upper * 1e3, lower_mv=lower * 1e3,
+                              ber=ber, noise_mv=noise_mv, rj_ps=rj_ps, bits=bits, data=data)
 
     def _sampled(self, taps, phase, bits, seed, noise_mv, rj_ps):
         """Samples of bits k = 0 to bits - 1 with each slot's random jitter e[m] and the far-pad noise n[k].
@@ -305,6 +364,7 @@ def main():
     taps = Taps(*args.taps) if args.taps else link.least_squares()
     judged = link.eye(taps)
     statistical = link.statistical_eye(taps)
+    pattern = link.statistical_eye(taps, data="pattern")
     run = link.bit_run(taps, bits=args.bits)
     best_taps, best_height = link.exhaustive()
     cpu = resource.getrusage(resource.RUSAGE_SELF).ru_utime
@@ -319,6 +379,7 @@ def main():
                ("eye_width_ui", "%.3f" % judged.width_ui),
                ("level_ratio", "%.3f" % judged.level_ratio),
                ("margin_mv", "%.2f" % statistical.margin_mv),
+               ("margin_pattern_mv", "%.2f" % pattern.margin_mv),
                ("bits", "%d" % run.bits),
                ("errors", "%d" % run.errors),
                ("exhaustive_taps", "%d %d %d" % (best_taps.pre, best_taps.main, best_taps.post)),

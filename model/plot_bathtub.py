@@ -9,7 +9,7 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
-from model.bathtub import read_bathtub
+from model.bathtub import DATA, read_bathtub
 
 ROOT = Path(__file__).resolve().parent.parent
 RUN = ROOT / "build" / "signoff" / "pintrel" / "spec" / "model"
@@ -33,9 +33,11 @@ def draw(bathtub, out):
     axis.set_ylim(bottom=min(0, LIMIT_MV - 5, bathtub.margin_mv - 5))
     axis.set_xlabel("sampling phase from the smaller eye's best (UI)")
     axis.set_ylabel("vertical opening (mV)")
-    axis.set_title("statistical eye at an estimated %g, model at %s" % (bathtub.ber, bathtub.corner), fontsize=9)
-    axis.text(0.01, 0.98, "taps pre %d, main %d, post %d\n%g mV rms noise, %g ps rms jitter\n%d bits a phase\n"
-              "margin %.1f mV, %s eye" % (*bathtub.taps, bathtub.noise_mv, bathtub.rj_ps, bathtub.bits,
+    axis.set_title("statistical eye of %s at an estimated %g, model at %s"
+                   % (DATA[bathtub.data], bathtub.ber, bathtub.corner), fontsize=9)
+    span = ("every cursor over %d UI convolved" if bathtub.data == "random" else "%d bits a phase") % bathtub.bits
+    axis.text(0.01, 0.98, "taps pre %d, main %d, post %d\n%g mV rms noise, %g ps rms jitter\n%s\n"
+              "margin %.1f mV, %s eye" % (*bathtub.taps, bathtub.noise_mv, bathtub.rj_ps, span,
                                           bathtub.margin_mv, bathtub.smaller),
               transform=axis.transAxes, fontsize=7, verticalalignment="top")
     figure.text(0.01, 0.01, "run: %s" % bathtub.run, fontsize=6)

@@ -3,7 +3,8 @@ import unittest
 from pathlib import Path
 
 import numpy as np
-from scipy.special import erfc, erfcinv
+from scipy.optimize import brentq
+from scipy.special import erfc, erfcinv, ndtr
 
 from model.link import PATTERN, Link, Taps
 from model.transmitter import UnitPulse, read_unit_pulse
@@ -20,6 +21,10 @@ UNIT_VOLTS = 25 * 250e-6
 CENTRE = DELAY + 35e-12
 RAMP_PHASE = DELAY + 45e-12
 Q_1E12 = 7.034484
+
+# an independent calculation on this lane gave 32.3 mV for random precoded data and about 36.6 mV
+# for the precoded PRBS7 alone
+RANDOM_DATA_MV = 32.3
 
 
 def ideal_link(offsets=(0.0, 0.0, 0.0, 0.0)):
@@ -56,6 +61,22 @@ def two_pole_link():
         current += weight * (step(time) - step(time - UI))
     pulse = UnitPulse("tt", DT, 40e-12, 0.0, 1.0, 1.0, (0, 0, 0, 0), 250e-6 * current / current.max())
     return Link(pulse, touchstone=LINE, near_pad=0, far_pad=0)
+
+
+def backplane_link():
+    """250 uA a unit for exactly one UI, no driver capacitance, through the pads and the committed channel."""
+    time = np.arange(200) * DT - 40e-12
+    current = np.where((time >= 0) & (time < UI), 250e-6, 0.0)
+    pulse = UnitPulse("tt", DT, 40e-12, 0.0, 1.0, 1.0, (0, 0, 0, 0), current)
+    return Link(pulse)
+
+
+def crossing(values, sigma, below, ber=1e-12):
+    """Threshold that an equally weighted Gaussian mixture (mV) crosses at ber, solved directly."""
+    values = np.asarray(values, float)
+    sign = 1.0 if below else -1.0
+    return brentq(lambda y: np.log(np.mean(ndtr(sign * (y - values) / sigma))) - np.log(ber),
+                  values.min() - 20 * sigma, values.max() + 20 * sigma, xtol=1e-10)
 
 
 def smooth_current(time, width=120e-12):
@@ -127,18 +148,55 @@ class NoiselessEye(unittest.TestCase):
 class Statistical(unittest.TestCase):
 
     def test_noise_only_at_the_centre(self):
-        eye = ideal_link().statistical_eye(Taps(0, 20, 0), noise_mv=1.0, rj_ps=0.4)
-        self.assertAlmostEqual(eye.margin_mv, 250 - 2 * Q_1E12, delta=1e-4)
-        self.assertAlmostEqual(eye.phase, CENTRE, delta=1e-15)
-        self.assertAlmostEqual(0.5 * erfc((250 - eye.margin_mv) / 2 / np.sqrt(2)), 1e-12, delta=1e-16)
+        for data in ("random", "pattern"):
+            with self.subTest(data=data):
+                eye = ideal_link().statistical_eye(Taps(0, 20, 0), noise_mv=1.0, rj_ps=0.4, data=data)
+                self.assertEqual(eye.data, data)
+                self.assertAlmostEqual(eye.margin_mv, 250 - 2 * Q_1E12, delta=1e-4)
+                self.assertAlmostEqual(eye.phase, CENTRE, delta=1e-15)
+                self.assertAlmostEqual(0.5 * erfc((250 - eye.margin_mv) / 2 / np.sqrt(2)), 1e-12, delta=1e-16)
 
-        wider = ideal_link().statistical_eye(Taps(0, 20, 0), noise_mv=2.0, rj_ps=0.4, ber=1e-6)
-        self.assertAlmostEqual(wider.margin_mv, 250 - 2 * 2 * np.sqrt(2) * erfcinv(2e-6), delta=1e-4)
+                wider = ideal_link().statistical_eye(Taps(0, 20, 0), noise_mv=2.0, rj_ps=0.4, ber=1e-6, data=data)
+                self.assertAlmostEqual(wider.margin_mv, 250 - 2 * 2 * np.sqrt(2) * erfcinv(2e-6), delta=1e-4)
+
+    def test_random_data_by_hand(self):
+        # on the flat top the symbol cursors are pre, pre + main, main + post and post units
+        link = ideal_link()
+        eye = link.statistical_eye(Taps(2, 20, -5), noise_mv=1.0, rj_ps=0.0)
+        index = int(np.argmin(np.abs(eye.phases - CENTRE)))
+        unit = UNIT_VOLTS * 1e3
+        first, second, others = 22 * unit, 15 * unit, np.array([2 * unit, -5 * unit])
+        spread = np.array([-1, 1])[:, None] * others[0] + np.array([-1, 1])[None, :] * others[1]
+        spread = spread.ravel()
+        expected = (crossing(first + second + spread, 1.0, True)
+                    - crossing(np.concatenate((first - second + spread, second - first + spread)), 1.0, False))
+        self.assertAlmostEqual(eye.upper_mv[index], expected, delta=2e-3)
+        self.assertAlmostEqual(eye.lower_mv[index], expected, delta=2e-3)
+
+    def test_random_jitter_on_a_ramp(self):
+        # the next symbol's cursor is a quarter of the main one, and 0.4 ps on its ramp adds 2.5 mV rms
+        link = ideal_link()
+        eye = link.statistical_eye(Taps(0, 20, 0), noise_mv=1.0, rj_ps=0.4)
+        index = int(np.argmin(np.abs(eye.phases - RAMP_PHASE)))
+        self.assertAlmostEqual(eye.phases[index], RAMP_PHASE, delta=1e-15)
+        a = 20 * UNIT_VOLTS * 1e3
+        sigma = np.hypot(1.0, 2.5)
+        expected = crossing([2 * a - a / 4, 2 * a + a / 4], sigma, True) - crossing([-a / 4, a / 4], sigma, False)
+        self.assertAlmostEqual(eye.upper_mv[index], expected, delta=2e-3)
+        self.assertAlmostEqual(eye.lower_mv[index], expected, delta=2e-3)
+
+    def test_random_data_on_the_committed_channel(self):
+        link = backplane_link()
+        taps = Taps(0, 22, -10)
+        random = link.statistical_eye(taps, noise_mv=1.0, rj_ps=0.0)
+        pattern = link.statistical_eye(taps, noise_mv=1.0, rj_ps=0.0, data="pattern")
+        self.assertAlmostEqual(random.margin_mv, RANDOM_DATA_MV, delta=0.5)
+        self.assertGreater(pattern.margin_mv - random.margin_mv, 4.0)
 
     def test_jitter_on_a_ramp(self):
         link = ideal_link()
         taps = Taps(0, 20, 0)
-        eye = link.statistical_eye(taps, noise_mv=1.0, rj_ps=0.4, ber=1e-12)
+        eye = link.statistical_eye(taps, noise_mv=1.0, rj_ps=0.4, ber=1e-12, data="pattern")
         index = int(np.argmin(np.abs(eye.phases - RAMP_PHASE)))
         self.assertAlmostEqual(eye.phases[index], RAMP_PHASE, delta=1e-15)
 
@@ -158,18 +216,21 @@ class Statistical(unittest.TestCase):
         self.assertAlmostEqual(eye.upper_mv[index], expected, delta=1e-3)
         self.assertAlmostEqual(eye.lower_mv[index], expected, delta=1e-3)
 
-        without = link.statistical_eye(taps, noise_mv=1.0, rj_ps=0.0)
+        without = link.statistical_eye(taps, noise_mv=1.0, rj_ps=0.0, data="pattern")
         expected = (2 * a - a / 4 - z(1e-12 / low_tops)) - (a / 4 + z(1e-12 / high_middles))
         self.assertAlmostEqual(without.upper_mv[index], expected, delta=1e-3)
 
     def test_lane_offsets_move_the_best_phase(self):
         for offsets, shift in (((3.0,) * 4, 3e-12), ((4.0, 0.0, 4.0, 0.0), 2e-12), ((-4.0, 0.0, -4.0, 0.0), -2e-12)):
-            eye = ideal_link(offsets).statistical_eye(Taps(0, 20, 0))
-            self.assertAlmostEqual(eye.phase, CENTRE + shift, delta=1e-15)
+            for data in ("random", "pattern"):
+                with self.subTest(offsets=offsets, data=data):
+                    eye = ideal_link(offsets).statistical_eye(Taps(0, 20, 0), data=data)
+                    self.assertAlmostEqual(eye.phase, CENTRE + shift, delta=1e-15)
 
     def test_refused(self):
         link = ideal_link()
-        for options in ({"noise_mv": 0.0}, {"rj_ps": -0.1}, {"ber": 0.0}, {"ber": 0.7}):
+        for options in ({"noise_mv": 0.0}, {"rj_ps": -0.1}, {"ber": 0.0}, {"ber": 0.7}, {"data": "prbs"},
+                        {"ber": 0.0, "data": "pattern"}):
             with self.subTest(options=options), self.assertRaises(ValueError):
                 link.statistical_eye(Taps(0, 20, 0), **options)
 

@@ -80,10 +80,11 @@ def bathtubs():
     phase = np.arange(-8, 9) * 5.0
     upper = 30 - 0.05 * phase ** 2
     lower = 32 - 0.05 * phase ** 2
-    header = ["# bathtub of the smaller duobinary eye at an estimated 1e-12, model",
+    header = ["# bathtub of the smaller duobinary eye at an estimated 1e-12, model, random precoded data",
               "# corner = tt",
               "# run = %s" % COMMAND,
               "# taps = 0 22 -10",
+              "# data = random",
               "# ber = 1e-12",
               "# noise_mv = 1",
               "# rj_ps = 0.4",
