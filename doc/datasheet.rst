@@ -216,7 +216,7 @@ The published design (Mandich and Sinsky, Electrical duobinary signaling for bac
 Results
 -------
 
-The eye below is the transistor lane's at tt on the schematic, with the taps that the tap search kept on the model. The bathtub is the model's statistical eye at tt, the vertical opening of each eye at an estimated 1e-12 against the sampling phase, with 1 mV rms noise at the far pad, 0.4 ps rms random jitter and the serialiser lanes' measured timing offsets. The training trace shows the tap search's trials and counts on the model at tt from the logic bench. The second eye is that of the corner with the smallest eye in the same run. ``make plots`` draws all four from the last sign-off run, and each plot names what it shows. The tables that follow are written by ``make results`` from the same run, which they name.
+The eye below is the transistor lane's at tt on the schematic, with the taps that the tap search kept on the model. The bathtub is the model's statistical eye of random precoded data at tt, the vertical opening of each eye at an estimated 1e-12 against the sampling phase, with 1 mV rms noise at the far pad, 0.4 ps rms random jitter and the serialiser lanes' measured timing offsets. The training trace shows the tap search's trials and counts on the model at tt from the logic bench. The second eye is that of the corner with the smallest eye in the same run. ``make plots`` draws all four from the last sign-off run, and each plot names what it shows. The tables that follow are written by ``make results`` from the same run, which they name.
 
 .. image:: plots/eye_tt.png
 
@@ -227,6 +227,31 @@ The eye below is the transistor lane's at tt on the schematic, with the taps tha
 .. image:: plots/training.png
 
 .. include:: results.rst
+
+Statistical eye
+---------------
+
+The model estimates the vertical opening at 1e-12 (row margin_1e12) for random precoded data, because a switch ASIC sends scrambled traffic, so every precoded symbol is taken as independent and equally likely to be 0 or 1. At each sampling phase and in each of the four serialiser lanes, the cursors of p[n] and p[n-1] set the class of the bit (top, middle or bottom). The two values of every other cursor over one pattern period of 508 UI (20.3 ns) are convolved on a voltage grid of 1/16 of the Gaussian sigma, and each cursor that falls between two grid points is split between them so that its variance is kept. Cursors further out fold onto that span. At tt the cursors at both ends of the span are about 2e-5 of the main cursor, and none falls below the cut of 1e-6 of the largest cursor. The Gaussian holds 1 mV rms of far-pad noise and, to first order, 0.4 ps rms of random jitter on every slot, with each slot's drive squared taken at its mean over random data. The lanes' measured timing offsets are in the cursors. Each eye's opening is the span of thresholds that its outer and inner bits cross with a mean probability of 1e-12 over the lanes and the class, and the margin is the smaller eye's opening at its best phase. On the ideal lane of the table below, the grid makes the opening read 0.04 mV lower than a grid eight times finer.
+
+The model also prints margin_pattern_mv, the same estimate with the 508 bits of the precoded PRBS7 as the only sequences. The pattern never holds the worst runs of the other cursors, so it reads higher and has no row. The bit-by-bit run still sends the precoded PRBS7.
+
+.. list-table:: Random data against the pattern, taps 0, 22, -10, 1 mV rms noise
+   :header-rows: 1
+
+   * - Lane
+     - Jitter
+     - Random data
+     - Pattern
+   * - bench ``model`` at tt, schematic unit pulse (2026-12-21 18:47 UTC)
+     - 0.4 ps rms
+     - 27.88 mV
+     - 32.50 mV
+   * - ideal lane, 250 uA a unit for one UI into the pads and the committed channel (unit test)
+     - none
+     - 32.54 mV
+     - 38.20 mV
+
+An independent calculation on an ideal linear lane with the same taps and noise gave 32.3 mV for random data and about 36.6 mV for the pattern. The model's ideal lane agrees with the random-data figure within 0.3 mV, and its pattern figure is 1.6 mV higher, so the two ideal lanes are not exactly alike.
 
 Level ratio over mismatch
 -------------------------

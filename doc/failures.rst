@@ -310,3 +310,15 @@ Settings with inverted levels
 
 Run time of the bit-by-bit run
    Moving each slot's pulse by its own jitter through interpolation cost 9.4 CPU seconds for 100,000 bits on the provisional tt unit pulse. The run now takes the move to second order in the jitter, with FFT convolutions for each lane, in 0.15 s. Its unit test holds it within 30 uV of the exact move on a smooth pulse whose jitter moves samples by up to 10 mV.
+
+Statistical eye limited to the pattern
+   The statistical eye took its intersymbol interference from the 508 bits of the precoded PRBS7, which never show the worst runs of the other cursors. With taps 0, 22, -10 and 1 mV rms noise it gave 38.20 mV on an ideal lane (250 uA a unit for one UI into the pads and the committed channel, no jitter, unit test of 2026-12-21 about 18:40 UTC) against 32.54 mV for random precoded data, and 32.50 mV against 27.88 mV with the schematic unit pulse and 0.4 ps rms jitter in bench ``model`` at tt (nominal wire loads, 2026-12-21 18:47 UTC). The margin now comes from random data, every cursor's two values convolved, and the pattern figure is printed beside it as margin_pattern_mv.
+
+Run time of the random-data eye
+   The first convolution, on a grid of 1/32 of the Gaussian sigma at all 321 phases of the scan, took 214.6 CPU seconds for one eye with the tt unit pulse of model/unit_pulse_tt.txt (Python on the model, 2026-12-21 about 18:30 UTC). The phases at the ends of the scan, where a main cursor counts as an other one, set one wide grid for every phase, and each tail ran over every grid point. Phases of similar reach now share their own grid, the grid step is 1/16 sigma, each tail keeps the grid points within 10 sigma of its crossing, and the scan runs in 1 ps steps and then in 0.25 ps steps around each eye's best, which takes 3.3 CPU seconds.
+
+Coarse scan across the cusp
+   A scan in 1 ps steps alone gave 26.73 mV at tt against 27.88 mV in 0.25 ps steps (same pulse, 2026-12-21 about 18:35 UTC). The random-data eye peaks in a cusp where the two main cursors balance and falls by about 2.5 mV a picosecond on either side, so the scan now takes the fine steps around each eye's best.
+
+Bracket of a cut tail
+   Once each tail kept only the grid points near its crossing, the bisection took its bracket from those points alone, which missed the crossing when they held only part of the class's probability. With cursors of 137.5, 93.75, -31.25 and 12.5 mV and 1 mV rms noise it gave 86.23 mV against 86.42 mV worked out by hand (unit test, 2026-12-21 about 18:40 UTC). The bracket now runs from the outermost kept point to each member's own quantile, where every member crosses at the class's rate or more.

@@ -9,19 +9,20 @@ from scipy.special import log_ndtr, logsumexp, ndtr, ndtri
 PLATEAU = 1e-6
 BISECTIONS = 40
 
-# voltage grid of the random-data distribution, in steps of the smallest Gaussian sigma
+# random-data grid, steps a sigma
 STEPS_PER_SIGMA = 16
 
-# grid points beyond the reach of the small cursors' spread, in its standard deviations and in steps
+# grid margin past the small cursors
 SPREAD_REACH = 16
 SPREAD_STEPS = 32
+
 NEGLIGIBLE = 1e-30
 GROUP = 16
 
-# a tail leaves out grid points further than this from the threshold, which add below 1e-23
+# grid points further than 10 sigma from a crossing add below 1e-23 to its rate and are left out
 WINDOW_SIGMAS = 10
 
-# cursors below this part of the largest one at every lane and phase are left out
+# cursors left out, relative to the largest
 CUT = 1e-6
 
 
@@ -209,6 +210,7 @@ def margins(mean, sigma, levels, ber):
     lower = tail_bound(mean[middle], sigma[middle], ber, True) - tail_bound(mean[bottom], sigma[bottom], ber, False)
     return upper, lower
 
+
 def cursor_distribution(cursors, step):
     """Distribution of sum_j b_j h_j over independent b_j = +1 or -1 at 1/2 each, on the grid i step.
 
@@ -236,22 +238,23 @@ def cursor_distribution(cursors, step):
     large = np.sum(whole + ((whole > 0) & (part > 0)), axis=1)
     reaches = np.minimum(support, large + np.ceil(SPREAD_REACH * small) + SPREAD_STEPS).astype(int)
 
-    # cases of similar reach together, each group on its own grid
+    # own grid for each group
     reach = int(reaches.max())
     probability = np.zeros((cursors.shape[0], 2 * reach + 1))
     order = np.argsort(reaches, kind="stable")
     for first in range(0, len(order), GROUP):
         cases = order[first:first + GROUP]
         own = int(reaches[cases].max())
-        grid = spread(whole[cases], part[cases], own)
+        grid = convolve_cursors(whole[cases], part[cases], own)
         cut = support[cases] > own
         if np.any(grid[cut][:, [0, -1]] > NEGLIGIBLE):
-            raise ValueError("cursor_distribution: a grid of %d points is too narrow for the cursors" % (2 * own + 1))
+            raise ValueError("cursor_distribution: a grid of %d points is too narrow for the cursors"
+                             % (2 * own + 1))
         probability[cases, reach - own:reach + own + 1] = grid
     return np.arange(-reach, reach + 1), probability
 
 
-def spread(whole, part, reach):
+def convolve_cursors(whole, part, reach):
     """Convolves each case's cursors one at a time, cases grouped by the grid points a cursor falls between."""
     edge = int(whole.max(initial=0)) + 1
     width = 2 * reach + 1
@@ -301,10 +304,10 @@ def crossing(values, probability, centres, sigma, ber, sign, members):
     kept = (sign * values <= limit) & (probability.max(axis=(0, 2)) > NEGLIGIBLE)
     probability = probability[:, kept, :]
     points = centres[:, :, None, :] + values[kept][None, None, :, None]
-    spread = sigma[None, :, None, :]
+    deviation = sigma[None, :, None, :]
 
     # every member crosses at ber or less on the outer side and at members ber or more on the inner
-    outer = np.where(probability[None] > 0, points + sign * ndtri(ber) * spread, np.nan)
+    outer = np.where(probability[None] > 0, points + sign * ndtri(ber) * deviation, np.nan)
     inner = centres + near[None]
     if sign > 0:
         low, high = np.nanmin(outer, axis=(0, 1, 2)), inner.max(axis=(0, 1))
@@ -312,7 +315,7 @@ def crossing(values, probability, centres, sigma, ber, sign, members):
         low, high = inner.min(axis=(0, 1)), np.nanmax(outer, axis=(0, 1, 2))
     for _ in range(BISECTIONS):
         middle = (low + high) / 2
-        rate = np.sum(probability[None] * ndtr(sign * (middle - points) / spread), axis=(0, 1, 2)) / members
+        rate = np.sum(probability[None] * ndtr(sign * (middle - points) / deviation), axis=(0, 1, 2)) / members
         rising = rate > ber if sign > 0 else rate < ber
         high = np.where(rising, middle, high)
         low = np.where(rising, low, middle)
@@ -342,7 +345,7 @@ def random_margins(cursors, sigma, ber):
         raise ValueError("cursors must be finite and sigma finite and positive")
     lanes, _, phases = cursors.shape
 
-    # distribution of the other cursors, one row a lane and phase
+    # sums of the other cursors
     largest = np.abs(cursors).max(axis=1)
     others = cursors[:, 2:, :]
     others = others[:, np.any(np.abs(others) > CUT * largest[:, None, :], axis=(0, 2)), :]
