@@ -1,3 +1,4 @@
+import itertools
 import unittest
 
 import numpy as np
@@ -156,8 +157,7 @@ def threshold(values, sigma, ber, below):
 def hand_opening(first, second, others, sigma, ber=1e-12):
     """Upper opening under random data, from every sequence of the other cursors written out."""
     others = np.asarray(others, float)
-    signs = np.array(np.meshgrid(*[(-1, 1)] * len(others), indexing="ij")).reshape(len(others), -1).T
-    spread = signs @ others if len(others) else np.zeros(1)
+    spread = np.array(list(itertools.product((-1, 1), repeat=len(others)))) @ others
     top = threshold(first + second + spread, sigma, ber, True)
     middle = threshold(np.concatenate((first - second + spread, second - first + spread)), sigma, ber, False)
     return top - middle

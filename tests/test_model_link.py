@@ -22,8 +22,8 @@ CENTRE = DELAY + 35e-12
 RAMP_PHASE = DELAY + 45e-12
 Q_1E12 = 7.034484
 
-# an independent calculation on this lane gave 32.3 mV for random precoded data and about 36.6 mV
-# for the precoded PRBS7 alone
+# an independent calculation on an ideal linear lane of the committed channel, with the same taps and
+# noise, gave 32.3 mV for random precoded data and about 36.6 mV for the precoded PRBS7 alone
 RANDOM_DATA_MV = 32.3
 
 
