@@ -4,11 +4,39 @@
 .subckt bias iref vbn vbs vdd vss
 
 * iref splits 2:3 into diodes of 2 and 3 fins, so both lines run at 10 uA per fin and sit
-* at the same voltage, while the resistors keep the serialiser tails' kicks on vbs off ref
+* at the same voltage
 Rref iref ref {3k*rscale}
-Rvbs iref vbs {2k*rscale}
+Rsplit iref split {2k*rscale}
 Nref ref ref vss vss nmos_lvt l=21n nfin=2 asej={fin_area(2)} adej={fin_area(2)} psej={fin_perimeter(2)} pdej={fin_perimeter(2)}
-Nvbs vbs vbs vss vss nmos_lvt l=21n nfin=3 asej={fin_area(3)} adej={fin_area(3)} psej={fin_perimeter(3)} pdej={fin_perimeter(3)}
+Nsplit split split vss vss nmos_lvt l=21n nfin=3 asej={fin_area(3)} adej={fin_area(3)} psej={fin_perimeter(3)} pdej={fin_perimeter(3)}
+
+* serialiser tail replica
+* one side of a size-1 serialiser at 1/27.6 of its current: tail 5 of 138 fins, switch 2 of 55,
+* load 27.6 x 288 ohm. The load is tapped at its middle, because the replica's low level
+* near 0.35 V at the slow corners leaves an input pair no headroom.
+Rreplica_top vdd replica_sense {rscale*3974.4}
+Rreplica_bottom replica_sense replica_out {rscale*3974.4}
+Nreplica_switch replica_out vdd replica_tail vss nmos_slvt l=21n nfin=2 asej={fin_area(2)} adej={fin_area(2)} psej={fin_perimeter(2)} pdej={fin_perimeter(2)}
+Nreplica_tail replica_tail vbs vss vss nmos_lvt l=21n nfin=5 asej={fin_area(5)} adej={fin_area(5)} psej={fin_perimeter(5)} pdej={fin_perimeter(5)}
+
+* swing reference
+* a ratio of the supply, because a reference made of iref and a resistor would follow rscale
+* just as the loads do. The loop holds the replica drop at 0.484 vdd.
+Rswing_top vdd swing_ref {30k*rscale}
+Rswing_bottom swing_ref vss {94k*rscale}
+
+* amplifier
+Namp_tail amp_source split vss vss nmos_lvt l=21n nfin=1 asej={fin_area(1)} adej={fin_area(1)} psej={fin_perimeter(1)} pdej={fin_perimeter(1)}
+Namp_replica amp_out replica_sense amp_source vss nmos_lvt l=21n nfin=2 asej={fin_area(2)} adej={fin_area(2)} psej={fin_perimeter(2)} pdej={fin_perimeter(2)}
+Namp_reference amp_mirror swing_ref amp_source vss nmos_lvt l=21n nfin=2 asej={fin_area(2)} adej={fin_area(2)} psej={fin_perimeter(2)} pdej={fin_perimeter(2)}
+Namp_mirror_in amp_mirror amp_mirror vdd vdd pmos_lvt l=21n nfin=1 asej={fin_area(1)} adej={fin_area(1)} psej={fin_perimeter(1)} pdej={fin_perimeter(1)}
+Namp_mirror_out amp_out amp_mirror vdd vdd pmos_lvt l=21n nfin=1 asej={fin_area(1)} adej={fin_area(1)} psej={fin_perimeter(1)} pdej={fin_perimeter(1)}
+
+* output stage
+* the pull-up is 3 fins against the mirror's 1 so that vbs still reaches 0.53 V at ss with
+* rscale 0.9, where the tails run in triode. It costs about 3 mV of offset at the input.
+Ndrive vbs amp_out vdd vdd pmos_lvt l=21n nfin=3 asej={fin_area(3)} adej={fin_area(3)} psej={fin_perimeter(3)} pdej={fin_perimeter(3)}
+Nsink vbs split vss vss nmos_lvt l=21n nfin=1 asej={fin_area(1)} adej={fin_area(1)} psej={fin_perimeter(1)} pdej={fin_perimeter(1)}
 
 * copy of the 20 uA line
 * pgate sits up to 0.2 V below the drain of the reference diode at the slow corners, which put
@@ -31,10 +59,19 @@ Ntail_bottom tail_mid vbn vss vss nmos_lvt l=21n nfin=8 asej={fin_area(8)} adej=
 
 * decoupling
 Cvbn vbn vss {1p*cscale}
+* the loop's dominant pole
 Cvbs vbs vss {2p*cscale}
 
 * wire load
 Cw_ref ref vss {cwire}
+Cw_split split vss {cwire}
+Cw_replica_sense replica_sense vss {cwire}
+Cw_replica_out replica_out vss {cwire}
+Cw_replica_tail replica_tail vss {cwire}
+Cw_swing_ref swing_ref vss {cwire}
+Cw_amp_source amp_source vss {cwire}
+Cw_amp_mirror amp_mirror vss {cwire}
+Cw_amp_out amp_out vss {cwire}
 Cw_vbs vbs vss {cwire}
 Cw_sink_mid sink_mid vss {cwire}
 Cw_pgate pgate vss {cwire}
