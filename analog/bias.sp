@@ -11,17 +11,17 @@ Nref ref ref vss vss nmos_lvt l=21n nfin=2 asej={fin_area(2)} adej={fin_area(2)}
 Nsplit split split vss vss nmos_lvt l=21n nfin=3 asej={fin_area(3)} adej={fin_area(3)} psej={fin_perimeter(3)} pdej={fin_perimeter(3)}
 
 * serialiser tail replica
-* one side of a size-1 serialiser at 1/27.6 of its current: tail 5 of 138 fins, switch 2 of 55,
-* load 27.6 x 288 ohm. The load is tapped at its middle, because the replica's low level
-* near 0.35 V at the slow corners leaves an input pair no headroom.
+* one side of a size-1 serialiser scaled down 27.6 times, with 5 tail fins for 138, 2 switch
+* fins for 55 and 27.6 times the load. the amplifier reads the middle of the load, because the
+* replica's low level near 0.35 V at the slow corners leaves an input pair no headroom
 Rreplica_top vdd replica_sense {rscale*3974.4}
 Rreplica_bottom replica_sense replica_out {rscale*3974.4}
 Nreplica_switch replica_out vdd replica_tail vss nmos_slvt l=21n nfin=2 asej={fin_area(2)} adej={fin_area(2)} psej={fin_perimeter(2)} pdej={fin_perimeter(2)}
 Nreplica_tail replica_tail vbs vss vss nmos_lvt l=21n nfin=5 asej={fin_area(5)} adej={fin_area(5)} psej={fin_perimeter(5)} pdej={fin_perimeter(5)}
 
 * swing reference
-* a ratio of the supply, because a reference made of iref and a resistor would follow rscale
-* just as the loads do. The loop holds the replica drop at 0.484 vdd.
+* taken from the supply, because any reference made of iref and a resistor follows rscale as
+* the loads do. the loop holds the replica drop at 0.484 vdd
 Rswing_top vdd swing_ref {30k*rscale}
 Rswing_bottom swing_ref vss {94k*rscale}
 
@@ -33,8 +33,8 @@ Namp_mirror_in amp_mirror amp_mirror vdd vdd pmos_lvt l=21n nfin=1 asej={fin_are
 Namp_mirror_out amp_out amp_mirror vdd vdd pmos_lvt l=21n nfin=1 asej={fin_area(1)} adej={fin_area(1)} psej={fin_perimeter(1)} pdej={fin_perimeter(1)}
 
 * output stage
-* the pull-up is 3 fins against the mirror's 1 so that vbs still reaches 0.53 V at ss with
-* rscale 0.9, where the tails run in triode. It costs about 3 mV of offset at the input.
+* the pull-up has three times the mirror's fins to bring vbs up to 0.53 V at ss with rscale 0.9,
+* where the tails run in triode, at the cost of about 3 mV of input offset
 Ndrive vbs amp_out vdd vdd pmos_lvt l=21n nfin=3 asej={fin_area(3)} adej={fin_area(3)} psej={fin_perimeter(3)} pdej={fin_perimeter(3)}
 Nsink vbs split vss vss nmos_lvt l=21n nfin=1 asej={fin_area(1)} adej={fin_area(1)} psej={fin_perimeter(1)} pdej={fin_perimeter(1)}
 

@@ -44,8 +44,8 @@ cw_steer_p_mid steer_p_mid vss {cwire}
 * loads and shared tail
 rloadp vdd outp {rscale*288/size}
 rloadn vdd outn {rscale*288/size}
-* the tail drain sits near 0.1 V, where a fin carries about 7 uA, so the tail is sized
-* for 0.3 V of swing at ss_hot and runs 5 to 10% higher at the other corners
+* the tail drain sits between 0.09 and 0.25 V over the corners, in triode at the slow ones,
+* where the bias raises vbs up to 0.53 V to hold the swing
 Ntail tail vbs vss vss nmos_lvt l=21n nfin={138*size} asej={fin_area(138*size)} adej={fin_area(138*size)} psej={fin_perimeter(138*size)} pdej={fin_perimeter(138*size)}
 
 * lanes

@@ -120,6 +120,15 @@ Operating point of the tail bias
 Gap between windows
    A weak pulse-gate pull-down closed one lane before the next opened, which left the tail with no path and dipped the output by 23% between equal bits at tt. The series pull-down was widened, which brings the dip to 9.5% at tt and 4% at ss_hot.
 
+Swing following the load resistor
+   The tails carried a fixed current mirrored from the 50 uA reference into loads of rscale*288/size ohm, so the swing moved with rscale. In the crossed-corner runs of 2026-12-21 between 07:55 and 08:45 UTC (bench ``ser4to1``, ``signoff sim crossed/pintrel_crossed.toml``, nominal wire loads, schematic) it was 285.6 mV at ss_cold_low_rc and 271.1 mV at ss_hot_low_rc against 300 mV, and 382.2 mV at ff_cold_high_rc. A reference built from iref and a resistor would move with rscale in the same way. vbs now comes from a loop in the bias that holds the drop of a replica of one serialiser side at 0.484 vdd, a ratio of two resistors to the supply. Bench ``ser4to1`` then gave 311.1 mV at ss_hot_low_rc and 319.7 mV at ss_cold_low_rc, with the swing between 316.7 and 355.1 mV over the five locked corners (runs of 2026-12-21 18:30 to 18:39 UTC, nominal wire loads, schematic).
+
+Swing loop with a single-stage amplifier
+   The first loop had a five-transistor amplifier driving vbs directly. Operating points of the bias and the three serialisers held in one window (hand decks at all eleven corners, nominal wire loads, 2026-12-21 18:27 UTC, schematic) left the replica 11 to 17 mV off its reference, because the amplifier's gain was about 5, and the static swing spread from 300 mV at ss_hot_low_rc to 390 mV at ff_hot_high_rc. A pmos common-source stage was added behind the amplifier.
+
+Swing loop with a 2-fin output stage
+   With a 2-fin pull-up against the 1-fin sink, the first stage's output fell to 0.27 V at ss_hot_low_rc, where its input device sat in triode. In the same hand decks (2026-12-21 18:28 UTC), with the loop opened at the replica tail's gate in an ac analysis, the loop gain at dc was 2.5 dB at ss_hot_low_rc and 16.5 dB at ss_hot, and the static swing at ss_hot_low_rc was 292.6 mV. The pull-up now has 3 fins, which gives 43.5 dB at tt and 22.1 dB at ss_hot with phase margins of 88 and 94 degrees, and lets vbs reach 0.53 V at ss_hot_low_rc. A 2 uA step into vbs settled to 90% without overshoot in 3.3 ns at tt and 28 ns at ss_hot (hand decks, 18:35 UTC).
+
 Clock buffer
 ------------
 
