@@ -11,13 +11,13 @@ Nref ref ref vss vss nmos_lvt l=21n nfin=2 asej={fin_area(2)} adej={fin_area(2)}
 Nsplit split split vss vss nmos_lvt l=21n nfin=3 asej={fin_area(3)} adej={fin_area(3)} psej={fin_perimeter(3)} pdej={fin_perimeter(3)}
 
 * serialiser tail replica
-* one side of a size-1 serialiser scaled down 27.6 times, with 5 tail fins for 138, 2 switch
-* fins for 55 and 27.6 times the load. the amplifier reads the middle of the load, because the
+* one side of a size-1 serialiser scaled down 13.8 times, with 10 tail fins for 138, 4 switch
+* fins for 55 and 13.8 times the load. the amplifier reads the middle of the load, because the
 * replica's low level near 0.35 V at the slow corners leaves an input pair no headroom
-Rreplica_top vdd replica_sense {rscale*3974.4}
-Rreplica_bottom replica_sense replica_out {rscale*3974.4}
-Nreplica_switch replica_out vdd replica_tail vss nmos_slvt l=21n nfin=2 asej={fin_area(2)} adej={fin_area(2)} psej={fin_perimeter(2)} pdej={fin_perimeter(2)}
-Nreplica_tail replica_tail vbs vss vss nmos_lvt l=21n nfin=5 asej={fin_area(5)} adej={fin_area(5)} psej={fin_perimeter(5)} pdej={fin_perimeter(5)}
+Rreplica_top vdd replica_sense {rscale*1987.2}
+Rreplica_bottom replica_sense replica_out {rscale*1987.2}
+Nreplica_switch replica_out vdd replica_tail vss nmos_slvt l=21n nfin=4 asej={fin_area(4)} adej={fin_area(4)} psej={fin_perimeter(4)} pdej={fin_perimeter(4)}
+Nreplica_tail replica_tail vbs vss vss nmos_lvt l=21n nfin=10 asej={fin_area(10)} adej={fin_area(10)} psej={fin_perimeter(10)} pdej={fin_perimeter(10)}
 
 * swing reference
 * taken from the supply, because any reference made of iref and a resistor follows rscale as
@@ -26,17 +26,34 @@ Rswing_top vdd swing_ref {30k*rscale}
 Rswing_bottom swing_ref vss {94k*rscale}
 
 * amplifier
-Namp_tail amp_source split vss vss nmos_lvt l=21n nfin=1 asej={fin_area(1)} adej={fin_area(1)} psej={fin_perimeter(1)} pdej={fin_perimeter(1)}
-Namp_replica amp_out replica_sense amp_source vss nmos_lvt l=21n nfin=2 asej={fin_area(2)} adej={fin_area(2)} psej={fin_perimeter(2)} pdej={fin_perimeter(2)}
-Namp_reference amp_mirror swing_ref amp_source vss nmos_lvt l=21n nfin=2 asej={fin_area(2)} adej={fin_area(2)} psej={fin_perimeter(2)} pdej={fin_perimeter(2)}
-Namp_mirror_in amp_mirror amp_mirror vdd vdd pmos_lvt l=21n nfin=1 asej={fin_area(1)} adej={fin_area(1)} psej={fin_perimeter(1)} pdej={fin_perimeter(1)}
-Namp_mirror_out amp_out amp_mirror vdd vdd pmos_lvt l=21n nfin=1 asej={fin_area(1)} adej={fin_area(1)} psej={fin_perimeter(1)} pdej={fin_perimeter(1)}
+* an offset at the input moves the swing by twice as much, so the pair and the mirror are wide
+* and stacked for mismatch
+Namp_tail1 amp_source split amp_tail_mid1 vss nmos_lvt l=21n nfin=4 asej={fin_area(4)} adej={fin_area(4)} psej={fin_perimeter(4)} pdej={fin_perimeter(4)}
+Namp_tail2 amp_tail_mid1 split amp_tail_mid2 vss nmos_lvt l=21n nfin=4 asej={fin_area(4)} adej={fin_area(4)} psej={fin_perimeter(4)} pdej={fin_perimeter(4)}
+Namp_tail3 amp_tail_mid2 split amp_tail_mid3 vss nmos_lvt l=21n nfin=4 asej={fin_area(4)} adej={fin_area(4)} psej={fin_perimeter(4)} pdej={fin_perimeter(4)}
+Namp_tail4 amp_tail_mid3 split vss vss nmos_lvt l=21n nfin=4 asej={fin_area(4)} adej={fin_area(4)} psej={fin_perimeter(4)} pdej={fin_perimeter(4)}
+Namp_replica amp_out replica_sense amp_source vss nmos_lvt l=21n nfin=128 asej={fin_area(128)} adej={fin_area(128)} psej={fin_perimeter(128)} pdej={fin_perimeter(128)}
+Namp_reference amp_mirror swing_ref amp_source vss nmos_lvt l=21n nfin=128 asej={fin_area(128)} adej={fin_area(128)} psej={fin_perimeter(128)} pdej={fin_perimeter(128)}
+Namp_mirror_in1 amp_mirror amp_mirror amp_mirror_in_mid1 vdd pmos_lvt l=21n nfin=16 asej={fin_area(16)} adej={fin_area(16)} psej={fin_perimeter(16)} pdej={fin_perimeter(16)}
+Namp_mirror_in2 amp_mirror_in_mid1 amp_mirror amp_mirror_in_mid2 vdd pmos_lvt l=21n nfin=16 asej={fin_area(16)} adej={fin_area(16)} psej={fin_perimeter(16)} pdej={fin_perimeter(16)}
+Namp_mirror_in3 amp_mirror_in_mid2 amp_mirror amp_mirror_in_mid3 vdd pmos_lvt l=21n nfin=16 asej={fin_area(16)} adej={fin_area(16)} psej={fin_perimeter(16)} pdej={fin_perimeter(16)}
+Namp_mirror_in4 amp_mirror_in_mid3 amp_mirror vdd vdd pmos_lvt l=21n nfin=16 asej={fin_area(16)} adej={fin_area(16)} psej={fin_perimeter(16)} pdej={fin_perimeter(16)}
+Namp_mirror_out1 amp_out amp_mirror amp_mirror_out_mid1 vdd pmos_lvt l=21n nfin=16 asej={fin_area(16)} adej={fin_area(16)} psej={fin_perimeter(16)} pdej={fin_perimeter(16)}
+Namp_mirror_out2 amp_mirror_out_mid1 amp_mirror amp_mirror_out_mid2 vdd pmos_lvt l=21n nfin=16 asej={fin_area(16)} adej={fin_area(16)} psej={fin_perimeter(16)} pdej={fin_perimeter(16)}
+Namp_mirror_out3 amp_mirror_out_mid2 amp_mirror amp_mirror_out_mid3 vdd pmos_lvt l=21n nfin=16 asej={fin_area(16)} adej={fin_area(16)} psej={fin_perimeter(16)} pdej={fin_perimeter(16)}
+Namp_mirror_out4 amp_mirror_out_mid3 amp_mirror vdd vdd pmos_lvt l=21n nfin=16 asej={fin_area(16)} adej={fin_area(16)} psej={fin_perimeter(16)} pdej={fin_perimeter(16)}
 
 * output stage
-* the pull-up has three times the mirror's fins to bring vbs up to 0.53 V at ss with rscale 0.9,
-* where the tails run in triode, at the cost of about 3 mV of input offset
-Ndrive vbs amp_out vdd vdd pmos_lvt l=21n nfin=3 asej={fin_area(3)} adej={fin_area(3)} psej={fin_perimeter(3)} pdej={fin_perimeter(3)}
-Nsink vbs split vss vss nmos_lvt l=21n nfin=1 asej={fin_area(1)} adej={fin_area(1)} psej={fin_perimeter(1)} pdej={fin_perimeter(1)}
+* the pull-up has three times the mirror's fins to bring vbs up to 0.58 V at ss with rscale 0.9,
+* where the tails run in triode, at the cost of about 2 mV of input offset
+Nout_up1 vbs amp_out out_up_mid1 vdd pmos_lvt l=21n nfin=48 asej={fin_area(48)} adej={fin_area(48)} psej={fin_perimeter(48)} pdej={fin_perimeter(48)}
+Nout_up2 out_up_mid1 amp_out out_up_mid2 vdd pmos_lvt l=21n nfin=48 asej={fin_area(48)} adej={fin_area(48)} psej={fin_perimeter(48)} pdej={fin_perimeter(48)}
+Nout_up3 out_up_mid2 amp_out out_up_mid3 vdd pmos_lvt l=21n nfin=48 asej={fin_area(48)} adej={fin_area(48)} psej={fin_perimeter(48)} pdej={fin_perimeter(48)}
+Nout_up4 out_up_mid3 amp_out vdd vdd pmos_lvt l=21n nfin=48 asej={fin_area(48)} adej={fin_area(48)} psej={fin_perimeter(48)} pdej={fin_perimeter(48)}
+Nout_down1 vbs split out_down_mid1 vss nmos_lvt l=21n nfin=4 asej={fin_area(4)} adej={fin_area(4)} psej={fin_perimeter(4)} pdej={fin_perimeter(4)}
+Nout_down2 out_down_mid1 split out_down_mid2 vss nmos_lvt l=21n nfin=4 asej={fin_area(4)} adej={fin_area(4)} psej={fin_perimeter(4)} pdej={fin_perimeter(4)}
+Nout_down3 out_down_mid2 split out_down_mid3 vss nmos_lvt l=21n nfin=4 asej={fin_area(4)} adej={fin_area(4)} psej={fin_perimeter(4)} pdej={fin_perimeter(4)}
+Nout_down4 out_down_mid3 split vss vss nmos_lvt l=21n nfin=4 asej={fin_area(4)} adej={fin_area(4)} psej={fin_perimeter(4)} pdej={fin_perimeter(4)}
 
 * copy of the 20 uA line
 * pgate sits up to 0.2 V below the drain of the reference diode at the slow corners, which put
@@ -59,8 +76,8 @@ Ntail_bottom tail_mid vbn vss vss nmos_lvt l=21n nfin=8 asej={fin_area(8)} adej=
 
 * decoupling
 Cvbn vbn vss {1p*cscale}
-* the loop's dominant pole
-Cvbs vbs vss {2p*cscale}
+* the swing loop's dominant pole. 2 pF left about 20 degrees of phase margin at ff_cold
+Cvbs vbs vss {10p*cscale}
 
 * wire load
 Cw_ref ref vss {cwire}
@@ -72,6 +89,21 @@ Cw_swing_ref swing_ref vss {cwire}
 Cw_amp_source amp_source vss {cwire}
 Cw_amp_mirror amp_mirror vss {cwire}
 Cw_amp_out amp_out vss {cwire}
+Cw_amp_tail_mid1 amp_tail_mid1 vss {cwire}
+Cw_amp_tail_mid2 amp_tail_mid2 vss {cwire}
+Cw_amp_tail_mid3 amp_tail_mid3 vss {cwire}
+Cw_amp_mirror_in_mid1 amp_mirror_in_mid1 vss {cwire}
+Cw_amp_mirror_in_mid2 amp_mirror_in_mid2 vss {cwire}
+Cw_amp_mirror_in_mid3 amp_mirror_in_mid3 vss {cwire}
+Cw_amp_mirror_out_mid1 amp_mirror_out_mid1 vss {cwire}
+Cw_amp_mirror_out_mid2 amp_mirror_out_mid2 vss {cwire}
+Cw_amp_mirror_out_mid3 amp_mirror_out_mid3 vss {cwire}
+Cw_out_up_mid1 out_up_mid1 vss {cwire}
+Cw_out_up_mid2 out_up_mid2 vss {cwire}
+Cw_out_up_mid3 out_up_mid3 vss {cwire}
+Cw_out_down_mid1 out_down_mid1 vss {cwire}
+Cw_out_down_mid2 out_down_mid2 vss {cwire}
+Cw_out_down_mid3 out_down_mid3 vss {cwire}
 Cw_vbs vbs vss {cwire}
 Cw_sink_mid sink_mid vss {cwire}
 Cw_pgate pgate vss {cwire}
