@@ -44,16 +44,11 @@ Namp_mirror_out3 amp_mirror_out_mid2 amp_mirror amp_mirror_out_mid3 vdd pmos_lvt
 Namp_mirror_out4 amp_mirror_out_mid3 amp_mirror vdd vdd pmos_lvt l=21n nfin=16 asej={fin_area(16)} adej={fin_area(16)} psej={fin_perimeter(16)} pdej={fin_perimeter(16)}
 
 * output stage
-* the pull-up has three times the mirror's fins to bring vbs up to 0.58 V at ss with rscale 0.9,
-* where the tails run in triode, at the cost of about 2 mV of input offset
-Nout_up1 vbs amp_out out_up_mid1 vdd pmos_lvt l=21n nfin=48 asej={fin_area(48)} adej={fin_area(48)} psej={fin_perimeter(48)} pdej={fin_perimeter(48)}
-Nout_up2 out_up_mid1 amp_out out_up_mid2 vdd pmos_lvt l=21n nfin=48 asej={fin_area(48)} adej={fin_area(48)} psej={fin_perimeter(48)} pdej={fin_perimeter(48)}
-Nout_up3 out_up_mid2 amp_out out_up_mid3 vdd pmos_lvt l=21n nfin=48 asej={fin_area(48)} adej={fin_area(48)} psej={fin_perimeter(48)} pdej={fin_perimeter(48)}
-Nout_up4 out_up_mid3 amp_out vdd vdd pmos_lvt l=21n nfin=48 asej={fin_area(48)} adej={fin_area(48)} psej={fin_perimeter(48)} pdej={fin_perimeter(48)}
-Nout_down1 vbs split out_down_mid1 vss nmos_lvt l=21n nfin=4 asej={fin_area(4)} adej={fin_area(4)} psej={fin_perimeter(4)} pdej={fin_perimeter(4)}
-Nout_down2 out_down_mid1 split out_down_mid2 vss nmos_lvt l=21n nfin=4 asej={fin_area(4)} adej={fin_area(4)} psej={fin_perimeter(4)} pdej={fin_perimeter(4)}
-Nout_down3 out_down_mid2 split out_down_mid3 vss nmos_lvt l=21n nfin=4 asej={fin_area(4)} adej={fin_area(4)} psej={fin_perimeter(4)} pdej={fin_perimeter(4)}
-Nout_down4 out_down_mid3 split vss vss nmos_lvt l=21n nfin=4 asej={fin_area(4)} adej={fin_area(4)} psej={fin_perimeter(4)} pdej={fin_perimeter(4)}
+* single devices, because stacks here lost the driver bench's operating point at ss_cold_low_rc.
+* the pull-up is wide to bring vbs up to 0.59 V at ss with rscale 0.9, where the tails run in
+* triode, at the cost of 2 to 7 mV of input offset
+Nout_up vbs amp_out vdd vdd pmos_lvt l=21n nfin=12 asej={fin_area(12)} adej={fin_area(12)} psej={fin_perimeter(12)} pdej={fin_perimeter(12)}
+Nout_down vbs split vss vss nmos_lvt l=21n nfin=1 asej={fin_area(1)} adej={fin_area(1)} psej={fin_perimeter(1)} pdej={fin_perimeter(1)}
 
 * copy of the 20 uA line
 * pgate sits up to 0.2 V below the drain of the reference diode at the slow corners, which put
@@ -76,7 +71,7 @@ Ntail_bottom tail_mid vbn vss vss nmos_lvt l=21n nfin=8 asej={fin_area(8)} adej=
 
 * decoupling
 Cvbn vbn vss {1p*cscale}
-* the swing loop's dominant pole. 2 pF left about 20 degrees of phase margin at ff_cold
+* the swing loop's dominant pole. 2 pF left 26 degrees of phase margin at ff_cold
 Cvbs vbs vss {10p*cscale}
 
 * wire load
@@ -98,12 +93,6 @@ Cw_amp_mirror_in_mid3 amp_mirror_in_mid3 vss {cwire}
 Cw_amp_mirror_out_mid1 amp_mirror_out_mid1 vss {cwire}
 Cw_amp_mirror_out_mid2 amp_mirror_out_mid2 vss {cwire}
 Cw_amp_mirror_out_mid3 amp_mirror_out_mid3 vss {cwire}
-Cw_out_up_mid1 out_up_mid1 vss {cwire}
-Cw_out_up_mid2 out_up_mid2 vss {cwire}
-Cw_out_up_mid3 out_up_mid3 vss {cwire}
-Cw_out_down_mid1 out_down_mid1 vss {cwire}
-Cw_out_down_mid2 out_down_mid2 vss {cwire}
-Cw_out_down_mid3 out_down_mid3 vss {cwire}
 Cw_vbs vbs vss {cwire}
 Cw_sink_mid sink_mid vss {cwire}
 Cw_pgate pgate vss {cwire}
