@@ -83,8 +83,8 @@ Blocks
      - rising edge from a fixed path, falling edge from an RC ramp loaded by a binary nmos varactor DAC, joined in a small latch
      - 58 each
    * - bias
-     - the reference split 2:3 through resistors into two diodes of the same current density, one biasing the swing loop and one copied by stacked mirrors into the units' tail stack at 1/13 scale (vbn), and a two-stage amplifier that sets the serialiser tails (vbs) so that a replica of one serialiser side at 1/27.6 of its current drops 0.484 vdd, a ratio of two resistors to the supply
-     - 23
+     - the reference split 2:3 through resistors into two diodes of the same current density, one biasing the swing loop and one copied by stacked mirrors into the units' tail stack at 1/13 scale (vbn), and a two-stage amplifier that sets the serialiser tails (vbs) so that a replica of one serialiser side at 1/13.8 of its current drops 0.484 vdd, a ratio of two resistors to the supply
+     - 32
    * - duty_sensor
      - a chopper per phase ahead of a 4:1 selector, 100 kohm and 190 fF filters, a StrongARM comparator with a set-reset latch, and the output swapped back with the chop state
      - 137
@@ -794,7 +794,7 @@ The locked corners move supply, temperature and the passives together, the slow 
      - 100 C
      - 1.1
 
-The figures below come from ``signoff sim crossed/pintrel_crossed.toml`` on 2026-12-21, one run of each bench over the six corners between 07:55 and 08:45 UTC, on the schematic netlists. clk_buf ran with the reset resistor of 2960 ohm and ser16to4 with its delays taken away from the polarity switch (see below). Bench duty, at 13 to 14 CPU minutes a corner, was run only at ss_hot_low_rc and ff_cold_high_rc, the corners of the smallest and largest code step. The serialiser rows come from bench ser4to1 run again at the six corners between 18:30 and 18:46 UTC on the same day, after the tails were given the swing loop.
+The figures below come from ``signoff sim crossed/pintrel_crossed.toml`` on 2026-12-21, one run of each bench over the six corners between 07:55 and 08:45 UTC, on the schematic netlists. clk_buf ran with the reset resistor of 2960 ohm and ser16to4 with its delays taken away from the polarity switch (see below). Bench duty, at 13 to 14 CPU minutes a corner, was run only at ss_hot_low_rc and ff_cold_high_rc, the corners of the smallest and largest code step. The serialiser rows come from bench ser4to1 run again at the six corners between 19:24 and 19:35 UTC on the same day, after the tails were given the swing loop.
 
 .. list-table:: Rows at the crossed corners, schematic
    :header-rows: 1
@@ -841,18 +841,18 @@ The figures below come from ``signoff sim crossed/pintrel_crossed.toml`` on 2026
      - 22.5
    * - ``serialiser_swing``
      - at least 300 mV
-     - 350.0
-     - 322.6
-     - 319.7
-     - 311.1
-     - 342.0
-     - 343.9
+     - 348.2
+     - 326.8
+     - 321.3
+     - 319.5
+     - 340.9
+     - 344.6
    * - ``serialiser_edge``
      - at most 15 ps
-     - 11.2
-     - 10.25
-     - 10.55
-     - 11.42
+     - 11.19
+     - 10.26
+     - 10.56
+     - 11.45
      - 11.86
      - 12.48
    * - ``driver_wrong_side``
@@ -922,6 +922,6 @@ The figures below come from ``signoff sim crossed/pintrel_crossed.toml`` on 2026
 
 Two rows are missed. The return loss falls to 7.99 dB at ss_cold_high_vdd, 7.59 dB at ff_cold_high_rc and 7.69 dB at ff_hot_high_rc. At these corners the pad's 150 fF a side grows with cscale, the termination with rscale, and the driver's output capacitance is 59 to 70 fF a side, against 38 to 66 fF at the other crossed corners. At ff_cold_high_rc the return loss is 8.07 and 8.60 dB with cscale at 1.0 and 0.9, and 7.85 and 8.16 dB with rscale at 1.0 and 0.9 (bench return_loss with ``--at``). The duty residual is 7.919 ps at ss_hot_low_rc, where seeds 3 and 4 set dcc_fail. With a code step near 0.30 ps their sensor trip points lie 25 to 32 codes apart (8.2 ps at ck0 of seed 3), beyond the loop's 24 codes. Both rows stay missed in the crossed configuration. Bench duty was run again at ss_hot_low_rc after the comparator was resized for offset and the drive run was retimed (``signoff sim crossed/pintrel_crossed.toml duty --corner ss_hot_low_rc``, 2026-12-21 13:16 UTC, schematic). Its residual is 9.869 ps with dcc_fail on four phases. ck270 of seed 3 has its trip points 25.3 codes apart, and ck0 of seeds 3 and 4 and ck180 of seed 5 need trip codes of -37 to -32, at or past the end of the code range, because their errors at code 0 are 8.25 to 9.76 ps at a 0.30 ps step.
 
-With the tail current mirrored from the fixed 50 uA reference into loads that follow rscale, the serialiser swing was 285.6 mV at ss_cold_low_rc and 271.1 mV at ss_hot_low_rc in the first crossed run. The tails are now set by the swing loop in the bias, which holds the drop of a replica of one serialiser side at 0.484 vdd, so the swing follows the supply and not rscale. It now lies between 311.1 and 350.0 mV over the six crossed corners and between 316.7 and 355.1 mV over the five locked ones. At ss_hot_low_rc the tails run in triode near 0.09 V, vbs sits at 0.53 V close to the top of the output stage, and the loop gain at dc falls to -5.5 dB (ac analysis of a hand deck with the loop opened at the replica tail's gate), so the swing there is the most that the tails give rather than the loop's target. At tt and ss_hot the same analysis gives 43.5 and 22.1 dB with phase margins of 88 and 94 degrees.
+With the tail current mirrored from the fixed 50 uA reference into loads that follow rscale, the serialiser swing was 285.6 mV at ss_cold_low_rc and 271.1 mV at ss_hot_low_rc in the first crossed run. The tails are now set by the swing loop in the bias, which holds the drop of a replica of one serialiser side at 0.484 vdd, so the swing follows the supply and not rscale. It now lies between 319.5 and 348.2 mV over the six crossed corners and between 317.0 and 355.9 mV over the five locked ones, with edges of 12.48 ps at most. Hand decks of the bias and the three serialisers held in one window, with the loop opened at the replica tail's gate in an ac analysis, give a loop gain at dc of 49.7 dB at tt and 30.3 dB at ss_hot with phase margins of 81 and 91 degrees, and at least 63 degrees at every corner where the gain exceeds one. At ss_hot_low_rc the tails run in triode near 0.08 V, vbs sits at 0.59 V near the top of the output stage, and the loop gain at dc falls to -9.4 dB, so the swing there is the most that the tails give rather than the loop's target. Threshold mismatch in the bias (34 mV over the square root of the fin count on each device, shifts added in quadrature) moves the swing by 26.1 mV rms at tt and 13.5 mV rms at ss_hot, mostly through the replica tail, against 33.5 and 13.2 mV with the fixed bias. The bias draws 151 uA from vdd at tt besides the 50 uA reference, against 39 uA before, most of it in the replica (86 uA).
 
 The crossed corners also showed two faults that were mended and are described in the failures notes. The code step of clk_buf was 0.6185 ps at ff_cold_high_rc with the earlier reset resistor of 3100 ohm, and the longest retimer delay read 35.19 ps at ss_cold_high_vdd from a retiming next to the bench's polarity switch.

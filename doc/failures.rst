@@ -121,13 +121,22 @@ Gap between windows
    A weak pulse-gate pull-down closed one lane before the next opened, which left the tail with no path and dipped the output by 23% between equal bits at tt. The series pull-down was widened, which brings the dip to 9.5% at tt and 4% at ss_hot.
 
 Swing following the load resistor
-   The tails carried a fixed current mirrored from the 50 uA reference into loads of rscale*288/size ohm, so the swing moved with rscale. In the crossed-corner runs of 2026-12-21 between 07:55 and 08:45 UTC (bench ``ser4to1``, ``signoff sim crossed/pintrel_crossed.toml``, nominal wire loads, schematic) it was 285.6 mV at ss_cold_low_rc and 271.1 mV at ss_hot_low_rc against 300 mV, and 382.2 mV at ff_cold_high_rc. A reference built from iref and a resistor would move with rscale in the same way. vbs now comes from a loop in the bias that holds the drop of a replica of one serialiser side at 0.484 vdd, a ratio of two resistors to the supply. Bench ``ser4to1`` then gave 311.1 mV at ss_hot_low_rc and 319.7 mV at ss_cold_low_rc, with the swing between 316.7 and 355.1 mV over the five locked corners (runs of 2026-12-21 18:30 to 18:39 UTC, nominal wire loads, schematic).
+   The tails carried a fixed current mirrored from the 50 uA reference into loads of rscale*288/size ohm, so the swing moved with rscale. In the crossed-corner runs of 2026-12-21 between 07:55 and 08:45 UTC (bench ``ser4to1``, ``signoff sim crossed/pintrel_crossed.toml``, nominal wire loads, schematic) it was 285.6 mV at ss_cold_low_rc and 271.1 mV at ss_hot_low_rc against 300 mV, and 382.2 mV at ff_cold_high_rc. A reference built from iref and a resistor would move with rscale in the same way. vbs now comes from a loop in the bias that holds the drop of a replica of one serialiser side at 0.484 vdd, a ratio of two resistors to the supply.
 
 Swing loop with a single-stage amplifier
    The first loop had a five-transistor amplifier driving vbs directly. Operating points of the bias and the three serialisers held in one window (hand decks at all eleven corners, nominal wire loads, 2026-12-21 18:27 UTC, schematic) left the replica 11 to 17 mV off its reference, because the amplifier's gain was about 5, and the static swing spread from 300 mV at ss_hot_low_rc to 390 mV at ff_hot_high_rc. A pmos common-source stage was added behind the amplifier.
 
 Swing loop with a 2-fin output stage
-   With a 2-fin pull-up against the 1-fin sink, the first stage's output fell to 0.27 V at ss_hot_low_rc, where its input device sat in triode. In the same hand decks (2026-12-21 18:28 UTC), with the loop opened at the replica tail's gate in an ac analysis, the loop gain at dc was 2.5 dB at ss_hot_low_rc and 16.5 dB at ss_hot, and the static swing at ss_hot_low_rc was 292.6 mV. The pull-up now has 3 fins, which gives 43.5 dB at tt and 22.1 dB at ss_hot with phase margins of 88 and 94 degrees, and lets vbs reach 0.53 V at ss_hot_low_rc. A 2 uA step into vbs settled to 90% without overshoot in 3.3 ns at tt and 28 ns at ss_hot (hand decks, 18:35 UTC).
+   With a 2-fin pull-up against the 1-fin sink, the first stage's output fell to 0.27 V at ss_hot_low_rc, where its input device sat in triode. In the same hand decks (2026-12-21 18:28 UTC), with the loop opened at the replica tail's gate in an ac analysis, the loop gain at dc was 2.5 dB at ss_hot_low_rc and 16.5 dB at ss_hot, and the static swing at ss_hot_low_rc was 292.6 mV. A 3-fin pull-up gave 43.5 dB at tt and 22.1 dB at ss_hot with phase margins of 88 and 94 degrees, and bench ``ser4to1`` then read 311.1 mV at ss_hot_low_rc and 316.7 to 355.1 mV over the five locked corners (runs of 2026-12-21 18:30 to 18:46 UTC, nominal wire loads, schematic).
+
+Swing loop offset from mismatch
+   That loop used 2-fin input devices, 1-fin loads and a replica of 5 tail fins. Hand decks that gave each device of the bias in turn a threshold offset of one sigma (34 mV over the square root of its fin count) and added the swing shifts in quadrature (2026-12-21 18:52 UTC, schematic) gave a swing sigma of 95 mV at tt and 77 mV at ss_hot, against 33.5 and 13.2 mV for the earlier fixed bias, whose 3-fin diode gave most of it. An offset at the amplifier's input moves the swing by twice as much, because the amplifier reads the middle of the replica load. The input pair now has 128 fins a side, the mirror is a stack of four 16-fin devices a side, and the replica has 10 tail fins. With the output stage of the next note the sigma is 26.1 mV at tt, 13.5 mV at ss_hot, 20.3 mV at ss_cold, 34.3 mV at ff_cold and 25.7 mV at ff_hot, against 33.5, 13.2, 19.3, 49.1 and 38.1 mV with the fixed bias. Most of it is now the replica tail's own offset against the serialiser tails, which a larger replica would lower at the cost of its current.
+
+Phase margin of the wide amplifier
+   The wider amplifier, with its output stage also stacked, raised the loop gain to 65 dB at ff_cold, and with 2 pF on vbs the phase margin there fell to 21 degrees (hand ac decks, 2026-12-21 18:57 UTC, schematic). vbs now carries 10 pF.
+
+Stacked output stage
+   With the output stage as two stacks of four devices, bench ``driver`` at ss_cold_low_rc stopped with "Transient op failed, timestep too small" (``signoff sim crossed/pintrel_crossed.toml driver --corner ss_cold_low_rc``, nominal wire loads, 2026-12-21 19:12 UTC, schematic). Two of the 39 operating points of its levels deck failed in dynamic gmin, true gmin and source stepping. Copies of that deck with one group of the amplifier at a time made of single devices failed the same way with a smaller input pair, a single-device mirror or a single-device amplifier tail, and passed only with single devices in the output stage. The output stage is now a 12-fin pmos over a 1-fin nmos, and the same deck found all 39 operating points in 20 s. The loop gain is then 49.7 dB at tt, 30.3 dB at ss_hot and 55.3 dB at ff_cold, the phase margin at least 63 degrees wherever the loop gain exceeds one (26 degrees at ff_cold with 2 pF), and a 2 uA step into vbs overshoots by 8% at ff_cold and not at all at tt and ss_hot. The figures of bench ``ser4to1`` with this loop are in the datasheet under Crossed corners.
 
 Clock buffer
 ------------
