@@ -136,7 +136,7 @@ Phase margin of the wide amplifier
    The wider amplifier, with its output stage also stacked, raised the loop gain to 65 dB at ff_cold, and with 2 pF on vbs the phase margin there fell to 21 degrees (hand ac decks, 2026-12-21 18:57 UTC, schematic). vbs now carries 10 pF.
 
 Stacked output stage
-   With the output stage as two stacks of four devices, bench ``driver`` at ss_cold_low_rc stopped with "Transient op failed, timestep too small" (``signoff sim crossed/pintrel_crossed.toml driver --corner ss_cold_low_rc``, nominal wire loads, 2026-12-21 19:12 UTC, schematic). Two of the 39 operating points of its levels deck failed in dynamic gmin, true gmin and source stepping. Copies of that deck with one group of the amplifier at a time made of single devices failed the same way with a smaller input pair, a single-device mirror or a single-device amplifier tail, and passed only with single devices in the output stage. The output stage is now a 12-fin pmos over a 1-fin nmos, and the same deck found all 39 operating points in 20 s. The loop gain is then 49.7 dB at tt, 30.3 dB at ss_hot and 55.3 dB at ff_cold, the phase margin at least 63 degrees wherever the loop gain exceeds one (26 degrees at ff_cold with 2 pF), and a 2 uA step into vbs overshoots by 8% at ff_cold and not at all at tt and ss_hot. The figures of bench ``ser4to1`` with this loop are in the datasheet under Crossed corners.
+   With the output stage as two stacks of four devices, bench ``driver`` at ss_cold_low_rc stopped with "Transient op failed, timestep too small" (``signoff sim crossed/pintrel_crossed.toml driver --corner ss_cold_low_rc``, nominal wire loads, 2026-12-21 19:12 UTC, schematic). Two of the 39 operating points of its levels deck failed in dynamic gmin, true gmin and source stepping. The unit pulse deck of bench ``model`` at tt lost its operating point the same way (``signoff sim signoff/pintrel.toml model --corner tt``, 2026-12-21 19:16 UTC). Copies of that deck with one group of the amplifier at a time made of single devices failed the same way with a smaller input pair, a single-device mirror or a single-device amplifier tail, and passed only with single devices in the output stage. The output stage is now a 12-fin pmos over a 1-fin nmos, and the same deck found all 39 operating points in 20 s. The loop gain is then 49.7 dB at tt, 30.3 dB at ss_hot and 55.3 dB at ff_cold, the phase margin at least 63 degrees wherever the loop gain exceeds one (26 degrees at ff_cold with 2 pF), and a 2 uA step into vbs overshoots by 8% at ff_cold and not at all at tt and ss_hot. The figures of bench ``ser4to1`` with this loop are in the datasheet under Crossed corners.
 
 Clock buffer
 ------------
