@@ -6,9 +6,11 @@
 * switch pair
 * a slice of the pair in every unit keeps the tail near one voltage at any code, because
 * one pair a tap let its tail fall from 0.45 V to 0.2 V at full code (15% short at ss_hot)
-* wider slices load the pads, narrower ones let the off side conduct at ss_hot
-Nswitch_p txn inp tail vss nmos_lvt l=21n nfin={13*weight} asej={fin_area(13*weight)} adej={fin_area(13*weight)} psej={fin_perimeter(13*weight)} pdej={fin_perimeter(13*weight)}
-Nswitch_n txp inn tail vss nmos_lvt l=21n nfin={13*weight} asej={fin_area(13*weight)} adej={fin_area(13*weight)} psej={fin_perimeter(13*weight)} pdej={fin_perimeter(13*weight)}
+* the slices are rvt, because in a unit that is switched off one gate sits only about 0.28 V over
+* the low pad, where an lvt slice conducts and puts its channel and floating tail on the pad
+* each fin a unit moves the output at ff_hot by about 4 fF a side and the unit at ss_hot by about 4%
+Nswitch_p txn inp tail vss nmos_rvt l=21n nfin={12*weight} asej={fin_area(12*weight)} adej={fin_area(12*weight)} psej={fin_perimeter(12*weight)} pdej={fin_perimeter(12*weight)}
+Nswitch_n txp inn tail vss nmos_rvt l=21n nfin={12*weight} asej={fin_area(12*weight)} adej={fin_area(12*weight)} psej={fin_perimeter(12*weight)} pdej={fin_perimeter(12*weight)}
 
 * gate switch
 * vbn reaches the gates through a pmos because an nmos pass would sit near threshold
@@ -19,10 +21,10 @@ Nclamp gate code_b vss vss nmos_lvt l=21n nfin=1 asej={fin_area(1)} adej={fin_ar
 
 * tail
 * two devices in series pull less with drain voltage than one
-* at 2.4 uA a fin the stack stays nearer saturation on the 0.13 to 0.15 V tail of ss_hot, where
-* 49-fin devices lost 6.6% at full code
-Ntop tail gate mid vss nmos_lvt l=21n nfin={105*weight} asej={fin_area(105*weight)} adej={fin_area(105*weight)} psej={fin_perimeter(105*weight)} pdej={fin_perimeter(105*weight)}
-Nbottom mid gate vss vss nmos_lvt l=21n nfin={105*weight} asej={fin_area(105*weight)} adej={fin_area(105*weight)} psej={fin_perimeter(105*weight)} pdej={fin_perimeter(105*weight)}
+* in series, 210 and 70 fins pull like 105 and 105 (the 1/13-scale copy in bias) at the slow corners
+* and 2 to 3% less at the fast ones, so the fast corners keep their pads higher and nearer 8 mA
+Ntop tail gate mid vss nmos_lvt l=21n nfin={210*weight} asej={fin_area(210*weight)} adej={fin_area(210*weight)} psej={fin_perimeter(210*weight)} pdej={fin_perimeter(210*weight)}
+Nbottom mid gate vss vss nmos_lvt l=21n nfin={70*weight} asej={fin_area(70*weight)} adej={fin_area(70*weight)} psej={fin_perimeter(70*weight)} pdej={fin_perimeter(70*weight)}
 
 * wire load
 Cw_tail tail vss {cwire}
