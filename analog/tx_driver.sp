@@ -21,10 +21,10 @@ Nclamp gate code_b vss vss nmos_lvt l=21n nfin=1 asej={fin_area(1)} adej={fin_ar
 
 * tail
 * two devices in series pull less with drain voltage than one
-* in series, 210 and 70 fins pull like 105 and 105 (the 1/13-scale copy in bias) at the slow corners
-* and 2 to 3% less at the fast ones, so the fast corners keep their pads higher and nearer 8 mA
-Ntop tail gate mid vss nmos_lvt l=21n nfin={210*weight} asej={fin_area(210*weight)} adej={fin_area(210*weight)} psej={fin_perimeter(210*weight)} pdej={fin_perimeter(210*weight)}
-Nbottom mid gate vss vss nmos_lvt l=21n nfin={70*weight} asej={fin_area(70*weight)} adej={fin_area(70*weight)} psej={fin_perimeter(70*weight)} pdej={fin_perimeter(70*weight)}
+* in series, 420 and 60 fins pull within 1% of 105 and 105 (the 1/13-scale copy in bias) at the slow
+* corners and 2 to 4% less at tt and the fast ones, which keeps the fast corners' pads higher and nearer 8 mA
+Ntop tail gate mid vss nmos_lvt l=21n nfin={420*weight} asej={fin_area(420*weight)} adej={fin_area(420*weight)} psej={fin_perimeter(420*weight)} pdej={fin_perimeter(420*weight)}
+Nbottom mid gate vss vss nmos_lvt l=21n nfin={60*weight} asej={fin_area(60*weight)} adej={fin_area(60*weight)} psej={fin_perimeter(60*weight)} pdej={fin_perimeter(60*weight)}
 
 * wire load
 Cw_tail tail vss {cwire}

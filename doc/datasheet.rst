@@ -8,7 +8,7 @@ All figures in this datasheet come from schematic netlists (no layout exists yet
 Operation
 ---------
 
-The lane is quarter rate. Four 6.25 GHz phases (ck0, ck90, ck180, ck270, 40 ps apart) come from the bench, each through a clk_buf with a 6-bit duty code. ser16to4 divides ck0 by four into clk_div (1.5625 GHz), captures a 16-bit word from the logic on the falling edge of clk_div, and forms the main, pre and post copies of the data, the pre copy one UI early and the post copy one UI late. Each of its twelve lanes is retimed on the rising edge of ck(k+2). Three CML 4:1 serialisers switch lane k during the window in which ck(k) and ck(k-1) are both high, and drive the three taps of a current-summing CML driver with 50 ohm loads. Tap currents are binary-weighted units mirrored from a 50 uA reference, at most 32 units in all. A unit is 250 uA in the plan and 192.65 (ss_hot) to 253.31 uA (ff_hot) over the corners in the driver as built, 232.94 uA at tt (bench ``driver``, figure unit_ua, schematic, run of 2026-12-21 19:10 UTC). The slow corners stay under 250 uA, because the rvt switch slices that keep the output capacitance near its budget leave the units' tails lower than the tail copy in bias.
+The lane is quarter rate. Four 6.25 GHz phases (ck0, ck90, ck180, ck270, 40 ps apart) come from the bench, each through a clk_buf with a 6-bit duty code. ser16to4 divides ck0 by four into clk_div (1.5625 GHz), captures a 16-bit word from the logic on the falling edge of clk_div, and forms the main, pre and post copies of the data, the pre copy one UI early and the post copy one UI late. Each of its twelve lanes is retimed on the rising edge of ck(k+2). Three CML 4:1 serialisers switch lane k during the window in which ck(k) and ck(k-1) are both high, and drive the three taps of a current-summing CML driver with 50 ohm loads. Tap currents are binary-weighted units mirrored from a 50 uA reference, at most 32 units in all. A unit is 250 uA in the plan and 191.70 (ss_hot) to 250.93 uA (ff_hot) over the corners in the driver as built, 230.95 uA at tt (bench ``driver``, figure unit_ua, schematic, run of 2026-12-21 19:37 UTC). The slow corners stay under 250 uA, because the rvt switch slices that keep the output capacitance near its budget leave the units' tails lower than the tail copy in bias.
 
 Bit 0 of each word is sent first. After rst falls, frame 0 begins on the first rising edge of ck0 that comes at least 80 ps later at ser16to4, clk_div first rises at the start of frame 1, and bit n of the first word captured leaves in lane n mod 4 of frame 5 + n div 4.
 
@@ -77,7 +77,7 @@ Blocks
      - a NAND2 pulse gate per lane folded into NOR2 steering gates that drive four slvt switch pairs over one lvt tail, 288/size ohm loads (size 2 for main, 1 for pre and post)
      - 57 each
    * - tx_driver
-     - binary-weighted units, each with its own 12-fin rvt switch pair over a tail stack of 210 and 70 fins, switched at the tail gates by its code bit, 50 ohm loads
+     - binary-weighted units, each with its own 12-fin rvt switch pair over a tail stack of 420 and 60 fins, switched at the tail gates by its code bit, 50 ohm loads
      - 96
    * - clk_buf (x4)
      - rising edge from a fixed path, falling edge from an RC ramp loaded by a binary nmos varactor DAC, joined in a small latch
@@ -920,6 +920,6 @@ The figures below come from ``signoff sim crossed/pintrel_crossed.toml`` on 2026
      - 0.4189
      - not run
 
-Three rows are missed. The serialiser swing falls to 285.6 mV at ss_cold_low_rc and 271.1 mV at ss_hot_low_rc, because the swing is the tail current times the load resistor, and the tail current follows the bench's fixed 50 uA reference while the load follows rscale. At ss_hot, with rscale at 1.1, the same circuit gives 314.3 mV. The return loss falls to 7.99 dB at ss_cold_high_vdd, 7.59 dB at ff_cold_high_rc and 7.69 dB at ff_hot_high_rc. At these corners the pad's 150 fF a side grows with cscale, the termination with rscale, and the driver's output capacitance is 59 to 70 fF a side, against 38 to 66 fF at the other crossed corners. At ff_cold_high_rc the return loss is 8.07 and 8.60 dB with cscale at 1.0 and 0.9, and 7.85 and 8.16 dB with rscale at 1.0 and 0.9 (bench return_loss with ``--at``). With the 12-fin rvt switch slices that the driver has now, its output is 30.86 to 41.21 fF a side at the locked corners and the return loss at these three corners is 8.78, 8.46 and 8.14 dB (``signoff sim crossed/pintrel_crossed.toml return_loss``, 2026-12-21 19:12 UTC, schematic). The table and the other rows were not run again with that driver. The duty residual is 7.919 ps at ss_hot_low_rc, where seeds 3 and 4 set dcc_fail. With a code step near 0.30 ps their sensor trip points lie 25 to 32 codes apart (8.2 ps at ck0 of seed 3), beyond the loop's 24 codes. The three rows stay missed in the crossed configuration. Bench duty was run again at ss_hot_low_rc after the comparator was resized for offset and the drive run was retimed (``signoff sim crossed/pintrel_crossed.toml duty --corner ss_hot_low_rc``, 2026-12-21 13:16 UTC, schematic). Its residual is 9.869 ps with dcc_fail on four phases. ck270 of seed 3 has its trip points 25.3 codes apart, and ck0 of seeds 3 and 4 and ck180 of seed 5 need trip codes of -37 to -32, at or past the end of the code range, because their errors at code 0 are 8.25 to 9.76 ps at a 0.30 ps step.
+Three rows are missed. The serialiser swing falls to 285.6 mV at ss_cold_low_rc and 271.1 mV at ss_hot_low_rc, because the swing is the tail current times the load resistor, and the tail current follows the bench's fixed 50 uA reference while the load follows rscale. At ss_hot, with rscale at 1.1, the same circuit gives 314.3 mV. The return loss falls to 7.99 dB at ss_cold_high_vdd, 7.59 dB at ff_cold_high_rc and 7.69 dB at ff_hot_high_rc. At these corners the pad's 150 fF a side grows with cscale, the termination with rscale, and the driver's output capacitance is 59 to 70 fF a side, against 38 to 66 fF at the other crossed corners. At ff_cold_high_rc the return loss is 8.07 and 8.60 dB with cscale at 1.0 and 0.9, and 7.85 and 8.16 dB with rscale at 1.0 and 0.9 (bench return_loss with ``--at``). With the 12-fin rvt switch slices that the driver has now, its output is 31.67 to 39.85 fF a side at the locked corners and the return loss at these three corners is 8.77, 8.54 and 8.28 dB (``signoff sim crossed/pintrel_crossed.toml return_loss``, 2026-12-21 19:39 UTC, schematic). The table and the other rows were not run again with that driver. The duty residual is 7.919 ps at ss_hot_low_rc, where seeds 3 and 4 set dcc_fail. With a code step near 0.30 ps their sensor trip points lie 25 to 32 codes apart (8.2 ps at ck0 of seed 3), beyond the loop's 24 codes. The three rows stay missed in the crossed configuration. Bench duty was run again at ss_hot_low_rc after the comparator was resized for offset and the drive run was retimed (``signoff sim crossed/pintrel_crossed.toml duty --corner ss_hot_low_rc``, 2026-12-21 13:16 UTC, schematic). Its residual is 9.869 ps with dcc_fail on four phases. ck270 of seed 3 has its trip points 25.3 codes apart, and ck0 of seeds 3 and 4 and ck180 of seed 5 need trip codes of -37 to -32, at or past the end of the code range, because their errors at code 0 are 8.25 to 9.76 ps at a 0.30 ps step.
 
 The crossed corners also showed two faults that were mended and are described in the failures notes. The code step of clk_buf was 0.6185 ps at ff_cold_high_rc with the earlier reset resistor of 3100 ohm, and the longest retimer delay read 35.19 ps at ss_cold_high_vdd from a retiming next to the bench's polarity switch.

@@ -62,13 +62,13 @@ A covering test marked pending is not built yet. It is listed in ``signoff/pendi
    * - M3
      - Triode switches for 8 mA put 30 to 40 fF of drain on each output against 44 fF available at ss.
      - minor
-     - Driver capacitance budgeted at 40 fF per side. The driver has 30.86 to 41.21 fF per side over the corners with the far end across the pads (bench ``driver``), over that budget at ff_hot only (see T4), and meets the return-loss row with 8.73 dB or more. The budget miss is on ``signoff/pending`` (``driver_output_cap``).
-     - bench ``return_loss`` (row return_loss) and the output capacitance printed by bench ``driver``, and the planted fault pad_cap_per_rail, whose 300 fF pads took the row to 4.55 to 5.87 dB over the corners (5.46 dB at tt and 6.24 dB at ff_cold with the rvt switch slices)
+     - Driver capacitance budgeted at 40 fF per side. The driver has 31.67 to 39.85 fF per side over the corners with the far end across the pads (bench ``driver``, see T4) and meets the return-loss row with 8.71 dB or more.
+     - bench ``return_loss`` (row return_loss) and the output capacitance printed by bench ``driver``, and the planted fault pad_cap_per_rail, whose 300 fF pads took the row to 4.55 to 5.87 dB over the corners (5.46 dB at tt and 6.22 dB at ff_cold with the rvt switch slices)
    * - T4
      - At 52 to 69 fF a side the driver left the return-loss row about 5 fF a side in hand at the locked corners, less than a layout's wiring adds, and missed it at three crossed corners (7.99, 7.59 and 7.69 dB).
      - serious
-     - Most of the capacitance came from the units that a code leaves off, whose lvt switch at a gate of vdd conducts weakly from the low pad and puts its floating tail on it. The slices are now 12-fin rvt devices over a tail stack of 210 and 70 fins. The output is 30.86 to 41.21 fF a side, still 1.21 fF over the budget at ff_hot, and the units drop to 192.65 uA at ss_hot, which leaves the lane's eye at 34.54 mV there against 41.97 mV. Gating each unit's switch gates with its code bit reached 36.40 to 42.81 fF but slowed the main serialiser's edge to 16.07 ps at ss_hot, so it was not kept.
-     - bench ``driver`` (output_cap_ff) and bench ``return_loss`` at every corner, nominal and with doubled wire loads at tt, ss_hot and ss_cold, bench ``return_loss`` at ss_cold_high_vdd, ff_cold_high_rc and ff_hot_high_rc (8.78, 8.46 and 8.14 dB), 2026-12-21 19:10 to 19:13 UTC, schematic; the misses are on ``signoff/pending`` (``driver_output_cap``, ``driver_unit_current``)
+     - Most of the capacitance came from the units that a code leaves off, whose lvt switch at a gate of vdd conducts weakly from the low pad and puts its floating tail on it. The slices are now 12-fin rvt devices over a tail stack of 420 and 60 fins, which pulls 2 to 4% less than 105 and 105 at tt and the fast corners. The output is 31.67 to 39.85 fF a side, and the units drop to 191.70 uA at ss_hot, so the lane's eye there falls from 41.97 to 33.34 mV. Gating each unit's switch gates with its code bit reached 36.40 to 42.81 fF but slowed the main serialiser's edge to 16.07 ps at ss_hot, so it was not kept.
+     - bench ``driver`` (output_cap_ff) and bench ``return_loss`` at every corner, nominal and with doubled wire loads at tt, ss_hot and ss_cold, bench ``return_loss`` at ss_cold_high_vdd, ff_cold_high_rc and ff_hot_high_rc (8.77, 8.54 and 8.28 dB), 2026-12-21 19:37 to 19:40 UTC, and bench ``lane`` at ss_hot (33.34 mV, no error in 256 bits, 19:42 to 19:55 UTC), schematic; the unit current is on ``signoff/pending`` (``driver_unit_current``)
    * - M4
      - The strobe is synchronous with the clocks, so filter ripple is a fixed offset that chopping keeps.
      - minor
@@ -153,7 +153,7 @@ A covering test marked pending is not built yet. It is listed in ``signoff/pendi
      - The driver bench had no 100 ohm across the pads, so the on side dropped 0.44 V at ss against about 0.33 V in the lane, and the wrong-side share and the full-code error were taken at a worse point than the lane's.
      - serious
      - The driver and return-loss decks put 100 ohm across the pads, common mode free, and read the wrong-side share and the tap currents from the switches' drain currents. The full-code error still read 15.5% at ss_hot, so every unit now carries its own slice of the switch pair and stays near one tail voltage at any code.
-     - bench ``driver`` (rows driver_wrong_side, driver_code_error) and bench ``return_loss`` (row return_loss) at every corner; the units' 192.65 to 253.31 uA against the plan's 250 uA is on ``signoff/pending`` (``driver_unit_current``)
+     - bench ``driver`` (rows driver_wrong_side, driver_code_error) and bench ``return_loss`` (row return_loss) at every corner; the units' 191.70 to 250.93 uA against the plan's 250 uA is on ``signoff/pending`` (``driver_unit_current``)
    * - R6
      - Trip codes lie 2 x offset / step apart, so a 2.6 ps sensor offset at the fast corners' 0.3 ps step puts them 17.3 codes apart, and a limit of 16 codes would fail a good sensor.
      - serious
@@ -212,7 +212,7 @@ A covering test marked pending is not built yet. It is listed in ``signoff/pendi
    * - Bias
      - Every unit ran at its full-code tail voltage, so the units gave 214 to 240 uA against the plan's 250 uA and the smaller eye at the far pad was 37.77 mV at ss_hot. A replica bias that brought the units to 243 uA at ss_hot broke the code-error (6.56%) and wrong-side (5.01%) rows there.
      - minor
-     - Tail devices of 105 fins (2.4 uA a fin), biased by the same stack at 1/13 scale on a stacked copy of the 20 uA line. The units were 229 to 265 uA over the corners and 247.5 uA at tt, the slow corners held under 250 uA by the code-error and wrong-side rows. Since T4 the stack is 210 over 70 fins under rvt switch slices, and the units are 192.65 to 253.31 uA.
+     - Tail devices of 105 fins (2.4 uA a fin), biased by the same stack at 1/13 scale on a stacked copy of the 20 uA line. The units were 229 to 265 uA over the corners and 247.5 uA at tt, the slow corners held under 250 uA by the code-error and wrong-side rows. Since T4 the stack is 420 over 60 fins under rvt switch slices, and the units are 191.70 to 250.93 uA.
      - bench ``driver`` and bench ``return_loss`` at every corner (4.40% on the off side, 4.08% code error and 8.17 dB at ss_hot), bench ``model`` at ss_hot and tt (43.19 and 48.01 mV) and bench ``lane`` at ss_hot and tt (41.81 and 46.4 mV, no error in 256 bits at either), schematic; the stretch eye at ss_hot stays on ``signoff/pending`` (``eye_height_stretch``) after the three attempts in the failures notes
    * - Offset
      - The far end's thresholds sit a fixed 21 mV into each eye and the search fails above 500 of its 2032 bits, so tap_fail follows the eye's height rather than its margin. A lane 20% weaker than the schematic at ss_hot ends in tap_fail with 20.28 mV of margin at 1e-12 left at the reset taps, and at a scale of 0.85 the counts already prefer (0, 23, -9), with 2.8 mV less margin than the reset taps. A search that ended in tap_fail also stopped benches ``model`` and ``lane`` with no figure, so a circuit fault that weakened the lane was no catch.

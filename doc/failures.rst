@@ -73,13 +73,13 @@ Narrower and faster switch slices
    slvt slices of 8 fins a unit gave 38.27 fF at ss_hot and 49.22 fF at ff_hot, but 13.18% of the tap current reached the off side at ss_hot. lvt slices of 10 and 12 fins left 6.61% and 5.05% on the off side at ss_hot (bench ``driver``, 18:28 to 18:53 UTC, schematic). None was kept.
 
 Gated switch gates
-   Each unit took its switch gates from the serialiser through a pmos_slvt pass device of 4 fins a weight, opened by its code bit, and a 1-fin nmos grounded the gates of a unit that was switched off. The output fell to 36.40 (ss_cold) to 42.81 fF (ff_hot) and the return loss at the crossed corners ss_cold_high_vdd, ff_cold_high_rc and ff_hot_high_rc rose to 8.66, 8.43 and 8.53 dB, with the wrong-side and code-error figures unchanged (18:49 to 18:53 UTC, schematic). Bench ``ser4to1`` at ss_hot then gave a main serialiser edge of 16.07 ps and a swing of 300.9 mV, against 12.32 ps and 315.1 mV without the pass devices (18:56 UTC), because each pass device and the switch gate behind it add a slow part to the serialiser's output. Pass devices of 2 and 3 fins a weight gave 15.86 and 15.96 ps with 46.29 and 44.04 fF at ff_hot, an added 2-fin slvt nmos gave 17.38 ps, and 8 fins gave 40.49 fF at ff_hot with 32.63 fF on the main inputs against 21.22 fF (bench ``ser4to1`` not run). The serialiser edge row leaves no room for a series device in the data path, so the gates were not kept.
+   Each unit took its switch gates from the serialiser through a pmos_slvt pass device of 4 fins a weight, opened by its code bit, and a 1-fin nmos grounded the gates of a unit that was switched off. The output fell to 36.40 (ss_cold) to 42.81 fF (ff_hot) and the return loss at the crossed corners ss_cold_high_vdd, ff_cold_high_rc and ff_hot_high_rc rose to 8.66, 8.43 and 8.53 dB, with the wrong-side figures unchanged (18:49 to 18:53 UTC, schematic). Bench ``ser4to1`` at ss_hot then gave a main serialiser edge of 16.07 ps and a swing of 300.9 mV, against 12.32 ps and 315.1 mV without the pass devices (18:56 UTC), because each pass device and the switch gate behind it add a slow part to the serialiser's output. Pass devices of 2 and 3 fins a weight gave 15.86 and 15.96 ps with 46.29 and 44.04 fF at ff_hot, an added 2-fin slvt nmos gave 17.38 ps, and 8 fins gave 40.49 fF at ff_hot with 32.63 fF on the main inputs against 21.22 fF (bench ``ser4to1`` not run). The serialiser edge row leaves no room for a series device in the data path, so the gates were not kept.
 
 Switch threshold against unit current
-   rvt slices keep the channels of the units that are off closed at the slow and typical corners. With 13 rvt fins a unit the driver gave 33.02 to 37.63 fF at tt, ss_hot, ss_cold and ff_cold and 48.85 fF at ff_hot, and the return loss at ff_hot_high_rc was 7.88 dB (18:30 to 19:04 UTC, schematic). The unit fell from 229.1 to 200.5 uA at ss_hot, because the rvt switch leaves the tail lower and the tail stack loses current with its drain voltage. Wider slices give the current back but load the pads again, because more current takes the low pad deeper and the slices of the units that are off conduct at ff_hot. 14 fins gave 206.9 uA at ss_hot, 41.15 fF at tt and 53.22 fF at ff_hot, and 16 and 20 fins gave 61.59 and 77.22 fF at ff_hot. sram slices of 18 fins gave 42.87 to 45.96 fF with 182.2 uA at ss_hot. With the lvt slices, tail stacks of 70 over 210 and 60 over 420 fins moved the output by less than 0.5 fF.
+   rvt slices keep the channels of the units that are off closed at the slow and typical corners. With 13 rvt fins a unit the driver gave 33.02 to 37.63 fF at tt, ss_hot, ss_cold and ff_cold and 48.85 fF at ff_hot, and the return loss at ff_hot_high_rc was 7.88 dB (18:30 to 19:04 UTC, schematic). The unit fell from 229.1 to 200.5 uA at ss_hot, because the rvt switch leaves the tail lower and the tail stack loses current with its drain voltage. Wider slices give the current back but load the pads again, because more current takes the low pad deeper and the slices of the units that are off conduct at ff_hot. 14 fins gave 206.9 uA at ss_hot, 41.15 fF at tt and 53.22 fF at ff_hot, and 16 and 20 fins gave 61.59 and 77.22 fF at ff_hot. sram slices of 18 fins gave 42.87 to 45.96 fF with 182.2 uA at ss_hot. With the lvt slices, tail stacks of 70 over 210 and 60 over 420 fins moved the output by about 0.5 fF or less.
 
 Output capacitance at ff_hot
-   The units now have 12-fin rvt slices over a tail stack of 210 fins over 70, which pulls like 105 over 105 at the slow corners and 2 to 3% less at the fast ones. Bench ``driver`` gives 30.86 (ss_cold) to 41.21 fF (ff_hot) a side, a wrong side of at most 2.54% and a code error of at most 4.10%, and bench ``return_loss`` gives 8.73 dB or more at the five corners and 8.14 dB or more at the three crossed corners above (nominal wire loads, 19:10 to 19:12 UTC, schematic). ff_hot is still 1.21 fF over the budget, and the units are 192.65 (ss_hot) to 253.31 uA, 232.94 uA at tt, so the slow corners lose 14 to 16% against the lvt slices. Each fin a unit moves the output at ff_hot by about 4 fF and the unit at ss_hot by about 4%. Bench ``lane`` at ss_hot gives an eye of 34.54 mV against 41.97 mV with the lvt slices (19:15 to 19:29 UTC), and bench ``model`` at tt a margin at 1e-12 of 30.57 mV against 32.5 mV (19:13 UTC). Both misses stay on the pending list.
+   With 12-fin rvt slices over the tail stack of 105 over 105 fins the output was 44.35 fF at ff_hot and the return loss at ff_hot_high_rc 8.04 dB (19:07 to 19:08 UTC, schematic). A stack of 210 over 70 fins, which pulls the same at the slow corners and 2 to 3% less at the fast ones, gave 41.21 fF at ff_hot and 30.86 to 34.94 fF at the other corners (19:10 to 19:11 UTC), still over the budget. The units now have a stack of 420 over 60 fins, within 1% of 105 over 105 at the slow corners and 2 to 4% under it at tt and the fast corners, so the low pads at the fast corners sit higher. Bench ``driver`` gives 31.67 (ss_cold) to 39.85 fF (ff_hot) a side, a wrong side of at most 2.50% and a code error of at most 4.00%, and bench ``return_loss`` gives 8.71 dB or more at the five corners and 8.28 dB or more at ss_cold_high_vdd, ff_cold_high_rc and ff_hot_high_rc (nominal wire loads, 19:37 to 19:39 UTC, schematic). The units are 191.70 (ss_hot) to 250.93 uA, 230.95 uA at tt, 14 to 16% under the lvt slices' at the slow corners. Each fin a unit moves the output at ff_hot by about 4 fF and the unit at ss_hot by about 4%. Bench ``lane`` at ss_hot gives an eye of 33.34 mV against 41.97 mV with the lvt slices (19:42 to 19:55 UTC), and bench ``model`` at tt a margin at 1e-12 of 28.18 mV against 32.5 mV (19:40 UTC). The unit current stays on the pending list.
 
 16:4 stage
 ----------
