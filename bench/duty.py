@@ -1,5 +1,6 @@
 import concurrent.futures
 import json
+import re
 import sys
 from pathlib import Path
 
@@ -69,6 +70,9 @@ STROBE_AT = 80e-12
 READ_AT = 280e-12
 SPAN = 8e-12
 BISECTIONS = 5
+
+# a comparator run ends once both sides of the strongarm and ds_out sit within this share of a rail
+DECIDED = 0.1
 
 # settled codes
 SETTLED_PERIODS = 1
@@ -251,8 +255,9 @@ class Deck:
         self.pins = pins
         self.bias = bias
 
-    def text(self, title, codes, logic, stop, clocks=True, filters=None, step=STEP, keep_from=0.0):
-        """codes is [(time, codes of the four phases)], starting at time zero."""
+    def text(self, title, codes, logic, stop, clocks=True, filters=None, step=STEP, keep_from=0.0, stops=()):
+        """codes is [(time, codes of the four phases)], starting at time zero, and stops are ngspice
+        stop commands that may end the run ahead of stop."""
         vdd = self.corner.vdd
         lines = [title, self.includes, spice.kit_schematics([CLOCK_DRIVER, LOGIC_DRIVER])]
         lines.append("vbench bench 0 %.6g" % vdd)
@@ -313,25 +318,47 @@ class Deck:
         # uic, as in the clock buffer's bench, because these devices reach an operating point
         # only through gmin stepping; every figure leaves out the first period
         lines.append(".tran %.6gp %.6gp %.6gp %.6gp uic" % (STEP * 1e12, stop * 1e12, keep_from * 1e12, step * 1e12))
-        lines.append(".control\nrun\nwrdata %s.txt %s\n.endc\n.end\n" % (title, " ".join(VECTORS)))
+        lines.append(".control\n%srun\nwrdata %s.txt %s\n.endc\n.end\n" % (
+            "".join(command + "\n" for command in stops), title, " ".join(VECTORS)))
         return "\n".join(lines)
 
     def run(self, folder, name, codes, logic, stop, **options):
         # the start from uic can stop on a too-small time step at one step limit and pass at another,
         # so such a run is made once more with half the limit
         try:
-            spice.run(self.text(name, codes, logic, stop, **options), folder, name)
+            simulate(self.text(name, codes, logic, stop, **options), folder, name)
         except spice.SimulationError as error:
             log = Path(folder) / (name + ".log")
             if not (log.is_file() and "timestep too small" in log.read_text().lower()):
                 raise
             options["step"] = options.get("step", STEP) / 2
             print("# %s: %s, run again with a %.3g ps step limit" % (name, error, options["step"] * 1e12), flush=True)
-            spice.run(self.text(name, codes, logic, stop, **options), folder, name)
+            simulate(self.text(name, codes, logic, stop, **options), folder, name)
         try:
             return spice.read_wrdata(Path(folder) / (name + ".txt"), len(VECTORS))
         except ValueError as error:
             raise MeasureError("%s: %s" % (name, error))
+
+
+PAUSED = "ngspice: doAnalyses: pause requested"
+
+
+def simulate(text, folder, name):
+    """spice.run, which also takes a run that one of the deck's own stop commands ended.
+
+    ngspice logs such a stop as a paused analysis, which spice.run refuses. The run is taken
+    only if its log names the stop condition and holds no other failure.
+    """
+    try:
+        spice.run(text, folder, name)
+    except spice.SimulationError as error:
+        log = Path(folder) / (name + ".log")
+        if str(error) != PAUSED or not log.is_file():
+            raise
+        written = log.read_text()
+        if "condition met: stop" not in written:
+            raise
+        spice.check_log(re.sub(r"(?im)^doanalyses: pause requested\s*$", "", written))
 
 
 def held(sel=0, chop=0, strobe=0):
@@ -495,6 +522,20 @@ def measure_settled(time, values, vdd):
     return errors, rise_skews(found), window_errors(found)
 
 
+def decided_stops(vdd):
+    """Stop commands that end a comparator run once its decision can no longer change.
+
+    The strobe stays high to the end of the run, so a strongarm whose two sides have reached
+    opposite rails holds its decision, and ds_out must already show it. A run that meets
+    neither condition goes on to READ_AT and is read there.
+    """
+    low, high = DECIDED * vdd, (1 - DECIDED) * vdd
+    return ["stop when time > %.6gp when v(xsense.low_p) < %.6g when v(xsense.low_n) > %.6g when v(ds_out) > %.6g"
+            % (STROBE_AT * 1e12, low, high, high),
+            "stop when time > %.6gp when v(xsense.low_n) < %.6g when v(xsense.low_p) > %.6g when v(ds_out) < %.6g"
+            % (STROBE_AT * 1e12, low, high, low)]
+
+
 def comparator_threshold(deck, folder, common, vdd):
     """Filter difference at the strobe at which ds_out rises in chop low, in volts.
 
@@ -509,7 +550,8 @@ def comparator_threshold(deck, folder, common, vdd):
     def decide(difference):
         name = "comparator_%02d" % len(runs)
         time, values = deck.run(folder, name, [(0, (0,) * len(PHASES))], logic, READ_AT, clocks=False,
-                                filters=(common + difference / 2, common - difference / 2), step=QUIET_STEP)
+                                filters=(common + difference / 2, common - difference / 2), step=QUIET_STEP,
+                                stops=decided_stops(vdd))
         strobe = spice.crossings(time, values[STROBE], vdd / 2, True)
         strobe = strobe[strobe > STROBE_AT / 2]
         if len(strobe) != 1:

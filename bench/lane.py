@@ -32,7 +32,9 @@ RST_FALL = FRAME0 - 40e-12
 FIRST_FRAME = 5
 LAUNCH = 200e-12
 
-FIRST_COMPARED = 24
+# ahead of the first word the lane sends the upper level for a few bits and then the lower one for
+# about 20, whose channel tail lowers the far-pad levels of the first 16 bits by about 3 mV at tt
+FIRST_COMPARED = 16
 COMPARED = 256
 
 # far-pad reach of the measurement beyond a compared bit: the lock searches 4 UI either

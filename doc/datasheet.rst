@@ -359,14 +359,14 @@ Each clk_buf moves only the falling edge of its phase, by about 0.42 ps a code a
 Bench ``duty`` checks the loop at every corner over the mismatch seeds 1 to 8, with a threshold offset on every transistor of the IP. The phases enter through kit buffer cells with 4 ps on their falling edges (ck0 and ck180 late, ck90 and ck270 early). The four clk_buf drive the clock pins of the three serialisers, a capacitor equal to the ser16to4 clock pins measured at the corner, and the sensor. For each seed the bench makes three kinds of transistor run, all from one deck structure:
 
 - a drive run that senses ck0 and ck90 in both chop states with the phases at codes (-13, 5, -13, 5), and then ck270 and ck180 with them at (-5, 13, -5, 13), which gives each phase's code step and the selector's own error in each chop state (the mean of v(drive_p) - v(drive_n) over one period, converted to ps, less the phase's duty error read from the clock edges behind the same drive edges),
-- short runs with the clocks held and the filter preset by .ic, which find the comparator's threshold by a bisection of five runs,
+- short runs with the clocks held and the filter preset by .ic, which find the comparator's threshold by a bisection of five runs, each ended once both sides of the comparator and ds_out have reached their rails,
 - a run of the clock path with the settled codes.
 
 In the drive run each change of ds_sel or ds_chop flips one control bit and comes 65 ps ahead of a source edge of the newly sensed phase, and the state's window opens 84 ps after that edge. A window counts only if its first drive edge, the one nearest the change, comes back exactly one period later to within 0.05 ps, and the bench fails otherwise.
 
 The first two runs give the duty error at which ds_out flips for each phase and chop state. The RTL loop then runs in Icarus on a model with those trip points and code steps, and the settled codes go to the third run, where the duty error (high time less 80 ps at vdd/2), the rising-edge skew between adjacent phases and the four windows are read at the serialiser clock inputs. The chop residual is the mean of the two chop states' sensor errors. All figures are from the schematic, and the figures of every corner of the last sign-off run are in the table "Rows at every corner" of the results page (rows duty_residual, duty_chop_residual, duty_rise_skew and duty_window_error).
 
-The residual meets its row at every corner without dcc_fail. The rising-edge skew, and with it the window error, miss their rows. The rising edge of clk_buf comes through its set trip gate and first driver stage, and their threshold offsets spread the edge of one phase by about 0.6 ps rms at tt against about 0.24 ps that the 0.7 ps row needs over 8 seeds. The chop residual misses at the slow corners, because the complement inverter ahead of the chopper is the one part of the sensor that chopping does not cancel, and its rise-fall error follows the clock edge rate. The bench takes about 10 CPU minutes a corner (583 s at tt and 551 s at ss_hot in runs of ``signoff sim signoff/pintrel.toml duty`` at 13:33 UTC on 2026-12-21) against the 6 of the plan's ledger. Each of the eight states needs about 150 ps for the new selection to settle and a period and a half for its window and the check. The four misses are on ``signoff/pending``, with the attempts in the failures notes.
+The residual meets its row at every corner without dcc_fail. The rising-edge skew, and with it the window error, miss their rows. The rising edge of clk_buf comes through its set trip gate and first driver stage, and their threshold offsets spread the edge of one phase by about 0.6 ps rms at tt against about 0.24 ps that the 0.7 ps row needs over 8 seeds. The chop residual misses at the slow corners, because the complement inverter ahead of the chopper is the one part of the sensor that chopping does not cancel, and its rise-fall error follows the clock edge rate. The bench takes about 9 to 10 CPU minutes a corner (584.5 s at tt and 545.5 s at ss_hot in runs of ``signoff sim signoff/pintrel.toml duty`` at 19:24 and 19:31 UTC on 2026-12-21) against the 6 of the plan's ledger. The drive runs take about 70% of it, because each of the eight states needs about 150 ps for the new selection to settle and a period and a half for its window and the check. The four misses are on ``signoff/pending``, with the attempts in the failures notes.
 
 Duty loop on transistors
 ~~~~~~~~~~~~~~~~~~~~~~~~

@@ -218,6 +218,17 @@ Settled check that could not fail
 
    Bench duty then found edge shifts of at most 0.002 ps at tt and 0.011 ps at ss_hot over 64 windows each, the same comparator thresholds and the same settled codes (runs of 2026-12-21 13:33 UTC, schematic). The residual, skew and window rows read as before (0.4819, 2.298 and 2.294 ps at tt, 0.6143, 3.166 and 3.114 ps at ss_hot). The chop residual read 0.2361 ps at tt and 0.4132 ps at ss_hot against 0.2319 and 0.3992 ps, because the mean of a phase's two trip points moved by up to 0.006 and 0.015 ps with the longer states. The bench took 583.4 CPU s at tt and 551.1 s at ss_hot against 570.5 and 599.0 s. By Newton iterations a seed now takes about 14% more, which the spread of CPU time on this machine hides.
 
+Run time against the plan's 30 minutes
+   Bench duty took 649.9 CPU s at tt and 624.2 s at ss_hot (runs of 2026-12-21 18:24 and 18:37 UTC, schematic) against the plan's 6 CPU minutes a corner. Counted in Newton iterations, seed 1 at tt spends 7,242 on its drive run (1,756 time points), about 400 on each of its five comparator runs (134 time points up to 280 ps) and 989 on its settled-code run, so the drive run takes about 71% of a seed, the comparator runs 20% and the settled-code run 10%. The ser16to4 pin-load run adds about 33 CPU s a corner, and each ngspice start about 0.4 s. Three cuts were tried on the stored decks of seed 1 at tt.
+
+   A 2.5 ps step limit in the drive run took 1,415 time points against 1,754, but it moved the true errors of the sensed phases by up to 0.13 ps, the sensed errors by up to 0.15 ps and the code steps by up to 2.2% (ck0 0.4167 against 0.4260 ps), more than the 0.05 ps that the settled check allows. It was not kept.
+
+   A reltol of 2e-3 and of 4e-3 in the drive run moved no sensed error, true error or edge shift by more than 0.004 ps, but took 7,188 and 6,965 Newton iterations against 7,242, while the CPU time of the same decks spread from 41 to 55 s on this machine. Keeping only the ten written vectors gave the same waveform to the last digit, and its CPU time fell within the same spread. Neither was kept.
+
+   The comparator runs now end as soon as the strongarm's two sides lie within a tenth of the supply of opposite rails and ds_out agrees with them. The strobe stays high to the end of the run, so the decision can no longer change. The five decks of seed 1 at tt then ended 144 to 171 ps after the start instead of 280 ps, the second took 304 Newton iterations against 404, and every decision came out the same with the filter difference at the strobe 5 uV off, because the time points differ. ngspice logs such a stop as a paused analysis, so the bench takes a paused run only when its log names the stop condition and holds no other failure. The first bench run with the stop failed at tt on that log line after 180.5 CPU s (2026-12-21 19:19 UTC), and the check was added after it. Bench duty then took 584.5 CPU s at tt and 545.5 s at ss_hot against 649.9 and 624.2 s (runs of 2026-12-21 19:24 and 19:31 UTC, schematic). All 40 comparator runs of each corner ended early, 139 to 186 ps after the start at tt and 154 to 221 ps at ss_hot. The comparator thresholds moved by at most 0.005 mV, the trip points by at most 0.0005 ps, and the settled codes, the residual, chop residual, rising-edge skew and window error of every seed and dcc_fail came out as before at both corners. By Newton iterations a seed takes about 5% less, and the rest of the difference in CPU time is the spread of this machine.
+
+   The drive runs alone take about 58,000 Newton iterations a corner, about 360 CPU s at tt, which is the plan's whole budget for the bench. Each of the eight states needs about 150 ps for the new selection to settle in the sensor and 245 ps for its window and the check, and each 2 ps step about 4 Newton iterations of 590 devices, so a shorter drive run needs a sensor whose select and chop lines settle sooner. The schedule of the drive run (SETTLE_LEAD, WINDOW_OPEN, FIRST_DRIVE_EDGE, CLOCK_SETTLE and CODE_SETTLE) follows the delays of the present clk_buf and has to be checked again when the clock buffer changes. The comparator's stop does not depend on them, because its runs hold the clocks.
+
 Lane bring-up
 -------------
 
@@ -268,6 +279,11 @@ Operating point with the duty sensor
 
 Stored state at the operating point
    The operating-point failures of the entry above came from the lane's stored state. While the clocks stand still, 41 dynamic nodes of ser16to4 float (the first two stages of each TSPC flop on a high clock and the last stage on a low one). Leakage and the shunts left them between 0.08 and 0.6 V, where the gates they drive conduct, and its closed latches and the sensor's latch could take either state. Holding these nodes with .ic let source stepping converge on 47 of 50 operating-point decks (the five corners, each nominal, with the wire loads doubled and with mismatch seeds 1 to 8). In the other three, stepping the supplies by hand showed two more stored states that the stepping could not follow. Near a fifth of the supply, an open latch of ser16to4 still fights its 1-fin pass gate with its keeper, and its node moved by 80 mV within 0.7 mV of supply at tt with seed 3. At ff_cold with seed 6, the latch of the clk_buf of ck0 sat at two thirds of a sixth of the supply, and its four driver stages switched within 0.6 mV. The lane deck now holds every node that stores state at time zero until the transient starts: the dynamic nodes of ser16to4 discharged, its closed latches at 0 and its open latches at their input, the latch of each clk_buf at its phase, and the sensor's latch with ds_out low. These are the logic states that the operating point had at tt before. The operating point is found by source stepping alone, because gmin stepping still failed at ss_hot with seed 2 after 50 CPU seconds. All 50 decks then converged, each run to 300 ps in 17 to 37 CPU seconds, where the operating point alone had taken 36 CPU seconds at tt. A pivot threshold of 1e-3 is ngspice's default, so the deck sets none. The lane bench at tt gave the figures of the sign-off run of 2026-12-21 10:47 UTC (no error in 256 bits, 46.39 mV, 0.822 UI, level ratio 0.987, 0.448 pJ/bit). No circuit was changed. The dynamic nodes and latches are ser16to4's by design, and a sensor latch reset by a low strobe would no longer hold ds_out until the next rising strobe edge.
+
+Lead-in of the lane
+   Of the 380 UI that the lane simulated at tt, about 124 came ahead of the first compared bit at the far pad: 32 UI up to frame 5, which rst and ser16to4's start fix, 24 bits that were not compared, 63.5 UI from a bit's window to its first cursor at the far pad, and the lock search's 4 UI. Ahead of the first word, ser16to4's start sends the upper level for a few bits and then the lower level for about 20. Fitted against the sent levels in blocks of 16 bits at the eye's phase, the far-pad waveform of bench lane at tt (run of 2026-12-21 18:52 UTC, schematic) shows that level's channel tail as an offset of -3.1 mV over bits 1 to 16 and +0.1 mV over bits 17 to 32, and the offsets of later blocks stay within 2.4 mV of zero. Read again with the compared bits starting at bit 16 or 20, the same waveform gives the eye of the run (46.39 mV, 0.822 UI, no error in 256 bits), while a start at bit 12 or earlier gives 46.12 mV and 0.831 UI, because the lowered upper level of those bits then sets the upper eye. At ss_hot (run of 19:05 UTC) a start at bit 16 or 20 gives the run's 41.97 mV and 0.828 UI, and a start at bit 12 lowers the upper eye from 43.31 to 42.60 mV. The level ratio moves by 0.001 at both corners. The first compared bit is now bit 16, and the run at tt ends at 372 UI instead of 380.
+
+   The bias and the tap currents are still settling through the compared bits, and no lead-in that the CPU budget allows waits for them. The fitted swing over bits 1 to 16 is 56.49 mV at tt, and over the same bits one PRBS7 period (127 bits) later 60.05 mV. The difference falls to 1.47 mV for bits 113 to 128, and at ss_hot it falls from 2.30 to 0.73 mV. At the eye's phase the narrowest upper and lower openings at tt come at bits 27 and 55, in the first period, where the swing is smallest. The cause of the slow start has not been looked into.
 
 Logic
 -----

@@ -2,6 +2,7 @@ import math
 import tempfile
 import unittest
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 
@@ -201,6 +202,59 @@ class Bisection(unittest.TestCase):
         self.assertEqual(duty.logic_level(0.01, VDD, "out"), 0)
         with self.assertRaises(MeasureError):
             duty.logic_level(0.35, VDD, "out")
+
+
+class DecidedStop(unittest.TestCase):
+    """The stop commands of a comparator run, evaluated as ngspice does: each one when all its conditions hold."""
+
+    STROBE_HIGH = 200 * PS
+
+    def stops(self, state):
+        met = []
+        for command in duty.decided_stops(VDD):
+            words = command.split()
+            self.assertEqual(words[0], "stop")
+            clauses = [words[index:index + 4] for index in range(1, len(words), 4)]
+            holds = []
+            for when, name, relation, level in clauses:
+                self.assertEqual(when, "when")
+                value = float(level.rstrip("p")) * (PS if level.endswith("p") else 1)
+                holds.append(state[name] > value if relation == ">" else state[name] < value)
+            met.append(all(holds))
+        return met
+
+    def state(self, low_p, low_n, out, time=STROBE_HIGH):
+        return {"time": time, "v(xsense.low_p)": low_p, "v(xsense.low_n)": low_n, "v(ds_out)": out}
+
+    def test_each_decision_stops_the_run_once(self):
+        self.assertEqual(self.stops(self.state(0.01, 0.69, 0.69)), [True, False])
+        self.assertEqual(self.stops(self.state(0.69, 0.01, 0.01)), [False, True])
+
+    def test_output_behind_the_strongarm_goes_on(self):
+        for out in (0.01, 0.35):
+            self.assertEqual(self.stops(self.state(0.01, 0.69, out)), [False, False])
+        for out in (0.69, 0.35):
+            self.assertEqual(self.stops(self.state(0.69, 0.01, out)), [False, False])
+
+    def test_strongarm_still_regenerating_goes_on(self):
+        for low_p, low_n in ((0.3, 0.3), (0.1, 0.5), (0.5, 0.1), (0.69, 0.69)):
+            for out in (0.01, 0.69):
+                self.assertEqual(self.stops(self.state(low_p, low_n, out)), [False, False])
+
+    def test_nothing_stops_before_the_strobe(self):
+        for low_p, low_n, out in ((0.01, 0.69, 0.69), (0.69, 0.01, 0.01)):
+            self.assertEqual(self.stops(self.state(low_p, low_n, out, time=duty.STROBE_AT - PS)), [False, False])
+
+    def test_deck_carries_the_stops_ahead_of_the_run(self):
+        deck = duty.Deck(SimpleNamespace(vdd=VDD), "* includes", {phase: 1e-15 for phase in PHASES},
+                         {"vbn": 0.3})
+        text = deck.text("comparator_00", [(0, (0,) * 4)], duty.held(), duty.READ_AT, clocks=False,
+                         stops=duty.decided_stops(VDD))
+        control = text[text.index(".control"):].splitlines()
+        self.assertEqual(control[1:3], duty.decided_stops(VDD))
+        self.assertEqual(control[3], "run")
+        plain = deck.text("drive", [(0, (0,) * 4)], duty.held(), duty.READ_AT)
+        self.assertNotIn("stop when", plain)
 
 
 DELAY = 96 * PS
@@ -560,6 +614,37 @@ class Retry(unittest.TestCase):
                     mock.patch.object(duty.spice, "run", self.fake_run(list(logs), [])):
                 with self.assertRaises(duty.spice.SimulationError):
                     duty.Deck.run(self.deck(), folder, "x", None, None, 1e-10)
+
+
+class StoppedRun(unittest.TestCase):
+
+    STOPPED = ("2 : condition met: stop  when time > 8e-11 when v(xsense.low_n) < 0.07 when v(ds_out) < 0.07\n"
+               "doAnalyses: pause requested\n\nrun simulation interrupted\n")
+
+    def fake_run(self, log, code=0):
+        def run(text, folder, name, *args):
+            (Path(folder) / (name + ".log")).write_text(log)
+            if code:
+                raise duty.spice.SimulationError("%s: ngspice exit %d" % (name, code))
+            duty.spice.check_log(log)
+        return run
+
+    def simulate(self, log, code=0):
+        from unittest import mock
+        with tempfile.TemporaryDirectory() as folder, mock.patch.object(duty.spice, "run", self.fake_run(log, code)):
+            duty.simulate("deck", folder, "comparator_00")
+
+    def test_run_ended_by_its_own_stop_is_taken(self):
+        self.simulate(self.STOPPED)
+        self.simulate("run simulation complete\n")
+
+    def test_pause_without_its_condition_or_with_another_failure_raises(self):
+        for log, code in ((self.STOPPED.replace("condition met", "breakpoint"), 0),
+                          (self.STOPPED + "doAnalyses: iteration limit reached\n", 0),
+                          ("Error: no such vector v(xsense.low_p)\n" + self.STOPPED, 0),
+                          (self.STOPPED, 1)):
+            with self.subTest(log=log, code=code), self.assertRaises(duty.spice.SimulationError):
+                self.simulate(log, code)
 
 
 class SettlingPlot(unittest.TestCase):

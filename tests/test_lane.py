@@ -233,10 +233,10 @@ class MeasuredSpan(unittest.TestCase):
         eye = measure.measure_eye(time, far, sent, t_first, lane.UI)
         return t_first - expected, eye, measure.compare(eye.decoded, measure.prbs7(last)[first:])
 
-    def test_typical_run_ends_43_bits_sooner(self):
+    def test_typical_run_of_372_bits(self):
         self.assertEqual(lane.WORDS, 18)
-        self.assertAlmostEqual(lane.last_sample(self.delay), 15.1975e-9, delta=1e-16)
-        self.assertAlmostEqual(lane.run_stop(lane.last_sample(self.delay)) / lane.UI, 380, delta=0.5)
+        self.assertAlmostEqual(lane.last_sample(self.delay), 14.8775e-9, delta=1e-16)
+        self.assertAlmostEqual(lane.run_stop(lane.last_sample(self.delay)) / lane.UI, 372, delta=0.5)
 
     def test_words_reach_the_last_sample_and_no_further(self):
         reach = (lane.LOCK_REACH + lane.PHASE_REACH) / lane.UI
