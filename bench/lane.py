@@ -32,7 +32,7 @@ RST_FALL = FRAME0 - 40e-12
 FIRST_FRAME = 5
 LAUNCH = 200e-12
 
-# ahead of the first word the lane sends the upper level for a few bits and then the lower one for
+# ahead of the first word the lane sends the upper level for about 8 bits and then the lower one for
 # about 20, whose channel tail lowers the far-pad levels of the first 16 bits by about 3 mV at tt
 FIRST_COMPARED = 16
 COMPARED = 256

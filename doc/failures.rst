@@ -281,9 +281,9 @@ Stored state at the operating point
    The operating-point failures of the entry above came from the lane's stored state. While the clocks stand still, 41 dynamic nodes of ser16to4 float (the first two stages of each TSPC flop on a high clock and the last stage on a low one). Leakage and the shunts left them between 0.08 and 0.6 V, where the gates they drive conduct, and its closed latches and the sensor's latch could take either state. Holding these nodes with .ic let source stepping converge on 47 of 50 operating-point decks (the five corners, each nominal, with the wire loads doubled and with mismatch seeds 1 to 8). In the other three, stepping the supplies by hand showed two more stored states that the stepping could not follow. Near a fifth of the supply, an open latch of ser16to4 still fights its 1-fin pass gate with its keeper, and its node moved by 80 mV within 0.7 mV of supply at tt with seed 3. At ff_cold with seed 6, the latch of the clk_buf of ck0 sat at two thirds of a sixth of the supply, and its four driver stages switched within 0.6 mV. The lane deck now holds every node that stores state at time zero until the transient starts: the dynamic nodes of ser16to4 discharged, its closed latches at 0 and its open latches at their input, the latch of each clk_buf at its phase, and the sensor's latch with ds_out low. These are the logic states that the operating point had at tt before. The operating point is found by source stepping alone, because gmin stepping still failed at ss_hot with seed 2 after 50 CPU seconds. All 50 decks then converged, each run to 300 ps in 17 to 37 CPU seconds, where the operating point alone had taken 36 CPU seconds at tt. A pivot threshold of 1e-3 is ngspice's default, so the deck sets none. The lane bench at tt gave the figures of the sign-off run of 2026-12-21 10:47 UTC (no error in 256 bits, 46.39 mV, 0.822 UI, level ratio 0.987, 0.448 pJ/bit). No circuit was changed. The dynamic nodes and latches are ser16to4's by design, and a sensor latch reset by a low strobe would no longer hold ds_out until the next rising strobe edge.
 
 Lead-in of the lane
-   Of the 380 UI that the lane simulated at tt, about 124 came ahead of the first compared bit at the far pad: 32 UI up to frame 5, which rst and ser16to4's start fix, 24 bits that were not compared, 63.5 UI from a bit's window to its first cursor at the far pad, and the lock search's 4 UI. Ahead of the first word, ser16to4's start sends the upper level for a few bits and then the lower level for about 20. Fitted against the sent levels in blocks of 16 bits at the eye's phase, the far-pad waveform of bench lane at tt (run of 2026-12-21 18:52 UTC, schematic) shows that level's channel tail as an offset of -3.1 mV over bits 1 to 16 and +0.1 mV over bits 17 to 32, and the offsets of later blocks stay within 2.4 mV of zero. Read again with the compared bits starting at bit 16 or 20, the same waveform gives the eye of the run (46.39 mV, 0.822 UI, no error in 256 bits), while a start at bit 12 or earlier gives 46.12 mV and 0.831 UI, because the lowered upper level of those bits then sets the upper eye. At ss_hot (run of 19:05 UTC) a start at bit 16 or 20 gives the run's 41.97 mV and 0.828 UI, and a start at bit 12 lowers the upper eye from 43.31 to 42.60 mV. The level ratio moves by 0.001 at both corners. The first compared bit is now bit 16, and the run at tt ends at 372 UI instead of 380.
+   Of the 380 UI that the lane simulated at tt, about 124 came ahead of the first compared bit at the far pad: 32 UI up to frame 5, which rst and ser16to4's start fix, 24 bits that were not compared, 63.5 UI from a bit's window to its first cursor at the far pad, and the lock search's 4 UI. Ahead of the first word, ser16to4's start sends the upper level for about 8 bits and then the lower level for about 20. Fitted against the sent levels in blocks of 16 bits at the eye's phase, the far-pad waveform of bench lane at tt (run of 2026-12-21 18:52 UTC, schematic) shows that level's channel tail as an offset of -3.1 mV over bits 1 to 16 and +0.1 mV over bits 17 to 32, and the offsets of later blocks stay within 2.4 mV of zero. Read again with the compared bits starting at bit 16 or 20, the same waveform gives the eye of the run (46.39 mV, 0.822 UI, no error in 256 bits), while a start at bit 12 or earlier gives 46.12 mV and 0.831 UI, because the lowered upper level of those bits then sets the upper eye. At ss_hot (run of 19:05 UTC) a start at bit 16 or 20 gives the run's 41.97 mV and 0.828 UI, and a start at bit 12 lowers the upper eye from 43.31 to 42.60 mV. The level ratio moves by 0.001 at both corners. The first compared bit is now bit 16, and the run ends at 372 UI instead of 380 at both corners. Bench lane then gave the same figures as before at tt (no error in 256 bits, 46.39 mV, 0.822 UI, 0.448 pJ/bit) and at ss_hot (no error, 41.97 mV, 0.828 UI, 0.379 pJ/bit), with level ratios of 0.986 and 0.989 against 0.987 and 0.990 (runs of 2026-12-21 19:38 and 19:51 UTC against 18:52 and 19:05 UTC, schematic). The transient took 620.8 and 573.8 CPU s against 609.1 and 572.1 s, while the unchanged unit pulse deck in the same runs took 75.0 and 57.4 CPU s against 66.1 and 68.4 s, so the spread of this machine hides the 2% that the 8 fewer bits save.
 
-   The bias and the tap currents are still settling through the compared bits, and no lead-in that the CPU budget allows waits for them. The fitted swing over bits 1 to 16 is 56.49 mV at tt, and over the same bits one PRBS7 period (127 bits) later 60.05 mV. The difference falls to 1.47 mV for bits 113 to 128, and at ss_hot it falls from 2.30 to 0.73 mV. At the eye's phase the narrowest upper and lower openings at tt come at bits 27 and 55, in the first period, where the swing is smallest. The cause of the slow start has not been looked into.
+   The swing of the lane is still settling through the compared bits, and no lead-in that the CPU budget allows waits for it. The fitted swing over bits 1 to 16 is 56.49 mV at tt, and over the same bits one PRBS7 period (127 bits) later 60.05 mV. The difference falls to 1.47 mV for bits 113 to 128, and at ss_hot it falls from 2.30 to 0.73 mV. At the eye's phase the narrowest upper and lower openings at tt come at bits 27 and 55, in the first period, where the swing is smallest. Whether the bias, the tap currents or another slow node causes it has not been looked into.
 
 Logic
 -----
