@@ -4,30 +4,43 @@
 .subckt clk_buf ckin ckout dcc0 dcc1 dcc2 dcc3 dcc4 dcc5 vdd vss
 
 * set path, rising edge of ckout
-* an RC ramp like the reset path's, so that code 0 stays neutral over corners. the trip gate's
-* own input is most of the ramp's load, and the resistor sets the delay to match code 0.
-Nset_up set_ramp ckin vdd vdd pmos_lvt l=21n nfin=16 asej={fin_area(16)} adej={fin_area(16)} psej={fin_perimeter(16)} pdej={fin_perimeter(16)}
-Nset_down set_drain ckin vss vss nmos_lvt l=21n nfin=16 asej={fin_area(16)} adej={fin_area(16)} psej={fin_perimeter(16)} pdej={fin_perimeter(16)}
-Rset set_ramp set_drain {3360*rscale}
-Nset_load_on vss set_ramp vss vss nmos_lvt l=21n nfin=4 asej={fin_area(4)} adej={fin_area(4)} psej={fin_perimeter(4)} pdej={fin_perimeter(4)}
-Nset_load_off vdd set_ramp vdd vss nmos_lvt l=21n nfin=4 asej={fin_area(4)} adej={fin_area(4)} psej={fin_perimeter(4)} pdej={fin_perimeter(4)}
-* the reset gate's ratios at 16 times its fins, so that both ramps trip at one level. the slow ramp
-* turns each threshold offset here into rising-edge skew, which nothing corrects.
-Nset_trip_pa set_stack vss vdd vdd pmos_lvt l=21n nfin=160 asej={fin_area(160)} adej={fin_area(160)} psej={fin_perimeter(160)} pdej={fin_perimeter(160)}
-Nset_trip_pb set_stack vss vdd vdd pmos_lvt l=21n nfin=160 asej={fin_area(160)} adej={fin_area(160)} psej={fin_perimeter(160)} pdej={fin_perimeter(160)}
-Nset_trip_pc set_p set_ramp set_stack vdd pmos_lvt l=21n nfin=160 asej={fin_area(160)} adej={fin_area(160)} psej={fin_perimeter(160)} pdej={fin_perimeter(160)}
-Nset_trip_n set_p set_ramp vss vss nmos_lvt l=21n nfin=80 asej={fin_area(80)} adej={fin_area(80)} psej={fin_perimeter(80)} pdej={fin_perimeter(80)}
-Nset_inv_p set_n set_p vdd vdd pmos_lvt l=21n nfin=36 asej={fin_area(36)} adej={fin_area(36)} psej={fin_perimeter(36)} pdej={fin_perimeter(36)}
-Nset_inv_n set_n set_p vss vss nmos_lvt l=21n nfin=30 asej={fin_area(30)} adej={fin_area(30)} psej={fin_perimeter(30)} pdej={fin_perimeter(30)}
+* each node that falls on the rising edge of ckin carries an nmos varactor of the dac's kind. the
+* chain then follows the reset ramp over process, supply and temperature, and its edges stay fast.
+Nset_a_p set_a ckin vdd vdd pmos_lvt l=21n nfin=12 asej={fin_area(12)} adej={fin_area(12)} psej={fin_perimeter(12)} pdej={fin_perimeter(12)}
+Nset_a_n set_a ckin vss vss nmos_lvt l=21n nfin=12 asej={fin_area(12)} adej={fin_area(12)} psej={fin_perimeter(12)} pdej={fin_perimeter(12)}
+Nset_a_load vss set_a vss vss nmos_lvt l=21n nfin=100 asej={fin_area(100)} adej={fin_area(100)} psej={fin_perimeter(100)} pdej={fin_perimeter(100)}  $ sets the code-0 balance
+Nset_b_p set_b set_a vdd vdd pmos_lvt l=21n nfin=16 asej={fin_area(16)} adej={fin_area(16)} psej={fin_perimeter(16)} pdej={fin_perimeter(16)}
+Nset_b_n set_b set_a vss vss nmos_lvt l=21n nfin=12 asej={fin_area(12)} adej={fin_area(12)} psej={fin_perimeter(12)} pdej={fin_perimeter(12)}
+Nset_c_p set_c set_b vdd vdd pmos_lvt l=21n nfin=12 asej={fin_area(12)} adej={fin_area(12)} psej={fin_perimeter(12)} pdej={fin_perimeter(12)}
+Nset_c_n set_c set_b vss vss nmos_lvt l=21n nfin=12 asej={fin_area(12)} adej={fin_area(12)} psej={fin_perimeter(12)} pdej={fin_perimeter(12)}
+Nset_c_load vss set_c vss vss nmos_lvt l=21n nfin=100 asej={fin_area(100)} adej={fin_area(100)} psej={fin_perimeter(100)} pdej={fin_perimeter(100)}
+Nset_d_p set_d set_c vdd vdd pmos_lvt l=21n nfin=16 asej={fin_area(16)} adej={fin_area(16)} psej={fin_perimeter(16)} pdej={fin_perimeter(16)}
+Nset_d_n set_d set_c vss vss nmos_lvt l=21n nfin=12 asej={fin_area(12)} adej={fin_area(12)} psej={fin_perimeter(12)} pdej={fin_perimeter(12)}
+Nset_e_p set_e set_d vdd vdd pmos_lvt l=21n nfin=12 asej={fin_area(12)} adej={fin_area(12)} psej={fin_perimeter(12)} pdej={fin_perimeter(12)}
+Nset_e_n set_e set_d vss vss nmos_lvt l=21n nfin=12 asej={fin_area(12)} adej={fin_area(12)} psej={fin_perimeter(12)} pdej={fin_perimeter(12)}
+Nset_e_load vss set_e vss vss nmos_lvt l=21n nfin=100 asej={fin_area(100)} adej={fin_area(100)} psej={fin_perimeter(100)} pdej={fin_perimeter(100)}
+Nset_f_p set_f set_e vdd vdd pmos_lvt l=21n nfin=16 asej={fin_area(16)} adej={fin_area(16)} psej={fin_perimeter(16)} pdej={fin_perimeter(16)}
+Nset_f_n set_f set_e vss vss nmos_lvt l=21n nfin=12 asej={fin_area(12)} adej={fin_area(12)} psej={fin_perimeter(12)} pdej={fin_perimeter(12)}
+Nset_g_p set_g set_f vdd vdd pmos_lvt l=21n nfin=12 asej={fin_area(12)} adej={fin_area(12)} psej={fin_perimeter(12)} pdej={fin_perimeter(12)}
+Nset_g_n set_g set_f vss vss nmos_lvt l=21n nfin=12 asej={fin_area(12)} adej={fin_area(12)} psej={fin_perimeter(12)} pdej={fin_perimeter(12)}
+Nset_g_load vss set_g vss vss nmos_lvt l=21n nfin=100 asej={fin_area(100)} adej={fin_area(100)} psej={fin_perimeter(100)} pdej={fin_perimeter(100)}
+Nset_h_p set_h set_g vdd vdd pmos_lvt l=21n nfin=16 asej={fin_area(16)} adej={fin_area(16)} psej={fin_perimeter(16)} pdej={fin_perimeter(16)}
+Nset_h_n set_h set_g vss vss nmos_lvt l=21n nfin=12 asej={fin_area(12)} adej={fin_area(12)} psej={fin_perimeter(12)} pdej={fin_perimeter(12)}
+Nset_n_p set_n set_h vdd vdd pmos_lvt l=21n nfin=20 asej={fin_area(20)} adej={fin_area(20)} psej={fin_perimeter(20)} pdej={fin_perimeter(20)}
+Nset_n_n set_n set_h vss vss nmos_lvt l=21n nfin=16 asej={fin_area(16)} adej={fin_area(16)} psej={fin_perimeter(16)} pdej={fin_perimeter(16)}
 
 * reset path, falling edge of ckout
-Nreset_inv_p reset_in ckin vdd vdd pmos_lvt l=21n nfin=10 asej={fin_area(10)} adej={fin_area(10)} psej={fin_perimeter(10)} pdej={fin_perimeter(10)}
-Nreset_inv_n reset_in ckin vss vss nmos_lvt l=21n nfin=8 asej={fin_area(8)} adej={fin_area(8)} psej={fin_perimeter(8)} pdej={fin_perimeter(8)}
+* reset_in = not(ckin*set_d)
+* the ramp keeps discharging until set_d rises, about half the set path after the rising edge of ckin,
+* so that at code +31 it still trips at ss_hot with doubled wire loads.
+Nreset_in_pa reset_in ckin vdd vdd pmos_lvt l=21n nfin=10 asej={fin_area(10)} adej={fin_area(10)} psej={fin_perimeter(10)} pdej={fin_perimeter(10)}
+Nreset_in_pb reset_in set_d vdd vdd pmos_lvt l=21n nfin=10 asej={fin_area(10)} adej={fin_area(10)} psej={fin_perimeter(10)} pdej={fin_perimeter(10)}
+Nreset_in_na reset_in ckin reset_in_mid vss nmos_lvt l=21n nfin=16 asej={fin_area(16)} adej={fin_area(16)} psej={fin_perimeter(16)} pdej={fin_perimeter(16)}
+Nreset_in_nb reset_in_mid set_d vss vss nmos_lvt l=21n nfin=16 asej={fin_area(16)} adej={fin_area(16)} psej={fin_perimeter(16)} pdej={fin_perimeter(16)}
 Nreset_up reset_ramp reset_in vdd vdd pmos_lvt l=21n nfin=16 asej={fin_area(16)} adej={fin_area(16)} psej={fin_perimeter(16)} pdej={fin_perimeter(16)}
-Nreset_down reset_drain reset_in vss vss nmos_lvt l=21n nfin=16 asej={fin_area(16)} adej={fin_area(16)} psej={fin_perimeter(16)} pdej={fin_perimeter(16)}
-* the step follows the resistor, and over the crossed corners it spans 1.96 to 1 against the
-* 2 to 1 of its limits, so the value centres that span between 0.3 and 0.6 ps
-Rreset reset_ramp reset_drain {2960*rscale}  $ sets the code step with the dac fins
+* two stacked 6-fin devices in place of a resistor, so that neither the step nor the code-0 balance follows rscale
+Nreset_down_a reset_ramp reset_in reset_tail vss nmos_lvt l=21n nfin=6 asej={fin_area(6)} adej={fin_area(6)} psej={fin_perimeter(6)} pdej={fin_perimeter(6)}  $ sets the code step with the dac fins
+Nreset_down_b reset_tail reset_in vss vss nmos_lvt l=21n nfin=6 asej={fin_area(6)} adej={fin_area(6)} psej={fin_perimeter(6)} pdej={fin_perimeter(6)}
 
 * duty code dac
 * nmos varactors with source and drain on a control line, enabled when the line is low.
@@ -56,7 +69,7 @@ Ndac4 ctl4 reset_ramp ctl4 vss nmos_lvt l=21n nfin=64 asej={fin_area(64)} adej={
 Ndac5 ctl5 reset_ramp ctl5 vss nmos_lvt l=21n nfin=128 asej={fin_area(128)} adej={fin_area(128)} psej={fin_perimeter(128)} pdej={fin_perimeter(128)}
 
 * reset = not(reset_ramp + ckin*ck_late)
-* ck_late holds the reset two gate delays past the rising edge of ckin, so that a late reset at code +31
+* ck_late holds the reset until one gate delay after reset_in falls, so that a late reset at code +31
 * still turns the latch over before it is released.
 Nlate_inv_p ck_late reset_in vdd vdd pmos_lvt l=21n nfin=4 asej={fin_area(4)} adej={fin_area(4)} psej={fin_perimeter(4)} pdej={fin_perimeter(4)}
 Nlate_inv_n ck_late reset_in vss vss nmos_lvt l=21n nfin=3 asej={fin_area(3)} adej={fin_area(3)} psej={fin_perimeter(3)} pdej={fin_perimeter(3)}
@@ -68,34 +81,39 @@ Nreset_nb reset_mid ck_late vss vss nmos_lvt l=21n nfin=5 asej={fin_area(5)} ade
 Nreset_nc reset reset_ramp vss vss nmos_lvt l=21n nfin=5 asej={fin_area(5)} adej={fin_area(5)} psej={fin_perimeter(5)} pdej={fin_perimeter(5)}
 
 * latch = not(reset + set_n*hold), reset wins
-Nlatch_pa latch_up reset vdd vdd pmos_lvt l=21n nfin=8 asej={fin_area(8)} adej={fin_area(8)} psej={fin_perimeter(8)} pdej={fin_perimeter(8)}
-Nlatch_pb latch set_n latch_up vdd pmos_lvt l=21n nfin=8 asej={fin_area(8)} adej={fin_area(8)} psej={fin_perimeter(8)} pdej={fin_perimeter(8)}
+Nlatch_pa latch_up reset vdd vdd pmos_lvt l=21n nfin=16 asej={fin_area(16)} adej={fin_area(16)} psej={fin_perimeter(16)} pdej={fin_perimeter(16)}
+Nlatch_pb latch set_n latch_up vdd pmos_lvt l=21n nfin=16 asej={fin_area(16)} adej={fin_area(16)} psej={fin_perimeter(16)} pdej={fin_perimeter(16)}
 Nlatch_pc latch hold latch_up vdd pmos_lvt l=21n nfin=2 asej={fin_area(2)} adej={fin_area(2)} psej={fin_perimeter(2)} pdej={fin_perimeter(2)}
-Nlatch_na latch reset vss vss nmos_lvt l=21n nfin=6 asej={fin_area(6)} adej={fin_area(6)} psej={fin_perimeter(6)} pdej={fin_perimeter(6)}
+Nlatch_na latch reset vss vss nmos_lvt l=21n nfin=8 asej={fin_area(8)} adej={fin_area(8)} psej={fin_perimeter(8)} pdej={fin_perimeter(8)}
 Nlatch_nb latch set_n latch_mid vss nmos_lvt l=21n nfin=2 asej={fin_area(2)} adej={fin_area(2)} psej={fin_perimeter(2)} pdej={fin_perimeter(2)}
 Nlatch_nc latch_mid hold vss vss nmos_lvt l=21n nfin=2 asej={fin_area(2)} adej={fin_area(2)} psej={fin_perimeter(2)} pdej={fin_perimeter(2)}
 Nhold_inv_p hold latch vdd vdd pmos_lvt l=21n nfin=2 asej={fin_area(2)} adej={fin_area(2)} psej={fin_perimeter(2)} pdej={fin_perimeter(2)}
 Nhold_inv_n hold latch vss vss nmos_lvt l=21n nfin=2 asej={fin_area(2)} adej={fin_area(2)} psej={fin_perimeter(2)} pdej={fin_perimeter(2)}
 
 * output driver
-Ndrive1_p drive_a latch vdd vdd pmos_lvt l=21n nfin=6 asej={fin_area(6)} adej={fin_area(6)} psej={fin_perimeter(6)} pdej={fin_perimeter(6)}
-Ndrive1_n drive_a latch vss vss nmos_lvt l=21n nfin=5 asej={fin_area(5)} adej={fin_area(5)} psej={fin_perimeter(5)} pdej={fin_perimeter(5)}
-Ndrive2_p drive_b drive_a vdd vdd pmos_lvt l=21n nfin=14 asej={fin_area(14)} adej={fin_area(14)} psej={fin_perimeter(14)} pdej={fin_perimeter(14)}
-Ndrive2_n drive_b drive_a vss vss nmos_lvt l=21n nfin=12 asej={fin_area(12)} adej={fin_area(12)} psej={fin_perimeter(12)} pdej={fin_perimeter(12)}
-Ndrive3_p drive_c drive_b vdd vdd pmos_lvt l=21n nfin=38 asej={fin_area(38)} adej={fin_area(38)} psej={fin_perimeter(38)} pdej={fin_perimeter(38)}
-Ndrive3_n drive_c drive_b vss vss nmos_lvt l=21n nfin=30 asej={fin_area(30)} adej={fin_area(30)} psej={fin_perimeter(30)} pdej={fin_perimeter(30)}
+Ndrive1_p drive_a latch vdd vdd pmos_lvt l=21n nfin=12 asej={fin_area(12)} adej={fin_area(12)} psej={fin_perimeter(12)} pdej={fin_perimeter(12)}
+Ndrive1_n drive_a latch vss vss nmos_lvt l=21n nfin=10 asej={fin_area(10)} adej={fin_area(10)} psej={fin_perimeter(10)} pdej={fin_perimeter(10)}
+Ndrive2_p drive_b drive_a vdd vdd pmos_lvt l=21n nfin=28 asej={fin_area(28)} adej={fin_area(28)} psej={fin_perimeter(28)} pdej={fin_perimeter(28)}
+Ndrive2_n drive_b drive_a vss vss nmos_lvt l=21n nfin=24 asej={fin_area(24)} adej={fin_area(24)} psej={fin_perimeter(24)} pdej={fin_perimeter(24)}
+Ndrive3_p drive_c drive_b vdd vdd pmos_lvt l=21n nfin=52 asej={fin_area(52)} adej={fin_area(52)} psej={fin_perimeter(52)} pdej={fin_perimeter(52)}
+Ndrive3_n drive_c drive_b vss vss nmos_lvt l=21n nfin=42 asej={fin_area(42)} adej={fin_area(42)} psej={fin_perimeter(42)} pdej={fin_perimeter(42)}
 Ndrive4_p ckout drive_c vdd vdd pmos_lvt l=21n nfin=104 asej={fin_area(104)} adej={fin_area(104)} psej={fin_perimeter(104)} pdej={fin_perimeter(104)}  $ 15 ps edges into 25 fF at ss_hot
 Ndrive4_n ckout drive_c vss vss nmos_lvt l=21n nfin=76 asej={fin_area(76)} adej={fin_area(76)} psej={fin_perimeter(76)} pdej={fin_perimeter(76)}
 
 * wire load
-Cw_set_ramp set_ramp vss {cwire}
-Cw_set_drain set_drain vss {cwire}
-Cw_set_stack set_stack vss {cwire}
-Cw_set_p set_p vss {cwire}
+Cw_set_a set_a vss {cwire}
+Cw_set_b set_b vss {cwire}
+Cw_set_c set_c vss {cwire}
+Cw_set_d set_d vss {cwire}
+Cw_set_e set_e vss {cwire}
+Cw_set_f set_f vss {cwire}
+Cw_set_g set_g vss {cwire}
+Cw_set_h set_h vss {cwire}
 Cw_set_n set_n vss {cwire}
 Cw_reset_in reset_in vss {cwire}
+Cw_reset_in_mid reset_in_mid vss {cwire}
 Cw_reset_ramp reset_ramp vss {cwire}
-Cw_reset_drain reset_drain vss {cwire}
+Cw_reset_tail reset_tail vss {cwire}
 Cw_dcc_b5 dcc_b5 vss {cwire}
 Cw_ctl0 ctl0 vss {cwire}
 Cw_ctl1 ctl1 vss {cwire}

@@ -109,7 +109,7 @@ def figures(high, delay, edges, input_high=None, power=None):
     }
     result = {name: value * 1e12 for name, value in result.items()}
     if input_high is not None:
-        result["zero_error_ps"] = (high[0] - input_high) * 1e12
+        result["error_at_zero_ps"] = (high[0] - input_high) * 1e12
     if power is not None:
         result["power_uw"] = power * 1e6
     return result
@@ -275,7 +275,7 @@ def main():
     result = measure(folder / waves, corner.vdd)
     result["clock_load_ff"] = 1e15 * load
     for name in ("step_ps", "range_ps", "rise_shift_ps", "edge_ps", "power_uw", "step_min_ps", "step_max_ps",
-                 "zero_error_ps", "clock_load_ff"):
+                 "error_at_zero_ps", "clock_load_ff"):
         print("%s = %.4g" % (name, result[name]))
 
 

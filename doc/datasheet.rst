@@ -80,8 +80,8 @@ Blocks
      - binary-weighted units, each with its own 13-fin lvt switch pair over two stacked 105-fin tail devices, switched at the tail gates by its code bit, 50 ohm loads
      - 96
    * - clk_buf (x4)
-     - rising edge from a fixed path, falling edge from an RC ramp loaded by a binary nmos varactor DAC, joined in a small latch
-     - 58 each
+     - rising edge through nine inverters, four of whose nodes carry fixed nmos varactors, falling edge from a ramp discharged by two stacked nmos devices into a binary nmos varactor DAC, joined in a small latch
+     - 73 each
    * - bias
      - the reference split 2:3 through resistors into two diodes of the same current density, one for the serialiser tails (vbs) and one copied by stacked mirrors into the units' tail stack at 1/13 scale (vbn)
      - 14
@@ -354,7 +354,7 @@ Each run starts from the stored states that the lane deck holds while its operat
 Duty correction
 ---------------
 
-Each clk_buf moves only the falling edge of its phase, by about 0.42 ps a code at tt. The duty sensor sits on the four clock buffer outputs at the main serialiser's clock input. It chops the selected phase against its complement ahead of the selector, averages the pair in a filter of 100 kohm and 190 fF a side and compares the two filter outputs in a strobed comparator, whose decision is swapped back with the chop state. The loop in the logic finds the trip code of each phase in both chop states and sets their mean.
+Each clk_buf moves only the falling edge of its phase, by about 0.40 ps a code at tt. Its rising edge passes only inverters, and no resistor or capacitor sets the delay of either path, so the balance at code 0 is set by fin counts. The four nodes of the set chain that fall on the rising edge of ckin carry nmos varactors of the DAC's kind, which makes the chain follow the reset ramp over process, supply, temperature and wire load. The error at code 0 must stay within 1.55 ps either way (row duty_error_at_zero). That is the room left at the smallest allowed step of 0.3 ps, 31 steps, after the 4 ps injected, 12 steps of accepted sensor offset and half a step. The duty sensor sits on the four clock buffer outputs at the main serialiser's clock input. It chops the selected phase against its complement ahead of the selector, averages the pair in a filter of 100 kohm and 190 fF a side and compares the two filter outputs in a strobed comparator, whose decision is swapped back with the chop state. The loop in the logic finds the trip code of each phase in both chop states and sets their mean.
 
 Bench ``duty`` checks the loop at every corner over the mismatch seeds 1 to 8, with a threshold offset on every transistor of the IP. The phases enter through kit buffer cells with 4 ps on their falling edges (ck0 and ck180 late, ck90 and ck270 early). The four clk_buf drive the clock pins of the three serialisers, a capacitor equal to the ser16to4 clock pins measured at the corner, and the sensor. For each seed the bench makes three kinds of transistor run, all from one deck structure:
 

@@ -153,7 +153,21 @@ Rising-edge skew under mismatch
 
    The third was a copy of the original set path at 8 times its fins and an eighth of its resistance (740 ohm), with the latch and driver of the second. It took 461 uW at tt and put code 0 12 ps off neutral, because the drivers' own resistance then set less of the delay, and it was dropped before a mismatch run.
 
-   The fourth, which is kept, is the set path of the second with the original latch and driver and a 3360 ohm set resistor. In the clock-path deck the set path leaves 0.41 ps rss and the eight largest devices 0.59 ps. Bench ``clk_buf`` gave a step of 0.419 ps at tt and 0.3558 ps at ss_hot against 0.4191 and 0.3566 ps before, a range of 12.84 and 10.89 ps, a rise shift of 0.031 and 0.072 ps, edges of 7.92 and 10.79 ps (7.91 and 10.8 ps before), 383 and 320 uW against 247 and 204 uW, and a code-0 error of -0.67 and -0.53 ps against -0.72 and -0.89 ps. The clock input carries 65 gate fins against 49. Bench ``duty`` gave a rising-edge skew of 2.30 ps at tt and 3.17 ps at ss_hot against 3.42 and 5.08 ps before, and a window error of 2.29 and 3.11 ps against 3.51 and 4.11 ps, so the window row is met at tt. The other corners were not run. At ss_hot seed 3 set dcc_fail on ck270, whose chop trip points lay 9.40 ps apart, 26.7 codes at its 0.352 ps step against 24 allowed, so that phase kept code 0 and the residual row read 3.33 ps. With the original set path, the drive and comparator runs of the same seed put them 9.04 ps apart at a 0.353 ps step, 25.6 codes, so at the re-centred step this seed's comparator offset (-14.4 mV) breaks the 24-code rule either way, and the wider set path adds 0.36 ps to it. The loop itself was not run with the original set path. An earlier run at ss_hot with the 3100 ohm reset resistor passed with 9.24 ps at a 0.371 ps step. What is left comes mostly from the first driver stage (0.34 ps), whose widening moves the code step, and the trip gate (0.34 ps).
+   The fourth, which was kept until the set path was rebuilt from inverters (below), is the set path of the second with the original latch and driver and a 3360 ohm set resistor. In the clock-path deck the set path leaves 0.41 ps rss and the eight largest devices 0.59 ps. Bench ``clk_buf`` gave a step of 0.419 ps at tt and 0.3558 ps at ss_hot against 0.4191 and 0.3566 ps before, a range of 12.84 and 10.89 ps, a rise shift of 0.031 and 0.072 ps, edges of 7.92 and 10.79 ps (7.91 and 10.8 ps before), 383 and 320 uW against 247 and 204 uW, and a code-0 error of -0.67 and -0.53 ps against -0.72 and -0.89 ps. The clock input carries 65 gate fins against 49. Bench ``duty`` gave a rising-edge skew of 2.30 ps at tt and 3.17 ps at ss_hot against 3.42 and 5.08 ps before, and a window error of 2.29 and 3.11 ps against 3.51 and 4.11 ps, so the window row is met at tt. The other corners were not run. At ss_hot seed 3 set dcc_fail on ck270, whose chop trip points lay 9.40 ps apart, 26.7 codes at its 0.352 ps step against 24 allowed, so that phase kept code 0 and the residual row read 3.33 ps. With the original set path, the drive and comparator runs of the same seed put them 9.04 ps apart at a 0.353 ps step, 25.6 codes, so at the re-centred step this seed's comparator offset (-14.4 mV) breaks the 24-code rule either way, and the wider set path adds 0.36 ps to it. The loop itself was not run with the original set path. An earlier run at ss_hot with the 3100 ohm reset resistor passed with 9.24 ps at a 0.371 ps step. What is left comes mostly from the first driver stage (0.34 ps), whose widening moves the code step, and the trip gate (0.34 ps).
+
+Code range at the crossed corner and with doubled wire loads
+   Bench ``duty`` at the crossed corner ss_hot_low_rc (run of 2026-12-21 13:16 UTC, schematic) left 9.87 ps with dcc_fail on four phases. The errors at code 0 were 8.25 to 9.76 ps, 4 ps injected and 4.3 to 5.8 ps of clk_buf's own, so the trip codes fell at -32 to -37 at a step of 0.30 ps. At ss_hot with doubled wire loads (run finished 15:01 UTC) the settled codes ran 4 to 10 codes further negative than with nominal loads, ck0 of seed 4 ended in dcc_fail and the residual read 8.45 ps. The delay at code 0 came from two RC ramps with different loads, the set ramp into a trip gate and the reset ramp into the varactors, so the balance moved with the resistor scale, the capacitor scale and the wire load. The code must cover the worst error at code 0, the 4 ps injected, 12 steps of accepted sensor offset and half a step. The set path is now built from inverters and the reset ramp is discharged by two stacked devices with no resistor, as described in the next entry.
+
+Set path of inverters
+   The rising edge now passes a chain of inverters, and the reset ramp is discharged through stacked nmos devices. The attempts below ran the deck of bench ``clk_buf``, built by its own functions outside sign-off with the ser16to4 pin load held at its tt value of 2.656 fF, on 2026-12-21 between 18:31 and 18:58 UTC (schematic), with the latch pull-ups at 16 fins, its reset pull-down at 8 and the first three driver stages at 12/10, 28/24 and 52/42 fins. The figures are the error at code 0 at tt, ss_hot and ff_cold.
+
+   A four-device stack of 8-fin devices with five inverters gave a step of 0.68 ps and a high time of 130.5 ps at code 0 against 81.2 ps at the input at tt, and code +31 lost its pulse. Two stacked 6-fin devices gave a step of 0.42 ps, and with eleven inverters the error at code 0 was +13.3 ps at tt.
+
+   Fifteen plain inverters gave +0.21, -4.07 and +2.51 ps with a step of 0.411, 0.469 and 0.423 ps. The inverters slow down by 1.32 times from tt to ss_hot and speed up to 0.81 times at ff_cold, while the varactor ramp moves by only 1.14 and 1.03 times, so the two paths part by several ps over the corners. The chain also had 79 devices.
+
+   Nine inverters with a 32-fin nmos varactor on each of the four nodes that fall on the rising edge of ckin gave +9.11, +9.54 and +8.83 ps, so the varactor load follows the ramp far better than gate delay. With two stacked pull-downs in the four loaded stages it gave +0.49, -1.49 and +1.09 ps, because the stacks slow down with the corner like gate delay. With 84-fin varactors and single pull-downs it gave +3.13, +3.23 and +2.86 ps.
+
+   The netlist with 104-fin varactors but the latch and driver sizes of the plain path (8-fin latch pull-ups) gave -5.60 ps at tt and -7.83 ps at ss_hot (``signoff sim`` of bench ``clk_buf``, 18:58 to 19:02 UTC). With the larger latch and drivers and 112-fin varactors it gave -2.63, -3.42 and -2.45 ps (19:03 to 19:09 UTC), and with 98-fin varactors +0.33, -0.09 and +0.11 ps (19:09 to 19:15 UTC), and -0.09 ps at ss_hot_low_rc. At ss_hot with doubled wire loads that netlist lost the pulse at code +31 (19:15 UTC). Its error at code 0 was -0.25 ps there, but the ramp at code +31 needed longer than the low half of ckin to reach the reset gate's threshold, and the rising edge of ckin recharged it first. The step at ss_hot had already grown to 0.574 ps in its top segment for the same reason. reset_in is now the NAND of ckin and set_d, so the ramp keeps discharging until about half the set path after the rising edge of ckin, and ck_late, which follows reset_in, releases the reset correspondingly later. With that change the pulse at code +31 returned at ss_hot with doubled wire loads (step 0.412 ps, error at code 0 -0.14 ps, 19:21 UTC), and the error at code 0 at tt rose to +0.93 ps, which the 100-fin varactors of the kept netlist centre.
 
 Duty sensor
 -----------

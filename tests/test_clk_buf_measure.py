@@ -91,11 +91,17 @@ class FiguresTest(unittest.TestCase):
                 for figure, value in case["expect"].items():
                     self.assertAlmostEqual(result[figure], value, delta=1e-4, msg=figure)
 
-    def test_zero_error_and_power(self):
+    def test_error_at_zero_and_power(self):
         case = self.cases()["upper side shorter"]
         result = clk_buf.figures(*self.convert(case), input_high=80.5 * PS, power=250e-6)
-        self.assertAlmostEqual(result["zero_error_ps"], 1.5, delta=1e-6)
+        self.assertAlmostEqual(result["error_at_zero_ps"], 1.5, delta=1e-6)
         self.assertAlmostEqual(result["power_uw"], 250.0, delta=1e-6)
+
+    def test_error_at_zero_keeps_its_sign(self):
+        case = self.cases()["upper side shorter"]
+        result = clk_buf.figures(*self.convert(case), input_high=83.5 * PS)
+        self.assertAlmostEqual(result["error_at_zero_ps"], -1.5, delta=1e-6)
+        self.assertNotIn("error_at_zero_ps", clk_buf.figures(*self.convert(case)))
 
     def test_missing_code_fails(self):
         high, delay, edges = self.convert(self.cases()["upper side shorter"])
