@@ -5,7 +5,7 @@
 
 * set path, rising edge of ckout
 * each node that falls on the rising edge of ckin carries an nmos varactor of the dac's kind. the
-* chain then follows the reset ramp over process, supply and temperature, and its edges stay fast.
+* chain then follows the reset ramp over process, supply, temperature and wire load, and its edges stay fast.
 Nset_a_p set_a ckin vdd vdd pmos_lvt l=21n nfin=12 asej={fin_area(12)} adej={fin_area(12)} psej={fin_perimeter(12)} pdej={fin_perimeter(12)}
 Nset_a_n set_a ckin vss vss nmos_lvt l=21n nfin=12 asej={fin_area(12)} adej={fin_area(12)} psej={fin_perimeter(12)} pdej={fin_perimeter(12)}
 Nset_a_load vss set_a vss vss nmos_lvt l=21n nfin=100 asej={fin_area(100)} adej={fin_area(100)} psej={fin_perimeter(100)} pdej={fin_perimeter(100)}  $ sets the code-0 balance

@@ -169,8 +169,88 @@ Set path of inverters
 
    The netlist with 104-fin varactors but the latch and driver sizes of the plain path (8-fin latch pull-ups) gave -5.60 ps at tt and -7.83 ps at ss_hot (``signoff sim`` of bench ``clk_buf``, 18:58 to 19:02 UTC). With the larger latch and drivers and 112-fin varactors it gave -2.63, -3.42 and -2.45 ps (19:03 to 19:09 UTC), and with 98-fin varactors +0.33, -0.09 and +0.11 ps (19:09 to 19:15 UTC), and -0.09 ps at ss_hot_low_rc. At ss_hot with doubled wire loads that netlist lost the pulse at code +31 (19:15 UTC). Its error at code 0 was -0.25 ps there, but the ramp at code +31 needed longer than the low half of ckin to reach the reset gate's threshold, and the rising edge of ckin recharged it first. The step at ss_hot had already grown to 0.574 ps in its top segment for the same reason. reset_in is now the NAND of ckin and set_d, so the ramp keeps discharging until about half the set path after the rising edge of ckin, and ck_late, which follows reset_in, releases the reset correspondingly later. With that change the pulse at code +31 returned at ss_hot with doubled wire loads (step 0.412 ps, error at code 0 -0.14 ps, 19:21 UTC), and the error at code 0 at tt rose to +0.93 ps, which the 100-fin varactors of the kept netlist centre.
 
+   The kept netlist gave the figures below in bench ``clk_buf`` (``signoff sim``, 2026-12-21 19:24 to 19:43 UTC, schematic). Every row of the block is met at every corner, and the error at code 0 leaves at least 0.66 ps of the 1.55 ps allowed.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Wire load
+        - Step (ps)
+        - Range (ps)
+        - Rise shift (ps)
+        - Edge (ps)
+        - Power (uW)
+        - Error at code 0 (ps)
+      * - tt
+        - 1
+        - 0.4004
+        - 11.90
+        - 0.047
+        - 7.37
+        - 398
+        - +0.51
+      * - ss_hot
+        - 1
+        - 0.4075
+        - 12.16
+        - 0.066
+        - 10.05
+        - 327
+        - -0.36
+      * - ss_cold
+        - 1
+        - 0.4106
+        - 12.53
+        - 0.075
+        - 8.34
+        - 318
+        - +0.89
+      * - ff_cold
+        - 1
+        - 0.4198
+        - 13.04
+        - 0.006
+        - 6.17
+        - 503
+        - +0.25
+      * - ff_hot
+        - 1
+        - 0.4171
+        - 12.41
+        - 0.018
+        - 7.23
+        - 519
+        - +0.17
+      * - ss_hot
+        - 2
+        - 0.4113
+        - 12.49
+        - 0.060
+        - 10.09
+        - 336
+        - -0.64
+      * - ss_cold
+        - 2
+        - 0.4153
+        - 13.06
+        - 0.071
+        - 8.39
+        - 326
+        - +0.47
+      * - ss_hot_low_rc
+        - 1
+        - 0.4075
+        - 12.16
+        - 0.066
+        - 10.05
+        - 327
+        - -0.36
+
 Drive-run timing of bench duty behind the slower clock path
-   With the set path of inverters, bench ``duty`` at the crossed corner ss_hot_low_rc stopped in the drive run of seed 1 (19:31 UTC, schematic). While ck90 was sensed in chop state 0, the window's first drive edge came 149.5 ps after the change of ds_chop, 0.5 ps after the window opened, and it was 0.217 ps off its copy a period later. Its clock edge had come only 116 ps after the change, while the sensor's select and chop lines were still settling. In the state that changes the codes, the first edge in the window was 0.068 ps off its copy. The clock path is slower at the slow corners than before, because the inverter chain follows gate delay where the earlier set ramp followed the resistor and capacitor scales. The delay at code 0 from the source clock is 82.0 ps at tt and 104.4 ps at ss_hot against 78.4 and 90.5 ps with the earlier set path (bench ``clk_buf``). clk_buf alone settles within 0.002 ps one period after a code change at ss_hot, in a deck with one instance, a 22 fF load and code 5 changed to 13, so the drift comes from the sensor's lines and not from the buffer. The drive run's changes and windows are timed against the clock path's delay and need about 14 ps more at ss_hot, or a clock path that is that much faster. Neither has been done yet. At ss_hot (19:51 UTC) and at ss_hot with doubled wire loads (19:53 UTC) the drive run stopped the same way, with 0.216 ps on ck90 and 0.098 ps on ck0. At tt (19:45 UTC) and at ss_cold with doubled wire loads (19:55 UTC) the bench ran through with residuals of 0.45 and 0.60 ps, no dcc_fail, rising-edge skews of 1.94 and 2.65 ps and window errors of 1.90 and 2.53 ps.
+   With the set path of inverters, bench ``duty`` at the crossed corner ss_hot_low_rc stopped in the drive run of seed 1 (19:31 UTC, schematic). While ck90 was sensed in chop state 0, the window's first drive edge came 149.5 ps after the change of ds_chop, 0.5 ps after the window opened, and it was 0.217 ps off its copy a period later. Its clock edge had come only 116 ps after the change, while the sensor's select and chop lines were still settling. In the state that changes the codes, the first edge in the window was 0.068 ps off its copy. At ss_hot (19:51 UTC) and at ss_hot with doubled wire loads (19:53 UTC) the drive run stopped the same way, with 0.216 ps on ck90 and 0.098 ps on ck0. At tt (19:45 UTC) and at ss_cold with doubled wire loads (19:55 UTC) the bench ran through with residuals of 0.45 and 0.60 ps, no dcc_fail, rising-edge skews of 1.94 and 2.65 ps and window errors of 1.90 and 2.53 ps.
+
+   The clock path is slower at the slow corners than before, because the inverter chain follows gate delay where the earlier set ramp followed the resistor and capacitor scales. The delay at code 0 from the source clock is 82.0 ps at tt and 104.4 ps at ss_hot against 78.4 and 90.5 ps with the earlier set path (bench ``clk_buf``). The drive run's changes and windows are timed against that delay and need about 14 ps more at ss_hot, or a clock path that is that much faster. A copy of the bench outside the project, with the window opening 98 ps after the source edge instead of 84 ps, ran at ss_hot (20:03 UTC, schematic). The check on ck90 then passed, but the state that changes the codes stopped with the first window edge of ck270 0.068 ps off its copy, as at ss_hot_low_rc, so the pulses behind a change of both code and selection still move by about 0.06 ps from the first to the second period there against the 0.05 ps that the bench allows. clk_buf alone settles within 0.002 ps one period after a code change at ss_hot, in a deck with one instance, a 22 fF load and code 5 changed to 13, and the cause in the lane's clock path has not been found. The bench itself has not been changed.
 
 Duty sensor
 -----------
