@@ -248,7 +248,7 @@ Set path of inverters
         - -0.36
 
 Drive-run timing of bench duty behind the slower clock path
-   With the set path of inverters, bench ``duty`` at the crossed corner ss_hot_low_rc stopped in the drive run of seed 1 (19:31 UTC, schematic). While ck90 was sensed in chop state 0, the window's first drive edge came 149.5 ps after the change of ds_chop, 0.5 ps after the window opened, and it was 0.217 ps off its copy a period later. Its clock edge had come only 116 ps after the change, while the sensor's select and chop lines were still settling. In the state that changes the codes, the first edge in the window was 0.068 ps off its copy. At ss_hot (19:51 UTC) and at ss_hot with doubled wire loads (19:53 UTC) the drive run stopped the same way, with 0.216 ps on ck90 and 0.098 ps on ck0. At tt (19:45 UTC) and at ss_cold with doubled wire loads (19:55 UTC) the bench ran through with residuals of 0.45 and 0.60 ps, no dcc_fail, rising-edge skews of 1.94 and 2.65 ps and window errors of 1.90 and 2.53 ps.
+   With the set path of inverters, bench ``duty`` at the crossed corner ss_hot_low_rc stopped in the drive run of seed 1 (19:31 UTC, schematic). While ck90 was sensed in chop state 0, the window's first drive edge came 149.5 ps after the change of ds_chop, 0.5 ps after the window opened, and it was 0.217 ps off its copy a period later. Its clock edge had come only 116 ps after the change, while the sensor's select and chop lines were still settling. In the state that changes the codes, the first edge in the window was 0.068 ps off its copy. At ss_hot (19:51 UTC) and at ss_hot with doubled wire loads (19:53 UTC) the drive run stopped the same way, with 0.216 ps on ck90 and 0.098 ps on ck0. At tt (19:45 UTC), at ss_cold (20:10 UTC) and at ss_cold with doubled wire loads (19:55 UTC) the bench ran through with residuals of 0.45, 0.58 and 0.60 ps, no dcc_fail, rising-edge skews of 1.94, 2.65 and 2.65 ps and window errors of 1.90, 2.54 and 2.53 ps. The settled codes lay between -23 and +17.
 
    The clock path is slower at the slow corners than before, because the inverter chain follows gate delay where the earlier set ramp followed the resistor and capacitor scales. The delay at code 0 from the source clock is 82.0 ps at tt and 104.4 ps at ss_hot against 78.4 and 90.5 ps with the earlier set path (bench ``clk_buf``). The drive run's changes and windows are timed against that delay and need about 14 ps more at ss_hot, or a clock path that is that much faster. A copy of the bench outside the project, with the window opening 98 ps after the source edge instead of 84 ps, ran at ss_hot (20:03 UTC, schematic). The check on ck90 then passed, but the state that changes the codes stopped with the first window edge of ck270 0.068 ps off its copy, as at ss_hot_low_rc, so the pulses behind a change of both code and selection still move by about 0.06 ps from the first to the second period there against the 0.05 ps that the bench allows. clk_buf alone settles within 0.002 ps one period after a code change at ss_hot, in a deck with one instance, a 22 fF load and code 5 changed to 13, and the cause in the lane's clock path has not been found. The bench itself has not been changed.
 
