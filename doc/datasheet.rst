@@ -80,8 +80,8 @@ Blocks
      - binary-weighted units, each with its own 12-fin rvt switch pair over a tail stack of 420 and 60 fins, switched at the tail gates by its code bit, 50 ohm loads
      - 96
    * - clk_buf (x4)
-     - rising edge from a fixed path, falling edge from an RC ramp loaded by a binary nmos varactor DAC, joined in a small latch
-     - 58 each
+     - rising edge through nine inverters, four of whose nodes carry fixed nmos varactors, falling edge from a ramp discharged by two stacked nmos devices into a binary nmos varactor DAC, joined in a small latch
+     - 73 each
    * - bias
      - the reference split 2:3 through resistors into two diodes of the same current density, one biasing the swing loop and one copied by stacked mirrors into the units' tail stack at 1/13 scale (vbn), and a two-stage amplifier that sets the serialiser tails (vbs) so that a replica of one serialiser side at 1/13.8 of its current drops 0.484 vdd, a ratio of two resistors to the supply
      - 32
@@ -379,7 +379,7 @@ Each run starts from the stored states that the lane deck holds while its operat
 Duty correction
 ---------------
 
-Each clk_buf moves only the falling edge of its phase, by about 0.42 ps a code at tt. The duty sensor sits on the four clock buffer outputs at the main serialiser's clock input. It chops the selected phase against its complement ahead of the selector, averages the pair in a filter of 100 kohm and 190 fF a side and compares the two filter outputs in a strobed comparator, whose decision is swapped back with the chop state. The loop in the logic finds the trip code of each phase in both chop states and sets their mean.
+Each clk_buf moves only the falling edge of its phase, by about 0.40 ps a code at tt. Its rising edge passes only inverters, and no resistor or capacitor sets the delay of either path, so the balance at code 0 is set by fin counts. The four nodes of the set chain that fall on the rising edge of ckin carry nmos varactors of the DAC's kind, which makes the chain follow the reset ramp over process, supply, temperature and wire load. The error at code 0 must stay within 1.55 ps either way (row duty_error_at_zero). That is the room left at the smallest allowed step of 0.3 ps, 31 steps, after the 4 ps injected, 12 steps of accepted sensor offset and half a step. The duty sensor sits on the four clock buffer outputs at the main serialiser's clock input. It chops the selected phase against its complement ahead of the selector, averages the pair in a filter of 100 kohm and 190 fF a side and compares the two filter outputs in a strobed comparator, whose decision is swapped back with the chop state. The loop in the logic finds the trip code of each phase in both chop states and sets their mean.
 
 Bench ``duty`` checks the loop at every corner over the mismatch seeds 1 to 8, with a threshold offset on every transistor of the IP. The phases enter through kit buffer cells with 4 ps on their falling edges (ck0 and ck180 late, ck90 and ck270 early). The four clk_buf drive the clock pins of the three serialisers, a capacitor equal to the ser16to4 clock pins measured at the corner, and the sensor. For each seed the bench makes three kinds of transistor run, all from one deck structure:
 
@@ -391,7 +391,7 @@ In the drive run each change of ds_sel or ds_chop flips one control bit and come
 
 The first two runs give the duty error at which ds_out flips for each phase and chop state. The RTL loop then runs in Icarus on a model with those trip points and code steps, and the settled codes go to the third run, where the duty error (high time less 80 ps at vdd/2), the rising-edge skew between adjacent phases and the four windows are read at the serialiser clock inputs. The chop residual is the mean of the two chop states' sensor errors. All figures are from the schematic, and the figures of every corner of the last sign-off run are in the table "Rows at every corner" of the results page (rows duty_residual, duty_chop_residual, duty_rise_skew and duty_window_error).
 
-The residual meets its row at every corner without dcc_fail. The rising-edge skew, and with it the window error, miss their rows. The rising edge of clk_buf comes through its set trip gate and first driver stage, and their threshold offsets spread the edge of one phase by about 0.6 ps rms at tt against about 0.24 ps that the 0.7 ps row needs over 8 seeds. The chop residual misses at the slow corners, because the complement inverter ahead of the chopper is the one part of the sensor that chopping does not cancel, and its rise-fall error follows the clock edge rate. The bench takes about 9 to 10 CPU minutes a corner (584.5 s at tt and 545.5 s at ss_hot in runs of ``signoff sim signoff/pintrel.toml duty`` at 19:24 and 19:31 UTC on 2026-12-21) against the 6 of the plan's ledger. The drive runs take about 70% of it, because each of the eight states needs about 150 ps for the new selection to settle and a period and a half for its window and the check. The four misses are on ``signoff/pending``, with the attempts in the failures notes.
+With the set path of inverters the residual meets its row at tt without dcc_fail (0.45 ps), and the rising-edge skew and the window error read 1.94 and 1.90 ps there (run of 2026-12-21 19:45 UTC). The drive run is timed against the delay of the earlier clock path, 90.5 ps at ss_hot against 104.4 ps now, and at ss_hot, at ss_hot with doubled wire loads and at ss_hot_low_rc it stops because the window's first drive edge is 0.1 to 0.22 ps off its copy a period later. At ss_cold it runs through with a residual of 0.58 ps, no dcc_fail, a skew of 2.65 ps and a window error of 2.54 ps (20:10 UTC), and with doubled wire loads there with 0.60, 2.65 and 2.53 ps (19:55 UTC). The rising edge passes nine inverters, the latch and four driver stages, and their offsets still spread it by more than the 0.7 ps row allows. The chop residual misses at the slow corners, because the complement inverter ahead of the chopper is the one part of the sensor that chopping does not cancel, and its rise-fall error follows the clock edge rate. The bench takes about 9 to 10 CPU minutes a corner (584.5 s at tt and 545.5 s at ss_hot in runs of ``signoff sim signoff/pintrel.toml duty`` at 19:24 and 19:31 UTC on 2026-12-21, with the earlier clock buffer) against the 6 of the plan's ledger. Each of the eight states needs about 150 ps for the new selection to settle and a period and a half for its window and the check. The four misses are on ``signoff/pending``, with the attempts in the failures notes.
 
 Duty loop on transistors
 ~~~~~~~~~~~~~~~~~~~~~~~~
