@@ -81,6 +81,17 @@ Switch threshold against unit current
 Output capacitance at ff_hot
    With 12-fin rvt slices over the tail stack of 105 over 105 fins the output was 44.35 fF at ff_hot and the return loss at ff_hot_high_rc 8.04 dB (19:07 to 19:08 UTC, schematic). A stack of 210 over 70 fins, which pulls the same at the slow corners and 2 to 3% less at the fast ones, gave 41.21 fF at ff_hot and 30.86 to 34.94 fF at the other corners (19:10 to 19:11 UTC), still over the budget. The units now have a stack of 420 over 60 fins, within 1% of 105 over 105 at the slow corners and 2 to 4% under it at tt and the fast corners, so the low pads at the fast corners sit higher. Bench ``driver`` gives 31.67 (ss_cold) to 39.85 fF (ff_hot) a side, a wrong side of at most 2.50% and a code error of at most 4.00%, and bench ``return_loss`` gives 8.71 dB or more at the five corners and 8.28 dB or more at ss_cold_high_vdd, ff_cold_high_rc and ff_hot_high_rc (nominal wire loads, 19:37 to 19:39 UTC, schematic). The units are 191.70 (ss_hot) to 250.93 uA, 230.95 uA at tt, 14 to 16% under the lvt slices' at the slow corners. Each fin a unit moves the output at ff_hot by about 4 fF and the unit at ss_hot by about 4%. Bench ``lane`` at ss_hot gives an eye of 33.34 mV against 41.97 mV with the lvt slices (19:42 to 19:55 UTC), and bench ``model`` at tt a margin at 1e-12 of 28.18 mV against 32.5 mV (19:40 UTC). The unit current stays on the pending list.
 
+Tail copy under a replica switch
+   The tail copy was drawn at 1/12 of the units' stack (35 over 5 fins) under a replica of a unit's on switch, an rvt device with its gate at vdd and its drain at vbn, so that the copy's drain follows the units' tails. In hand-made decks of the driver bench's level settings at the five corners (nominal wire loads, 2026-12-21 20:00 to 20:08 UTC, schematic), a 1-fin replica switch, at the density of a unit's 12-fin slice, put 225.9 uA through the on switch of main0 at ss_hot with a fall of 6.8% at full code, and 249.5 uA at ff_hot against 245.3 uA with the committed copy. A 2-fin switch gave 188.9 uA at ss_hot against 186.5 uA. The replica was therefore made of two rvt devices in series, at a density between the two. Three attempts are recorded, each with bench ``driver`` at nominal wire loads on the schematic.
+
+   With 3 and 3 fins the units were 199.91 (ss_hot), 202.22 (ss_cold), 229.95 (tt) and 245.47 uA (ff_hot), with a code error of 4.52% and 2.89% on the off side at ss_hot and 39.12 fF a side at ff_hot (20:04 to 20:06 UTC). At ff_cold the level deck found no operating point in the setting main 16, where gmin and source stepping both failed and ngspice reported the trouble at iref.
+
+   With 6 and 2 fins ff_cold passed at 234.46 uA and ss_hot gave 200.60 uA with a code error of 4.56% (20:08 to 20:10 UTC), but the level deck found no operating point at tt (main 3) and ff_hot (main 23), again with the trouble at iref.
+
+   With 5 and 2 fins every level setting converged at the five corners in hand-made decks. Bench ``driver`` gave 202.45 (ss_hot), 203.91 (ss_cold), 230.43 (tt), 234.59 (ff_cold) and 245.95 uA (ff_hot), a code error of at most 4.68% and a wrong side of at most 3.02%, both at ss_hot, and 31.81 to 39.18 fF a side (20:14 to 20:16 UTC). Bench ``return_loss`` gave 8.72 dB or more at the five corners and 8.77, 8.57 and 8.33 dB at ss_cold_high_vdd, ff_cold_high_rc and ff_hot_high_rc (20:17 UTC). Bench ``model`` at tt then stopped, because the unit pulse deck found its first operating point but lost the one at the start of its transient, where source stepping failed with the trouble at main0 (20:18 UTC). The lane, the model and the fault bias_tail_copy_fins were therefore not run on this copy.
+
+   The cause of the lost operating points was not found, and each sizing failed in other settings. The committed copy is kept. Such a copy gives little back in any case, because 10.75 uA more at ss_hot took the code error from 4.00% to 4.68% against the 5% row. At ss_hot the units' tails sit near 0.09 V (hand-made decks), where the stack runs in triode and a unit's current follows its tail voltage as the on-side pad falls at full code.
+
 16:4 stage
 ----------
 
