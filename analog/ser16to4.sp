@@ -4,18 +4,18 @@
 * each net carries its {cwire} in the subcircuit that drives it
 
 * tspc flop, qb is dynamic while ck is low
-.subckt ser16to4_tspc d ck qb vdd vss
-N1 s1 d vdd vdd pmos_lvt l=21n nfin=1 asej={fin_area(1)} adej={fin_area(1)} psej={fin_perimeter(1)} pdej={fin_perimeter(1)}
-N2 x ck s1 vdd pmos_lvt l=21n nfin=1 asej={fin_area(1)} adej={fin_area(1)} psej={fin_perimeter(1)} pdej={fin_perimeter(1)}
-N3 x d vss vss nmos_lvt l=21n nfin=1 asej={fin_area(1)} adej={fin_area(1)} psej={fin_perimeter(1)} pdej={fin_perimeter(1)}
-* stage 2 at four fins pulls y down before stage 3 can drag qb far below vdd
+.subckt ser16to4_tspc d ck qb vdd vss params: size=1
+N1 s1 d vdd vdd pmos_lvt l=21n nfin={size} asej={fin_area(size)} adej={fin_area(size)} psej={fin_perimeter(size)} pdej={fin_perimeter(size)}
+N2 x ck s1 vdd pmos_lvt l=21n nfin={size} asej={fin_area(size)} adej={fin_area(size)} psej={fin_perimeter(size)} pdej={fin_perimeter(size)}
+N3 x d vss vss nmos_lvt l=21n nfin={size} asej={fin_area(size)} adej={fin_area(size)} psej={fin_perimeter(size)} pdej={fin_perimeter(size)}
+* stage 2 at four fins a unit pulls y down before stage 3 can drag qb far below vdd
 * on a rising edge that keeps a high qb
-N4 y ck vdd vdd pmos_lvt l=21n nfin=1 asej={fin_area(1)} adej={fin_area(1)} psej={fin_perimeter(1)} pdej={fin_perimeter(1)}
-N5 y x s2 vss nmos_lvt l=21n nfin=4 asej={fin_area(4)} adej={fin_area(4)} psej={fin_perimeter(4)} pdej={fin_perimeter(4)}
-N6 s2 ck vss vss nmos_lvt l=21n nfin=4 asej={fin_area(4)} adej={fin_area(4)} psej={fin_perimeter(4)} pdej={fin_perimeter(4)}
-N7 qb y vdd vdd pmos_lvt l=21n nfin=2 asej={fin_area(2)} adej={fin_area(2)} psej={fin_perimeter(2)} pdej={fin_perimeter(2)}
-N8 qb ck s3 vss nmos_lvt l=21n nfin=1 asej={fin_area(1)} adej={fin_area(1)} psej={fin_perimeter(1)} pdej={fin_perimeter(1)}
-N9 s3 y vss vss nmos_lvt l=21n nfin=1 asej={fin_area(1)} adej={fin_area(1)} psej={fin_perimeter(1)} pdej={fin_perimeter(1)}
+N4 y ck vdd vdd pmos_lvt l=21n nfin={size} asej={fin_area(size)} adej={fin_area(size)} psej={fin_perimeter(size)} pdej={fin_perimeter(size)}
+N5 y x s2 vss nmos_lvt l=21n nfin={4*size} asej={fin_area(4*size)} adej={fin_area(4*size)} psej={fin_perimeter(4*size)} pdej={fin_perimeter(4*size)}
+N6 s2 ck vss vss nmos_lvt l=21n nfin={4*size} asej={fin_area(4*size)} adej={fin_area(4*size)} psej={fin_perimeter(4*size)} pdej={fin_perimeter(4*size)}
+N7 qb y vdd vdd pmos_lvt l=21n nfin={2*size} asej={fin_area(2*size)} adej={fin_area(2*size)} psej={fin_perimeter(2*size)} pdej={fin_perimeter(2*size)}
+N8 qb ck s3 vss nmos_lvt l=21n nfin={size} asej={fin_area(size)} adej={fin_area(size)} psej={fin_perimeter(size)} pdej={fin_perimeter(size)}
+N9 s3 y vss vss nmos_lvt l=21n nfin={size} asej={fin_area(size)} adej={fin_area(size)} psej={fin_perimeter(size)} pdej={fin_perimeter(size)}
 C1 s1 vss {cwire}
 C2 x vss {cwire}
 C3 y vss {cwire}
@@ -37,14 +37,14 @@ C2 qb vss {cwire}
 
 * state flop, q for the divider and a late pair (late, qb) for the selects
 * the extra inverter delays the selects, which adds to the retimer hold margin
-.subckt ser16to4_state d ck q qb late vdd vss
-Xstore d ck x vdd vss ser16to4_tspc
-N1 q x vdd vdd pmos_lvt l=21n nfin=2 asej={fin_area(2)} adej={fin_area(2)} psej={fin_perimeter(2)} pdej={fin_perimeter(2)}
-N2 q x vss vss nmos_lvt l=21n nfin=2 asej={fin_area(2)} adej={fin_area(2)} psej={fin_perimeter(2)} pdej={fin_perimeter(2)}
-N3 qb q vdd vdd pmos_lvt l=21n nfin=2 asej={fin_area(2)} adej={fin_area(2)} psej={fin_perimeter(2)} pdej={fin_perimeter(2)}
-N4 qb q vss vss nmos_lvt l=21n nfin=2 asej={fin_area(2)} adej={fin_area(2)} psej={fin_perimeter(2)} pdej={fin_perimeter(2)}
-N5 late qb vdd vdd pmos_lvt l=21n nfin=2 asej={fin_area(2)} adej={fin_area(2)} psej={fin_perimeter(2)} pdej={fin_perimeter(2)}
-N6 late qb vss vss nmos_lvt l=21n nfin=2 asej={fin_area(2)} adej={fin_area(2)} psej={fin_perimeter(2)} pdej={fin_perimeter(2)}
+.subckt ser16to4_state d ck q qb late vdd vss params: size=1
+Xstore d ck x vdd vss ser16to4_tspc size={size}
+N1 q x vdd vdd pmos_lvt l=21n nfin={2*size} asej={fin_area(2*size)} adej={fin_area(2*size)} psej={fin_perimeter(2*size)} pdej={fin_perimeter(2*size)}
+N2 q x vss vss nmos_lvt l=21n nfin={2*size} asej={fin_area(2*size)} adej={fin_area(2*size)} psej={fin_perimeter(2*size)} pdej={fin_perimeter(2*size)}
+N3 qb q vdd vdd pmos_lvt l=21n nfin={2*size} asej={fin_area(2*size)} adej={fin_area(2*size)} psej={fin_perimeter(2*size)} pdej={fin_perimeter(2*size)}
+N4 qb q vss vss nmos_lvt l=21n nfin={2*size} asej={fin_area(2*size)} adej={fin_area(2*size)} psej={fin_perimeter(2*size)} pdej={fin_perimeter(2*size)}
+N5 late qb vdd vdd pmos_lvt l=21n nfin={2*size} asej={fin_area(2*size)} adej={fin_area(2*size)} psej={fin_perimeter(2*size)} pdej={fin_perimeter(2*size)}
+N6 late qb vss vss nmos_lvt l=21n nfin={2*size} asej={fin_area(2*size)} adej={fin_area(2*size)} psej={fin_perimeter(2*size)} pdej={fin_perimeter(2*size)}
 C1 q vss {cwire}
 C2 qb vss {cwire}
 C3 late vss {cwire}
@@ -202,29 +202,44 @@ Xpost_neg post_neg post_neg_b vdd vss ser16to4_inv
 Xrst rst rst_b vdd vss ser16to4_inv
 
 * divide by four
-* (a2, b2) on ck0 steps 00, 10, 11, 01 and (a0, b0) on ck180 holds the next
-* state. only a2 is reset, and the zeros reach b2 within two frames
-Xnext_a a0_q rst_b next_a2_b vdd vss ser16to4_nand
-Xa2 next_a2_b ck0 a2_q a2 a2_b vdd vss ser16to4_state
-Xb0 a2_q ck180 b0_q b0 b0_b vdd vss ser16to4_state
-Xb2 b0_q ck0 b2_q b2 b2_b vdd vss ser16to4_state
-Xa0 b2_q ck180 a0_q a0_b a0 vdd vss ser16to4_state
+* (a2, b2) on ck0 steps 00, 10, 11, 01, a Johnson counter with a whole ck0
+* period a stage. only a2 is reset, and b2 follows on the next edge
+Xnext_a b2_held rst_b next_a2_b vdd vss ser16to4_nand
+Xa2 next_a2_b ck0 a2_q a2 a2_b vdd vss ser16to4_state size=2
+Xb2 a2_held ck0 b2_q b2 b2_b vdd vss ser16to4_state size=2
+
+* hold delays
+* both stages launch and capture on the same edge, so each reads the other
+* through inverter pairs that give at least 30 ps of hold after the flop's own
+* hold time at the fast corners. the nand adds to the a2 path
+Xhold_a1 a2_b a2_hold1 vdd vss ser16to4_delay
+Xhold_a2 a2_hold1 a2_hold2 vdd vss ser16to4_delay
+Xhold_a3 a2_hold2 a2_held vdd vss ser16to4_delay
+Xhold_b1 b2_b b2_hold1 vdd vss ser16to4_delay
+Xhold_b2 b2_hold1 b2_held vdd vss ser16to4_delay
 
 * state copies
 * every lane selects on a state launched by its own retimer clock a frame
 * ahead, so the select and polarity delays count toward hold
+Xb0 a2_q ck180 b0_q b0 b0_b vdd vss ser16to4_state
+Xa0 b2_q ck180 a0_q a0_b a0 vdd vss ser16to4_state
 Xa1 b2_q ck270 a1_q a1_b a1 vdd vss ser16to4_state
 Xb1 a2_q ck270 b1_q b1 b1_b vdd vss ser16to4_state
 Xa3 a1_q ck90 a3_q a3_b a3 vdd vss ser16to4_state
 Xb3 b1_q ck90 b3_q b3 b3_b vdd vss ser16to4_state
 
 * clk_div and the capture clock
-N1 capture_clock b2 vdd vdd pmos_lvt l=21n nfin=4 asej={fin_area(4)} adej={fin_area(4)} psej={fin_perimeter(4)} pdej={fin_perimeter(4)}
-N2 capture_clock b2 vss vss nmos_lvt l=21n nfin=4 asej={fin_area(4)} adej={fin_area(4)} psej={fin_perimeter(4)} pdej={fin_perimeter(4)}
-N3 clk_div capture_clock vdd vdd pmos_lvt l=21n nfin=2 asej={fin_area(2)} adej={fin_area(2)} psej={fin_perimeter(2)} pdej={fin_perimeter(2)}
-N4 clk_div capture_clock vss vss nmos_lvt l=21n nfin=2 asej={fin_area(2)} adej={fin_area(2)} psej={fin_perimeter(2)} pdej={fin_perimeter(2)}
-C1 capture_clock vss {cwire}
-C2 clk_div vss {cwire}
+* the capture clock is taken from b2_q through two inverters rather than from b2
+* through one, so that its last stage can be three times wider
+N1 capture_buffer b2_q vdd vdd pmos_lvt l=21n nfin=4 asej={fin_area(4)} adej={fin_area(4)} psej={fin_perimeter(4)} pdej={fin_perimeter(4)}
+N2 capture_buffer b2_q vss vss nmos_lvt l=21n nfin=4 asej={fin_area(4)} adej={fin_area(4)} psej={fin_perimeter(4)} pdej={fin_perimeter(4)}
+N3 capture_clock capture_buffer vdd vdd pmos_lvt l=21n nfin=12 asej={fin_area(12)} adej={fin_area(12)} psej={fin_perimeter(12)} pdej={fin_perimeter(12)}
+N4 capture_clock capture_buffer vss vss nmos_lvt l=21n nfin=12 asej={fin_area(12)} adej={fin_area(12)} psej={fin_perimeter(12)} pdej={fin_perimeter(12)}
+N5 clk_div capture_clock vdd vdd pmos_lvt l=21n nfin=2 asej={fin_area(2)} adej={fin_area(2)} psej={fin_perimeter(2)} pdej={fin_perimeter(2)}
+N6 clk_div capture_clock vss vss nmos_lvt l=21n nfin=2 asej={fin_area(2)} adej={fin_area(2)} psej={fin_perimeter(2)} pdej={fin_perimeter(2)}
+C1 capture_buffer vss {cwire}
+C2 capture_clock vss {cwire}
+C3 clk_div vss {cwire}
 
 * capture register
 Xword0 d0 capture_clock word0 word0_b vdd vss ser16to4_flop

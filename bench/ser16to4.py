@@ -5,7 +5,7 @@ import sys
 
 import numpy as np
 
-from bench import spice
+from bench import register_times, spice
 
 UI = 40e-12
 FRAME = 4 * UI
@@ -36,7 +36,17 @@ OPTIONS = ".option klu"
 # half a frame before the edge that starts frame 0
 FIRST_EDGE = 60e-12
 RESET_FRAMES = 3
-LAUNCH = 150e-12
+
+# even words are launched at the rising edge of clk_div and odd ones LATE_MARGIN ahead of the
+# capture register's setup time before its clock, both at the pins and timed from the register
+# deck's estimate of the clock path. the run fails when either lands further than LAUNCH_TOLERANCE
+# from its aim
+LATE_MARGIN = 40e-12
+LAUNCH_TOLERANCE = 10e-12
+
+# clk_div runs from the same tanh phases, so any departure from four ck0 periods beyond the
+# solver's step is a divider fault
+PERIOD_TOLERANCE = 2e-12
 
 # bit 0 of the first word captured after reset is sent in frame 5
 FIRST_FRAME = 5
@@ -270,7 +280,7 @@ def switch_time():
     return frame_zero() + SWITCH_FRAME * FRAME - 2 * UI - SWITCH_LEAD
 
 
-def sources(vdd):
+def sources(vdd, launches):
     lines = []
 
     # quarter-rate phases, without the breakpoints of a PWL source, which cut the time step at every edge
@@ -283,8 +293,7 @@ def sources(vdd):
         lines.append(spice.pwl(name, name + "_src", POLARITY[0][index], [switch_time()],
                                [POLARITY[1][index]], vdd))
 
-    # words launched after each rising edge of clk_div
-    launches = [frame_zero() + FRAME + n * WORD + LAUNCH for n in range(len(WORDS))]
+    # words launched at both ends of the window
     for bit in range(16):
         levels = [(word >> bit) & 1 for word in WORDS]
         lines.append(spice.pwl("d%d" % bit, "d%d_src" % bit, 0, launches, levels, vdd))
@@ -316,7 +325,7 @@ def registers():
     table = {}
     for bit in range(16):
         table["word%d" % bit] = ("xdut.capture_clock", True, ["d%d" % bit])
-    for name, clock, data in (("a2", "ck0", "xdut.next_a2_b"), ("b2", "ck0", "xdut.b0_q"),
+    for name, clock, data in (("a2", "ck0", "xdut.next_a2_b"), ("b2", "ck0", "xdut.a2_held"),
                               ("a0", "ck180", "xdut.b2_q"), ("b0", "ck180", "xdut.a2_q"),
                               ("a1", "ck270", "xdut.b2_q"), ("b1", "ck270", "xdut.a2_q"),
                               ("a3", "ck90", "xdut.a1_q"), ("b3", "ck90", "xdut.b1_q")):
@@ -330,6 +339,98 @@ def registers():
                     table["held_%s%d_%d" % (copy, lane, group)] = (
                         "xdut.load%d" % lane, False, ["xdut.word%d" % (4 * group + lane + offset)])
     return table
+
+
+def register_kind(name):
+    """The characterised kind of a register of registers()."""
+    if name.startswith("word"):
+        return "capture"
+    if name in ("state_a2", "state_b2"):
+        return "counter"
+    if name.startswith("state_"):
+        return "state"
+    if name.startswith("retime_main"):
+        return "retimer_main"
+    if name.startswith("retime_"):
+        return "retimer"
+    if name.startswith("held_"):
+        return "latch"
+    raise MeasureError("register %s has no characterised kind" % name)
+
+
+def margins_after(raw, own):
+    """Setup and hold margins (setup, hold) left after the register's own times."""
+    if not all(np.isfinite(value) for value in (*raw, own["setup"], own["hold"])):
+        raise MeasureError("margin from a figure that is not finite")
+    return raw[0] - own["setup"], raw[1] - own["hold"]
+
+
+def worst_margins(raw, own):
+    """Each register's margins after its own times, and the worst setup and hold over them."""
+    if not raw:
+        raise MeasureError("no register margins")
+    after = {name: margins_after(pair, own[register_kind(name)]) for name, pair in raw.items()}
+    return after, min(s for s, _ in after.values()), min(h for _, h in after.values())
+
+
+def divider_error(ck0_rises, divided_rises, start, stop):
+    """Worst departure of a clk_div period from four ck0 periods, signed, over every rising edge
+    of clk_div after start. clk_div must keep rising up to a period before stop."""
+    ck0 = check_times("ck0", ck0_rises)
+    divided = check_times("clk_div", divided_rises)
+    ck0 = ck0[(ck0 > start) & (ck0 < stop)]
+    divided = divided[(divided > start) & (divided < stop)]
+    if len(ck0) < 5:
+        raise MeasureError("ck0 rises %d times after start-up" % len(ck0))
+    period = 4 * np.mean(np.diff(ck0))
+    if len(divided) < 2:
+        raise MeasureError("clk_div rises %d times after start-up" % len(divided))
+    if stop - divided[-1] > period + PERIOD_TOLERANCE:
+        raise MeasureError("clk_div last rises %.1f ps before the end of the run" % (1e12 * (stop - divided[-1])))
+    errors = np.diff(divided) - period
+    return errors[np.argmax(np.abs(errors))]
+
+
+def check_divider(error):
+    if not abs(error) <= PERIOD_TOLERANCE:
+        raise MeasureError("a clk_div period is %.1f ps off four ck0 periods" % (1e12 * error))
+
+
+def launch_times(estimate):
+    """Source times of the words' changes, from the register deck's delays of clk_div and the
+    capture clock after a ck0 source edge and of the data buffers."""
+    times = []
+    for n in range(len(WORDS)):
+        edge = frame_zero() + FRAME + n * WORD
+        if n % 2 == 0:
+            pin = edge + estimate["clk_div_rise"]
+        else:
+            pin = edge + 2 * FRAME + estimate["capture_rise"] - estimate["capture_setup"] - LATE_MARGIN
+        times.append(pin - estimate["data_delay"])
+    return times
+
+
+def launch_lags(divided_rises, launched, capture_rises, own_setup):
+    """Lag of each even word's launch from its clk_div rise, and how far each odd word's launch
+    lies ahead of the capture register's setup time."""
+    divided_rises = check_times("clk_div", divided_rises)
+    launched = check_times("d[15:0]", launched)
+    capture_rises = check_times("capture clock", capture_rises)
+    early, late = [], []
+    for n, rise in enumerate(divided_rises[:len(WORDS)]):
+        near = launched[(launched > rise - FRAME) & (launched < rise + 3 * FRAME)]
+        if len(near) == 0:
+            continue
+        after = capture_rises[capture_rises > near[0]]
+        if len(after) == 0:
+            raise MeasureError("no capture edge after the word launched at %.1f ps" % (1e12 * near[0]))
+        if n % 2 == 0:
+            early.append(near[0] - rise)
+        else:
+            late.append(after[0] - own_setup - near[-1])
+    if not early or not late:
+        raise MeasureError("d[15:0] is not launched at both ends of the window")
+    return np.array(early), np.array(late)
 
 
 def probes():
@@ -350,7 +451,7 @@ def serialisers():
     return "".join(lines)
 
 
-def deck(corner, wave, nets, bias):
+def deck(corner, wave, nets, bias, launches):
     """The transient starts from zero (uic) because the dynamic nodes of the block float while
     the clocks are static, and ngspice does not reliably find an operating point. Reset takes
     hold in the first frames."""
@@ -386,14 +487,15 @@ wrdata %(wave)s %(vectors)s i(vdut)
 .end
 """ % dict(corner=corner.name, switch=1e12 * switch_time(), includes=corner.includes(),
            cells=spice.kit_schematics(sorted({CLOCK_BUFFER, DATA_BUFFER, LOGIC_CLOCK_INPUT})),
-           options=OPTIONS, vdd=corner.vdd, stimulus=sources(corner.vdd),
+           options=OPTIONS, vdd=corner.vdd, stimulus=sources(corner.vdd, launches),
            logic=LOGIC_CLOCK_INPUT, serialisers=serialisers(), iref=IREF, bias=spice.initial_conditions(bias),
            stop=stop_time(), step=MAX_STEP, wave=wave, vectors=vectors)
 
 
-def measure(time, waves, vdd):
+def measure(time, waves, vdd, own):
     """Figures and mapping errors of one run. waves maps net names to voltages and 'supply' to the
-    current of the block's own source."""
+    current of the block's own source, and own maps each register kind to its own setup and hold
+    times."""
     time = check_times("time", time)
     for name, wave in waves.items():
         if len(wave) != len(time) or not np.all(np.isfinite(wave)):
@@ -424,6 +526,11 @@ def measure(time, waves, vdd):
         raise MeasureError("clk_div does not first rise at the start of frame 1")
     stop = time[-1] - UI
 
+    # every clk_div period, and its delay from ck0 at the pins
+    period_error = divider_error(ck0, divided, start, stop)
+    behind = np.searchsorted(ck0, divided, side="right") - 1
+    clk_div_delay = np.max(divided - ck0[behind])
+
     # polarity switch at the block's pins
     switch = {"main": None}
     for copy in ("pre", "post"):
@@ -433,16 +540,28 @@ def measure(time, waves, vdd):
             raise MeasureError("%s_neg changes %d times" % (copy, len(moves)))
         switch[copy] = moves[0]
 
-    # register margins, without the retimings of pre and post next to the switch
-    setup, hold = math.inf, math.inf
-    worst = {}
+    # register margins after each register's own times, without the retimings of pre and post
+    # next to the switch
+    raw = {}
     for name, (clock, rising, data) in registers().items():
         clock_edges = rises(clock) if rising else falls(clock)
         copy = name[len("retime_"):-1] if name.startswith("retime_") else "main"
         skip = None if switch[copy] is None else (switch[copy] - FRAME, switch[copy] + FRAME)
-        s, h = register_margins(name, clock_edges, changes(data), start, stop, skip)
-        worst[name] = (s, h)
-        setup, hold = min(setup, s), min(hold, h)
+        raw[name] = register_margins(name, clock_edges, changes(data), start, stop, skip)
+    worst, setup, hold = worst_margins(raw, own)
+
+    # capture window at the pins against clk_div, which falls one inverter after the capture clock
+    capture = rises("xdut.capture_clock")
+    capture = capture[(capture > start) & (capture < stop)]
+    divided_falls = falls("clk_div")
+    index = np.searchsorted(divided_falls, capture)
+    if len(capture) == 0 or np.any(index >= len(divided_falls)):
+        raise MeasureError("clk_div does not fall after every capture edge")
+    skew = divided_falls[index] - capture
+    capture_setup = own["capture"]["setup"] + skew.max()
+    capture_hold = own["capture"]["hold"] - skew.min()
+    early, late = launch_lags(divided, changes(["d%d" % bit for bit in range(16)]), capture,
+                              own["capture"]["setup"])
 
     # serialiser windows, opened by ck(k) and closed by ck(k-1)
     spans = []
@@ -505,40 +624,55 @@ def measure(time, waves, vdd):
         raise MeasureError("run holds no whole word after start-up")
     power = spice.mean_power(time, waves["supply"], vdd, first, first + words * WORD)
 
-    # data launch after each rising edge of clk_div
-    launched = changes(["d%d" % bit for bit in range(16)])
-    lags = [launched[launched > rise][0] - rise for rise in divided if np.any(launched > rise)]
-    if not lags:
-        raise MeasureError("d[15:0] never changes after clk_div rises")
-
     return dict(setup=setup, hold=hold, delay_min=delays.min(), delay_max=delays.max(), window=margin,
-                power=power, errors=errors, checked=checked, skipped=skipped, worst=worst, launch=min(lags))
+                power=power, errors=errors, checked=checked, skipped=skipped, worst=worst,
+                period_error=period_error, clk_div_delay=clk_div_delay, capture_setup=capture_setup,
+                capture_hold=capture_hold, early=early, late=late)
 
 
-def simulate(corner, bias):
+def simulate(corner, bias, own, launches):
     wave = "ser16to4.txt"
     nets = probes()
-    spice.run(deck(corner, wave, nets, bias), corner.dir, "ser16to4")
+    spice.run(deck(corner, wave, nets, bias, launches), corner.dir, "ser16to4")
     time, values = spice.read_wrdata(corner.dir / wave, len(nets) + 1)
     waves = dict(zip(nets, values[:-1]))
     waves["supply"] = values[-1]
-    return measure(time, waves, corner.vdd)
+    return measure(time, waves, corner.vdd, own)
+
+
+def check_launches(early, late):
+    """Fails unless the early words land at the rising edge of clk_div and the late ones
+    LATE_MARGIN ahead of the capture setup time, both within LAUNCH_TOLERANCE."""
+    if np.max(np.abs(early)) > LAUNCH_TOLERANCE:
+        raise MeasureError("an early word is launched %.1f ps from the rising edge of clk_div"
+                           % (1e12 * early[np.argmax(np.abs(early))]))
+    if np.max(np.abs(late - LATE_MARGIN)) > LAUNCH_TOLERANCE:
+        raise MeasureError("a late word reaches the capture register %.1f ps ahead of its setup time, not %.1f"
+                           % (1e12 * late[np.argmax(np.abs(late - LATE_MARGIN))], 1e12 * LATE_MARGIN))
 
 
 def main():
     corner = spice.Corner()
     coverage(WORDS)
     devices = count_devices(corner.netlist.read_text(), "ser16to4")
+    own = {}
+    for kind in register_times.KINDS:
+        own[kind] = register_times.characterise(corner, kind, corner.dir / "registers")
+        print("# own times of the %s: setup %.1f ps, hold %.1f ps"
+              % (kind.replace("_", " "), 1e12 * own[kind]["setup"], 1e12 * own[kind]["hold"]))
+    estimate = dict(own["capture"]["clock"], capture_setup=own["capture"]["setup"])
     bias = spice.bias_point(corner, corner.dir / "bias", IREF)
-    result = simulate(corner, bias)
+    result = simulate(corner, bias, own, launch_times(estimate))
 
-    print("# %d lane windows checked, %d wrong, %d left out next to the polarity switch, "
-          "d[15:0] changes %.1f ps after clk_div rises"
-          % (result["checked"], len(result["errors"]), result["skipped"], 1e12 * result["launch"]))
+    print("# %d lane windows checked, %d wrong, %d left out next to the polarity switch"
+          % (result["checked"], len(result["errors"]), result["skipped"]))
+    print("# early words launched %.1f to %.1f ps after clk_div rises, late words %.1f to %.1f ps "
+          "ahead of the capture setup time" % (1e12 * result["early"].min(), 1e12 * result["early"].max(),
+                                              1e12 * result["late"].min(), 1e12 * result["late"].max()))
     for line in result["errors"]:
         print("# mismatch: %s" % line)
     for name, (s, h) in sorted(result["worst"].items(), key=lambda item: min(item[1]))[:3]:
-        print("# tightest %s: setup %.1f ps, hold %.1f ps" % (name, 1e12 * s, 1e12 * h))
+        print("# tightest %s: setup %.1f ps, hold %.1f ps after its own times" % (name, 1e12 * s, 1e12 * h))
 
     figures = dict(
         setup_margin_ps=1e12 * result["setup"],
@@ -546,18 +680,24 @@ def main():
         retimer_delay_min_ps=1e12 * result["delay_min"],
         retimer_delay_max_ps=1e12 * result["delay_max"],
         window_margin_ps=1e12 * result["window"],
+        clk_div_period_error_ps=1e12 * result["period_error"],
+        clk_div_delay_ps=1e12 * result["clk_div_delay"],
+        capture_setup_ps=1e12 * result["capture_setup"],
+        capture_hold_ps=1e12 * result["capture_hold"],
         power_uw=1e6 * result["power"],
         devices=devices)
     for name, value in figures.items():
         print("%s = %.4g" % (name, value))
+    check_divider(result["period_error"])
     if result["errors"]:
         raise MeasureError("lane contents differ from the mapping")
+    check_launches(result["early"], result["late"])
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (spice.SimulationError, MeasureError) as error:
+    except (spice.SimulationError, MeasureError, register_times.RegisterError) as error:
         print("ser16to4 bench failed: %s" % error, file=sys.stderr)
         sys.exit(1)
     finally:

@@ -8,6 +8,7 @@ from bench import spice
 
 CASES = Path(__file__).resolve().parent / "cases"
 PS = 1e-12
+ESTIMATE = dict(clk_div_rise=60 * PS, capture_rise=50 * PS, capture_setup=20 * PS, data_delay=9 * PS)
 
 
 def read_case(name):
@@ -125,6 +126,120 @@ class RegisterMargins(unittest.TestCase):
             self.margins(self.clock[::-1], self.data)
 
 
+class OwnTimes(unittest.TestCase):
+
+    def setUp(self):
+        case = read_case("ser16to4_own_margins.txt")
+        self.raw = {name: (case[name][0] * PS, case[name][1] * PS) for name in ("word0", "state_a0")}
+        self.own = {kind: dict(setup=case[kind][0] * PS, hold=case[kind][1] * PS) for kind in ("capture", "state")}
+        self.setup = case["setup"][0]
+        self.hold = case["hold"][0]
+
+    def test_margin_after_a_known_setup_time(self):
+        setup, hold = bench.margins_after((35 * PS, 45 * PS), dict(setup=12 * PS, hold=-5 * PS))
+        self.assertAlmostEqual(setup / PS, 23)
+        self.assertAlmostEqual(hold / PS, 50)
+
+    def test_worst_after_own_times_in_both_orders(self):
+        for names in (("word0", "state_a0"), ("state_a0", "word0")):
+            raw = {name: self.raw[name] for name in names}
+            after, setup, hold = bench.worst_margins(raw, self.own)
+            self.assertAlmostEqual(setup / PS, self.setup)
+            self.assertAlmostEqual(hold / PS, self.hold)
+            self.assertAlmostEqual(after["word0"][0] / PS, 50)
+            self.assertAlmostEqual(after["state_a0"][1] / PS, 245)
+
+    def test_kinds_of_the_registers(self):
+        kinds = {bench.register_kind(name) for name in bench.registers()}
+        self.assertEqual(kinds, {"capture", "counter", "state", "retimer_main", "retimer", "latch"})
+        self.assertEqual(bench.register_kind("state_b2"), "counter")
+        self.assertEqual(bench.register_kind("state_b1"), "state")
+        self.assertEqual(bench.register_kind("retime_post3"), "retimer")
+        with self.assertRaises(bench.MeasureError):
+            bench.register_kind("spare")
+
+    def test_missing_or_garbled_figures_fail(self):
+        with self.assertRaises(bench.MeasureError):
+            bench.margins_after((35 * PS, np.nan), dict(setup=12 * PS, hold=0.0))
+        with self.assertRaises(KeyError):
+            bench.worst_margins(self.raw, {"capture": self.own["capture"]})
+        with self.assertRaises(bench.MeasureError):
+            bench.worst_margins({}, self.own)
+
+
+class Divider(unittest.TestCase):
+
+    def setUp(self):
+        case = read_case("ser16to4_clk_div.txt")
+        self.ck0 = np.array(case["ck0"]) * PS
+        self.divided = np.array(case["clk_div"]) * PS
+        self.error = case["error"][0]
+        self.start, self.stop = self.ck0[0], self.ck0[-1]
+
+    def test_one_long_period_fails(self):
+        error = bench.divider_error(self.ck0, self.divided, self.start, self.stop)
+        self.assertAlmostEqual(error / PS, self.error)
+        with self.assertRaisesRegex(bench.MeasureError, "160.0 ps"):
+            bench.check_divider(error)
+
+    def test_one_short_period_fails(self):
+        divided = self.divided.copy()
+        divided[3:] -= 320 * PS
+        error = bench.divider_error(self.ck0, divided, self.start, self.stop - 320 * PS)
+        self.assertAlmostEqual(error / PS, -160)
+        with self.assertRaises(bench.MeasureError):
+            bench.check_divider(error)
+
+    def test_four_periods_pass(self):
+        divided = np.array([285, 925, 1565, 2205, 2845, 3485]) * PS
+        error = bench.divider_error(self.ck0, divided, self.start, self.stop)
+        self.assertAlmostEqual(error / PS, 0, places=6)
+        bench.check_divider(error)
+        bench.check_divider(1.9 * PS)
+        with self.assertRaises(bench.MeasureError):
+            bench.check_divider(2.1 * PS)
+
+    def test_divider_that_stops_fails(self):
+        with self.assertRaisesRegex(bench.MeasureError, "before the end"):
+            bench.divider_error(self.ck0, self.divided[:3], self.start, self.stop)
+
+    def test_garbled_edges_fail(self):
+        with self.assertRaises(bench.MeasureError):
+            bench.divider_error(self.ck0, self.divided[::-1], self.start, self.stop)
+        with self.assertRaises(bench.MeasureError):
+            bench.divider_error(self.ck0, np.array([285.0, np.nan]) * PS, self.start, self.stop)
+        with self.assertRaises(bench.MeasureError):
+            bench.divider_error(self.ck0, self.divided[:1], self.start, self.stop)
+
+
+class Launches(unittest.TestCase):
+
+    def test_even_words_early_and_odd_words_late(self):
+        times = np.array(bench.launch_times(ESTIMATE))
+        edges = bench.frame_zero() + bench.FRAME + bench.WORD * np.arange(len(bench.WORDS))
+        np.testing.assert_allclose((times[0::2] - edges[0::2]) / PS, 51, atol=1e-6)
+        # capture clock 320 ps after the rising edge's ck0, less 20 ps of setup and 40 ps of margin
+        np.testing.assert_allclose((times[1::2] - edges[1::2]) / PS, 320 + 50 - 20 - 40 - 9, atol=1e-6)
+
+    def test_lags_of_both_ends(self):
+        divided = np.array([1000, 1640, 2280, 2920]) * PS
+        capture = divided + 310 * PS
+        launched = np.array([1002, 1640 + 230, 2279, 2920 + 229]) * PS
+        early, late = bench.launch_lags(divided, launched, capture, 20 * PS)
+        np.testing.assert_allclose(early / PS, [2, -1], atol=1e-6)
+        np.testing.assert_allclose(late / PS, [60, 61], atol=1e-6)
+        with self.assertRaisesRegex(bench.MeasureError, "late word"):
+            bench.check_launches(early, late)
+        bench.check_launches(early, late - 20 * PS)
+        with self.assertRaisesRegex(bench.MeasureError, "early word"):
+            bench.check_launches(early + 11 * PS, late - 20 * PS)
+
+    def test_one_end_missing_fails(self):
+        divided = np.array([1000, 1640]) * PS
+        with self.assertRaises(bench.MeasureError):
+            bench.launch_lags(divided, np.array([1002]) * PS, divided + 310 * PS, 20 * PS)
+
+
 class OutputDelays(unittest.TestCase):
 
     def setUp(self):
@@ -234,7 +349,7 @@ class PolaritySwitch(unittest.TestCase):
 
     def test_sources_switch_once(self):
         vdd = 0.7
-        text = bench.sources(vdd)
+        text = bench.sources(vdd, bench.launch_times(ESTIMATE))
         for name, before, after in (("pre_neg", 0, 1), ("post_neg", 1, 0)):
             line = [row for row in text.splitlines() if row.startswith("V%s " % name)][0]
             numbers = [float(value) for value in line[line.index("(") + 1:line.rindex(")")].split()]
