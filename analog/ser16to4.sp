@@ -37,14 +37,15 @@ C2 qb vss {cwire}
 
 * state flop, q for the divider and a late pair (late, qb) for the selects
 * the extra inverter delays the selects, which adds to the retimer hold margin
-.subckt ser16to4_state d ck q qb late vdd vss params: size=1
+* size sets the tspc stages and drive the output inverters
+.subckt ser16to4_state d ck q qb late vdd vss params: size=1 drive=1
 Xstore d ck x vdd vss ser16to4_tspc size={size}
-N1 q x vdd vdd pmos_lvt l=21n nfin={2*size} asej={fin_area(2*size)} adej={fin_area(2*size)} psej={fin_perimeter(2*size)} pdej={fin_perimeter(2*size)}
-N2 q x vss vss nmos_lvt l=21n nfin={2*size} asej={fin_area(2*size)} adej={fin_area(2*size)} psej={fin_perimeter(2*size)} pdej={fin_perimeter(2*size)}
-N3 qb q vdd vdd pmos_lvt l=21n nfin={2*size} asej={fin_area(2*size)} adej={fin_area(2*size)} psej={fin_perimeter(2*size)} pdej={fin_perimeter(2*size)}
-N4 qb q vss vss nmos_lvt l=21n nfin={2*size} asej={fin_area(2*size)} adej={fin_area(2*size)} psej={fin_perimeter(2*size)} pdej={fin_perimeter(2*size)}
-N5 late qb vdd vdd pmos_lvt l=21n nfin={2*size} asej={fin_area(2*size)} adej={fin_area(2*size)} psej={fin_perimeter(2*size)} pdej={fin_perimeter(2*size)}
-N6 late qb vss vss nmos_lvt l=21n nfin={2*size} asej={fin_area(2*size)} adej={fin_area(2*size)} psej={fin_perimeter(2*size)} pdej={fin_perimeter(2*size)}
+N1 q x vdd vdd pmos_lvt l=21n nfin={2*drive} asej={fin_area(2*drive)} adej={fin_area(2*drive)} psej={fin_perimeter(2*drive)} pdej={fin_perimeter(2*drive)}
+N2 q x vss vss nmos_lvt l=21n nfin={2*drive} asej={fin_area(2*drive)} adej={fin_area(2*drive)} psej={fin_perimeter(2*drive)} pdej={fin_perimeter(2*drive)}
+N3 qb q vdd vdd pmos_lvt l=21n nfin={2*drive} asej={fin_area(2*drive)} adej={fin_area(2*drive)} psej={fin_perimeter(2*drive)} pdej={fin_perimeter(2*drive)}
+N4 qb q vss vss nmos_lvt l=21n nfin={2*drive} asej={fin_area(2*drive)} adej={fin_area(2*drive)} psej={fin_perimeter(2*drive)} pdej={fin_perimeter(2*drive)}
+N5 late qb vdd vdd pmos_lvt l=21n nfin={2*drive} asej={fin_area(2*drive)} adej={fin_area(2*drive)} psej={fin_perimeter(2*drive)} pdej={fin_perimeter(2*drive)}
+N6 late qb vss vss nmos_lvt l=21n nfin={2*drive} asej={fin_area(2*drive)} adej={fin_area(2*drive)} psej={fin_perimeter(2*drive)} pdej={fin_perimeter(2*drive)}
 C1 q vss {cwire}
 C2 qb vss {cwire}
 C3 late vss {cwire}
@@ -205,8 +206,8 @@ Xrst rst rst_b vdd vss ser16to4_inv
 * (a2, b2) on ck0 steps 00, 10, 11, 01, a Johnson counter with a whole ck0
 * period a stage. only a2 is reset, and b2 follows on the next edge
 Xnext_a b2_held rst_b next_a2_b vdd vss ser16to4_nand
-Xa2 next_a2_b ck0 a2_q a2 a2_b vdd vss ser16to4_state size=2
-Xb2 a2_held ck0 b2_q b2 b2_b vdd vss ser16to4_state size=2
+Xa2 next_a2_b ck0 a2_q a2 a2_b vdd vss ser16to4_state size=2 drive=2
+Xb2 a2_held ck0 b2_q b2 b2_b vdd vss ser16to4_state size=2 drive=2
 
 * hold delays
 * both stages launch and capture on the same edge, so each reads the other
@@ -220,13 +221,16 @@ Xhold_b2 b2_hold1 b2_held vdd vss ser16to4_delay
 
 * state copies
 * every lane selects on a state launched by its own retimer clock a frame
-* ahead, so the select and polarity delays count toward hold
-Xb0 a2_q ck180 b0_q b0 b0_b vdd vss ser16to4_state
-Xa0 b2_q ck180 a0_q a0_b a0 vdd vss ser16to4_state
-Xa1 b2_q ck270 a1_q a1_b a1 vdd vss ser16to4_state
-Xb1 a2_q ck270 b1_q b1 b1_b vdd vss ser16to4_state
-Xa3 a1_q ck90 a3_q a3_b a3 vdd vss ser16to4_state
-Xb3 b1_q ck90 b3_q b3 b3_b vdd vss ser16to4_state
+* ahead, so the select and polarity delays count toward hold. the copies have
+* tspc stages of the counter's size, which cuts their own setup time by about
+* 10 ps at ss_hot for the half-period steps into a0, b0, a3 and b3, and output
+* inverters of their own size, which keep the selects from arriving earlier
+Xb0 a2_q ck180 b0_q b0 b0_b vdd vss ser16to4_state size=2
+Xa0 b2_q ck180 a0_q a0_b a0 vdd vss ser16to4_state size=2
+Xa1 b2_q ck270 a1_q a1_b a1 vdd vss ser16to4_state size=2
+Xb1 a2_q ck270 b1_q b1 b1_b vdd vss ser16to4_state size=2
+Xa3 a1_q ck90 a3_q a3_b a3 vdd vss ser16to4_state size=2
+Xb3 b1_q ck90 b3_q b3 b3_b vdd vss ser16to4_state size=2
 
 * clk_div and the capture clock
 * the capture clock is taken from b2_q through two inverters rather than from b2

@@ -57,10 +57,10 @@ class Kind:
 
 # loads of the most heavily loaded instance of each kind
 KINDS = {
-    "counter": Kind("d{i} ck q{i} qb{i} late{i} vdd 0 ser16to4_state size=2", "q", False, "phase",
-                    (("q", "gate", "lvt", 6, 6), ("qb", "gate", "lvt", 6, 6), ("late", "gate", "lvt", 9, 9))),
-    "state": Kind("d{i} ck q{i} qb{i} late{i} vdd 0 ser16to4_state", "q", False, "phase",
-                  (("q", "gate", "lvt", 1, 1), ("qb", "gate", "lvt", 7, 7), ("late", "gate", "lvt", 6, 6))),
+    "counter": Kind("d{i} ck q{i} qb{i} late{i} vdd 0 ser16to4_state size=2 drive=2", "q", False, "phase",
+                    (("q", "gate", "lvt", 8, 8), ("qb", "gate", "lvt", 6, 6), ("late", "gate", "lvt", 9, 9))),
+    "state": Kind("d{i} ck q{i} qb{i} late{i} vdd 0 ser16to4_state size=2", "q", False, "phase",
+                  (("q", "gate", "lvt", 2, 2), ("qb", "gate", "lvt", 7, 7), ("late", "gate", "lvt", 6, 6))),
     "capture": Kind("d{i} capture q{i} qb{i} vdd 0 ser16to4_flop", "q", False, "capture",
                     (("q", "pass", "lvt", 3, 3), ("qb", "pass", "lvt", 3, 3))),
     "latch": Kind("d{i} en enb qb{i} vdd 0 ser16to4_latch", "qb", True, "enable",
@@ -138,8 +138,8 @@ def clock_nets(kind, vdd, copies):
         toggles = FIRST_RISE + PERIOD / 2 + PERIOD * np.arange(TOGGLES)
         lines.append(spice.pwl("toggle", "toggle_src", 0, toggles, [(n + 1) % 2 for n in range(TOGGLES)], vdd))
         lines.append("Xbuf_toggle 0 vbench toggle_src toggle %s\n" % DATA_BUFFER)
-        lines.append("Xdivider toggle ck div_q div div_late vdd 0 ser16to4_state size=2\n")
-        lines.append(gate_load("div_q_load", "div_q", "lvt", 2, 2))
+        lines.append("Xdivider toggle ck div_q div div_late vdd 0 ser16to4_state size=2 drive=2\n")
+        lines.append(gate_load("div_q_load", "div_q", "lvt", 4, 4))
         lines.append(gate_load("div_load", "div", "lvt", 3, 3))
         lines.append(gate_load("div_late_load", "div_late", "lvt", 6, 6))
         lines.append(device("buffer_p", "buffer", "div_q", "vdd", "vdd", "pmos_lvt", 4))

@@ -560,8 +560,9 @@ def measure(time, waves, vdd, own):
     skew = divided_falls[index] - capture
     capture_setup = own["capture"]["setup"] + skew.max()
     capture_hold = own["capture"]["hold"] - skew.min()
-    early, late = launch_lags(divided, changes(["d%d" % bit for bit in range(16)]), capture,
-                              own["capture"]["setup"])
+    # bits that change together can cross at the same instant
+    launched = np.unique(changes(["d%d" % bit for bit in range(16)]))
+    early, late = launch_lags(divided, launched, capture, own["capture"]["setup"])
 
     # serialiser windows, opened by ck(k) and closed by ck(k-1)
     spans = []

@@ -100,7 +100,19 @@ Retimer delay next to the polarity switch
    At the slow process with 0.735 V and 0 C the longest retimer delay read 35.19 ps, against 35 ps allowed. It came from post lane 0 in the retiming just after the polarity switch, whose D input changed inside the setup time. The bench left those retimings out of the setup and hold margins only. They are now left out of the delays and window margins as well, which gives 25.72 ps there and moves no row's figure at tt or ss_hot by more than 0.2 ps.
 
 Doubled wire loads at ss_hot
-   With every wire load doubled (cwire 0.30 fF), bench ser16to4 at ss_hot read 87 of its 175 lane windows wrong, a longest retimer delay of 54.53 ps against 35 ps (30.66 ps with nominal wire loads) and a setup margin of 9.09 ps, and the lane at ss_hot found no bit alignment within 4 UI of the model's (``make wire-loads``, run finished 2026-12-21 15:01 UTC, schematic). At tt and ss_cold both benches passed with the same wire loads. So many wrong windows point to a word or frame taken at the wrong edge rather than to one slow retimer, but the cause has not been found, and the case stays on the pending list (wire_loads). In the same run bench duty at ss_hot settled 4 to 10 codes further negative than with nominal wire loads, ck0 of seed 4 ended in dcc_fail with its code restored to 0, and the residual read 8.452 ps against 2 ps. The clock buffer's own duty error grows with the wire load, and the loop's code range and trip spread leave no room for it at ss_hot. No fix has been made.
+   With every wire load doubled (cwire 0.30 fF), bench ser16to4 at ss_hot read 87 of its 175 lane windows wrong, a longest retimer delay of 54.53 ps against 35 ps (30.66 ps with nominal wire loads) and a setup margin of 9.09 ps, and the lane at ss_hot found no bit alignment within 4 UI of the model's (``make wire-loads``, run finished 2026-12-21 15:01 UTC, schematic). At tt and ss_cold both benches passed with the same wire loads. The cause in ser16to4 and its fix are in the next entry. In the same run bench duty at ss_hot settled 4 to 10 codes further negative than with nominal wire loads, ck0 of seed 4 ended in dcc_fail with its code restored to 0, and the residual read 8.452 ps against 2 ps. The clock buffer's own duty error grows with the wire load, and the loop's code range and trip spread leave no room for it at ss_hot. No fix has been made.
+
+Divide-by-five with doubled wire loads
+   The divide-by-four was a ring of four 1-fin TSPC state flops (a2, b0, b2, a0) that alternated ck0 and ck180, so each stage had 80 ps for one flop's clock-to-output and the next flop's setup time. With nominal wire loads clk_div rose 70 ps after its ck0 edge at ss_hot and 54 ps at tt. With doubled wire loads at ss_hot it rose 239, 1040, 1841 and 2641 ps after the first ck0 edge after reset, a period of five ck0 periods, and 87 of the 175 lane windows held the wrong bit. The bench had passed at nominal loads because its setup margin of 41.8 ps was taken at the pins without the flop's own setup time, and it checked only the first rise of clk_div. The divider is now a Johnson counter of two state flops (a2, b2) on ck0 alone, 160 ps a stage, and a0 and b0 are copies on ck180 outside the loop. The states, the reset and the lane mapping are unchanged. The bench now checks every clk_div period against four ck0 periods and counts every margin after the register's own setup and hold times, which a short deck of each register kind with its real load finds at the corner.
+
+Same-edge hold in the counter
+   Both counter flops launch and capture on the same ck0 edge. Reading the other flop's late output directly left b2 20.8 ps of hold before its own hold time at ff_cold (bench ser16to4, nominal wire loads, 2026-12-21 18:29 UTC, schematic). One pair of 2-fin inverters in each path gave 24.2 ps at b2 and 29.7 ps at a2 after the flop's own 4.6 ps (18:47 UTC). b2 now reads a2 through three inverter pairs and a2 reads b2 through two pairs and the reset nand. The counter flops are twice the size of the copies, because each drives the selects of three lane 2 muxes, a load enable and its hold delay, and b2 also the capture clock.
+
+Bit 0 of the next word at three times the wire load
+   With one inverter pair in each counter path, bench ser16to4 at ss_hot with three times the wire load (cwire 0.45 fF) held the wrong bit in pre lane 3 in frame 20, and that retimer's D settled 7.1 ps before its edge (2026-12-21 18:32 UTC, schematic). Pre lane 3 and post lane 1 read bit 0 of the next word from the capture register after it changes, and the capture clock rose 59 ps after ck0, driven from b2 by one 4-fin inverter into sixteen flops. The capture clock now comes from b2_q through a 4-fin and a 12-fin inverter. The same run then holds every lane window right, with a worst setup margin of -10.65 ps after the retimer's own 19.3 ps at post lane 1 (18:56 UTC).
+
+Register deck on a grid
+   The first deck of a register's own times swept 32 copies on a 2 ps grid and took 38.5 CPU seconds for the state flop alone at tt. It now runs three rounds of six and then four copies, each round splitting the interval between the last pass and the first failure, which brings the six kinds to about 40 CPU seconds a corner. Its first round placed the offsets from the source edges, and the phase buffer with the serialisers' load put the pins 20 ps later, so that at ss_hot with three times the wire load a hold offset fell outside the window in which the deck looked for it and the bench stopped (18:49 UTC). The offsets are now taken from the five D changes in the order in which the deck makes them.
 
 Serialiser
 ----------
