@@ -35,20 +35,28 @@ C1 q vss {cwire}
 C2 qb vss {cwire}
 .ends ser16to4_flop
 
-* state flop, q for the divider and a late pair (late, qb) for the selects
-* the extra inverter delays the selects, which adds to the retimer hold margin
+* state flop, q for the divider and the copies and a late pair (late, qb) for
+* the selects. the selects leave q through two extra inverters for the hold
+* margin of the retimers, because each lane's select is launched on that
+* retimer's own clock
 * size sets the tspc stages and drive the output inverters
 .subckt ser16to4_state d ck q qb late vdd vss params: size=1 drive=1
 Xstore d ck x vdd vss ser16to4_tspc size={size}
 N1 q x vdd vdd pmos_lvt l=21n nfin={2*drive} asej={fin_area(2*drive)} adej={fin_area(2*drive)} psej={fin_perimeter(2*drive)} pdej={fin_perimeter(2*drive)}
 N2 q x vss vss nmos_lvt l=21n nfin={2*drive} asej={fin_area(2*drive)} adej={fin_area(2*drive)} psej={fin_perimeter(2*drive)} pdej={fin_perimeter(2*drive)}
-N3 qb q vdd vdd pmos_lvt l=21n nfin={2*drive} asej={fin_area(2*drive)} adej={fin_area(2*drive)} psej={fin_perimeter(2*drive)} pdej={fin_perimeter(2*drive)}
-N4 qb q vss vss nmos_lvt l=21n nfin={2*drive} asej={fin_area(2*drive)} adej={fin_area(2*drive)} psej={fin_perimeter(2*drive)} pdej={fin_perimeter(2*drive)}
+N7 lag1 q vdd vdd pmos_lvt l=21n nfin={drive} asej={fin_area(drive)} adej={fin_area(drive)} psej={fin_perimeter(drive)} pdej={fin_perimeter(drive)}
+N8 lag1 q vss vss nmos_lvt l=21n nfin={drive} asej={fin_area(drive)} adej={fin_area(drive)} psej={fin_perimeter(drive)} pdej={fin_perimeter(drive)}
+N9 lag2 lag1 vdd vdd pmos_lvt l=21n nfin={drive} asej={fin_area(drive)} adej={fin_area(drive)} psej={fin_perimeter(drive)} pdej={fin_perimeter(drive)}
+N10 lag2 lag1 vss vss nmos_lvt l=21n nfin={drive} asej={fin_area(drive)} adej={fin_area(drive)} psej={fin_perimeter(drive)} pdej={fin_perimeter(drive)}
+N3 qb lag2 vdd vdd pmos_lvt l=21n nfin={2*drive} asej={fin_area(2*drive)} adej={fin_area(2*drive)} psej={fin_perimeter(2*drive)} pdej={fin_perimeter(2*drive)}
+N4 qb lag2 vss vss nmos_lvt l=21n nfin={2*drive} asej={fin_area(2*drive)} adej={fin_area(2*drive)} psej={fin_perimeter(2*drive)} pdej={fin_perimeter(2*drive)}
 N5 late qb vdd vdd pmos_lvt l=21n nfin={2*drive} asej={fin_area(2*drive)} adej={fin_area(2*drive)} psej={fin_perimeter(2*drive)} pdej={fin_perimeter(2*drive)}
 N6 late qb vss vss nmos_lvt l=21n nfin={2*drive} asej={fin_area(2*drive)} adej={fin_area(2*drive)} psej={fin_perimeter(2*drive)} pdej={fin_perimeter(2*drive)}
 C1 q vss {cwire}
 C2 qb vss {cwire}
 C3 late vss {cwire}
+C4 lag1 vss {cwire}
+C5 lag2 vss {cwire}
 .ends ser16to4_state
 
 * static latch, transparent while en is high, qb is the inverted d
@@ -223,7 +231,7 @@ Xhold_b2 b2_hold1 b2_held vdd vss ser16to4_delay
 * every lane selects on a state launched by its own retimer clock a frame
 * ahead, so the select and polarity delays count toward hold. the copies have
 * tspc stages of the counter's size, which cuts their own setup time by about
-* 10 ps at ss_hot for the half-period steps into a0, b0, a3 and b3, and output
+* 7 ps at ss_hot for the half-period steps into a0, b0, a3 and b3, and output
 * inverters of their own size, which keep the selects from arriving earlier
 Xb0 a2_q ck180 b0_q b0 b0_b vdd vss ser16to4_state size=2
 Xa0 b2_q ck180 a0_q a0_b a0 vdd vss ser16to4_state size=2

@@ -111,6 +111,9 @@ Same-edge hold in the counter
 Bit 0 of the next word at three times the wire load
    With one inverter pair in each counter path, bench ser16to4 at ss_hot with three times the wire load (cwire 0.45 fF) held the wrong bit in pre lane 3 in frame 20, and that retimer's D settled 7.1 ps before its edge (2026-12-21 18:32 UTC, schematic). Pre lane 3 and post lane 1 read bit 0 of the next word from the capture register after it changes, and the capture clock rose 59 ps after ck0, driven from b2 by one 4-fin inverter into sixteen flops. The capture clock now comes from b2_q through a 4-fin and a 12-fin inverter. The same run then holds every lane window right, with a worst setup margin of -10.65 ps after the retimer's own 19.3 ps at post lane 1 (18:56 UTC).
 
+Half-period steps into the state copies
+   With copies of the 1-fin state flop, bench ser16to4 at ss_hot with nominal wire loads left 29.7 ps of setup at a3 and b3 and 31.7 ps at a0, against 30 ps, after the copies' own setup time of 25.3 ps (2026-12-21 19:01 UTC, schematic). Each of these copies takes its D half a ck0 period after the flop that launches it. The copies now have tspc stages of the counter's size with output inverters of their own size, so their own setup time falls while their selects reach the lanes no earlier.
+
 Register deck on a grid
    The first deck of a register's own times swept 32 copies on a 2 ps grid and took 38.5 CPU seconds for the state flop alone at tt. It now runs three rounds of six and then four copies, each round splitting the interval between the last pass and the first failure, which brings the six kinds to about 40 CPU seconds a corner. Its first round placed the offsets from the source edges, and the phase buffer with the serialisers' load put the pins 20 ps later, so that at ss_hot with three times the wire load a hold offset fell outside the window in which the deck looked for it and the bench stopped (18:49 UTC). The offsets are now taken from the five D changes in the order in which the deck makes them.
 
