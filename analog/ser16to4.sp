@@ -38,16 +38,18 @@ C2 qb vss {cwire}
 * state flop, q for the divider and the copies and a late pair (late, qb) for
 * the selects. the selects leave q through two extra inverters for the hold
 * margin of the retimers, because each lane's select is launched on that
-* retimer's own clock
+* retimer's own clock. the same path sets the setup of the pre and post
+* retimers at ss_hot with doubled wire loads, so the extra inverters are no
+* narrower than the output stage
 * size sets the tspc stages and drive the output inverters
 .subckt ser16to4_state d ck q qb late vdd vss params: size=1 drive=1
 Xstore d ck x vdd vss ser16to4_tspc size={size}
 N1 q x vdd vdd pmos_lvt l=21n nfin={2*drive} asej={fin_area(2*drive)} adej={fin_area(2*drive)} psej={fin_perimeter(2*drive)} pdej={fin_perimeter(2*drive)}
 N2 q x vss vss nmos_lvt l=21n nfin={2*drive} asej={fin_area(2*drive)} adej={fin_area(2*drive)} psej={fin_perimeter(2*drive)} pdej={fin_perimeter(2*drive)}
-N7 lag1 q vdd vdd pmos_lvt l=21n nfin={drive} asej={fin_area(drive)} adej={fin_area(drive)} psej={fin_perimeter(drive)} pdej={fin_perimeter(drive)}
-N8 lag1 q vss vss nmos_lvt l=21n nfin={drive} asej={fin_area(drive)} adej={fin_area(drive)} psej={fin_perimeter(drive)} pdej={fin_perimeter(drive)}
-N9 lag2 lag1 vdd vdd pmos_lvt l=21n nfin={drive} asej={fin_area(drive)} adej={fin_area(drive)} psej={fin_perimeter(drive)} pdej={fin_perimeter(drive)}
-N10 lag2 lag1 vss vss nmos_lvt l=21n nfin={drive} asej={fin_area(drive)} adej={fin_area(drive)} psej={fin_perimeter(drive)} pdej={fin_perimeter(drive)}
+N7 lag1 q vdd vdd pmos_lvt l=21n nfin={2*drive} asej={fin_area(2*drive)} adej={fin_area(2*drive)} psej={fin_perimeter(2*drive)} pdej={fin_perimeter(2*drive)}
+N8 lag1 q vss vss nmos_lvt l=21n nfin={2*drive} asej={fin_area(2*drive)} adej={fin_area(2*drive)} psej={fin_perimeter(2*drive)} pdej={fin_perimeter(2*drive)}
+N9 lag2 lag1 vdd vdd pmos_lvt l=21n nfin={2*drive} asej={fin_area(2*drive)} adej={fin_area(2*drive)} psej={fin_perimeter(2*drive)} pdej={fin_perimeter(2*drive)}
+N10 lag2 lag1 vss vss nmos_lvt l=21n nfin={2*drive} asej={fin_area(2*drive)} adej={fin_area(2*drive)} psej={fin_perimeter(2*drive)} pdej={fin_perimeter(2*drive)}
 N3 qb lag2 vdd vdd pmos_lvt l=21n nfin={2*drive} asej={fin_area(2*drive)} adej={fin_area(2*drive)} psej={fin_perimeter(2*drive)} pdej={fin_perimeter(2*drive)}
 N4 qb lag2 vss vss nmos_lvt l=21n nfin={2*drive} asej={fin_area(2*drive)} adej={fin_area(2*drive)} psej={fin_perimeter(2*drive)} pdej={fin_perimeter(2*drive)}
 N5 late qb vdd vdd pmos_lvt l=21n nfin={2*drive} asej={fin_area(2*drive)} adej={fin_area(2*drive)} psej={fin_perimeter(2*drive)} pdej={fin_perimeter(2*drive)}
@@ -111,7 +113,7 @@ C2 mii vss {cwire}
 C3 r vss {cwire}
 .ends ser16to4_polarity
 
-* two inverters standing in for the polarity stage in the main copy
+* two inverters, the hold delay of the counter
 .subckt ser16to4_delay a y vdd vss
 N1 ai a vdd vdd pmos_lvt l=21n nfin=2 asej={fin_area(2)} adej={fin_area(2)} psej={fin_perimeter(2)} pdej={fin_perimeter(2)}
 N2 ai a vss vss nmos_lvt l=21n nfin=2 asej={fin_area(2)} adej={fin_area(2)} psej={fin_perimeter(2)} pdej={fin_perimeter(2)}
@@ -282,26 +284,28 @@ Xload2 a2_b b2_b load2 load2_b vdd vss ser16to4_enable
 Xload3 a3_b b3_b load3 load3_b vdd vss ser16to4_enable
 
 * main copy
+* a polarity stage held non-inverting gives the main lanes the select and data
+* delays of the pre and post lanes, which the retimers' hold at ff_cold needs
 Xheld_main0_3 word12 load0 load0_b held_main0_3 vdd vss ser16to4_latch
 Xpick_main0 word0_b word4_b word8_b held_main0_3 a0 a0_b b0 b0_b raw_main0 vdd vss ser16to4_mux
-Xdelay_main0 raw_main0 lane_main0 vdd vss ser16to4_delay
+Xsign_main0 raw_main0 vss vdd lane_main0 vdd vss ser16to4_polarity
 Xretime_main0 lane_main0 ck180 dmain0 dmain0_b vdd vss ser16to4_retimer size=2
 
 Xheld_main1_3 word13 load1 load1_b held_main1_3 vdd vss ser16to4_latch
 Xpick_main1 word1_b word5_b word9_b held_main1_3 a1 a1_b b1 b1_b raw_main1 vdd vss ser16to4_mux
-Xdelay_main1 raw_main1 lane_main1 vdd vss ser16to4_delay
+Xsign_main1 raw_main1 vss vdd lane_main1 vdd vss ser16to4_polarity
 Xretime_main1 lane_main1 ck270 dmain1 dmain1_b vdd vss ser16to4_retimer size=2
 
 Xheld_main2_2 word10 load2 load2_b held_main2_2 vdd vss ser16to4_latch
 Xheld_main2_3 word14 load2 load2_b held_main2_3 vdd vss ser16to4_latch
 Xpick_main2 word2_b word6_b held_main2_2 held_main2_3 a2 a2_b b2 b2_b raw_main2 vdd vss ser16to4_mux
-Xdelay_main2 raw_main2 lane_main2 vdd vss ser16to4_delay
+Xsign_main2 raw_main2 vss vdd lane_main2 vdd vss ser16to4_polarity
 Xretime_main2 lane_main2 ck0 dmain2 dmain2_b vdd vss ser16to4_retimer size=2
 
 Xheld_main3_2 word11 load3 load3_b held_main3_2 vdd vss ser16to4_latch
 Xheld_main3_3 word15 load3 load3_b held_main3_3 vdd vss ser16to4_latch
 Xpick_main3 word3_b word7_b held_main3_2 held_main3_3 a3 a3_b b3 b3_b raw_main3 vdd vss ser16to4_mux
-Xdelay_main3 raw_main3 lane_main3 vdd vss ser16to4_delay
+Xsign_main3 raw_main3 vss vdd lane_main3 vdd vss ser16to4_polarity
 Xretime_main3 lane_main3 ck90 dmain3 dmain3_b vdd vss ser16to4_retimer size=2
 
 * pre copy

@@ -72,7 +72,7 @@ Blocks
      - Devices
    * - ser16to4
      - a divide-by-four of two TSPC flip-flops on ck0 (a Johnson counter), TSPC flip-flops for the capture register and the state copies, static holding latches for the groups read after the capture register changes, a 4:1 select and a polarity stage per lane, twelve slvt retimers sized for the serialiser that each drives, with matched true and complement output stages
-     - 952
+     - 984
    * - ser4to1 (x3)
      - a NAND2 pulse gate per lane folded into NOR2 steering gates that drive four slvt switch pairs over one lvt tail, 288/size ohm loads (size 2 for main, 1 for pre and post)
      - 57 each
