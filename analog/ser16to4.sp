@@ -232,15 +232,15 @@ Xhold_b2 b2_hold1 b2_held vdd vss ser16to4_delay
 * state copies
 * every lane selects on a state launched by its own retimer clock a frame
 * ahead, so the select and polarity delays count toward hold. the copies have
-* tspc stages of the counter's size, which cuts their own setup time by about
-* 7 ps at ss_hot for the half-period steps into a0, b0, a3 and b3, and output
-* inverters of their own size, which keep the selects from arriving earlier
-Xb0 a2_q ck180 b0_q b0 b0_b vdd vss ser16to4_state size=2
-Xa0 b2_q ck180 a0_q a0_b a0 vdd vss ser16to4_state size=2
-Xa1 b2_q ck270 a1_q a1_b a1 vdd vss ser16to4_state size=2
-Xb1 a2_q ck270 b1_q b1 b1_b vdd vss ser16to4_state size=2
-Xa3 a1_q ck90 a3_q a3_b a3 vdd vss ser16to4_state size=2
-Xb3 b1_q ck90 b3_q b3 b3_b vdd vss ser16to4_state size=2
+* the counter's size, which cuts their own setup time by about 7 ps at ss_hot
+* for the half-period steps into a0, b0, a3 and b3 and keeps their selects in
+* time at ss_hot with three times the wire load
+Xb0 a2_q ck180 b0_q b0 b0_b vdd vss ser16to4_state size=2 drive=2
+Xa0 b2_q ck180 a0_q a0_b a0 vdd vss ser16to4_state size=2 drive=2
+Xa1 b2_q ck270 a1_q a1_b a1 vdd vss ser16to4_state size=2 drive=2
+Xb1 a2_q ck270 b1_q b1 b1_b vdd vss ser16to4_state size=2 drive=2
+Xa3 a1_q ck90 a3_q a3_b a3 vdd vss ser16to4_state size=2 drive=2
+Xb3 b1_q ck90 b3_q b3 b3_b vdd vss ser16to4_state size=2 drive=2
 
 * clk_div and the capture clock
 * the capture clock is taken from b2_q through two inverters rather than from b2

@@ -59,7 +59,7 @@ class Kind:
 KINDS = {
     "counter": Kind("d{i} ck q{i} qb{i} late{i} vdd 0 ser16to4_state size=2 drive=2", "q", False, "phase",
                     (("q", "gate", "lvt", 8, 8), ("qb", "gate", "lvt", 6, 6), ("late", "gate", "lvt", 9, 9))),
-    "state": Kind("d{i} ck q{i} qb{i} late{i} vdd 0 ser16to4_state size=2", "q", False, "phase",
+    "state": Kind("d{i} ck q{i} qb{i} late{i} vdd 0 ser16to4_state size=2 drive=2", "q", False, "phase",
                   (("q", "gate", "lvt", 2, 2), ("qb", "gate", "lvt", 7, 7), ("late", "gate", "lvt", 6, 6))),
     "capture": Kind("d{i} capture q{i} qb{i} vdd 0 ser16to4_flop", "q", False, "capture",
                     (("q", "pass", "lvt", 3, 3), ("qb", "pass", "lvt", 3, 3))),

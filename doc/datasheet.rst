@@ -72,7 +72,7 @@ Blocks
      - Devices
    * - ser16to4
      - a divide-by-four of two TSPC flip-flops on ck0 (a Johnson counter), TSPC flip-flops for the capture register and the state copies, static holding latches for the groups read after the capture register changes, a 4:1 select and a polarity stage per lane, twelve slvt retimers sized for the serialiser that each drives, with matched true and complement output stages
-     - 984
+     - 1000
    * - ser4to1 (x3)
      - a NAND2 pulse gate per lane folded into NOR2 steering gates that drive four slvt switch pairs over one lvt tail, 288/size ohm loads (size 2 for main, 1 for pre and post)
      - 57 each
@@ -91,6 +91,20 @@ Blocks
    * - tx_pad
      - 150 fF per side with its ESD, half to each rail
      - 0
+
+Capture window
+~~~~~~~~~~~~~~
+
+The logic launches d[15:0] on the rising edge of clk_div, and ser16to4 captures it on the falling edge, 320 ps later. Bench ``ser16to4`` finds the own setup and hold times of every register kind at the corner in short decks of a few copies with their real loads and clock drivers, counts every margin after them, and checks every period of clk_div against four ck0 periods. It refers the capture register's times to clk_div at the block's pin and launches the even words at the rising edge of clk_div and the odd words 40 ps ahead of the capture setup time, so both ends of the window left to the logic are run at every corner. The logic's flow takes the clk_div delay from ck0 as the source latency of its clock, the capture setup time as the output delay of d[15:0] and the capture hold time for its hold check.
+
+.. list-table:: Capture window of ser16to4, nominal wire loads, schematic
+   :header-rows: 1
+
+   * - Corner
+     - clk_div delay from ck0
+     - Capture setup time at d[15:0]
+     - Capture hold time at d[15:0]
+CAPTURE_ROWS
 
 Logic and training
 ------------------

@@ -118,7 +118,7 @@ Retimer hold at the fast corners
    With the copies' faster tspc stages, bench ser16to4 left 25.9 ps of hold at the lane 3 main retimer, 26.3 ps at lane 0 and 27.1 ps at lane 2 after the retimer's own hold time of 9.8 ps, and 26.6 ps at a2 after the counter's own 16.0 ps, at ff_cold with nominal wire loads (2026-12-21 19:10 UTC, schematic). At ff_hot the lane 3 retimer kept 29.1 ps (19:13 UTC). Each lane's select is launched on the lane's own retimer clock, so its hold is the state flop's clock-to-output and the select path. The selects now leave each state flop through two extra inverters, while q, which feeds the next copy, keeps its single inverter.
 
 Select delay against the pre and post setup
-   With two 1-fin extra inverters on the selects, the fast corners kept at least 35.2 ps of hold at ff_cold and 37.1 ps at ff_hot (2026-12-21 19:16 and 19:22 UTC, nominal wire loads, schematic), but at ss_hot the post lane 1 retimer kept only 30.0 ps of setup after its own 13.2 ps (19:19 UTC). Its select left a1 on ck270 and reached the retimer's D 117 ps later. The first extra inverter now has twice the fins of the second.
+   With two 1-fin extra inverters on the selects, the fast corners kept at least 35.2 ps of hold at ff_cold and 37.1 ps at ff_hot (2026-12-21 19:16 and 19:22 UTC, nominal wire loads, schematic). At ss_hot the post lane 1 retimer kept only 30.0 ps of setup after its own 13.2 ps with nominal wire loads (19:19 UTC) and -1.7 ps with doubled ones (19:28 UTC). Its select left a1 on ck270 and reached the retimer's D 117 ps later with nominal loads. In a deck of one state flop the 1-fin pair took 3.1 ps more than a pair as wide as the output stage at ff_cold, 5.7 ps more at ss_hot and 9.0 ps more at ss_hot with doubled wire loads. The extra inverters are now that wide. The hold at ff_cold had been tightest in the main lanes, whose two-inverter stand-in for the polarity stage was faster than the polarity stage of the pre and post lanes, so the main lanes now pass a polarity stage held non-inverting.
 
 Register deck on a grid
    The first deck of a register's own times swept 32 copies on a 2 ps grid and took 38.5 CPU seconds for the state flop alone at tt. It now runs three rounds of six and then four copies, each round splitting the interval between the last pass and the first failure, which brings the six kinds to about 40 CPU seconds a corner. Its first round placed the offsets from the source edges, and the phase buffer with the serialisers' load put the pins 20 ps later, so that at ss_hot with three times the wire load a hold offset fell outside the window in which the deck looked for it and the bench stopped (18:49 UTC). The offsets are now taken from the five D changes in the order in which the deck makes them.
