@@ -103,16 +103,16 @@ Doubled wire loads at ss_hot
    With every wire load doubled (cwire 0.30 fF), bench ser16to4 at ss_hot read 87 of its 175 lane windows wrong, a longest retimer delay of 54.53 ps against 35 ps (30.66 ps with nominal wire loads) and a setup margin of 9.09 ps, and the lane at ss_hot found no bit alignment within 4 UI of the model's (``make wire-loads``, run finished 2026-12-21 15:01 UTC, schematic). At tt and ss_cold both benches passed with the same wire loads. The cause in ser16to4 and its fix are in the next entry. In the same run bench duty at ss_hot settled 4 to 10 codes further negative than with nominal wire loads, ck0 of seed 4 ended in dcc_fail with its code restored to 0, and the residual read 8.452 ps against 2 ps. The clock buffer's own duty error grows with the wire load, and the loop's code range and trip spread leave no room for it at ss_hot. No fix has been made.
 
 Divide-by-five with doubled wire loads
-   The divide-by-four was a ring of four 1-fin TSPC state flops (a2, b0, b2, a0) that alternated ck0 and ck180, so each stage had 80 ps for one flop's clock-to-output and the next flop's setup time. With nominal wire loads clk_div rose 70 ps after its ck0 edge at ss_hot and 54 ps at tt. With doubled wire loads at ss_hot it rose 239, 1040, 1841 and 2641 ps after the first ck0 edge after reset, a period of five ck0 periods, and 87 of the 175 lane windows held the wrong bit. The bench had passed at nominal loads because its setup margin of 41.8 ps was taken at the pins without the flop's own setup time, and it checked only the first rise of clk_div. The divider is now a Johnson counter of two state flops (a2, b2) on ck0 alone, 160 ps a stage, and a0 and b0 are copies on ck180 outside the loop. The states, the reset and the lane mapping are unchanged. The bench now checks every clk_div period against four ck0 periods and counts every margin after the register's own setup and hold times, which a short deck of each register kind with its real load finds at the corner.
+   The divide-by-four was a ring of four 1-fin TSPC state flops (a2, b0, b2, a0) that alternated ck0 and ck180, so each stage had 80 ps for one flop's clock-to-output and the next flop's setup time. With nominal wire loads clk_div rose 70 ps after its ck0 edge at ss_hot and 54 ps at tt. With doubled wire loads at ss_hot it rose 239, 1040, 1841 and 2641 ps after the first ck0 edge after reset, a period of five ck0 periods, and 87 of the 175 lane windows held the wrong bit. The bench had passed at nominal loads because its setup margin of 41.8 ps was taken at the pins without the flop's own setup time, and it checked only the first rise of clk_div. The divider is now a Johnson counter of two state flops (a2, b2) on ck0 alone, 160 ps a stage, and a0 and b0 are copies on ck180 outside the loop. The states, the reset and the lane mapping are unchanged. The bench now checks every clk_div period against four ck0 periods and counts every margin after the register's own setup and hold times, which a short deck of each register kind with its real load finds at the corner. With the design as it stands after the entries below, every clk_div period lay within 0.33 ps of four ck0 periods in every run, and at ss_hot with doubled wire loads every lane window held its bit with setup and hold margins of 17.0 and 56.2 ps (bench ser16to4, 2026-12-21 20:08 UTC, schematic).
 
 Same-edge hold in the counter
-   Both counter flops launch and capture on the same ck0 edge. Reading the other flop's late output directly left b2 20.8 ps of hold before its own hold time at ff_cold (bench ser16to4, nominal wire loads, 2026-12-21 18:29 UTC, schematic). One pair of 2-fin inverters in each path gave 24.2 ps at b2 and 29.7 ps at a2 after the flop's own 4.6 ps (18:47 UTC). b2 now reads a2 through three inverter pairs and a2 reads b2 through two pairs and the reset nand. The counter flops are twice the size of the copies, because each drives the selects of three lane 2 muxes, a load enable and its hold delay, and b2 also the capture clock.
+   Both counter flops launch and capture on the same ck0 edge. Reading the other flop's late output directly left b2 20.8 ps of hold before its own hold time at ff_cold (bench ser16to4, nominal wire loads, 2026-12-21 18:29 UTC, schematic). One pair of 2-fin inverters in each path gave 24.2 ps at b2 and 29.7 ps at a2 after the flop's own 4.6 ps (18:47 UTC). b2 now reads a2 through three inverter pairs and a2 reads b2 through two pairs and the reset nand. The counter flops have 2-fin tspc stages and 4-fin output inverters, because each drives the selects of three lane 2 muxes, a load enable and its hold delay, and b2 also the capture clock.
 
 Bit 0 of the next word at three times the wire load
-   With one inverter pair in each counter path, bench ser16to4 at ss_hot with three times the wire load (cwire 0.45 fF) held the wrong bit in pre lane 3 in frame 20, and that retimer's D settled 7.1 ps before its edge (2026-12-21 18:32 UTC, schematic). Pre lane 3 and post lane 1 read bit 0 of the next word from the capture register after it changes, and the capture clock rose 59 ps after ck0, driven from b2 by one 4-fin inverter into sixteen flops. The capture clock now comes from b2_q through a 4-fin and a 12-fin inverter. The same run then holds every lane window right, with a worst setup margin of -10.65 ps after the retimer's own 19.3 ps at post lane 1 (18:56 UTC).
+   With one inverter pair in each counter path, bench ser16to4 at ss_hot with three times the wire load (cwire 0.45 fF) held the wrong bit in pre lane 3 in frame 20, and that retimer's D settled 7.1 ps before its edge (2026-12-21 18:32 UTC, schematic). Pre lane 3 and post lane 1 read bit 0 of the next word from the capture register after it changes, and the capture clock rose 59 ps after ck0, driven from b2 by one 4-fin inverter into sixteen flops. The capture clock now comes from b2_q through a 4-fin and a 12-fin inverter. At the same corner and load the bench then held every lane window right, with a worst setup margin of -10.65 ps after the retimer's own 19.3 ps at post lane 1 (18:56 UTC).
 
 Half-period steps into the state copies
-   With copies of the 1-fin state flop, bench ser16to4 at ss_hot with nominal wire loads left 29.7 ps of setup at a3 and b3 and 31.7 ps at a0, against 30 ps, after the copies' own setup time of 25.3 ps (2026-12-21 19:01 UTC, schematic). Each of these copies takes its D half a ck0 period after the flop that launches it. The copies now have tspc stages of the counter's size with output inverters of their own size, so their own setup time falls while their selects reach the lanes no earlier.
+   With copies of the 1-fin state flop, bench ser16to4 at ss_hot with nominal wire loads left 29.7 ps of setup at a3 and b3 and 31.7 ps at a0, against 30 ps, after the copies' own setup time of 25.3 ps (2026-12-21 19:01 UTC, schematic). Each of these copies takes its D half a ck0 period after the flop that launches it. The copies' tspc stages were given the counter's size, which brought their own setup time to 18.4 ps and the margin at a0 to 37.9 ps (19:08 UTC).
 
 Retimer hold at the fast corners
    With the copies' faster tspc stages, bench ser16to4 left 25.9 ps of hold at the lane 3 main retimer, 26.3 ps at lane 0 and 27.1 ps at lane 2 after the retimer's own hold time of 9.8 ps, and 26.6 ps at a2 after the counter's own 16.0 ps, at ff_cold with nominal wire loads (2026-12-21 19:10 UTC, schematic). At ff_hot the lane 3 retimer kept 29.1 ps (19:13 UTC). Each lane's select is launched on the lane's own retimer clock, so its hold is the state flop's clock-to-output and the select path. The selects now leave each state flop through two extra inverters, while q, which feeds the next copy, keeps its single inverter.
@@ -120,8 +120,11 @@ Retimer hold at the fast corners
 Select delay against the pre and post setup
    With two 1-fin extra inverters on the selects, the fast corners kept at least 35.2 ps of hold at ff_cold and 37.1 ps at ff_hot (2026-12-21 19:16 and 19:22 UTC, nominal wire loads, schematic). At ss_hot the post lane 1 retimer kept only 30.0 ps of setup after its own 13.2 ps with nominal wire loads (19:19 UTC) and -1.7 ps with doubled ones (19:28 UTC). Its select left a1 on ck270 and reached the retimer's D 117 ps later with nominal loads. In a deck of one state flop the 1-fin pair took 3.1 ps more than a pair as wide as the output stage at ff_cold, 5.7 ps more at ss_hot and 9.0 ps more at ss_hot with doubled wire loads. The extra inverters are now that wide. The hold at ff_cold had been tightest in the main lanes, whose two-inverter stand-in for the polarity stage was faster than the polarity stage of the pre and post lanes, so the main lanes now pass a polarity stage held non-inverting.
 
+Selects at three times the wire load
+   With the selects through the wider extra inverters and the main lanes through a polarity stage, bench ser16to4 at ss_hot with three times the wire load held the wrong bit in 26 of its 175 lane windows, all in lanes 0, 1 and 3, with a longest retimer delay of 106.7 ps and a setup margin of -19.5 ps after the retimer's own 19.8 ps at main lane 1 (2026-12-21 19:55 UTC, schematic). Lane 2, whose selects come from the counter with its 4-fin output inverters, held every window. The copies now have the counter's output inverters as well.
+
 Register deck on a grid
-   The first deck of a register's own times swept 32 copies on a 2 ps grid and took 38.5 CPU seconds for the state flop alone at tt. It now runs three rounds of six and then four copies, each round splitting the interval between the last pass and the first failure, which brings the six kinds to about 40 CPU seconds a corner. Its first round placed the offsets from the source edges, and the phase buffer with the serialisers' load put the pins 20 ps later, so that at ss_hot with three times the wire load a hold offset fell outside the window in which the deck looked for it and the bench stopped (18:49 UTC). The offsets are now taken from the five D changes in the order in which the deck makes them.
+   The first deck of a register's own times swept 32 copies on a 2 ps grid and took 38.5 CPU seconds for the state flop alone at tt (a deck run by hand, 2026-12-21 18:39 UTC, schematic). It now runs three rounds of six and then four copies, each round splitting the interval between the last pass and the first failure, with which bench ser16to4 takes 141 to 195 CPU seconds a corner against about 125 to 135 without the deck. Its first round placed the offsets from the source edges, and the phase buffer with the serialisers' load put the pins 20 ps later, so that at ss_hot with three times the wire load a hold offset fell outside the window in which the deck looked for it and the bench stopped (18:49 UTC). The offsets are now taken from the five D changes in the order in which the deck makes them.
 
 Serialiser
 ----------
