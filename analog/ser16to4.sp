@@ -4,18 +4,18 @@
 * each net carries its {cwire} in the subcircuit that drives it
 
 * tspc flop, qb is dynamic while ck is low
-.subckt ser16to4_tspc d ck qb vdd vss
-N1 s1 d vdd vdd pmos_lvt l=21n nfin=1 asej={fin_area(1)} adej={fin_area(1)} psej={fin_perimeter(1)} pdej={fin_perimeter(1)}
-N2 x ck s1 vdd pmos_lvt l=21n nfin=1 asej={fin_area(1)} adej={fin_area(1)} psej={fin_perimeter(1)} pdej={fin_perimeter(1)}
-N3 x d vss vss nmos_lvt l=21n nfin=1 asej={fin_area(1)} adej={fin_area(1)} psej={fin_perimeter(1)} pdej={fin_perimeter(1)}
-* stage 2 at four fins pulls y down before stage 3 can drag qb far below vdd
+.subckt ser16to4_tspc d ck qb vdd vss params: size=1
+N1 s1 d vdd vdd pmos_lvt l=21n nfin={size} asej={fin_area(size)} adej={fin_area(size)} psej={fin_perimeter(size)} pdej={fin_perimeter(size)}
+N2 x ck s1 vdd pmos_lvt l=21n nfin={size} asej={fin_area(size)} adej={fin_area(size)} psej={fin_perimeter(size)} pdej={fin_perimeter(size)}
+N3 x d vss vss nmos_lvt l=21n nfin={size} asej={fin_area(size)} adej={fin_area(size)} psej={fin_perimeter(size)} pdej={fin_perimeter(size)}
+* stage 2 at four fins a unit pulls y down before stage 3 can drag qb far below vdd
 * on a rising edge that keeps a high qb
-N4 y ck vdd vdd pmos_lvt l=21n nfin=1 asej={fin_area(1)} adej={fin_area(1)} psej={fin_perimeter(1)} pdej={fin_perimeter(1)}
-N5 y x s2 vss nmos_lvt l=21n nfin=4 asej={fin_area(4)} adej={fin_area(4)} psej={fin_perimeter(4)} pdej={fin_perimeter(4)}
-N6 s2 ck vss vss nmos_lvt l=21n nfin=4 asej={fin_area(4)} adej={fin_area(4)} psej={fin_perimeter(4)} pdej={fin_perimeter(4)}
-N7 qb y vdd vdd pmos_lvt l=21n nfin=2 asej={fin_area(2)} adej={fin_area(2)} psej={fin_perimeter(2)} pdej={fin_perimeter(2)}
-N8 qb ck s3 vss nmos_lvt l=21n nfin=1 asej={fin_area(1)} adej={fin_area(1)} psej={fin_perimeter(1)} pdej={fin_perimeter(1)}
-N9 s3 y vss vss nmos_lvt l=21n nfin=1 asej={fin_area(1)} adej={fin_area(1)} psej={fin_perimeter(1)} pdej={fin_perimeter(1)}
+N4 y ck vdd vdd pmos_lvt l=21n nfin={size} asej={fin_area(size)} adej={fin_area(size)} psej={fin_perimeter(size)} pdej={fin_perimeter(size)}
+N5 y x s2 vss nmos_lvt l=21n nfin={4*size} asej={fin_area(4*size)} adej={fin_area(4*size)} psej={fin_perimeter(4*size)} pdej={fin_perimeter(4*size)}
+N6 s2 ck vss vss nmos_lvt l=21n nfin={4*size} asej={fin_area(4*size)} adej={fin_area(4*size)} psej={fin_perimeter(4*size)} pdej={fin_perimeter(4*size)}
+N7 qb y vdd vdd pmos_lvt l=21n nfin={2*size} asej={fin_area(2*size)} adej={fin_area(2*size)} psej={fin_perimeter(2*size)} pdej={fin_perimeter(2*size)}
+N8 qb ck s3 vss nmos_lvt l=21n nfin={size} asej={fin_area(size)} adej={fin_area(size)} psej={fin_perimeter(size)} pdej={fin_perimeter(size)}
+N9 s3 y vss vss nmos_lvt l=21n nfin={size} asej={fin_area(size)} adej={fin_area(size)} psej={fin_perimeter(size)} pdej={fin_perimeter(size)}
 C1 s1 vss {cwire}
 C2 x vss {cwire}
 C3 y vss {cwire}
@@ -35,19 +35,30 @@ C1 q vss {cwire}
 C2 qb vss {cwire}
 .ends ser16to4_flop
 
-* state flop, q for the divider and a late pair (late, qb) for the selects
-* the extra inverter delays the selects, which adds to the retimer hold margin
-.subckt ser16to4_state d ck q qb late vdd vss
-Xstore d ck x vdd vss ser16to4_tspc
-N1 q x vdd vdd pmos_lvt l=21n nfin=2 asej={fin_area(2)} adej={fin_area(2)} psej={fin_perimeter(2)} pdej={fin_perimeter(2)}
-N2 q x vss vss nmos_lvt l=21n nfin=2 asej={fin_area(2)} adej={fin_area(2)} psej={fin_perimeter(2)} pdej={fin_perimeter(2)}
-N3 qb q vdd vdd pmos_lvt l=21n nfin=2 asej={fin_area(2)} adej={fin_area(2)} psej={fin_perimeter(2)} pdej={fin_perimeter(2)}
-N4 qb q vss vss nmos_lvt l=21n nfin=2 asej={fin_area(2)} adej={fin_area(2)} psej={fin_perimeter(2)} pdej={fin_perimeter(2)}
-N5 late qb vdd vdd pmos_lvt l=21n nfin=2 asej={fin_area(2)} adej={fin_area(2)} psej={fin_perimeter(2)} pdej={fin_perimeter(2)}
-N6 late qb vss vss nmos_lvt l=21n nfin=2 asej={fin_area(2)} adej={fin_area(2)} psej={fin_perimeter(2)} pdej={fin_perimeter(2)}
+* state flop, q for the divider and the copies and a late pair (late, qb) for
+* the selects. the selects leave q through two extra inverters for the hold
+* margin of the retimers, because each lane's select is launched on that
+* retimer's own clock. the same path sets the setup of the pre and post
+* retimers at ss_hot with doubled wire loads, so the extra inverters are no
+* narrower than the output stage
+* size sets the tspc stages and drive the output inverters
+.subckt ser16to4_state d ck q qb late vdd vss params: size=1 drive=1
+Xstore d ck x vdd vss ser16to4_tspc size={size}
+N1 q x vdd vdd pmos_lvt l=21n nfin={2*drive} asej={fin_area(2*drive)} adej={fin_area(2*drive)} psej={fin_perimeter(2*drive)} pdej={fin_perimeter(2*drive)}
+N2 q x vss vss nmos_lvt l=21n nfin={2*drive} asej={fin_area(2*drive)} adej={fin_area(2*drive)} psej={fin_perimeter(2*drive)} pdej={fin_perimeter(2*drive)}
+N7 lag1 q vdd vdd pmos_lvt l=21n nfin={2*drive} asej={fin_area(2*drive)} adej={fin_area(2*drive)} psej={fin_perimeter(2*drive)} pdej={fin_perimeter(2*drive)}
+N8 lag1 q vss vss nmos_lvt l=21n nfin={2*drive} asej={fin_area(2*drive)} adej={fin_area(2*drive)} psej={fin_perimeter(2*drive)} pdej={fin_perimeter(2*drive)}
+N9 lag2 lag1 vdd vdd pmos_lvt l=21n nfin={2*drive} asej={fin_area(2*drive)} adej={fin_area(2*drive)} psej={fin_perimeter(2*drive)} pdej={fin_perimeter(2*drive)}
+N10 lag2 lag1 vss vss nmos_lvt l=21n nfin={2*drive} asej={fin_area(2*drive)} adej={fin_area(2*drive)} psej={fin_perimeter(2*drive)} pdej={fin_perimeter(2*drive)}
+N3 qb lag2 vdd vdd pmos_lvt l=21n nfin={2*drive} asej={fin_area(2*drive)} adej={fin_area(2*drive)} psej={fin_perimeter(2*drive)} pdej={fin_perimeter(2*drive)}
+N4 qb lag2 vss vss nmos_lvt l=21n nfin={2*drive} asej={fin_area(2*drive)} adej={fin_area(2*drive)} psej={fin_perimeter(2*drive)} pdej={fin_perimeter(2*drive)}
+N5 late qb vdd vdd pmos_lvt l=21n nfin={2*drive} asej={fin_area(2*drive)} adej={fin_area(2*drive)} psej={fin_perimeter(2*drive)} pdej={fin_perimeter(2*drive)}
+N6 late qb vss vss nmos_lvt l=21n nfin={2*drive} asej={fin_area(2*drive)} adej={fin_area(2*drive)} psej={fin_perimeter(2*drive)} pdej={fin_perimeter(2*drive)}
 C1 q vss {cwire}
 C2 qb vss {cwire}
 C3 late vss {cwire}
+C4 lag1 vss {cwire}
+C5 lag2 vss {cwire}
 .ends ser16to4_state
 
 * static latch, transparent while en is high, qb is the inverted d
@@ -102,7 +113,7 @@ C2 mii vss {cwire}
 C3 r vss {cwire}
 .ends ser16to4_polarity
 
-* two inverters standing in for the polarity stage in the main copy
+* two inverters, the hold delay of the counter
 .subckt ser16to4_delay a y vdd vss
 N1 ai a vdd vdd pmos_lvt l=21n nfin=2 asej={fin_area(2)} adej={fin_area(2)} psej={fin_perimeter(2)} pdej={fin_perimeter(2)}
 N2 ai a vss vss nmos_lvt l=21n nfin=2 asej={fin_area(2)} adej={fin_area(2)} psej={fin_perimeter(2)} pdej={fin_perimeter(2)}
@@ -202,29 +213,47 @@ Xpost_neg post_neg post_neg_b vdd vss ser16to4_inv
 Xrst rst rst_b vdd vss ser16to4_inv
 
 * divide by four
-* (a2, b2) on ck0 steps 00, 10, 11, 01 and (a0, b0) on ck180 holds the next
-* state. only a2 is reset, and the zeros reach b2 within two frames
-Xnext_a a0_q rst_b next_a2_b vdd vss ser16to4_nand
-Xa2 next_a2_b ck0 a2_q a2 a2_b vdd vss ser16to4_state
-Xb0 a2_q ck180 b0_q b0 b0_b vdd vss ser16to4_state
-Xb2 b0_q ck0 b2_q b2 b2_b vdd vss ser16to4_state
-Xa0 b2_q ck180 a0_q a0_b a0 vdd vss ser16to4_state
+* (a2, b2) on ck0 steps 00, 10, 11, 01, a Johnson counter with a whole ck0
+* period a stage. only a2 is reset, and b2 follows on the next edge
+Xnext_a b2_held rst_b next_a2_b vdd vss ser16to4_nand
+Xa2 next_a2_b ck0 a2_q a2 a2_b vdd vss ser16to4_state size=2 drive=2
+Xb2 a2_held ck0 b2_q b2 b2_b vdd vss ser16to4_state size=2 drive=2
+
+* hold delays
+* both stages launch and capture on the same edge, so each reads the other
+* through inverter pairs that give at least 30 ps of hold after the flop's own
+* hold time at the fast corners. the nand adds to the a2 path
+Xhold_a1 a2_b a2_hold1 vdd vss ser16to4_delay
+Xhold_a2 a2_hold1 a2_hold2 vdd vss ser16to4_delay
+Xhold_a3 a2_hold2 a2_held vdd vss ser16to4_delay
+Xhold_b1 b2_b b2_hold1 vdd vss ser16to4_delay
+Xhold_b2 b2_hold1 b2_held vdd vss ser16to4_delay
 
 * state copies
 * every lane selects on a state launched by its own retimer clock a frame
-* ahead, so the select and polarity delays count toward hold
-Xa1 b2_q ck270 a1_q a1_b a1 vdd vss ser16to4_state
-Xb1 a2_q ck270 b1_q b1 b1_b vdd vss ser16to4_state
-Xa3 a1_q ck90 a3_q a3_b a3 vdd vss ser16to4_state
-Xb3 b1_q ck90 b3_q b3 b3_b vdd vss ser16to4_state
+* ahead, so the select and polarity delays count toward hold. the copies have
+* the counter's size, which cuts their own setup time by about 7 ps at ss_hot
+* for the half-period steps into a0, b0, a3 and b3 and keeps their selects in
+* time at ss_hot with three times the wire load
+Xb0 a2_q ck180 b0_q b0 b0_b vdd vss ser16to4_state size=2 drive=2
+Xa0 b2_q ck180 a0_q a0_b a0 vdd vss ser16to4_state size=2 drive=2
+Xa1 b2_q ck270 a1_q a1_b a1 vdd vss ser16to4_state size=2 drive=2
+Xb1 a2_q ck270 b1_q b1 b1_b vdd vss ser16to4_state size=2 drive=2
+Xa3 a1_q ck90 a3_q a3_b a3 vdd vss ser16to4_state size=2 drive=2
+Xb3 b1_q ck90 b3_q b3 b3_b vdd vss ser16to4_state size=2 drive=2
 
 * clk_div and the capture clock
-N1 capture_clock b2 vdd vdd pmos_lvt l=21n nfin=4 asej={fin_area(4)} adej={fin_area(4)} psej={fin_perimeter(4)} pdej={fin_perimeter(4)}
-N2 capture_clock b2 vss vss nmos_lvt l=21n nfin=4 asej={fin_area(4)} adej={fin_area(4)} psej={fin_perimeter(4)} pdej={fin_perimeter(4)}
-N3 clk_div capture_clock vdd vdd pmos_lvt l=21n nfin=2 asej={fin_area(2)} adej={fin_area(2)} psej={fin_perimeter(2)} pdej={fin_perimeter(2)}
-N4 clk_div capture_clock vss vss nmos_lvt l=21n nfin=2 asej={fin_area(2)} adej={fin_area(2)} psej={fin_perimeter(2)} pdej={fin_perimeter(2)}
-C1 capture_clock vss {cwire}
-C2 clk_div vss {cwire}
+* the capture clock is taken from b2_q through two inverters rather than from b2
+* through one, so that its last stage can be three times wider
+N1 capture_buffer b2_q vdd vdd pmos_lvt l=21n nfin=4 asej={fin_area(4)} adej={fin_area(4)} psej={fin_perimeter(4)} pdej={fin_perimeter(4)}
+N2 capture_buffer b2_q vss vss nmos_lvt l=21n nfin=4 asej={fin_area(4)} adej={fin_area(4)} psej={fin_perimeter(4)} pdej={fin_perimeter(4)}
+N3 capture_clock capture_buffer vdd vdd pmos_lvt l=21n nfin=12 asej={fin_area(12)} adej={fin_area(12)} psej={fin_perimeter(12)} pdej={fin_perimeter(12)}
+N4 capture_clock capture_buffer vss vss nmos_lvt l=21n nfin=12 asej={fin_area(12)} adej={fin_area(12)} psej={fin_perimeter(12)} pdej={fin_perimeter(12)}
+N5 clk_div capture_clock vdd vdd pmos_lvt l=21n nfin=2 asej={fin_area(2)} adej={fin_area(2)} psej={fin_perimeter(2)} pdej={fin_perimeter(2)}
+N6 clk_div capture_clock vss vss nmos_lvt l=21n nfin=2 asej={fin_area(2)} adej={fin_area(2)} psej={fin_perimeter(2)} pdej={fin_perimeter(2)}
+C1 capture_buffer vss {cwire}
+C2 capture_clock vss {cwire}
+C3 clk_div vss {cwire}
 
 * capture register
 Xword0 d0 capture_clock word0 word0_b vdd vss ser16to4_flop
@@ -255,26 +284,28 @@ Xload2 a2_b b2_b load2 load2_b vdd vss ser16to4_enable
 Xload3 a3_b b3_b load3 load3_b vdd vss ser16to4_enable
 
 * main copy
+* a polarity stage held non-inverting gives the main lanes the select and data
+* delays of the pre and post lanes, which the retimers' hold at ff_cold needs
 Xheld_main0_3 word12 load0 load0_b held_main0_3 vdd vss ser16to4_latch
 Xpick_main0 word0_b word4_b word8_b held_main0_3 a0 a0_b b0 b0_b raw_main0 vdd vss ser16to4_mux
-Xdelay_main0 raw_main0 lane_main0 vdd vss ser16to4_delay
+Xsign_main0 raw_main0 vss vdd lane_main0 vdd vss ser16to4_polarity
 Xretime_main0 lane_main0 ck180 dmain0 dmain0_b vdd vss ser16to4_retimer size=2
 
 Xheld_main1_3 word13 load1 load1_b held_main1_3 vdd vss ser16to4_latch
 Xpick_main1 word1_b word5_b word9_b held_main1_3 a1 a1_b b1 b1_b raw_main1 vdd vss ser16to4_mux
-Xdelay_main1 raw_main1 lane_main1 vdd vss ser16to4_delay
+Xsign_main1 raw_main1 vss vdd lane_main1 vdd vss ser16to4_polarity
 Xretime_main1 lane_main1 ck270 dmain1 dmain1_b vdd vss ser16to4_retimer size=2
 
 Xheld_main2_2 word10 load2 load2_b held_main2_2 vdd vss ser16to4_latch
 Xheld_main2_3 word14 load2 load2_b held_main2_3 vdd vss ser16to4_latch
 Xpick_main2 word2_b word6_b held_main2_2 held_main2_3 a2 a2_b b2 b2_b raw_main2 vdd vss ser16to4_mux
-Xdelay_main2 raw_main2 lane_main2 vdd vss ser16to4_delay
+Xsign_main2 raw_main2 vss vdd lane_main2 vdd vss ser16to4_polarity
 Xretime_main2 lane_main2 ck0 dmain2 dmain2_b vdd vss ser16to4_retimer size=2
 
 Xheld_main3_2 word11 load3 load3_b held_main3_2 vdd vss ser16to4_latch
 Xheld_main3_3 word15 load3 load3_b held_main3_3 vdd vss ser16to4_latch
 Xpick_main3 word3_b word7_b held_main3_2 held_main3_3 a3 a3_b b3 b3_b raw_main3 vdd vss ser16to4_mux
-Xdelay_main3 raw_main3 lane_main3 vdd vss ser16to4_delay
+Xsign_main3 raw_main3 vss vdd lane_main3 vdd vss ser16to4_polarity
 Xretime_main3 lane_main3 ck90 dmain3 dmain3_b vdd vss ser16to4_retimer size=2
 
 * pre copy
