@@ -2,6 +2,7 @@
 
 import argparse
 import os
+import re
 import sys
 import tomllib
 from pathlib import Path
@@ -53,6 +54,10 @@ RETIME = 60e-12
 # after 10 to 30 s, and source stepping alone reaches the same point in 1 to 3 s.
 # With 1e9 ohm source stepping failed at ff_hot as well; 1e8 is the lane deck's shunt.
 OPTIONS = ".option rshunt=1e8 pivrel=1e-2 klu gminsteps=0\n"
+
+# source stepping failed at ff_hot with the bias's tail copy at twice its fins, where dynamic
+# gmin stepping converged, so such a deck is run once more with gmin stepping ahead of it
+FALLBACK_OPTIONS = ".option rshunt=1e8 pivrel=1e-2 klu\n"
 
 LIMITS = spice.ROOT / "signoff" / "pintrel.limits.toml"
 CONFIG = spice.ROOT / "signoff" / "pintrel.toml"
@@ -245,8 +250,18 @@ def measure(corner, folder, taps=RESET_TAPS):
     folder = Path(folder)
     for name in ("port.txt", "pulse.txt"):
         (folder / name).unlink(missing_ok=True)
-    spice.run(pulse_deck(corner, taps, stop_time()), folder, "unit_pulse")
-    spice.check_operating_point((folder / "unit_pulse.log").read_text())
+    deck = pulse_deck(corner, taps, stop_time())
+    name = "unit_pulse"
+    try:
+        spice.run(deck, folder, name)
+    except spice.SimulationError:
+        log = folder / (name + ".log")
+        if not log.is_file() or not re.search(r"source stepping failed", log.read_text(), re.I):
+            raise
+        print("# unit pulse: source stepping failed, run again with gmin stepping", flush=True)
+        name = "unit_pulse_gmin"
+        spice.run(deck.replace(OPTIONS, FALLBACK_OPTIONS), folder, name)
+    spice.check_operating_point((folder / (name + ".log")).read_text())
     return read_run(corner, folder, taps)
 
 

@@ -1,6 +1,7 @@
 import re
 import tempfile
 import unittest
+from unittest import mock
 from pathlib import Path
 from types import SimpleNamespace
 
@@ -211,6 +212,48 @@ class Run(unittest.TestCase):
             np.savetxt(folder / "pulse.txt", rows)
             with self.assertRaisesRegex(PulseError, "wrong sign"):
                 unit_pulse.read_run(self.corner, folder)
+
+
+class OperatingPointFallback(unittest.TestCase):
+    """A deck whose source stepping fails runs once more with gmin stepping, and nothing else does."""
+
+    def measure_with(self, logs):
+        calls = []
+
+        def run(deck, folder, name, expect=(), timeout=3600):
+            calls.append((name, deck))
+            log = logs[len(calls) - 1]
+            (Path(folder) / (name + ".log")).write_text(log)
+            if "failed" in log:
+                raise spice.SimulationError("%s: ngspice exit 1" % name)
+
+        corner = SimpleNamespace(name="ff_hot", vdd=0.735)
+        with tempfile.TemporaryDirectory() as folder, \
+                mock.patch.object(unit_pulse.spice, "run", run), \
+                mock.patch.object(unit_pulse, "pulse_deck", lambda *args: "deck\n" + unit_pulse.OPTIONS), \
+                mock.patch.object(unit_pulse, "read_run", lambda corner, folder, taps: "pulse"):
+            result = unit_pulse.measure(corner, folder)
+        return result, calls
+
+    def test_source_stepping_failure_runs_gmin_stepping(self):
+        result, calls = self.measure_with(["Warning: source stepping failed\nError: Transient op failed, timestep too small\n",
+                                           "Note: Dynamic gmin stepping completed\n"])
+        self.assertEqual(result, "pulse")
+        self.assertEqual([name for name, _ in calls], ["unit_pulse", "unit_pulse_gmin"])
+        self.assertIn("gminsteps=0", calls[0][1])
+        self.assertNotIn("gminsteps", calls[1][1])
+
+    def test_first_run_converging_runs_once(self):
+        result, calls = self.measure_with(["Note: source stepping completed\n"])
+        self.assertEqual([name for name, _ in calls], ["unit_pulse"])
+
+    def test_other_failure_is_not_retried(self):
+        with self.assertRaises(spice.SimulationError):
+            self.measure_with(["Error: singular matrix, simulation(s) aborted failed\n", "never read\n"])
+
+    def test_fallback_failing_too_fails(self):
+        with self.assertRaises(spice.SimulationError):
+            self.measure_with(["Warning: source stepping failed\n", "Warning: source stepping failed\n"])
 
 
 class FramePlan(unittest.TestCase):
