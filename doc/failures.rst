@@ -433,6 +433,9 @@ Runs longer than their measurements
 Operating point of the unit pulse deck
    gmin stepping failed on the unit pulse deck at every corner after 10 to 29 CPU seconds, and source stepping then converged. Source stepping alone reaches the same node voltages, within 10 nV, in 1 to 3 s, so the deck skips gmin stepping.
 
+Operating point of the unit pulse deck with the fault in the bias
+   In the sign-off run of 2026-12-21 20:28 UTC the planted fault bias_tail_copy_fins was caught at tt, ss_hot, ss_cold and ff_cold (tap_fail 1, eyes of 22.98 to 24.84 mV on the model), but at ff_hot the unit pulse deck stopped with "source stepping failed" and "Transient op failed, timestep too small" on a clk_buf DAC control line and a serialiser steering node, so the training row gave no value there and the fault counted as not caught. The same deck with gmin stepping ahead of source stepping converged by dynamic gmin stepping. The deck now runs once more with gmin stepping where source stepping alone fails and prints a line saying so. The faulted copy at ff_hot then gave tap_fail 1 and a 24.29 mV eye (``signoff sim signoff/pintrel.toml model --corner ff_hot`` on a copy with the patch applied, 21:00 UTC, schematic, 114 CPU s). Decks that converge by source stepping run once, as before.
+
 Operating point at ss_cold
    In the first sign-off run of the trained lane the lane deck found no operating point at ss_cold: dynamic and true gmin stepping, source stepping and the pseudo-transient all failed on nets that float while the clocks stand still (steer nodes of the serialisers, dynamic nodes of ser16to4, a latch of clk_buf). The same deck with ck270 running from the start, so that lane 0 is open, failed the same way, so the closed windows were not the cause. At ff_hot the unit pulse deck's source stepping failed and the run stopped on its pseudo-transient start. With the shunts at 1e8 instead of 1e9 ohm, dynamic gmin stepping converged on the lane deck at all five corners in 17 to 24 CPU seconds, and source stepping on the unit pulse deck at ff_hot. The shunts carry 17.6 uA in all at tt against the lane's 7.8 mA, and the unit pulse peak at tt moved from 232.1 to 231.1 uA with the reset taps unchanged. A start from zero (uic) with the front end preset to its own operating point was tried first and dropped: ngspice ignores initial conditions on the devices' inner nodes, which then start at 0 V, and the unit gates settle through their 1-fin pass devices for nanoseconds, so the unit pulse at tt came out at 278 against 232 uA.
 
