@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by readers who had only the specification and the plan. Each finding below is a case that was worked through by hand and failed. The plan was corrected for every one of them. A second reading of the corrected plan added the cases R2.1 to R2.4. After the first lane was built, its netlists and benches were read and a few short runs were made, which gave the cases R1 to R6 and N1 to N5, and the later rows record changes of the architecture made while they were fixed. No limit was eased for any fix.
+The plan was reviewed before design work by readers who had only the specification and the plan. Each finding below is a case that was worked through by hand and failed. The plan was corrected for every one of them. A second reading of the corrected plan added the cases R2.1 to R2.4. After the first lane was built, its netlists and benches were read and a few short runs were made, which gave the cases R1 to R6 and N1 to N5, and the later rows record changes of the architecture made while they were fixed. A reading of the corners design, with the failing wire-load run of ser16to4 repeated, gave the cases T1 to T7. No limit was eased for any fix.
 
 A covering test marked pending is not built yet. It is listed in ``signoff/pending`` under the key given.
 
@@ -234,3 +234,33 @@ A covering test marked pending is not built yet. It is listed in ``signoff/pendi
      - serious
      - A configuration of six crossed corners outside CI, ``crossed/pintrel_crossed.toml``, and ``make crossed-corners``. The clk_buf reset resistor was re-centred to 2960 ohm, which brings the step to 0.3037 to 0.5947 ps over the crossings. The swing, the return loss and the duty residual at the crossings stay open on ``signoff/pending``.
      - ``make crossed-corners``, run of 2026-12-21 07:55 to 08:45 UTC (schematic), and the table in the datasheet's section Crossed corners
+   * - T1
+     - With every wire load doubled at ss_hot the ring of four TSPC state flops, which alternated ck0 and ck180 and left each stage 80 ps, divided by five: clk_div rose 239, 1040, 1841 and 2641 ps after the first ck0 edge, and 87 of 175 lane windows held the wrong bit. The bench took its setup figure at the pins and checked only clk_div's first edge, so it passed.
+     - serious
+     - The divider is a Johnson counter on ck0 alone (160 ps a stage), with the copies on ck180, ck270 and ck90 outside the loop. Bench ``ser16to4`` checks every clk_div period against four ck0 periods and counts every margin after the register's own setup and hold times, taken at the corner from a short deck of each register kind with its real load.
+     - bench ``ser16to4`` at every corner (rows ser16to4_setup and ser16to4_hold, clk_div_period_error_ps), with doubled wire loads at tt, ss_hot and ss_cold and three times the load at ss_hot (``make wire-loads``), and ``tests/test_ser16to4_timing.py`` and ``tests/test_register_times.py`` (a clk_div with one long period fails, a margin after a known setup time)
+   * - T2
+     - At the crossed corner ss_hot_low_rc the code-0 duty error of clk_buf reached 4.3 to 5.8 ps, so with 4 ps injected the trip codes fell at -32 to -37 and four phases ended in dcc_fail with 9.87 ps left. With doubled wire loads at ss_hot the settled codes moved 4 to 10 codes further and one phase failed with 8.45 ps left.
+     - serious
+     - clk_buf holds no resistor or capacitor. The rising edge passes nine inverters, four of whose nodes carry fixed varactors of the DAC's kind, and the falling ramp is discharged by stacked devices, so the code-0 balance is set by fin counts and follows process, supply, temperature and wire load. The code-0 error is a row of its own (duty_error_at_zero, at most 1.55 ps either way, the room that 31 steps of 0.3 ps leave after 4 ps injected, 12 steps of accepted sensor offset and half a step).
+     - bench ``clk_buf`` at every corner (row duty_error_at_zero, -0.35 to +0.90 ps in the sign-off run of 2026-12-21 20:28 UTC, schematic), with doubled wire loads and at ss_hot_low_rc, and bench ``duty`` at every corner, with doubled wire loads and at ss_hot_low_rc (row duty_residual)
+   * - T3
+     - The rising edge of clk_buf passed an RC ramp into a large trip gate, so threshold offsets became 1.86 to 3.17 ps of skew between adjacent phases over 8 seeds against 0.7 ps, which no code corrects, and the windows missed their 2.7 ps row.
+     - serious
+     - The rising edge passes only inverters, the latch and the output driver. What is left comes from the threshold offsets of those stages, and the skew row is still missed (1.94 ps at tt in the first runs of the new clk_buf).
+     - bench ``duty`` (rows duty_rise_skew and duty_window_error); both are on ``signoff/pending`` with their figures and attempts
+   * - T5
+     - .ci/run took 159 to 178 CPU minutes, so the flow would take it past 180, and a lane at two launch times would take a 2-core machine past 120 minutes.
+     - serious
+     - The lane runs at one launch time a corner and ser16to4 takes both ends of the capture window. The lane compares from bit 16 (372 simulated bits), and the duty bench's comparator runs stop once their decision is final. The ledger in the README is rebuilt from the measured seconds of each sign-off run.
+     - the CPU total that .ci/run writes to ``build/ci_times.txt`` and the ledger of the README; the plan's 150 minutes, the duty bench's 30 and the lane's 1.0 CPU second a bit are on ``signoff/pending`` where they are missed
+   * - T6
+     - The serialiser tails carried a current fixed by the 50 uA reference into loads that follow rscale, so the swing at the driver inputs fell to 285.6 and 271.1 mV at ss_cold_low_rc and ss_hot_low_rc against 300 mV.
+     - minor
+     - A swing loop in the bias holds the drop of a replica of one serialiser side at 0.484 vdd, a ratio of two resistors to the supply, so the swing follows the supply and not rscale.
+     - bench ``ser4to1`` at every corner, with doubled wire loads and at the six crossed corners (319.5 and 321.3 mV at ss_hot_low_rc and ss_cold_low_rc, runs of 2026-12-21 19:24 to 19:34 UTC, schematic), and ``make crossed-corners``
+   * - T7
+     - The statistical eye took its ISI from the 508-bit precoded PRBS7 pattern, which never shows the worst sequences of scrambled traffic, so the 1e-12 margin read about 4 mV high on the ideal linear lane (36.6 against 32.3 mV).
+     - minor
+     - margin_1e12 comes from random precoded data: for each lane and phase the two values of every cursor but the two that set the level are convolved, with the noise and the random jitter as a Gaussian. The pattern figure is printed beside it as margin_pattern_mv.
+     - row margin_1e12 at every corner, ``tests/test_model_eye.py`` (hand-written distributions, a Gaussian at 7.03 sigma, a case where random data is worse than a short pattern) and ``tests/test_model_link.py`` (the ideal linear lane at 32.54 mV against the independent 32.3 mV)
