@@ -40,22 +40,33 @@ STATES = ((0, 0), (0, 1), (1, 1), (1, 0), (3, 0), (3, 1), (2, 1), (2, 0))
 
 # After a change of sel or chop the new selection reaches the sensor 21 (ff_cold) to 41 ps (ss_hot)
 # later. Drive edges behind clock edges that come less than 120 ps after that are off by up to 7 ps
-# at first and 0.3 ps later on, and the later ones by at most 0.02 ps. So each change comes
-# SETTLE_LEAD ahead of a source edge of the new phase, and the window opens WINDOW_OPEN after that
-# edge, once the drive edge behind the clock edge before it has passed at ss_hot.
-SETTLE_LEAD = 65e-12
-WINDOW_OPEN = 84e-12
+# at first and 0.3 ps later on, and the later ones by at most 0.02 ps. The schedule is therefore
+# timed against the clock edges at the serialiser inputs, which the clock path puts 100 to 130 ps
+# behind the source edges. Each change comes CHANGE_LEAD ahead of such an edge of the new phase,
+# and the window opens WINDOW_LEAD ahead of it, after the drive edge behind the clock edge before.
+CHANGE_LEAD = 178e-12
+WINDOW_LEAD = 25e-12
+# A pulse already in clk_buf when the codes change falls up to 7 ps off, and at ss_hot the sensor's
+# drive edge behind the next clock edge still moved by 0.21 ps. Pulses that entered 20 ps after the
+# new codes fell up to 0.06 ps off the next ones. The clock edge that times the window and the one
+# before it therefore come from pulses that enter the clock path this long after the new codes.
+CODE_LEAD = 100e-12
 # a change reaches the drive no sooner than this
 DISTURB = 20e-12
 # the first state starts at time zero and senses from the first rising source edge after this,
 # which follows a whole pulse of the clock path's own start
 FIRST_EDGE = 100e-12
-# The first drive edge of a window came 34 to 43 ps after it opened at tt and 57 to 69 ps at ss_hot
-# over 8 seeds, and doubled wire loads delay it by 7 to 8 ps at ss_hot. Its copy a period later
-# must pass before the next change can reach the drive.
+# The first drive edge of a window came 54 to 63 ps after it opened at ss_hot over 8 seeds, and
+# doubled wire loads delayed it by 7 to 8 ps there. Its copy a period later must pass before the
+# next change can reach the drive.
 FIRST_DRIVE_EDGE = 85e-12
 CHECK_END = FIRST_DRIVE_EDGE + PERIOD
 SETTLED_TOLERANCE = 0.05e-12
+
+# clock path run, held in the state that the drive run starts from and read from its second pulses
+CLOCK_PATH_STOP = START + 3 * PERIOD
+CLOCK_PATH_FROM = START + PERIOD
+CLOCK_SPREAD = 1e-12
 
 # Clock edges move by up to 0.1 ps within 110 ps of a change of sel or chop, pulses by up to 0.03 ps
 # within 180 ps of a change of code, and the first pulse after power-up by 1 ps. The code steps take
@@ -373,34 +384,98 @@ def source_edges(phase, stop):
     return [edges[(edges >= 0) & (edges < stop)] for edges in (rises, falls)]
 
 
-def drive_schedule():
+def clock_delays(time, values, vdd, begin):
+    """Per phase (rising, falling) delay from the centres of the source edges to the crossings at
+    the serialiser clock inputs, in seconds.
+
+    Every source edge from begin that leaves a period of the run behind it counts, and each must
+    find its crossing within that period. Their delays must agree within CLOCK_SPREAD, because the
+    run holds the codes and the sensor, and the mean is returned.
+    """
+    delays = []
+    for phase in range(len(PHASES)):
+        pair = []
+        for direction, edges in zip((True, False), source_edges(phase, time[-1] - PERIOD)):
+            edges = edges[edges >= begin]
+            crossings = spice.crossings(time, values[phase], vdd / 2, direction)
+            found = []
+            for edge in edges:
+                later = crossings[(crossings > edge) & (crossings < edge + PERIOD)]
+                if not len(later):
+                    raise MeasureError("%s: no %s edge at the serialiser inputs within a period of the source "
+                                       "edge at %.1f ps" % (PHASES[phase], "rising" if direction else "falling",
+                                                            edge * 1e12))
+                found.append(later[0] - edge)
+            if not found:
+                raise MeasureError("%s: no %s source edge between %.1f and %.1f ps" % (
+                    PHASES[phase], "rising" if direction else "falling", begin * 1e12, (time[-1] - PERIOD) * 1e12))
+            if max(found) - min(found) > CLOCK_SPREAD:
+                raise MeasureError("%s: %s clock path delays %.2f to %.2f ps" % (
+                    PHASES[phase], "rising" if direction else "falling", min(found) * 1e12, max(found) * 1e12))
+            pair.append(float(np.mean(found)))
+        delays.append(tuple(pair))
+    return delays
+
+
+def measure_clock_path(deck, folder, vdd):
+    """Clock path delays of each phase with the codes and sensor state that the drive run starts from."""
+    phase, chop = STATES[0]
+    time, values = deck.run(folder, "clock_path", [(0, state_codes(0))], held(phase, chop), CLOCK_PATH_STOP,
+                            filters=(vdd / 2, vdd / 2))
+    return clock_delays(time, values, vdd, CLOCK_PATH_FROM)
+
+
+def drive_schedule(delays):
     """Change time and window opening of each state, the code schedule and the stop time of the drive run.
 
-    The first state needs no change and starts at time zero. Each later change comes SETTLE_LEAD
-    ahead of a source edge of the new phase, the first edge that lets the window before it and
-    the copy of its first drive edge pass before the change can reach the drive.
+    delays holds the (rising, falling) clock path delay of each phase. The first state needs no
+    change and starts at time zero. Each later change comes CHANGE_LEAD ahead of an edge of the new
+    phase at the serialiser inputs, the first edge that lets the window before it and the copy of
+    its first drive edge pass before the change can reach the drive. Where the codes change, that
+    edge and the one before it must come from pulses that enter the clock path CODE_LEAD after the
+    new codes, which then come ahead of the change where the clock path is long enough.
     """
-    changes, opens = [], []
+    if len(delays) != len(PHASES) or not all(0 < delay < PERIOD for pair in delays for delay in pair):
+        raise MeasureError("clock path delays %s do not time four phases" % (delays,))
+    changes, opens, codes = [], [], [(0.0, state_codes(0))]
     for index, (phase, _) in enumerate(STATES):
+        horizon = (opens[-1] if opens else FIRST_EDGE) + 4 * PERIOD + CHANGE_LEAD
+        rises, falls = source_edges(phase, horizon)
         if index == 0:
-            edges = source_edges(phase, FIRST_EDGE + 2 * PERIOD)[0]
-            earliest = FIRST_EDGE
+            candidates = [(rise + delays[phase][0], rise) for rise in rises if rise >= FIRST_EDGE]
+            earliest = -np.inf
         else:
-            edges = np.sort(np.concatenate(source_edges(phase, opens[-1] + 3 * PERIOD)))
-            earliest = opens[-1] + CHECK_END - DISTURB + SETTLE_LEAD
-        edge = float(edges[edges >= earliest][0])
-        changes.append(0.0 if index == 0 else edge - SETTLE_LEAD)
-        opens.append(edge + WINDOW_OPEN)
-    codes = [(0.0, state_codes(0))]
-    for index in range(1, len(STATES)):
-        if state_codes(index) != codes[-1][1]:
-            codes.append((changes[index], state_codes(index)))
+            candidates = sorted([(rise + delays[phase][0], rise - PERIOD) for rise in rises]
+                                + [(fall + delays[phase][1], fall - HIGH - INJECTED[phase]) for fall in falls])
+            earliest = opens[-1] + CHECK_END - DISTURB
+        new_codes = index > 0 and state_codes(index) != state_codes(index - 1)
+        for edge, pulse_start in candidates:
+            change = edge - CHANGE_LEAD
+            code_change = min(change, pulse_start - CODE_LEAD) if new_codes else change
+            if min(change, code_change) >= earliest:
+                break
+        else:
+            raise MeasureError("state %d: no clock edge of %s fits the schedule" % (index, PHASES[phase]))
+        changes.append(0.0 if index == 0 else float(change))
+        opens.append(float(edge - WINDOW_LEAD))
+        if new_codes:
+            codes.append((float(code_change), state_codes(index)))
     return changes, opens, codes, opens[-1] + CHECK_END
 
 
-def state_ends(changes, stop):
+def next_changes(changes, codes, stop):
+    """Time of the next change of the controls or of the codes after each state's own change, or stop."""
+    boundaries = sorted(set(changes[1:]) | {time for time, _ in codes[1:]})
+    found = []
+    for change in changes:
+        later = [boundary for boundary in boundaries if boundary > change]
+        found.append(later[0] if later else stop)
+    return found
+
+
+def state_ends(changes, codes, stop):
     """Time of each state up to which its drive is its own, before the next change can reach it."""
-    return [change + DISTURB for change in changes[1:]] + [stop]
+    return [end if end == stop else end + DISTURB for end in next_changes(changes, codes, stop)]
 
 
 def state_codes(index):
@@ -488,15 +563,20 @@ def measure_drive(time, values, vdd, opens, ends):
 
 def settled_from(changes, codes):
     """Time of each state from which clock pulses rise settled."""
-    code_changes = {time for time, _ in codes[1:]}
-    return [START_SETTLE if index == 0 else change + (CODE_SETTLE if change in code_changes else CLOCK_SETTLE)
-            for index, change in enumerate(changes)]
+    settled = [START_SETTLE]
+    for before, change in zip(changes, changes[1:]):
+        begin = change + CLOCK_SETTLE
+        for time, _ in codes[1:]:
+            if before < time <= change:
+                begin = max(begin, time + CODE_SETTLE)
+        settled.append(begin)
+    return settled
 
 
 def code_errors(time, values, vdd, changes, codes, stop):
     """{codes: mean high time less half a period of each phase} over the whole pulses that rise settled
     and fall before the next change, in seconds. A phase without such a pulse at some codes fails."""
-    ends = changes[1:] + [stop]
+    ends = next_changes(changes, codes, stop)
     edges = [(spice.crossings(time, value, vdd / 2, True), spice.crossings(time, value, vdd / 2, False))
              for value in values[:len(PHASES)]]
     found = {}
@@ -567,14 +647,19 @@ def comparator_threshold(deck, folder, common, vdd):
     return (min(ones) + max(zeros)) / 2
 
 
-def seed_parameters(deck, folder, vdd):
-    """Code steps, trip points and sensor errors of one seed, in seconds."""
-    changes, opens, codes, stop = drive_schedule()
+def seed_parameters(deck, folder, vdd, delays=None):
+    """Code steps, trip points and sensor errors of one seed, in seconds.
+
+    delays are the clock path delays that time the drive run, measured on this deck when not given.
+    """
+    if delays is None:
+        delays = measure_clock_path(deck, folder, vdd)
+    changes, opens, codes, stop = drive_schedule(delays)
     # The filter starts where it sits in the loop. From 0 V it charges all through the run, and its
     # load on the two drive inverters moved each sensed mean by up to 0.08 ps at tt and 0.14 ps at
     # ss_hot, with opposite signs in the two chop states.
     time, values = deck.run(folder, "drive", codes, drive_logic(changes), stop, filters=(vdd / 2, vdd / 2))
-    sensed = measure_drive(time, values, vdd, opens, state_ends(changes, stop))
+    sensed = measure_drive(time, values, vdd, opens, state_ends(changes, codes, stop))
     steps = code_steps(code_errors(time, values, vdd, changes, codes, stop))
     common = mean_over(time, (values[DRIVE_P] + values[DRIVE_N]) / 2, opens[0], opens[-1] + PERIOD)
     threshold = comparator_threshold(deck, folder, common, vdd)
@@ -612,8 +697,14 @@ def main():
     vdd = corner.vdd
 
     decks = seed_decks(corner, folder, SEEDS)
+    # One clock path run times the drive runs of every seed. Mismatch moved the falling delays by up
+    # to 5 ps over seeds 1 to 4 at ss_hot, and the windows leave 16 ps on either side.
+    delays = measure_clock_path(decks[SEEDS[0]], folder / "clock_path", vdd)
+    print("# clock path %s ps" % " ".join("%s %.2f/%.2f" % (phase, 1e12 * rising, 1e12 * falling)
+                                          for phase, (rising, falling) in zip(PHASES, delays)), flush=True)
     parameters = dict(zip(SEEDS, in_parallel(
-        [lambda seed=seed: seed_parameters(decks[seed], folder / ("seed%d" % seed), vdd) for seed in SEEDS])))
+        [lambda seed=seed: seed_parameters(decks[seed], folder / ("seed%d" % seed), vdd, delays)
+         for seed in SEEDS])))
     for seed in SEEDS:
         print("# seed %d: steps %s ps, trips %s ps, comparator %.2f mV, largest edge shift %.3f ps" % (
             seed, " ".join("%.3f" % (1e12 * step) for step in parameters[seed]["steps"]),

@@ -260,6 +260,11 @@ class DecidedStop(unittest.TestCase):
 DELAY = 96 * PS
 
 
+def path_delays(delay):
+    """Clock path delays of lane_clocks, whose high times follow the codes and not the source."""
+    return [(delay, delay)] * 4
+
+
 def lane_clocks(time, changes, codes, steps, zeros, delay=DELAY, late=2.4 * PS, moved=0.5 * PS):
     """The four phases of the drive run after a clock path of the given delay, with a high time
     of zero + step * code, a pulse in flight at a change falling `late` later and a pulse rising
@@ -271,9 +276,10 @@ def lane_clocks(time, changes, codes, steps, zeros, delay=DELAY, late=2.4 * PS, 
         for rise in rises:
             code = [pair for when, pair in codes if when <= rise][-1][phase] if rise >= 0 else codes[0][1][phase]
             high = HIGH + zeros[phase] + steps[phase] * code
-            if any(rise < change < rise + high for change in changes[1:]):
+            moments = changes[1:] + [when for when, _ in codes[1:]]
+            if any(rise < change < rise + high for change in moments):
                 high += late
-            elif any(change <= rise < change + duty.CLOCK_SETTLE for change in changes[1:]):
+            elif any(change <= rise < change + duty.CLOCK_SETTLE for change in moments):
                 high += moved
             highs.append(high)
         waves.append(square(time, rises, highs))
@@ -287,9 +293,9 @@ class Drive(unittest.TestCase):
     STEPS = (0.40 * PS, 0.45 * PS, 0.50 * PS, 0.42 * PS)
     ZEROS = (4 * PS, -4 * PS, 4.5 * PS, -3 * PS)
 
-    def waves(self, delay=DELAY, moved=0.5 * PS, off=None):
+    def waves(self, delay=DELAY, moved=0.5 * PS, off=None, lag=25 * PS):
         """off is (state, time) to move the first drive edge of that state's window by."""
-        changes, opens, codes, stop = duty.drive_schedule()
+        changes, opens, codes, stop = duty.drive_schedule(path_delays(delay))
         time = np.arange(0, stop, STEP)
         phases = lane_clocks(time, changes, codes, self.STEPS, self.ZEROS, delay, moved=moved)
         drive_p, drive_n = np.zeros_like(time), np.zeros_like(time)
@@ -299,7 +305,7 @@ class Drive(unittest.TestCase):
             rises = spice.crossings(time, phases[phase], VDD / 2, True)
             falls = spice.crossings(time, phases[phase], VDD / 2, False)
             highs = [falls[falls > rise][0] - rise if np.any(falls > rise) else HIGH for rise in rises]
-            follow_rises = rises + 25 * PS
+            follow_rises = rises + lag
             follow_highs = np.array(highs) + self.SELECTOR[(phase, chop)]
             if off is not None and off[0] == index:
                 follow_falls = follow_rises + follow_highs
@@ -316,8 +322,8 @@ class Drive(unittest.TestCase):
         return time, phases + [drive_p, drive_n] + [np.zeros_like(time)] * 4, changes, opens, codes, stop
 
     def measure(self, **options):
-        time, values, changes, opens, _, stop = self.waves(**options)
-        return duty.measure_drive(time, values, VDD, opens, duty.state_ends(changes, stop))
+        time, values, changes, opens, codes, stop = self.waves(**options)
+        return duty.measure_drive(time, values, VDD, opens, duty.state_ends(changes, codes, stop))
 
     def test_selector_errors_come_back(self):
         sensed = self.measure(moved=0)
@@ -331,10 +337,24 @@ class Drive(unittest.TestCase):
                 self.assertAlmostEqual(shift / PS, 0, places=4)
 
     def test_settled_from_the_fastest_to_the_slowest_clock_path(self):
-        # the drive follows 25 ps behind the clock, so 125 ps puts the first edge as late as at ss_hot
-        for delay in (80 * PS, 125 * PS):
-            with self.subTest(delay=delay / PS):
-                self.assertEqual(len(self.measure(delay=delay, moved=0)), len(duty.STATES))
+        # a drive 45 ps behind the clock is as late as at ss_hot with doubled wire loads
+        for delay in (80 * PS, 125 * PS, 150 * PS):
+            for lag in (15 * PS, 45 * PS):
+                with self.subTest(delay=delay / PS, lag=lag / PS):
+                    sensed = self.measure(delay=delay, moved=0, lag=lag)
+                    self.assertEqual(len(sensed), len(duty.STATES))
+                    for (phase, chop), (error, _, shift) in zip(duty.STATES, sensed):
+                        code = (duty.LOW_CODES if phase < 2 else duty.HIGH_CODES)[phase]
+                        self.assertAlmostEqual(error / PS, (self.ZEROS[phase] + self.STEPS[phase] * code) / PS,
+                                               places=3)
+                        self.assertAlmostEqual(shift / PS, 0, places=4)
+
+    def test_schedule_for_another_clock_path_fails(self):
+        # windows timed for a clock path 30 ps faster take in the pulses that a change moved
+        time, values, changes, opens, _, stop = self.waves(delay=DELAY + 30 * PS)
+        early = duty.drive_schedule(path_delays(DELAY))
+        with self.assertRaises(MeasureError):
+            duty.measure_drive(time, values, VDD, early[1], duty.state_ends(early[0], early[2], early[3]))
 
     def test_first_edge_off_its_copy_fails_whichever_edge_it_is(self):
         directions = set()
@@ -355,7 +375,7 @@ class Drive(unittest.TestCase):
         self.assertAlmostEqual(sensed[3][2] / PS, -0.03, places=4)
 
     def test_code_steps_leave_out_moved_pulses(self):
-        for delay in np.arange(80, 126, 5) * PS:
+        for delay in np.arange(80, 151, 5) * PS:
             with self.subTest(delay=delay / PS):
                 time, values, changes, _, codes, stop = self.waves(delay=delay)
                 steps = duty.code_steps(duty.code_errors(time, values, VDD, changes, codes, stop))
@@ -372,8 +392,10 @@ class Drive(unittest.TestCase):
 
 class Schedule(unittest.TestCase):
 
+    DELAYS = [(121 * PS, 124 * PS), (126 * PS, 119 * PS), (118 * PS, 127 * PS), (125 * PS, 122 * PS)]
+
     def setUp(self):
-        self.changes, self.opens, self.codes, self.stop = duty.drive_schedule()
+        self.changes, self.opens, self.codes, self.stop = duty.drive_schedule(self.DELAYS)
 
     def test_every_state_once_with_one_control_bit_a_change(self):
         self.assertEqual(sorted(duty.STATES), [(phase, chop) for phase in range(4) for chop in (0, 1)])
@@ -381,41 +403,88 @@ class Schedule(unittest.TestCase):
             flipped = (before[0] ^ after[0]) | ((before[1] ^ after[1]) << 2)
             self.assertEqual(bin(flipped).count("1"), 1, (before, after))
 
-    def test_change_leads_a_source_edge_of_the_sensed_phase(self):
+    def clock_edge(self, index, delays=None, opens=None):
+        """(source edge, rising) behind the edge at the serialiser inputs that times a state."""
+        delays, opens = delays or self.DELAYS, opens or self.opens
+        phase = duty.STATES[index][0]
+        edge = opens[index] + duty.WINDOW_LEAD
+        rises, falls = duty.source_edges(phase, edge)
+        for rising, sources in ((True, rises), (False, falls)):
+            found = sources[np.isclose(sources + delays[phase][0 if rising else 1], edge, rtol=0, atol=1e-15)]
+            if len(found):
+                return found[0], rising
+        self.fail("state %d opens on no clock edge of %s" % (index, PHASES[phase]))
+
+    def test_change_leads_a_clock_edge_of_the_sensed_phase(self):
         self.assertEqual(self.changes[0], 0)
-        for index, ((phase, _), change, start) in enumerate(zip(duty.STATES, self.changes, self.opens)):
+        for index, (phase, _) in enumerate(duty.STATES):
             with self.subTest(state=index):
-                rises, falls = duty.source_edges(phase, self.stop)
-                edge = start - duty.WINDOW_OPEN
-                edges = rises if index == 0 else np.concatenate((rises, falls))
-                self.assertTrue(np.any(np.isclose(edges, edge, atol=1e-15)))
+                source, rising = self.clock_edge(index)
                 if index == 0:
-                    self.assertGreaterEqual(edge, duty.FIRST_EDGE)
+                    self.assertTrue(rising)
+                    self.assertGreaterEqual(source, duty.FIRST_EDGE)
                 else:
-                    self.assertAlmostEqual(edge - change, duty.SETTLE_LEAD)
+                    edge = source + self.DELAYS[phase][0 if rising else 1]
+                    self.assertAlmostEqual(edge - self.changes[index], duty.CHANGE_LEAD)
+
+    def test_pulse_of_the_new_codes_starts_after_their_change(self):
+        index = next(index for index in range(len(duty.STATES)) if duty.state_codes(index) != duty.LOW_CODES)
+        for shift in (-50 * PS, -30 * PS, -20 * PS, 0, 20 * PS, 30 * PS):
+            with self.subTest(shift=shift / PS):
+                delays = [(rising + shift, falling + shift) for rising, falling in self.DELAYS]
+                changes, opens, codes, _ = duty.drive_schedule(delays)
+                self.assertEqual(len(codes), 2)
+                self.assertGreater(codes[1][0], opens[index - 1] + duty.CHECK_END - duty.DISTURB - 1e-15)
+                source, rising = self.clock_edge(index, delays, opens)
+                # the pulse that holds the clock edge ahead of the window's own
+                start = source - PERIOD if rising else source - HIGH - duty.INJECTED[duty.STATES[index][0]]
+                self.assertAlmostEqual(codes[1][0] / PS, min(changes[index], start - duty.CODE_LEAD) / PS)
+
+    def test_windows_follow_the_clock_path(self):
+        # up to the change of codes, which may come sooner on a faster path
+        index = next(index for index in range(len(duty.STATES)) if duty.state_codes(index) != duty.LOW_CODES)
+        for shift in (-30 * PS, 25 * PS):
+            with self.subTest(shift=shift / PS):
+                moved = duty.drive_schedule([(rising + shift, falling + shift) for rising, falling in self.DELAYS])
+                np.testing.assert_allclose(np.array(moved[1][:index]) / PS, (np.array(self.opens[:index]) + shift) / PS,
+                                           atol=1e-6)
+                np.testing.assert_allclose(np.array(moved[0][1:index]) / PS,
+                                           (np.array(self.changes[1:index]) + shift) / PS, atol=1e-6)
+
+    def test_missing_or_garbled_delays_fail(self):
+        for delays in ([(121 * PS, math.nan)] + self.DELAYS[1:], self.DELAYS[:3], [(-5 * PS, 120 * PS)] * 4,
+                       [(120 * PS, PERIOD)] * 4):
+            with self.subTest(delays=delays):
+                with self.assertRaises(MeasureError):
+                    duty.drive_schedule(delays)
 
     def test_window_and_check_end_before_a_change_reaches_the_drive(self):
-        ends = duty.state_ends(self.changes, self.stop)
+        ends = duty.state_ends(self.changes, self.codes, self.stop)
         self.assertEqual(len(ends), len(self.opens))
         self.assertGreater(duty.CHECK_END, PERIOD)
+        code_state = next(index for index in range(len(duty.STATES)) if duty.state_codes(index) != duty.LOW_CODES)
         for index, start in enumerate(self.opens):
             with self.subTest(state=index):
                 end = start + duty.CHECK_END
                 if index + 1 == len(self.opens):
-                    self.assertAlmostEqual(self.stop, end)
+                    self.assertAlmostEqual(self.stop / PS, end / PS)
                     self.assertEqual(ends[index], self.stop)
                     continue
-                arrives = self.changes[index + 1] + duty.DISTURB
-                self.assertAlmostEqual(ends[index], arrives)
+                following = self.changes[index + 1]
+                if index + 1 == code_state:
+                    following = min(following, self.codes[1][0])
+                arrives = following + duty.DISTURB
+                self.assertAlmostEqual(ends[index] / PS, arrives / PS)
                 self.assertLessEqual(end, arrives + 1e-15)
-                # source edges of a phase are at most 84 ps apart, so no earlier edge would have done
-                self.assertLess(arrives - end, HIGH + 4 * PS)
+                # edges of a phase are at most 84 ps and 9 ps of delay apart, so no earlier edge would
+                # have done, and new codes come within a period of pulses that start after them
+                limit = PERIOD if following < self.changes[index + 1] else HIGH + 13 * PS
+                self.assertLess(arrives - end, limit)
 
     def test_codes_change_once_with_a_state(self):
         self.assertEqual(self.codes[0], (0, duty.LOW_CODES))
         self.assertEqual(len(self.codes), 2)
         self.assertEqual(self.codes[1][1], duty.HIGH_CODES)
-        self.assertIn(self.codes[1][0], self.changes)
         self.assertEqual([high - low for low, high in zip(duty.LOW_CODES, duty.HIGH_CODES)], [2 * duty.CODE_SPREAD] * 4)
         for index, ((phase, _), change) in enumerate(zip(duty.STATES, self.changes)):
             held = [pair for time, pair in self.codes if time <= change][-1]
@@ -425,14 +494,72 @@ class Schedule(unittest.TestCase):
     def test_settling_times(self):
         settled = duty.settled_from(self.changes, self.codes)
         self.assertEqual(settled[0], duty.START_SETTLE)
-        for change, begin in zip(self.changes[1:], settled[1:]):
-            expected = duty.CODE_SETTLE if change == self.codes[1][0] else duty.CLOCK_SETTLE
-            self.assertAlmostEqual(begin - change, expected)
+        code_time = self.codes[1][0]
+        for before, change, begin in zip(self.changes, self.changes[1:], settled[1:]):
+            expected = change + duty.CLOCK_SETTLE
+            if before < code_time <= change:
+                expected = max(expected, code_time + duty.CODE_SETTLE)
+            self.assertAlmostEqual(begin / PS, expected / PS)
+
+    def test_pulses_end_at_the_next_change_of_controls_or_codes(self):
+        codes = [(0.0, duty.LOW_CODES), (450 * PS, duty.HIGH_CODES)]
+        changes = [0.0, 300 * PS, 500 * PS]
+        self.assertEqual(duty.next_changes(changes, codes, 900 * PS), [300 * PS, 450 * PS, 900 * PS])
+        self.assertEqual(duty.state_ends(changes, codes, 900 * PS),
+                         [300 * PS + duty.DISTURB, 450 * PS + duty.DISTURB, 900 * PS])
+        settled = duty.settled_from(changes, codes)
+        self.assertAlmostEqual(settled[1] / PS, (300 * PS + duty.CLOCK_SETTLE) / PS)
+        self.assertAlmostEqual(settled[2] / PS, (450 * PS + duty.CODE_SETTLE) / PS)
 
     def test_source_edges(self):
         rises, falls = duty.source_edges(1, 400 * PS)
         np.testing.assert_allclose(rises / PS, [65, 225, 385], atol=1e-9)
         np.testing.assert_allclose(falls / PS, [141, 301], atol=1e-9)
+
+
+class ClockPath(unittest.TestCase):
+
+    RISING = (118 * PS, 126 * PS, 121 * PS, 131 * PS)
+    FALLING = (124 * PS, 119 * PS, 133 * PS, 122 * PS)
+
+    def setUp(self):
+        self.time = np.arange(0, duty.CLOCK_PATH_STOP, STEP)
+
+    def outputs(self, rising=RISING, falling=FALLING):
+        waves = []
+        for phase in range(4):
+            rises = duty.source_edges(phase, self.time[-1])[0]
+            falls = rises + HIGH + duty.INJECTED[phase]
+            waves.append(square(self.time, rises + rising[phase], falls + falling[phase] - rises - rising[phase]))
+        return waves
+
+    def test_delay_of_each_phase_and_edge(self):
+        # rising and falling delays swapped as well, so that neither can stand in for the other
+        for rising, falling in ((self.RISING, self.FALLING), (self.FALLING, self.RISING)):
+            with self.subTest(rising=rising[0] / PS):
+                delays = duty.clock_delays(self.time, self.outputs(rising, falling), VDD, duty.CLOCK_PATH_FROM)
+                np.testing.assert_allclose(np.array(delays) / PS, np.array([rising, falling]).T / PS, atol=1e-3)
+
+    def test_missing_edge_fails(self):
+        waves = self.outputs()
+        waves[2] = np.zeros_like(self.time)
+        with self.assertRaisesRegex(MeasureError, "ck180: no rising edge at the serialiser inputs"):
+            duty.clock_delays(self.time, waves, VDD, duty.CLOCK_PATH_FROM)
+
+    def test_run_too_short_fails(self):
+        short = self.time < duty.CLOCK_PATH_FROM + PERIOD
+        with self.assertRaisesRegex(MeasureError, "no rising source edge"):
+            duty.clock_delays(self.time[short], [wave[short] for wave in self.outputs()], VDD, duty.CLOCK_PATH_FROM)
+
+    def test_edges_that_disagree_fail(self):
+        # ck90's rising source edges at 225 and 385 ps reach the outputs at 351 and 513 ps
+        self.time = np.arange(0, 700 * PS, STEP)
+        waves = self.outputs()
+        late = self.outputs(rising=[delay + 2 * PS for delay in self.RISING])
+        waves[1] = np.where(self.time > 450 * PS, late[1], waves[1])
+        self.assertEqual(len(duty.clock_delays(self.time, self.outputs(), VDD, duty.CLOCK_PATH_FROM)), 4)
+        with self.assertRaisesRegex(MeasureError, "ck90: rising clock path delays 126.00 to 128.00 ps"):
+            duty.clock_delays(self.time, waves, VDD, duty.CLOCK_PATH_FROM)
 
 
 class EdgeShift(unittest.TestCase):
