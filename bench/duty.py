@@ -56,9 +56,9 @@ DISTURB = 20e-12
 # the first state starts at time zero and senses from the first rising source edge after this,
 # which follows a whole pulse of the clock path's own start
 FIRST_EDGE = 100e-12
-# The first drive edge of a window came 54 to 63 ps after it opened at ss_hot over 8 seeds, and
-# doubled wire loads delayed it by 7 to 8 ps there. Its copy a period later must pass before the
-# next change can reach the drive.
+# Over 8 seeds the first drive edge of a window came 47 to 54 ps after it opened at tt, 54 to 63 ps
+# at ss_hot and 58 to 68 ps at ss_hot with doubled wire loads. Its copy a period later must pass
+# before the next change can reach the drive.
 FIRST_DRIVE_EDGE = 85e-12
 CHECK_END = FIRST_DRIVE_EDGE + PERIOD
 SETTLED_TOLERANCE = 0.05e-12
@@ -698,7 +698,7 @@ def main():
 
     decks = seed_decks(corner, folder, SEEDS)
     # One clock path run times the drive runs of every seed. Mismatch moved the falling delays by up
-    # to 5 ps over seeds 1 to 4 at ss_hot, and the windows leave 16 ps on either side.
+    # to 5 ps over seeds 1 to 4 at ss_hot, and the windows leave at least 12 ps on either side.
     delays = measure_clock_path(decks[SEEDS[0]], folder / "clock_path", vdd)
     print("# clock path %s ps" % " ".join("%s %.2f/%.2f" % (phase, 1e12 * rising, 1e12 * falling)
                                           for phase, (rising, falling) in zip(PHASES, delays)), flush=True)

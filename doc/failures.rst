@@ -359,6 +359,30 @@ Run time against the plan's 30 minutes
 
    The drive runs alone take about 58,000 Newton iterations a corner, about 360 CPU s at tt, which is the plan's whole budget for the bench. Each of the eight states needs about 150 ps for the new selection to settle in the sensor and 245 ps for its window and the check, and each 2 ps step about 4 Newton iterations of 590 devices, so a shorter drive run needs a sensor whose select and chop lines settle sooner. The schedule of the drive run (SETTLE_LEAD, WINDOW_OPEN, FIRST_DRIVE_EDGE, CLOCK_SETTLE and CODE_SETTLE) follows the delays of the present clk_buf and has to be checked again when the clock buffer changes. The comparator's stop does not depend on them, because its runs hold the clocks.
 
+Drive run timed for the earlier clock path
+   With clk_buf's rising edge through nine inverters, the clock path from the bench's source clocks to the serialiser clock inputs is about 14 ps slower at ss_hot, and bench duty stopped in the drive run of seed 1 at ss_hot, at ss_hot with doubled wire loads and at ss_hot_low_rc (runs of 2026-12-21 19:51, 19:53 and 19:31 UTC, schematic). Each change came 65 ps ahead of a source edge of the newly sensed phase and each window opened 84 ps after that edge. With ck90 sensed in chop low, the window's first drive edge came 0.6 ps after the window opened and 0.216 ps off its copy. It was the drive edge behind a clock edge 116 ps after the change, which the window had left out while the clock path was shorter.
+
+   A copy of the bench with the windows opening 98 ps after the source edge passed that state at ss_hot and stopped at ck270 in chop low with 0.068 ps. That state also changes the codes, and its first drive edge followed the fall of a ck270 pulse that was already in clk_buf when the codes changed. Such pulses fall up to 7 ps off at ss_hot, and this one still fell 0.065 ps off the next. With the window moved to the pulse after it, which entered the clock path 54 ps after the new codes, the clock edge agreed with its copy within 0.04 ps, but the drive edge behind it was 0.211 ps off (0.144 to 0.176 ps for seeds 2 to 4), because the pulse in flight ahead of it was 7 ps short and the sensor's drive edge follows the low time before it. Pulses that entered 20 ps after the new codes still gave 0.032 to 0.058 ps over seeds 1 to 3. The sensor's select and chop lines were not the cause, because in every other state the first drive edges matched their copies within 0.004 ps in the same runs (2026-12-21 20:21 and 20:26 UTC, ss_hot, schematic).
+
+   The drive run is now timed against the clock edges at the serialiser inputs. A 500 ps run of the drive deck of seed 1 with the first state held measures each phase's rising and falling delay from its source edges, 120.3 to 131.2 ps at ss_hot, at the start of every bench run. Each change comes 178 ps ahead of a clock edge of the newly sensed phase, and its window opens 25 ps ahead of that edge, which are the margins that the old offsets gave at ss_hot. The new codes come at least 100 ps ahead of the pulses that hold the window's first clock edge and the one before it. Where that falls ahead of the change of ds_sel, the codes change on their own after the previous state's check, and the code steps of that state take only pulses that fall before the new codes. Over the 8 seeds at ss_hot the falling delays of the drive runs spread by up to 5 ps, the first drive edge came 54 to 63 ps after its window opened and the drive edge before it 16 to 28 ps ahead, and every first edge matched its copy within 0.009 ps (run of 2026-12-21 20:29 UTC, schematic). The drive run is 3,572 ps long at ss_hot against 3,398 ps, with 1,848 time points in seed 1 against 1,753.
+
+   Bench duty then ran through at every corner with no dcc_fail, and its largest edge shift was 0.009 ps at ss_hot and at ss_hot_low_rc, 0.031 ps at ss_hot with doubled wire loads (ck270 in the state with new codes) and 0.002 ps or less at tt, ss_cold, ff_cold and ff_hot. The clock path delays were 98.2 to 104.5 ps at tt, 115.2 to 123.1 ps at ss_cold, 78.8 to 88.5 ps at ff_cold and 84.9 to 94.9 ps at ff_hot. At tt and ff_cold the drive run is 3,545 and 3,529 ps long, about a period longer than with the old offsets, because the new codes need their 100 ps. The figures of the runs (2026-12-21, schematic) are:
+
+   ============================  =========  ========  ========  =======  ======  =========  =====
+   Corner                        Start UTC  Residual  Chop      Skew     Window  dcc_fail   CPU s
+   ============================  =========  ========  ========  =======  ======  =========  =====
+   ss_hot                        20:29      0.4834    0.3576    4.608    3.030   0          646.9
+   ss_hot_low_rc (crossed)       20:36      0.4834    0.3712    4.608    3.030   0          589.3
+   ss_hot, wire loads doubled    20:42      0.4888    0.4409    4.916    2.968   0          566.2
+   tt                            20:47      0.4715    0.1997    2.516    2.446   0          598.9
+   ss_cold                       20:52      0.6011    0.2706    3.626    2.913   0          604.9
+   ff_cold                       20:58      0.4729    0.1661    1.922    1.775   0          595.5
+   ff_hot                        21:03      0.4333    0.2000    2.100    1.727   0          676.4
+   ============================  =========  ========  ========  =======  ======  =========  =====
+
+   Residual, chop residual, skew and window error are in ps. The mismatch draws differ from those of the runs before 20:00 UTC, because the bias block of the netlist has changed, so the residuals and skews do not compare seed for seed with them. The bench took 598.9 CPU s at tt against 639.4 s with the earlier schedule on the same clock buffer (19:45 UTC), although its drive run of seed 1 has 1,833 time points against 1,753, which is within the spread of this machine. Newton iterations were not counted.
+
+
 Lane bring-up
 -------------
 

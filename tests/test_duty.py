@@ -353,7 +353,7 @@ class Drive(unittest.TestCase):
         # windows timed for a clock path 30 ps faster take in the pulses that a change moved
         time, values, changes, opens, _, stop = self.waves(delay=DELAY + 30 * PS)
         early = duty.drive_schedule(path_delays(DELAY))
-        with self.assertRaises(MeasureError):
+        with self.assertRaisesRegex(MeasureError, "first drive edge of the window is -0.500 ps off its copy"):
             duty.measure_drive(time, values, VDD, early[1], duty.state_ends(early[0], early[2], early[3]))
 
     def test_first_edge_off_its_copy_fails_whichever_edge_it_is(self):
@@ -425,7 +425,7 @@ class Schedule(unittest.TestCase):
                     self.assertGreaterEqual(source, duty.FIRST_EDGE)
                 else:
                     edge = source + self.DELAYS[phase][0 if rising else 1]
-                    self.assertAlmostEqual(edge - self.changes[index], duty.CHANGE_LEAD)
+                    self.assertAlmostEqual((edge - self.changes[index]) / PS, duty.CHANGE_LEAD / PS)
 
     def test_pulse_of_the_new_codes_starts_after_their_change(self):
         index = next(index for index in range(len(duty.STATES)) if duty.state_codes(index) != duty.LOW_CODES)
