@@ -31,8 +31,8 @@ PLAN = ((2.0, BENCHES, CORNERS),
 
 # figures that no row of the configuration reads, as (bench.figure, min, max, unit) with the plan's budget
 BLOCK_FIGURES = (
-    ("ser16to4.capture_setup_ps", 30, None, "ps"),
-    ("ser16to4.capture_hold_ps", 30, None, "ps"),
+    ("ser16to4.capture_setup_ps", None, None, "ps"),
+    ("ser16to4.capture_hold_ps", None, None, "ps"),
     ("ser16to4.clk_div_period_error_ps", None, None, "ps"),
     ("ser16to4.clk_div_delay_ps", None, None, "ps"),
     ("ser16to4.window_margin_ps", None, None, "ps"),

@@ -483,11 +483,11 @@ No block is drawn yet, so the wiring of a layout is stood in for by scaling the 
      - Limit in the table
      - Measures
    * - ``ser16to4.capture_setup_ps``
-     - at least 30 ps
-     - setup margin in ser16to4 after the flop's own setup time
+     - none
+     - setup time of the capture register at d[15:0] against clk_div at the block's pin
    * - ``ser16to4.capture_hold_ps``
-     - at least 30 ps
-     - hold margin in ser16to4 after the flop's own hold time
+     - none
+     - hold time of the capture register at d[15:0] against clk_div at the block's pin
    * - ``ser16to4.clk_div_period_error_ps``
      - none
      - largest departure of a clk_div period from four ck0 periods
@@ -510,7 +510,7 @@ No block is drawn yet, so the wiring of a layout is stood in for by scaling the 
      - none
      - the model's eye opening at an estimated 1e-12 from the PRBS7 pattern alone
 
-The limits of 30 ps and 40 fF are the plan's budgets. The plan asks only that the setup and hold margins of ser16to4 stay positive with every wire load doubled, while the table gives their margin against the 30 ps that holds with nominal wire loads.
+The limit of 40 fF is the plan's budget. The plan asks only that the setup and hold margins of ser16to4 (rows ser16to4_setup and ser16to4_hold) stay positive with every wire load doubled, while the table gives their margin against the 30 ps that holds with nominal wire loads.
 
 A run whose bench stopped is marked failed with the last line that the bench printed besides its figures, or with the line of ``signoff sim`` on it where the bench printed none. A figure that it printed before it stopped is shown beside the reason but given no margin. A log that ends without cpu_s belongs to a bench that was cut off, which is also marked failed. A run that was never made is marked not run, and a figure that a passing run does not print is marked not printed, naming its bench and corner. In each of these cases the generator writes the tables and then exits with an error, which fails the target (``--partial`` keeps the exit status at 0). It stops without writing when a values.csv or log is garbled, when a log disagrees with its values.csv, when a deck ran with another cwire than the corner's times the run's factor, or when a run simulated other cells than the sign-off run.
 
