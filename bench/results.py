@@ -443,7 +443,7 @@ def results_page(report, results, bench_table, label, ci_times=None, corners=Non
               "Every bench prints its own processor time as its last figure, cpu_s, the user and system time of "
               "the bench and of every process it ran. The table gives it in minutes for each bench run of the "
               "sign-off run and of its fault runs, read from the command.log of each run. The bench runs took "
-              "%.1f CPU minutes in all, and a whole CI run must stay under 180. %s"
+              "%.1f CPU minutes in all, and a whole CI run must stay under 150, which leaves the logic's flow room within 180. %s"
               % (total, ci_sentence(ci_times)), ""]
     lines += rst_table("CPU minutes of each bench run", header, rows)
     lines += ["", "The checks of the run took the following wall time, with bench runs side by side on the "
@@ -463,7 +463,7 @@ def readme_block(results, bench_table, label, ci_times=None):
     lines += markdown_table(RESULT_HEADER, [result_cells(result) for result in results if result.row.specification],
                             literal=True)
     lines += ["", "The bench runs took the processor time below, from the cpu_s figure that every bench prints, "
-              "%.1f CPU minutes in all. A whole CI run must stay under 180. %s" % (total, ci_sentence(ci_times)), ""]
+              "%.1f CPU minutes in all. A whole CI run must stay under 150, which leaves the logic's flow room within 180. %s" % (total, ci_sentence(ci_times)), ""]
     lines += markdown_table(["Bench", "CPU minutes, all corners"], [[cells[0], cells[-1]] for cells in rows])
     lines.append(END)
     return "\n".join(lines)
