@@ -284,6 +284,8 @@ The model also prints margin_pattern_mv, the same estimate with the 508 bits of 
      - 32.54 mV
      - 38.20 mV
 
+With the driver of the sign-off run of 2026-12-21 21:49 UTC and the taps that the tap search kept there (0, 23, -9 at every corner), the random-data margin is 23.68 mV at tt, 17.63 mV at ss_hot, 19.55 mV at ss_cold, 24.03 mV at ff_cold and 24.79 mV at ff_hot, and the pattern figure is 3.8 to 4.6 mV higher at each corner (bench ``model``, schematic unit pulse).
+
 An independent calculation on an ideal linear lane with the same taps and noise gave 32.3 mV for random data and about 36.6 mV for the pattern. The model's ideal lane agrees with the random-data figure within 0.3 mV, and its pattern figure is 1.6 mV higher, so the two ideal lanes are not exactly alike.
 
 Level ratio over mismatch
