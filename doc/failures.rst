@@ -319,7 +319,7 @@ Set path of inverters
         - -0.36
 
 Rising-edge skew of the set path of inverters
-   The set path of inverters cured the code range but not the rising-edge skew. In the sign-off run of 2026-12-21 21:49 UTC (schematic, 8 mismatch seeds) bench ``duty`` gave a skew of 2.516 ps at tt, 4.621 ps at ss_hot, 3.623 ps at ss_cold, 1.908 ps at ff_cold and 2.086 ps at ff_hot, against 2.30 and 3.17 ps at tt and ss_hot with the earlier RC set path, and window errors of 2.429, 3.033, 2.89, 1.731 and 1.733 ps. The edge now crosses fourteen thresholds (nine inverters, the latch and four driver stages), most of them in devices of 2 to 12 fins, and the slow corners turn each threshold offset into more delay. The varactors on four of the inverter nodes slow their edges, and those stages carry the largest share. The skew row needs wider devices in the set chain, with the varactors scaled with them to keep the balance at code 0, or fewer stages between ckin and the latch; neither was run. Both rows stay on ``signoff/pending``.
+   The set path of inverters cured the code range but not the rising-edge skew. In the sign-off run of 2026-12-21 21:49 UTC (schematic, 8 mismatch seeds) bench ``duty`` gave a skew of 2.516 ps at tt, 4.621 ps at ss_hot, 3.623 ps at ss_cold, 1.908 ps at ff_cold and 2.086 ps at ff_hot, against 2.30 and 3.17 ps at tt and ss_hot with the earlier RC set path, and window errors of 2.429, 3.033, 2.89, 1.731 and 1.733 ps. The edge now crosses fourteen thresholds (nine inverters of 12 to 20 fins a device, the latch and four driver stages), four of the inverters drive 100-fin varactors, and the slow corners turn each threshold offset into more delay. No breakdown by device was run on this chain. The skew row needs wider devices in the set chain, with the varactors scaled with them to keep the balance at code 0, or fewer stages between ckin and the latch; neither was run. Both rows stay on ``signoff/pending``.
 
 Drive-run timing of bench duty behind the slower clock path
    With the set path of inverters, bench ``duty`` at the crossed corner ss_hot_low_rc stopped in the drive run of seed 1 (19:31 UTC, schematic). While ck90 was sensed in chop state 0, the window's first drive edge came 149.5 ps after the change of ds_chop, 0.5 ps after the window opened, and it was 0.217 ps off its copy a period later. Its clock edge had come only 116 ps after the change, while the sensor's select and chop lines were still settling. In the state that changes the codes, the first edge in the window was 0.068 ps off its copy. At ss_hot (19:51 UTC) and at ss_hot with doubled wire loads (19:53 UTC) the drive run stopped the same way, with 0.216 ps on ck90 and 0.098 ps on ck0. At tt (19:45 UTC), at ss_cold (20:10 UTC) and at ss_cold with doubled wire loads (19:55 UTC) the bench ran through with residuals of 0.45, 0.58 and 0.60 ps, no dcc_fail, rising-edge skews of 1.94, 2.65 and 2.65 ps and window errors of 1.90, 2.54 and 2.53 ps. The settled codes lay between -23 and +17.
