@@ -518,337 +518,1297 @@ A run whose bench stopped is marked failed with the last line that the bench pri
 
 .. wire-loads: written by make wire-loads (python -m bench.wire_loads) from its run and the last sign-off run; do not edit
 
-The table below was written by the earlier form of ``make wire-loads``, which ran all three corners of a bench in one ``signoff sim`` call, and the runs of the present target have not been made yet. Where one corner of a bench failed, that call wrote none of the bench's rows, so the table marks them failed at every corner.
+The nominal figures come from the sign-off run of 2026-12-21 21:49 UTC in build/signoff/pintrel/ (signoff 1.6c, verdict OPEN), from its spec/values.csv and the command.log of each bench run, with cwire at 0.15 fF on every local net. The scaled figures come from ``signoff sim`` runs with PINTREL_WIRE_LOAD set, one run for each bench, corner and wire load, listed in the table of runs with the time each finished. Every figure comes from the schematic netlists, or from the model where the source column says so. A margin is the distance to the nearer limit, and a missed limit is set in bold.
 
-The nominal figures come from the sign-off run, report.json of 2026-12-21 16:13 UTC (signoff 1.6c, verdict OPEN), with cwire at 0.15 fF on every local net. The figures with scaled wire loads come from ``signoff sim`` with PINTREL_WIRE_LOAD=2 (values.csv of 2026-12-21 15:01 UTC), with cwire at 0.3 fF. Every figure comes from the schematic netlists, or from the model where the source column says so. The margin is the distance to the nearer limit and is negative where the limit is missed. A bench that left no results in a run is marked not run.
-
-.. list-table:: Margins with nominal and doubled wire loads
+.. list-table:: Margins with nominal wire loads and wire load x2 (cwire 0.3 fF)
    :header-rows: 1
 
-   * - Row
+   * - Figure
      - Corner
      - Source
+     - Limit
      - Nominal wire load
      - Wire load x2
-     - Change
-     - Limit
+     - Margin change
+   * - ``prbs_typical``
+     - tt
+     - schematic
+     - at most 0, at tt
+     - 0, margin 0
+     - 0, margin 0
+     - 0
+   * - ``prbs_typical``
+     - ss_hot
+     - schematic
+     - at most 0, at tt
+     - 0, not judged at ss_hot
+     - 0, not judged at ss_hot
+     - figure 0
+   * - ``prbs_typical``
+     - ss_cold
+     - schematic
+     - at most 0, at tt
+     - 0, not judged at ss_cold
+     - 0, not judged at ss_cold
+     - figure 0
+   * - ``prbs_corners``
+     - tt
+     - schematic
+     - at most 0
+     - 0, margin 0
+     - 0, margin 0
+     - 0
+   * - ``prbs_corners``
+     - ss_hot
+     - schematic
+     - at most 0
+     - 0, margin 0
+     - 0, margin 0
+     - 0
+   * - ``prbs_corners``
+     - ss_cold
+     - schematic
+     - at most 0
+     - 0, margin 0
+     - 0, margin 0
+     - 0
+   * - ``bits_compared``
+     - tt
+     - schematic
+     - at least 127
+     - 256, margin 129
+     - 256, margin 129
+     - 0
+   * - ``bits_compared``
+     - ss_hot
+     - schematic
+     - at least 127
+     - 256, margin 129
+     - 256, margin 129
+     - 0
+   * - ``bits_compared``
+     - ss_cold
+     - schematic
+     - at least 127
+     - 256, margin 129
+     - 256, margin 129
+     - 0
    * - ``eye_height``
      - tt
      - schematic
-     - 46.39 mV, margin 16.39 mV
-     - no figure (bench failed)
-     - not compared
      - at least 30 mV
+     - 38.85 mV, margin 8.85 mV
+     - 38.98 mV, margin 8.98 mV
+     - +0.13 mV
    * - ``eye_height``
      - ss_hot
      - schematic
-     - 41.97 mV, margin 11.97 mV
-     - no figure (bench failed)
-     - not compared
      - at least 30 mV
+     - 33.62 mV, margin 3.62 mV
+     - 33.91 mV, margin 3.91 mV
+     - +0.29 mV
    * - ``eye_height``
      - ss_cold
      - schematic
-     - 45.6 mV, margin 15.6 mV
-     - no figure (bench failed)
-     - not compared
      - at least 30 mV
+     - 35.5 mV, margin 5.5 mV
+     - 35.83 mV, margin 5.83 mV
+     - +0.33 mV
+   * - ``eye_height_stretch``
+     - tt
+     - schematic
+     - at least 45 mV
+     - **38.85 mV, margin -6.15 mV, stretch missed**
+     - **38.98 mV, margin -6.02 mV, stretch missed**
+     - +0.13 mV
+   * - ``eye_height_stretch``
+     - ss_hot
+     - schematic
+     - at least 45 mV
+     - **33.62 mV, margin -11.38 mV, stretch missed**
+     - **33.91 mV, margin -11.09 mV, stretch missed**
+     - +0.29 mV
+   * - ``eye_height_stretch``
+     - ss_cold
+     - schematic
+     - at least 45 mV
+     - **35.5 mV, margin -9.5 mV, stretch missed**
+     - **35.83 mV, margin -9.17 mV, stretch missed**
+     - +0.33 mV
    * - ``eye_width``
      - tt
      - schematic
-     - 0.822 UI, margin 0.472 UI
-     - no figure (bench failed)
-     - not compared
      - at least 0.35 UI
+     - 0.742 UI, margin 0.392 UI
+     - 0.819 UI, margin 0.469 UI
+     - +0.077 UI
    * - ``eye_width``
      - ss_hot
      - schematic
-     - 0.828 UI, margin 0.478 UI
-     - no figure (bench failed)
-     - not compared
      - at least 0.35 UI
+     - 0.759 UI, margin 0.409 UI
+     - 0.763 UI, margin 0.413 UI
+     - +0.004 UI
    * - ``eye_width``
      - ss_cold
      - schematic
-     - 0.826 UI, margin 0.476 UI
-     - no figure (bench failed)
-     - not compared
      - at least 0.35 UI
+     - 0.756 UI, margin 0.406 UI
+     - 0.759 UI, margin 0.409 UI
+     - +0.003 UI
    * - ``level_ratio``
      - tt
      - schematic
+     - 0.9 to 1.1
+     - 0.98, margin 0.08
+     - 0.98, margin 0.08
+     - 0
+   * - ``level_ratio``
+     - ss_hot
+     - schematic
+     - 0.9 to 1.1
      - 0.987, margin 0.087
-     - no figure (bench failed)
-     - not compared
-     - 0.9 to 1.1
-   * - ``level_ratio``
-     - ss_hot
-     - schematic
-     - 0.99, margin 0.09
-     - no figure (bench failed)
-     - not compared
-     - 0.9 to 1.1
+     - 0.987, margin 0.087
+     - 0
    * - ``level_ratio``
      - ss_cold
      - schematic
-     - 0.988, margin 0.088
-     - no figure (bench failed)
-     - not compared
      - 0.9 to 1.1
-   * - ``ser16to4_setup``
+     - 0.985, margin 0.085
+     - 0.985, margin 0.085
+     - 0
+   * - ``energy``
      - tt
      - schematic
-     - 51.45 ps, margin 21.45 ps
-     - no figure (bench failed)
-     - not compared
-     - at least 30 ps
-   * - ``ser16to4_setup``
+     - at most 1.6 pJ/bit, at tt
+     - 0.424 pJ/bit, margin 1.176 pJ/bit
+     - 0.428 pJ/bit, margin 1.172 pJ/bit
+     - -0.004 pJ/bit
+   * - ``energy``
      - ss_hot
      - schematic
-     - 41.76 ps, margin 11.76 ps
-     - no figure (bench failed)
-     - not compared
-     - at least 30 ps
-   * - ``ser16to4_setup``
+     - at most 1.6 pJ/bit, at tt
+     - 0.353 pJ/bit, not judged at ss_hot
+     - 0.357 pJ/bit, not judged at ss_hot
+     - figure +0.004 pJ/bit
+   * - ``energy``
      - ss_cold
      - schematic
-     - 44.41 ps, margin 14.41 ps
-     - no figure (bench failed)
-     - not compared
-     - at least 30 ps
-   * - ``ser16to4_hold``
+     - at most 1.6 pJ/bit, at tt
+     - 0.35 pJ/bit, not judged at ss_cold
+     - 0.354 pJ/bit, not judged at ss_cold
+     - figure +0.004 pJ/bit
+   * - ``energy_stretch``
      - tt
      - schematic
-     - 48.53 ps, margin 18.53 ps
-     - no figure (bench failed)
-     - not compared
-     - at least 30 ps
-   * - ``ser16to4_hold``
+     - at most 0.8 pJ/bit, at tt
+     - 0.424 pJ/bit, margin 0.376 pJ/bit
+     - 0.428 pJ/bit, margin 0.372 pJ/bit
+     - -0.004 pJ/bit
+   * - ``energy_stretch``
      - ss_hot
      - schematic
-     - 62.94 ps, margin 32.94 ps
-     - no figure (bench failed)
-     - not compared
-     - at least 30 ps
-   * - ``ser16to4_hold``
+     - at most 0.8 pJ/bit, at tt
+     - 0.353 pJ/bit, not judged at ss_hot
+     - 0.357 pJ/bit, not judged at ss_hot
+     - figure +0.004 pJ/bit
+   * - ``energy_stretch``
      - ss_cold
      - schematic
-     - 60.99 ps, margin 30.99 ps
-     - no figure (bench failed)
-     - not compared
-     - at least 30 ps
-   * - ``retimer_delay_min``
+     - at most 0.8 pJ/bit, at tt
+     - 0.35 pJ/bit, not judged at ss_cold
+     - 0.354 pJ/bit, not judged at ss_cold
+     - figure +0.004 pJ/bit
+   * - ``agreement``
      - tt
-     - schematic
-     - 21.52 ps, margin 6.52 ps
-     - no figure (bench failed)
-     - not compared
-     - at least 15 ps
-   * - ``retimer_delay_min``
+     - model and schematic
+     - at most 20 %
+     - 13.3 %, margin 6.7 %
+     - 17 %, margin 3 %
+     - -3.7 %
+   * - ``agreement``
      - ss_hot
-     - schematic
-     - 27.45 ps, margin 12.45 ps
-     - no figure (bench failed)
-     - not compared
-     - at least 15 ps
-   * - ``retimer_delay_min``
+     - model and schematic
+     - at most 20 %
+     - 7.3 %, margin 12.7 %
+     - 6.4 %, margin 13.6 %
+     - +0.9 %
+   * - ``agreement``
      - ss_cold
-     - schematic
-     - 25.3 ps, margin 10.3 ps
-     - no figure (bench failed)
-     - not compared
-     - at least 15 ps
-   * - ``retimer_delay_max``
-     - tt
-     - schematic
-     - 23.98 ps, margin 11.02 ps
-     - no figure (bench failed)
-     - not compared
-     - at most 35 ps
-   * - ``retimer_delay_max``
-     - ss_hot
-     - schematic
-     - 30.66 ps, margin 4.34 ps
-     - no figure (bench failed)
-     - not compared
-     - at most 35 ps
-   * - ``retimer_delay_max``
-     - ss_cold
-     - schematic
-     - 28.12 ps, margin 6.88 ps
-     - no figure (bench failed)
-     - not compared
-     - at most 35 ps
-   * - ``serialiser_swing``
-     - tt
-     - schematic
-     - 339.5 mV, margin 39.5 mV
-     - 339.4 mV, margin 39.4 mV
-     - -0.1 mV
-     - at least 300 mV
-   * - ``serialiser_swing``
-     - ss_hot
-     - schematic
-     - 313.6 mV, margin 13.6 mV
-     - 313.4 mV, margin 13.4 mV
-     - -0.2 mV
-     - at least 300 mV
-   * - ``serialiser_swing``
-     - ss_cold
-     - schematic
-     - 331.2 mV, margin 31.2 mV
-     - 331.1 mV, margin 31.1 mV
-     - -0.1 mV
-     - at least 300 mV
-   * - ``serialiser_edge``
-     - tt
-     - schematic
-     - 10.54 ps, margin 4.46 ps
-     - 10.61 ps, margin 4.39 ps
-     - +0.07 ps
-     - at most 15 ps
-   * - ``serialiser_edge``
-     - ss_hot
-     - schematic
-     - 12.32 ps, margin 2.68 ps
-     - 12.43 ps, margin 2.57 ps
-     - +0.11 ps
-     - at most 15 ps
-   * - ``serialiser_edge``
-     - ss_cold
-     - schematic
-     - 11.55 ps, margin 3.45 ps
-     - 11.66 ps, margin 3.34 ps
-     - +0.11 ps
-     - at most 15 ps
-   * - ``driver_wrong_side``
-     - tt
-     - schematic
-     - not judged at tt
-     - 1.298 %, margin 3.702 %
-     - not compared
-     - at most 5 %, at ss_hot and ss_cold
-   * - ``driver_wrong_side``
-     - ss_hot
-     - schematic
-     - 4.395 %, margin 0.605 %
-     - 4.395 %, margin 0.605 %
-     - 0 %
-     - at most 5 %, at ss_hot and ss_cold
-   * - ``driver_wrong_side``
-     - ss_cold
-     - schematic
-     - 1.384 %, margin 3.616 %
-     - 1.384 %, margin 3.616 %
-     - 0 %
-     - at most 5 %, at ss_hot and ss_cold
-   * - ``driver_code_error``
-     - tt
-     - schematic
-     - 1.25 %, margin 3.75 %
-     - 1.25 %, margin 3.75 %
-     - 0 %
-     - at most 5 %
-   * - ``driver_code_error``
-     - ss_hot
-     - schematic
-     - 4.08 %, margin 0.92 %
-     - 4.08 %, margin 0.92 %
-     - 0 %
-     - at most 5 %
-   * - ``driver_code_error``
-     - ss_cold
-     - schematic
-     - 2.62 %, margin 2.38 %
-     - 2.62 %, margin 2.38 %
-     - 0 %
-     - at most 5 %
+     - model and schematic
+     - at most 20 %
+     - 8.9 %, margin 11.1 %
+     - 7.4 %, margin 12.6 %
+     - +1.5 %
    * - ``return_loss``
      - tt
      - schematic
-     - 8.58 dB, margin 0.58 dB
-     - 8.58 dB, margin 0.58 dB
-     - 0 dB
      - at least 8 dB
-   * - ``return_loss``
-     - ss_hot
-     - schematic
-     - 8.17 dB, margin 0.17 dB
-     - 8.17 dB, margin 0.17 dB
-     - 0 dB
-     - at least 8 dB
-   * - ``return_loss``
-     - ss_cold
-     - schematic
-     - 8.2 dB, margin 0.2 dB
-     - 8.19 dB, margin 0.19 dB
+     - 9.57 dB, margin 1.57 dB
+     - 9.56 dB, margin 1.56 dB
      - -0.01 dB
+   * - ``return_loss``
+     - ss_hot
+     - schematic
      - at least 8 dB
+     - 8.76 dB, margin 0.76 dB
+     - 8.76 dB, margin 0.76 dB
+     - 0 dB
+   * - ``return_loss``
+     - ss_cold
+     - schematic
+     - at least 8 dB
+     - 8.71 dB, margin 0.71 dB
+     - 8.7 dB, margin 0.7 dB
+     - -0.01 dB
    * - ``duty_residual``
      - tt
      - schematic
-     - 0.4819 ps, margin 1.518 ps
-     - 0.404 ps, margin 1.596 ps
-     - -0.0779 ps
      - at most 2 ps
+     - 0.4297 ps, margin 1.57 ps
+     - 0.4694 ps, margin 1.531 ps
+     - -0.0397 ps
    * - ``duty_residual``
      - ss_hot
      - schematic
-     - 0.6143 ps, margin 1.386 ps
-     - 8.452 ps, margin -6.452 ps, missed
-     - +7.838 ps
      - at most 2 ps
+     - 0.4906 ps, margin 1.509 ps
+     - 0.5016 ps, margin 1.498 ps
+     - -0.011 ps
    * - ``duty_residual``
      - ss_cold
      - schematic
-     - 0.7736 ps, margin 1.226 ps
-     - 0.5576 ps, margin 1.442 ps
-     - -0.216 ps
      - at most 2 ps
+     - 0.6047 ps, margin 1.395 ps
+     - 0.5176 ps, margin 1.482 ps
+     - +0.0871 ps
    * - ``margin_1e12``
      - tt
      - model
-     - 32.5 mV, margin 22.5 mV
-     - 32.48 mV, margin 22.48 mV
-     - -0.02 mV
      - at least 10 mV
+     - 23.68 mV, margin 13.68 mV
+     - 26.08 mV, margin 16.08 mV
+     - +2.4 mV
    * - ``margin_1e12``
      - ss_hot
      - model
-     - 28.13 mV, margin 18.13 mV
-     - 28.44 mV, margin 18.44 mV
-     - +0.31 mV
      - at least 10 mV
+     - 17.63 mV, margin 7.63 mV
+     - 17.69 mV, margin 7.69 mV
+     - +0.06 mV
    * - ``margin_1e12``
      - ss_cold
      - model
-     - 31.5 mV, margin 21.5 mV
-     - 31.66 mV, margin 21.66 mV
-     - +0.16 mV
      - at least 10 mV
-   * - ``energy``
+     - 19.55 mV, margin 9.55 mV
+     - 19.55 mV, margin 9.55 mV
+     - 0 mV
+   * - ``model_bits``
+     - tt
+     - model
+     - at least 100000
+     - 100000, margin 0
+     - 100000, margin 0
+     - 0
+   * - ``model_bits``
+     - ss_hot
+     - model
+     - at least 100000
+     - 100000, margin 0
+     - 100000, margin 0
+     - 0
+   * - ``model_bits``
+     - ss_cold
+     - model
+     - at least 100000
+     - 100000, margin 0
+     - 100000, margin 0
+     - 0
+   * - ``model_errors``
+     - tt
+     - model
+     - at most 0
+     - 0, margin 0
+     - 0, margin 0
+     - 0
+   * - ``model_errors``
+     - ss_hot
+     - model
+     - at most 0
+     - 0, margin 0
+     - 0, margin 0
+     - 0
+   * - ``model_errors``
+     - ss_cold
+     - model
+     - at most 0
+     - 0, margin 0
+     - 0, margin 0
+     - 0
+   * - ``ser16to4_setup``
      - tt
      - schematic
-     - 0.448 pJ/bit, margin 1.152 pJ/bit
-     - no figure (bench failed)
-     - not compared
-     - at most 1.6 pJ/bit, at tt
-   * - ``energy``
+     - at least 30 ps
+     - 39.05 ps, margin 9.05 ps
+     - 39.06 ps, margin 9.06 ps
+     - +0.01 ps
+   * - ``ser16to4_setup``
      - ss_hot
      - schematic
-     - not judged at ss_hot
-     - not judged at ss_hot
-     - not compared
-     - at most 1.6 pJ/bit, at tt
-   * - ``energy``
+     - at least 30 ps
+     - 37.99 ps, margin 7.99 ps
+     - **17.01 ps, margin -12.99 ps, missed**
+     - -20.98 ps
+   * - ``ser16to4_setup``
      - ss_cold
      - schematic
-     - not judged at ss_cold
-     - not judged at ss_cold
-     - not compared
-     - at most 1.6 pJ/bit, at tt
+     - at least 30 ps
+     - 38.86 ps, margin 8.86 ps
+     - **26.77 ps, margin -3.23 ps, missed**
+     - -12.09 ps
+   * - ``ser16to4_hold``
+     - tt
+     - schematic
+     - at least 30 ps
+     - 41.17 ps, margin 11.17 ps
+     - 38.16 ps, margin 8.16 ps
+     - -3.01 ps
+   * - ``ser16to4_hold``
+     - ss_hot
+     - schematic
+     - at least 30 ps
+     - 42.49 ps, margin 12.49 ps
+     - 56.17 ps, margin 26.17 ps
+     - +13.68 ps
+   * - ``ser16to4_hold``
+     - ss_cold
+     - schematic
+     - at least 30 ps
+     - 40.77 ps, margin 10.77 ps
+     - 54.04 ps, margin 24.04 ps
+     - +13.27 ps
+   * - ``retimer_delay_min``
+     - tt
+     - schematic
+     - at least 15 ps
+     - 21.55 ps, margin 6.55 ps
+     - 22.54 ps, margin 7.54 ps
+     - +0.99 ps
+   * - ``retimer_delay_min``
+     - ss_hot
+     - schematic
+     - at least 15 ps
+     - 27.5 ps, margin 12.5 ps
+     - 28.47 ps, margin 13.47 ps
+     - +0.97 ps
+   * - ``retimer_delay_min``
+     - ss_cold
+     - schematic
+     - at least 15 ps
+     - 25.21 ps, margin 10.21 ps
+     - 26.31 ps, margin 11.31 ps
+     - +1.1 ps
+   * - ``retimer_delay_max``
+     - tt
+     - schematic
+     - at most 35 ps
+     - 24.05 ps, margin 10.95 ps
+     - 26.36 ps, margin 8.64 ps
+     - -2.31 ps
+   * - ``retimer_delay_max``
+     - ss_hot
+     - schematic
+     - at most 35 ps
+     - 30.78 ps, margin 4.22 ps
+     - 33.77 ps, margin 1.23 ps
+     - -2.99 ps
+   * - ``retimer_delay_max``
+     - ss_cold
+     - schematic
+     - at most 35 ps
+     - 28.16 ps, margin 6.84 ps
+     - 31.14 ps, margin 3.86 ps
+     - -2.98 ps
+   * - ``serialiser_swing``
+     - tt
+     - schematic
+     - at least 300 mV
+     - 336.8 mV, margin 36.8 mV
+     - 336.7 mV, margin 36.7 mV
+     - -0.1 mV
+   * - ``serialiser_swing``
+     - ss_hot
+     - schematic
+     - at least 300 mV
+     - 327.2 mV, margin 27.2 mV
+     - 327 mV, margin 27 mV
+     - -0.2 mV
+   * - ``serialiser_swing``
+     - ss_cold
+     - schematic
+     - at least 300 mV
+     - 319.3 mV, margin 19.3 mV
+     - 319.2 mV, margin 19.2 mV
+     - -0.1 mV
+   * - ``serialiser_edge``
+     - tt
+     - schematic
+     - at most 15 ps
+     - 9.793 ps, margin 5.207 ps
+     - 9.896 ps, margin 5.104 ps
+     - -0.103 ps
+   * - ``serialiser_edge``
+     - ss_hot
+     - schematic
+     - at most 15 ps
+     - 11.74 ps, margin 3.26 ps
+     - 11.92 ps, margin 3.08 ps
+     - -0.18 ps
+   * - ``serialiser_edge``
+     - ss_cold
+     - schematic
+     - at most 15 ps
+     - 10.73 ps, margin 4.27 ps
+     - 10.85 ps, margin 4.15 ps
+     - -0.12 ps
+   * - ``driver_wrong_side``
+     - tt
+     - schematic
+     - at most 5 %, at ss_hot and ss_cold
+     - 0.944 %, not judged at tt
+     - 0.944 %, not judged at tt
+     - figure 0 %
+   * - ``driver_wrong_side``
+     - ss_hot
+     - schematic
+     - at most 5 %, at ss_hot and ss_cold
+     - 2.5 %, margin 2.5 %
+     - 2.5 %, margin 2.5 %
+     - 0 %
+   * - ``driver_wrong_side``
+     - ss_cold
+     - schematic
+     - at most 5 %, at ss_hot and ss_cold
+     - 0.631 %, margin 4.369 %
+     - 0.631 %, margin 4.369 %
+     - 0 %
+   * - ``driver_code_error``
+     - tt
+     - schematic
+     - at most 5 %
+     - 1.52 %, margin 3.48 %
+     - 1.52 %, margin 3.48 %
+     - 0 %
+   * - ``driver_code_error``
+     - ss_hot
+     - schematic
+     - at most 5 %
+     - 4 %, margin 1 %
+     - 4 %, margin 1 %
+     - 0 %
+   * - ``driver_code_error``
+     - ss_cold
+     - schematic
+     - at most 5 %
+     - 3.22 %, margin 1.78 %
+     - 3.22 %, margin 1.78 %
+     - 0 %
+   * - ``duty_code_step``
+     - tt
+     - schematic
+     - 0.3 to 0.6 ps
+     - 0.4004 ps, margin 0.1004 ps
+     - 0.3965 ps, margin 0.0965 ps
+     - -0.0039 ps
+   * - ``duty_code_step``
+     - ss_hot
+     - schematic
+     - 0.3 to 0.6 ps
+     - 0.4075 ps, margin 0.1075 ps
+     - 0.4113 ps, margin 0.1113 ps
+     - +0.0038 ps
+   * - ``duty_code_step``
+     - ss_cold
+     - schematic
+     - 0.3 to 0.6 ps
+     - 0.4106 ps, margin 0.1106 ps
+     - 0.4153 ps, margin 0.1153 ps
+     - +0.0047 ps
+   * - ``duty_code_range``
+     - tt
+     - schematic
+     - at least 9 ps
+     - 11.9 ps, margin 2.9 ps
+     - 11.8 ps, margin 2.8 ps
+     - -0.1 ps
+   * - ``duty_code_range``
+     - ss_hot
+     - schematic
+     - at least 9 ps
+     - 12.16 ps, margin 3.16 ps
+     - 12.49 ps, margin 3.49 ps
+     - +0.33 ps
+   * - ``duty_code_range``
+     - ss_cold
+     - schematic
+     - at least 9 ps
+     - 12.53 ps, margin 3.53 ps
+     - 13.06 ps, margin 4.06 ps
+     - +0.53 ps
+   * - ``duty_rise_shift``
+     - tt
+     - schematic
+     - at most 1 ps
+     - 0.04631 ps, margin 0.9537 ps
+     - 0.0447 ps, margin 0.9553 ps
+     - +0.00161 ps
+   * - ``duty_rise_shift``
+     - ss_hot
+     - schematic
+     - at most 1 ps
+     - 0.06578 ps, margin 0.9342 ps
+     - 0.05935 ps, margin 0.9406 ps
+     - +0.00643 ps
+   * - ``duty_rise_shift``
+     - ss_cold
+     - schematic
+     - at most 1 ps
+     - 0.07497 ps, margin 0.925 ps
+     - 0.0706 ps, margin 0.9294 ps
+     - +0.00437 ps
+   * - ``clock_edge``
+     - tt
+     - schematic
+     - at most 15 ps
+     - 7.52 ps, margin 7.48 ps
+     - 7.589 ps, margin 7.411 ps
+     - -0.069 ps
+   * - ``clock_edge``
+     - ss_hot
+     - schematic
+     - at most 15 ps
+     - 10.19 ps, margin 4.81 ps
+     - 10.29 ps, margin 4.71 ps
+     - -0.1 ps
+   * - ``clock_edge``
+     - ss_cold
+     - schematic
+     - at most 15 ps
+     - 8.499 ps, margin 6.501 ps
+     - 8.538 ps, margin 6.462 ps
+     - -0.039 ps
+   * - ``duty_error_at_zero``
+     - tt
+     - schematic
+     - -1.55 to 1.55 ps
+     - 0.5257 ps, margin 1.024 ps
+     - 0.2652 ps, margin 1.285 ps
+     - +0.2605 ps
+   * - ``duty_error_at_zero``
+     - ss_hot
+     - schematic
+     - -1.55 to 1.55 ps
+     - -0.3474 ps, margin 1.203 ps
+     - -0.631 ps, margin 0.919 ps
+     - -0.2836 ps
+   * - ``duty_error_at_zero``
+     - ss_cold
+     - schematic
+     - -1.55 to 1.55 ps
+     - 0.8989 ps, margin 0.6511 ps
+     - 0.4807 ps, margin 1.069 ps
+     - +0.4182 ps
+   * - ``sensor_filter_tau``
+     - tt
+     - schematic
+     - 13 to 27 ns
+     - 19.16 ns, margin 6.16 ns
+     - 19.17 ns, margin 6.17 ns
+     - +0.01 ns
+   * - ``sensor_filter_tau``
+     - ss_hot
+     - schematic
+     - 13 to 27 ns
+     - 23.16 ns, margin 3.84 ns
+     - 23.18 ns, margin 3.82 ns
+     - -0.02 ns
+   * - ``sensor_filter_tau``
+     - ss_cold
+     - schematic
+     - 13 to 27 ns
+     - 23.16 ns, margin 3.84 ns
+     - 23.17 ns, margin 3.83 ns
+     - -0.01 ns
+   * - ``sensor_filter_tau_short``
+     - tt
+     - schematic
+     - at least 13 ns
+     - 19.16 ns, margin 6.16 ns
+     - 19.17 ns, margin 6.17 ns
+     - +0.01 ns
+   * - ``sensor_filter_tau_short``
+     - ss_hot
+     - schematic
+     - at least 13 ns
+     - 23.15 ns, margin 10.15 ns
+     - 23.17 ns, margin 10.17 ns
+     - +0.02 ns
+   * - ``sensor_filter_tau_short``
+     - ss_cold
+     - schematic
+     - at least 13 ns
+     - 23.15 ns, margin 10.15 ns
+     - 23.17 ns, margin 10.17 ns
+     - +0.02 ns
+   * - ``sensor_decision``
+     - tt
+     - schematic
+     - at most 100 ns
+     - 63 ns, margin 37 ns
+     - 63.06 ns, margin 36.94 ns
+     - -0.06 ns
+   * - ``sensor_decision``
+     - ss_hot
+     - schematic
+     - at most 100 ns
+     - 76.16 ns, margin 23.84 ns
+     - 76.23 ns, margin 23.77 ns
+     - -0.07 ns
+   * - ``sensor_decision``
+     - ss_cold
+     - schematic
+     - at most 100 ns
+     - 76.15 ns, margin 23.85 ns
+     - 76.22 ns, margin 23.78 ns
+     - -0.07 ns
+   * - ``sensor_ripple``
+     - tt
+     - schematic
+     - at most 0.25 ps
+     - 0.1513 ps, margin 0.0987 ps
+     - 0.1494 ps, margin 0.1006 ps
+     - +0.0019 ps
+   * - ``sensor_ripple``
+     - ss_hot
+     - schematic
+     - at most 0.25 ps
+     - 0.1194 ps, margin 0.1306 ps
+     - 0.1169 ps, margin 0.1331 ps
+     - +0.0025 ps
+   * - ``sensor_ripple``
+     - ss_cold
+     - schematic
+     - at most 0.25 ps
+     - 0.1228 ps, margin 0.1272 ps
+     - 0.1209 ps, margin 0.1291 ps
+     - +0.0019 ps
+   * - ``duty_chop_residual``
+     - tt
+     - schematic
+     - at most 0.25 ps
+     - 0.1961 ps, margin 0.0539 ps
+     - 0.215 ps, margin 0.035 ps
+     - -0.0189 ps
+   * - ``duty_chop_residual``
+     - ss_hot
+     - schematic
+     - at most 0.25 ps
+     - **0.3591 ps, margin -0.1091 ps, missed**
+     - **0.4406 ps, margin -0.1906 ps, missed**
+     - -0.0815 ps
+   * - ``duty_chop_residual``
+     - ss_cold
+     - schematic
+     - at most 0.25 ps
+     - **0.269 ps, margin -0.019 ps, missed**
+     - **0.2894 ps, margin -0.0394 ps, missed**
+     - -0.0204 ps
+   * - ``duty_rise_skew``
+     - tt
+     - schematic
+     - at most 0.7 ps
+     - **2.516 ps, margin -1.816 ps, missed**
+     - **2.712 ps, margin -2.012 ps, missed**
+     - -0.196 ps
+   * - ``duty_rise_skew``
+     - ss_hot
+     - schematic
+     - at most 0.7 ps
+     - **4.621 ps, margin -3.921 ps, missed**
+     - **4.918 ps, margin -4.218 ps, missed**
+     - -0.297 ps
+   * - ``duty_rise_skew``
+     - ss_cold
+     - schematic
+     - at most 0.7 ps
+     - **3.623 ps, margin -2.923 ps, missed**
+     - **3.708 ps, margin -3.008 ps, missed**
+     - -0.085 ps
+   * - ``duty_window_error``
+     - tt
+     - schematic
+     - at most 2.7 ps
+     - 2.429 ps, margin 0.271 ps
+     - 2.16 ps, margin 0.54 ps
+     - +0.269 ps
+   * - ``duty_window_error``
+     - ss_hot
+     - schematic
+     - at most 2.7 ps
+     - **3.033 ps, margin -0.333 ps, missed**
+     - **2.945 ps, margin -0.245 ps, missed**
+     - +0.088 ps
+   * - ``duty_window_error``
+     - ss_cold
+     - schematic
+     - at most 2.7 ps
+     - **2.89 ps, margin -0.19 ps, missed**
+     - **2.979 ps, margin -0.279 ps, missed**
+     - -0.089 ps
+   * - ``training``
+     - tt
+     - model
+     - at most 0
+     - 0, margin 0
+     - 0, margin 0
+     - 0
+   * - ``training``
+     - ss_hot
+     - model
+     - at most 0
+     - 0, margin 0
+     - 0, margin 0
+     - 0
+   * - ``training``
+     - ss_cold
+     - model
+     - at most 0
+     - 0, margin 0
+     - 0, margin 0
+     - 0
+   * - ``ser16to4.capture_setup_ps``
+     - tt
+     - schematic
+     - no limit
+     - 27.6 ps
+     - 30.52 ps
+     - figure +2.92 ps
+   * - ``ser16to4.capture_setup_ps``
+     - ss_hot
+     - schematic
+     - no limit
+     - 33.21 ps
+     - 43.83 ps
+     - figure +10.62 ps
+   * - ``ser16to4.capture_setup_ps``
+     - ss_cold
+     - schematic
+     - no limit
+     - 30.88 ps
+     - 40.11 ps
+     - figure +9.23 ps
+   * - ``ser16to4.capture_hold_ps``
+     - tt
+     - schematic
+     - no limit
+     - 44.36 ps
+     - 40.33 ps
+     - figure -4.03 ps
+   * - ``ser16to4.capture_hold_ps``
+     - ss_hot
+     - schematic
+     - no limit
+     - 25.78 ps
+     - 20.17 ps
+     - figure -5.61 ps
+   * - ``ser16to4.capture_hold_ps``
+     - ss_cold
+     - schematic
+     - no limit
+     - 30.15 ps
+     - 29.85 ps
+     - figure -0.3 ps
+   * - ``ser16to4.clk_div_period_error_ps``
+     - tt
+     - schematic
+     - no limit
+     - 0.2361 ps
+     - 0.2138 ps
+     - figure -0.0223 ps
+   * - ``ser16to4.clk_div_period_error_ps``
+     - ss_hot
+     - schematic
+     - no limit
+     - 0.1868 ps
+     - 0.1745 ps
+     - figure -0.0123 ps
+   * - ``ser16to4.clk_div_period_error_ps``
+     - ss_cold
+     - schematic
+     - no limit
+     - 0.1873 ps
+     - 0.1918 ps
+     - figure +0.0045 ps
+   * - ``ser16to4.clk_div_delay_ps``
+     - tt
+     - schematic
+     - no limit
+     - 38.31 ps
+     - 42.17 ps
+     - figure +3.86 ps
+   * - ``ser16to4.clk_div_delay_ps``
+     - ss_hot
+     - schematic
+     - no limit
+     - 50.15 ps
+     - 55.37 ps
+     - figure +5.22 ps
+   * - ``ser16to4.clk_div_delay_ps``
+     - ss_cold
+     - schematic
+     - no limit
+     - 46.28 ps
+     - 51.19 ps
+     - figure +4.91 ps
+   * - ``ser16to4.window_margin_ps``
+     - tt
+     - schematic
+     - no limit
+     - 55.89 ps
+     - 53.6 ps
+     - figure -2.29 ps
+   * - ``ser16to4.window_margin_ps``
+     - ss_hot
+     - schematic
+     - no limit
+     - 49.19 ps
+     - 46.18 ps
+     - figure -3.01 ps
+   * - ``ser16to4.window_margin_ps``
+     - ss_cold
+     - schematic
+     - no limit
+     - 51.8 ps
+     - 48.8 ps
+     - figure -3 ps
+   * - ``driver.output_cap_ff``
+     - tt
+     - schematic
+     - at most 40 fF
+     - 34.79 fF, margin 5.21 fF
+     - 34.95 fF, margin 5.05 fF
+     - -0.16 fF
+   * - ``driver.output_cap_ff``
+     - ss_hot
+     - schematic
+     - at most 40 fF
+     - 32.01 fF, margin 7.99 fF
+     - 32.16 fF, margin 7.84 fF
+     - -0.15 fF
+   * - ``driver.output_cap_ff``
+     - ss_cold
+     - schematic
+     - at most 40 fF
+     - 31.67 fF, margin 8.33 fF
+     - 31.83 fF, margin 8.17 fF
+     - -0.16 fF
+   * - ``clk_buf.error_at_zero_ps``
+     - tt
+     - schematic
+     - no limit
+     - 0.5257 ps
+     - 0.2652 ps
+     - figure -0.2605 ps
+   * - ``clk_buf.error_at_zero_ps``
+     - ss_hot
+     - schematic
+     - no limit
+     - -0.3474 ps
+     - -0.631 ps
+     - figure -0.2836 ps
+   * - ``clk_buf.error_at_zero_ps``
+     - ss_cold
+     - schematic
+     - no limit
+     - 0.8989 ps
+     - 0.4807 ps
+     - figure -0.4182 ps
+   * - ``duty.dcc_fail``
+     - tt
+     - schematic
+     - no limit
+     - 0
+     - 0
+     - figure 0
+   * - ``duty.dcc_fail``
+     - ss_hot
+     - schematic
+     - no limit
+     - 0
+     - 0
+     - figure 0
+   * - ``duty.dcc_fail``
+     - ss_cold
+     - schematic
+     - no limit
+     - 0
+     - 0
+     - figure 0
+   * - ``model.margin_pattern_mv``
+     - tt
+     - model
+     - no limit
+     - 28.3 mV
+     - 30.21 mV
+     - figure +1.91 mV
+   * - ``model.margin_pattern_mv``
+     - ss_hot
+     - model
+     - no limit
+     - 21.4 mV
+     - 21.27 mV
+     - figure -0.13 mV
+   * - ``model.margin_pattern_mv``
+     - ss_cold
+     - model
+     - no limit
+     - 23.57 mV
+     - 23.47 mV
+     - figure -0.1 mV
 
-Two benches failed at ss_hot with the wire loads doubled. ser16to4 held the wrong bit in 87 of its 175 lane windows, with a longest retimer delay of 54.53 ps, and the lane at ss_hot then found no bit alignment within 4 UI of the model's. Because one corner of each gave no value, ``signoff sim`` wrote none of their rows, and the table above marks them failed at every corner, although at tt and ss_cold both passed in their logs (lane eye 46.75 and 45.96 mV with no error in 256 bits, ser16to4 retimer delay at most 26.28 and 31.09 ps). Bench duty at ss_hot settled 4 to 10 codes further negative, and one phase ended in dcc_fail, so its residual reads 8.452 ps. Neither cause has been mended, and both stay on ``signoff/pending`` (wire_loads) with a note in the failures notes.
+The margin run takes benches ser16to4 and lane at ss_hot with wire load x3 (cwire 0.45 fF).
+
+.. list-table:: Margin run with wire load x3
+   :header-rows: 1
+
+   * - Figure
+     - Corner
+     - Limit
+     - Nominal wire load
+     - Wire load x2
+     - Wire load x3
+     - Margin change from nominal
+   * - ``prbs_typical``
+     - ss_hot
+     - at most 0, at tt
+     - 0, not judged at ss_hot
+     - 0, not judged at ss_hot
+     - 0, not judged at ss_hot
+     - figure 0
+   * - ``prbs_corners``
+     - ss_hot
+     - at most 0
+     - 0, margin 0
+     - 0, margin 0
+     - 0, margin 0
+     - 0
+   * - ``bits_compared``
+     - ss_hot
+     - at least 127
+     - 256, margin 129
+     - 256, margin 129
+     - 256, margin 129
+     - 0
+   * - ``eye_height``
+     - ss_hot
+     - at least 30 mV
+     - 33.62 mV, margin 3.62 mV
+     - 33.91 mV, margin 3.91 mV
+     - 34.24 mV, margin 4.24 mV
+     - +0.62 mV
+   * - ``eye_height_stretch``
+     - ss_hot
+     - at least 45 mV
+     - **33.62 mV, margin -11.38 mV, stretch missed**
+     - **33.91 mV, margin -11.09 mV, stretch missed**
+     - **34.24 mV, margin -10.76 mV, stretch missed**
+     - +0.62 mV
+   * - ``eye_width``
+     - ss_hot
+     - at least 0.35 UI
+     - 0.759 UI, margin 0.409 UI
+     - 0.763 UI, margin 0.413 UI
+     - 0.766 UI, margin 0.416 UI
+     - +0.007 UI
+   * - ``level_ratio``
+     - ss_hot
+     - 0.9 to 1.1
+     - 0.987, margin 0.087
+     - 0.987, margin 0.087
+     - 0.987, margin 0.087
+     - 0
+   * - ``energy``
+     - ss_hot
+     - at most 1.6 pJ/bit, at tt
+     - 0.353 pJ/bit, not judged at ss_hot
+     - 0.357 pJ/bit, not judged at ss_hot
+     - 0.361 pJ/bit, not judged at ss_hot
+     - figure +0.008 pJ/bit
+   * - ``energy_stretch``
+     - ss_hot
+     - at most 0.8 pJ/bit, at tt
+     - 0.353 pJ/bit, not judged at ss_hot
+     - 0.357 pJ/bit, not judged at ss_hot
+     - 0.361 pJ/bit, not judged at ss_hot
+     - figure +0.008 pJ/bit
+   * - ``agreement``
+     - ss_hot
+     - at most 20 %
+     - 7.3 %, margin 12.7 %
+     - 6.4 %, margin 13.6 %
+     - 4.8 %, margin 15.2 %
+     - +2.5 %
+   * - ``ser16to4_setup``
+     - ss_hot
+     - at least 30 ps
+     - 37.99 ps, margin 7.99 ps
+     - **17.01 ps, margin -12.99 ps, missed**
+     - **-8.257 ps, margin -38.26 ps, missed**
+     - -46.25 ps
+   * - ``ser16to4_hold``
+     - ss_hot
+     - at least 30 ps
+     - 42.49 ps, margin 12.49 ps
+     - 56.17 ps, margin 26.17 ps
+     - 42.95 ps, margin 12.95 ps
+     - +0.46 ps
+   * - ``retimer_delay_min``
+     - ss_hot
+     - at least 15 ps
+     - 27.5 ps, margin 12.5 ps
+     - 28.47 ps, margin 13.47 ps
+     - 29.48 ps, margin 14.48 ps
+     - +1.98 ps
+   * - ``retimer_delay_max``
+     - ss_hot
+     - at most 35 ps
+     - 30.78 ps, margin 4.22 ps
+     - 33.77 ps, margin 1.23 ps
+     - **83.8 ps, margin -48.8 ps, missed**
+     - -53.02 ps
+   * - ``ser16to4.capture_setup_ps``
+     - ss_hot
+     - no limit
+     - 33.21 ps
+     - 43.83 ps
+     - 53.29 ps
+     - figure +20.08 ps
+   * - ``ser16to4.capture_hold_ps``
+     - ss_hot
+     - no limit
+     - 25.78 ps
+     - 20.17 ps
+     - 14.73 ps
+     - figure -11.05 ps
+   * - ``ser16to4.clk_div_period_error_ps``
+     - ss_hot
+     - no limit
+     - 0.1868 ps
+     - 0.1745 ps
+     - 0.1381 ps
+     - figure -0.0487 ps
+   * - ``ser16to4.clk_div_delay_ps``
+     - ss_hot
+     - no limit
+     - 50.15 ps
+     - 55.37 ps
+     - 59.92 ps
+     - figure +9.77 ps
+   * - ``ser16to4.window_margin_ps``
+     - ss_hot
+     - no limit
+     - 49.19 ps
+     - 46.18 ps
+     - -3.743 ps
+     - figure -52.93 ps
+
+With wire load x3 these limits are missed: ser16to4_setup at ss_hot, retimer_delay_max at ss_hot.
+
+The 29 runs finished between 2026-12-21 21:57 UTC and 2026-12-21 22:09 UTC and took 98.6 CPU minutes by their own cpu_s figures. Every run passed. With wire load x2 the margin falls most in ser16to4_setup at ss_hot, by 20.98 ps or 263% of its nominal 7.99 ps. With wire load x2 these limits are missed: ser16to4_setup at ss_hot, ser16to4_setup at ss_cold, duty_chop_residual at ss_hot, duty_chop_residual at ss_cold, duty_rise_skew at tt, duty_rise_skew at ss_hot, duty_rise_skew at ss_cold, duty_window_error at ss_hot, duty_window_error at ss_cold.
+
+.. list-table:: Runs with scaled wire loads
+   :header-rows: 1
+
+   * - Bench
+     - Corner
+     - Wire load
+     - Status
+     - Finished
+     - CPU s
+   * - ``lane``
+     - tt
+     - x2
+     - passed
+     - 2026-12-21 22:04 UTC
+     - 662.2
+   * - ``lane``
+     - ss_hot
+     - x2
+     - passed
+     - 2026-12-21 22:04 UTC
+     - 643.1
+   * - ``lane``
+     - ss_cold
+     - x2
+     - passed
+     - 2026-12-21 22:04 UTC
+     - 661.7
+   * - ``duty``
+     - tt
+     - x2
+     - passed
+     - 2026-12-21 21:57 UTC
+     - 519.8
+   * - ``duty``
+     - ss_hot
+     - x2
+     - passed
+     - 2026-12-21 21:57 UTC
+     - 519.6
+   * - ``duty``
+     - ss_cold
+     - x2
+     - passed
+     - 2026-12-21 22:03 UTC
+     - 552.8
+   * - ``model``
+     - tt
+     - x2
+     - passed
+     - 2026-12-21 21:59 UTC
+     - 96.1
+   * - ``model``
+     - ss_hot
+     - x2
+     - passed
+     - 2026-12-21 22:00 UTC
+     - 81.7
+   * - ``model``
+     - ss_cold
+     - x2
+     - passed
+     - 2026-12-21 22:03 UTC
+     - 110.5
+   * - ``ser16to4``
+     - tt
+     - x2
+     - passed
+     - 2026-12-21 22:06 UTC
+     - 159.5
+   * - ``ser16to4``
+     - ss_hot
+     - x2
+     - passed
+     - 2026-12-21 22:06 UTC
+     - 155.9
+   * - ``ser16to4``
+     - ss_cold
+     - x2
+     - passed
+     - 2026-12-21 22:08 UTC
+     - 177.6
+   * - ``clk_buf``
+     - tt
+     - x2
+     - passed
+     - 2026-12-21 22:07 UTC
+     - 121.8
+   * - ``clk_buf``
+     - ss_hot
+     - x2
+     - passed
+     - 2026-12-21 22:07 UTC
+     - 111.6
+   * - ``clk_buf``
+     - ss_cold
+     - x2
+     - passed
+     - 2026-12-21 22:09 UTC
+     - 133.4
+   * - ``ser4to1``
+     - tt
+     - x2
+     - passed
+     - 2026-12-21 22:07 UTC
+     - 81.8
+   * - ``ser4to1``
+     - ss_hot
+     - x2
+     - passed
+     - 2026-12-21 22:07 UTC
+     - 70.6
+   * - ``ser4to1``
+     - ss_cold
+     - x2
+     - passed
+     - 2026-12-21 22:08 UTC
+     - 72.7
+   * - ``duty_sensor``
+     - tt
+     - x2
+     - passed
+     - 2026-12-21 22:08 UTC
+     - 21.8
+   * - ``duty_sensor``
+     - ss_hot
+     - x2
+     - passed
+     - 2026-12-21 22:08 UTC
+     - 20.9
+   * - ``duty_sensor``
+     - ss_cold
+     - x2
+     - passed
+     - 2026-12-21 22:08 UTC
+     - 23.0
+   * - ``driver``
+     - tt
+     - x2
+     - passed
+     - 2026-12-21 22:08 UTC
+     - 36.8
+   * - ``driver``
+     - ss_hot
+     - x2
+     - passed
+     - 2026-12-21 22:08 UTC
+     - 23.6
+   * - ``driver``
+     - ss_cold
+     - x2
+     - passed
+     - 2026-12-21 22:08 UTC
+     - 22.8
+   * - ``return_loss``
+     - tt
+     - x2
+     - passed
+     - 2026-12-21 22:08 UTC
+     - 5.1
+   * - ``return_loss``
+     - ss_hot
+     - x2
+     - passed
+     - 2026-12-21 22:08 UTC
+     - 3.0
+   * - ``return_loss``
+     - ss_cold
+     - x2
+     - passed
+     - 2026-12-21 22:08 UTC
+     - 3.2
+   * - ``ser16to4``
+     - ss_hot
+     - x3
+     - passed
+     - 2026-12-21 22:08 UTC
+     - 169.1
+   * - ``lane``
+     - ss_hot
+     - x3
+     - passed
+     - 2026-12-21 22:04 UTC
+     - 655.2
 
 .. end of wire-loads
 

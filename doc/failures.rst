@@ -152,6 +152,9 @@ Select delay against the pre and post setup
 Selects at three times the wire load
    With the selects through the wider extra inverters and the main lanes through a polarity stage, bench ser16to4 at ss_hot with three times the wire load held the wrong bit in 26 of its 175 lane windows, all in lanes 0, 1 and 3, with a longest retimer delay of 106.7 ps and a setup margin of -19.5 ps after the retimer's own 19.8 ps at main lane 1 (2026-12-21 19:55 UTC, schematic). Lane 2, whose selects come from the counter with its 4-fin output inverters, held every window. The copies now have the counter's output inverters as well.
 
+Main lanes at three times the wire load
+   With the design of the sign-off run of 2026-12-21 21:49 UTC, bench ser16to4 at ss_hot with three times the wire load (cwire 0.45 fF, ``make wire-loads``, run finished 22:09 UTC, schematic) held the right bit in all 175 lane windows and every clk_div period was four ck0 periods, but the data of main lanes 1 and 0 reached their retimers 8.3 and 7.2 ps inside the retimers' own setup time of 19.8 ps. Those retimers pushed out to a delay of 83.8 ps, and the change came 3.7 ps inside the serialiser window (window margin -3.74 ps), so the setup row reads -8.26 ps and the longest retimer delay 83.8 ps against 35. The main lanes pass their 4:1 select and a polarity stage held non-inverting, and at this load their selects from the copies a0, b0, a1 and b1 arrive too late. With doubled wire loads the same margin is 17.01 ps at ss_hot and 26.77 ps at ss_cold, positive as the plan asks, and the lane at ss_hot with three times the load gave 34.24 mV and no error in 256 bits. A faster select path for the main lanes (wider output inverters on the copies or a 4:1 select of wider devices) would restore the margin and was not run. The miss is on ``signoff/pending`` (ser16to4_triple_load).
+
 Register deck on a grid
    The first deck of a register's own times swept 32 copies on a 2 ps grid and took 38.5 CPU seconds for the state flop alone at tt (a deck run by hand, 2026-12-21 18:39 UTC, schematic). It now runs three rounds of six and then four copies, each round splitting the interval between the last pass and the first failure, with which bench ser16to4 takes 141 to 195 CPU seconds a corner against about 125 to 135 without the deck. Its first round placed the offsets from the source edges, and the phase buffer with the serialisers' load put the pins 20 ps later, so that at ss_hot with three times the wire load a hold offset fell outside the window in which the deck looked for it and the bench stopped (18:49 UTC). The offsets are now taken from the five D changes in the order in which the deck makes them.
 
