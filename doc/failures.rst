@@ -95,6 +95,9 @@ Tail copy under a replica switch
 Data-dependent unit current through the tail gates
    After the rvt switch slices and the 420 and 60 fin tail stack, the sign-off run of 2026-12-21 20:28 UTC gave a lane eye of 38.85 mV at tt against 44.02 mV on the model (agreement 13.3%), where the earlier driver gave 46.39 against 48.2 mV. Read at the eye's phase, the mean middle level of the far pad sat at +1.45 mV over the first 128 compared bits and -1.48 mV over the second, the two halves of the precoded PRBS7 that are each other's complement, so a slow data-dependent term was acting that the 12-UI unit pulse of the model does not hold. Each unit's tail gate reaches vbn only through a 1-fin pmos whose source-gate voltage is about 0.35 V, so the gate sits at a high impedance, and the tail's swing with the data kicks it through the gate-drain capacitance of the 420-fin top device and moves the unit current for nanoseconds. Two changes were run as bench ``lane`` at tt (21:03 to 21:17 UTC, schematic). Transmission gates of 4 fins a weight gave 41.82 mV and 12.9%, and bench ``driver`` at tt then lost its operating point. A 200 fF a weight capacitor from each gate to vss gave 44.33 mV against 45.58 mV on the model (2.8%), but it holds the gate still at the return-loss frequencies as well, so the top devices' gate capacitance loads the on units' tails, and bench ``driver`` read 40.51 fF a side at tt and 33.56 fF at ss_hot against 34.79 and 32.01 fF (return loss 9.32 and 8.70 dB), past the 40 fF budget that keeps the return-loss row at the crossed corners. Neither was kept. The lane stays at the committed driver, and the loss is on ``signoff/pending`` (driver_gate_wander).
 
+Level deck at two crossed corners
+   In ``signoff sim crossed/pintrel_crossed.toml driver`` of 2026-12-21 21:51 to 22:20 UTC (schematic) the level deck of bench ``driver`` found no operating point at ss_cold_high_vdd (DC solution failed) and ff_cold_high_rc (Transient op failed, timestep too small), with the 1e9 ohm shunts that every other corner takes. With 1e8 ohm shunts both converged, but tt and ss_cold then failed. A level deck that loses its operating point now runs once more with 1e8 ohm shunts and prints a line saying so. At the two crossed corners that gave 1.709% and 0.249% on the off side, 2.15% and 0.71% code error, 228.06 and 236.80 uA a unit and 33.41 and 41.72 fF a side, and tt and ss_cold, which converge at 1e9 ohm and run once, read exactly as in the sign-off run of 21:49 UTC (22:24 UTC, schematic).
+
 16:4 stage
 ----------
 

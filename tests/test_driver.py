@@ -1,11 +1,14 @@
 import math
 import re
+import tempfile
 import unittest
 from pathlib import Path
+from unittest import mock
 from types import SimpleNamespace
 
 import numpy as np
 
+from bench import driver, spice
 from bench.driver import (FAR_END_OHMS, SERIALISER_LOAD_OHMS, SERIALISER_SIZES, SWITCHES, check_levels,
                           code_error_pct, current_probe, device_count, fixture, input_capacitance, read_ac,
                           set_state, side_capacitance, source_ohms, switch_currents, tap_current, value_at,
@@ -223,6 +226,45 @@ class States(unittest.TestCase):
     def test_code_out_of_range_fails(self):
         with self.assertRaises(ValueError):
             set_state(CORNER, (32, 0, 0), True)
+
+
+class LevelDeckFallback(unittest.TestCase):
+    """A level deck without an operating point runs once more with the fallback shunts, and nothing else does."""
+
+    def run_with(self, logs):
+        calls = []
+
+        def run(deck, folder, name, expect=(), timeout=3600):
+            calls.append((name, deck))
+            log = logs[len(calls) - 1]
+            (Path(folder) / (name + ".log")).write_text(log)
+            if "failed" in log or "too small" in log:
+                raise spice.SimulationError("%s: ngspice exit 1" % name)
+            return {"value": len(calls)}
+
+        with tempfile.TemporaryDirectory() as folder, mock.patch.object(driver.spice, "run", run):
+            values = driver.run_levels("deck\n" + driver.OPTIONS + "\n", folder, ())
+        return values, calls
+
+    def test_lost_operating_point_runs_the_fallback(self):
+        values, calls = self.run_with(["DC solution failed -\n", "Note: Dynamic gmin stepping completed\n"])
+        self.assertEqual(values, {"value": 2})
+        self.assertEqual([name for name, _ in calls], ["levels", "levels_fallback"])
+        self.assertIn("rshunt=1e9", calls[0][1])
+        self.assertIn("rshunt=1e8", calls[1][1])
+        self.assertNotIn("rshunt=1e9", calls[1][1])
+
+    def test_converging_deck_runs_once(self):
+        values, calls = self.run_with(["Note: Dynamic gmin stepping completed\n"])
+        self.assertEqual([name for name, _ in calls], ["levels"])
+
+    def test_other_failure_is_not_retried(self):
+        with self.assertRaises(spice.SimulationError):
+            self.run_with(["Error: could not find a valid modelname failed\n", "never read\n"])
+
+    def test_fallback_failing_too_fails(self):
+        with self.assertRaises(spice.SimulationError):
+            self.run_with(["Error: Transient op failed, timestep too small\n", "DC solution failed -\n"])
 
 
 if __name__ == "__main__":
