@@ -1856,7 +1856,7 @@ The locked corners move supply, temperature and the passives together, the slow 
      - 100 C
      - 1.1
 
-The figures below come from ``signoff sim crossed/pintrel_crossed.toml`` on 2026-12-21, one run of each bench over the six corners between 07:55 and 08:45 UTC, on the schematic netlists. clk_buf ran with the reset resistor of 2960 ohm and ser16to4 with its delays taken away from the polarity switch (see below). Bench duty, at 13 to 14 CPU minutes a corner, was run only at ss_hot_low_rc and ff_cold_high_rc, the corners of the smallest and largest code step. The serialiser rows come from bench ser4to1 run again at the six corners between 19:24 and 19:35 UTC on the same day, after the tails were given the swing loop.
+The figures below come from ``signoff sim crossed/pintrel_crossed.toml`` on 2026-12-21 on the schematic netlists of the sign-off run of 21:49 UTC: benches ser16to4, ser4to1 and clk_buf over the six corners between 21:03 and 21:21 UTC, and benches duty, driver, return_loss and clk_buf again between 21:51 and 22:20 UTC. The level deck of bench driver lost its operating point at ss_cold_high_vdd and ff_cold_high_rc in that run, and the driver figures of those two corners come from the run of 22:24 UTC, in which the deck ran once more with 1e8 ohm shunts (failures notes, Driver and bias). The driver's output capacitance and unit current are block figures without a row, given against the plan's budget. A figure in bold misses its limit.
 
 .. list-table:: Rows at the crossed corners, schematic
    :header-rows: 1
@@ -1871,119 +1871,167 @@ The figures below come from ``signoff sim crossed/pintrel_crossed.toml`` on 2026
      - ff_hot_high_rc
    * - ``ser16to4_setup``
      - at least 30 ps
-     - 48.87
-     - 52.59
-     - 44.41
-     - 41.76
-     - 57.32
-     - 55.31
+     - 39.07
+     - 38.87
+     - 38.86
+     - 37.99
+     - 39.13
+     - 38.96
    * - ``ser16to4_hold``
      - at least 30 ps
-     - 53.23
-     - 45.95
-     - 60.99
-     - 62.94
-     - 38.05
-     - 41.14
+     - 42.74
+     - 40.63
+     - 40.77
+     - 42.5
+     - 33.27
+     - 37.58
    * - ``retimer_delay_min``
      - at least 15 ps
-     - 22.97
-     - 21.31
-     - 25.3
-     - 27.45
-     - 18.0
-     - 19.74
+     - 22.92
+     - 21.27
+     - 25.21
+     - 27.5
+     - 17.98
+     - 19.73
    * - ``retimer_delay_max``
      - at most 35 ps
-     - 25.72
-     - 23.9
-     - 28.12
-     - 30.66
-     - 20.26
-     - 22.5
+     - 25.79
+     - 24
+     - 28.16
+     - 30.78
+     - 20.36
+     - 22.56
    * - ``serialiser_swing``
      - at least 300 mV
-     - 348.2
-     - 326.8
-     - 321.3
-     - 319.5
-     - 340.9
-     - 344.6
+     - 350.5
+     - 328.5
+     - 322.1
+     - 320.7
+     - 344.9
+     - 349.2
    * - ``serialiser_edge``
      - at most 15 ps
-     - 11.19
-     - 10.26
-     - 10.56
-     - 11.45
-     - 11.86
-     - 12.48
+     - 10.46
+     - 9.608
+     - 10.05
+     - 11.02
+     - 10.82
+     - 11.38
    * - ``driver_wrong_side``
      - at most 5 %
-     - 2.517
-     - 1.822
-     - 1.143
-     - 3.919
-     - 0.508
-     - 3.547
+     - 1.709
+     - 1.335
+     - 0.6
+     - 2.411
+     - 0.249
+     - 2.232
    * - ``driver_code_error``
      - at most 5 %
-     - 1.36
-     - 2.61
-     - 1.78
-     - 3.01
-     - 1.15
-     - 2.71
+     - 2.15
+     - 2.88
+     - 2.49
+     - 3.22
+     - 0.71
+     - 2.04
    * - ``return_loss``
      - at least 8 dB
-     - 7.99
-     - 9.0
-     - 10.14
-     - 9.87
-     - 7.59
-     - 7.69
+     - 8.77
+     - 10.13
+     - 10.53
+     - 10.53
+     - 8.54
+     - 8.28
    * - ``duty_code_step``
      - 0.3 to 0.6 ps
-     - 0.3917
-     - 0.4447
-     - 0.3184
-     - 0.3037
-     - 0.5947
-     - 0.5519
+     - 0.3844
+     - 0.4267
+     - 0.4105
+     - 0.4075
+     - 0.4199
+     - 0.4171
    * - ``duty_code_range``
      - at least 9 ps
-     - 12.01
-     - 13.61
-     - 9.76
-     - 9.281
-     - 18.17
-     - 16.85
+     - 11.29
+     - 12.56
+     - 12.53
+     - 12.16
+     - 13.04
+     - 12.41
    * - ``duty_rise_shift``
      - at most 1 ps
-     - 0.02574
-     - 0.02892
-     - 0.01857
-     - 0.02726
-     - 0.0426
-     - 0.04518
+     - 0.05861
+     - 0.04642
+     - 0.07497
+     - 0.06578
+     - 0.005989
+     - 0.01743
    * - ``clock_edge``
      - at most 15 ps
-     - 8.317
-     - 8.292
-     - 8.929
-     - 10.77
-     - 6.577
-     - 7.757
+     - 7.927
+     - 7.833
+     - 8.499
+     - 10.19
+     - 6.291
+     - 7.34
    * - ``duty_residual``
      - at most 2 ps
-     - not run
-     - not run
-     - not run
-     - 7.919
-     - 0.4189
-     - not run
+     - 0.522
+     - 0.6014
+     - 0.6048
+     - 0.4906
+     - 0.4811
+     - 0.5154
+   * - ``duty_chop_residual``
+     - at most 0.25 ps
+     - 0.2403
+     - 0.2128
+     - **0.2912**
+     - **0.3727**
+     - 0.1789
+     - 0.197
+   * - ``duty_rise_skew``
+     - at most 0.7 ps
+     - **2.468**
+     - **2.772**
+     - **3.623**
+     - **4.621**
+     - **1.908**
+     - **2.086**
+   * - ``duty_window_error``
+     - at most 2.7 ps
+     - 1.901
+     - 2.095
+     - **2.89**
+     - **3.033**
+     - 1.731
+     - 1.67
+   * - ``driver.output_cap_ff`` (plan budget)
+     - at most 40 fF
+     - 33.41
+     - 37.33
+     - 30.14
+     - 30.26
+     - **41.72**
+     - **48.41**
+   * - ``driver.unit_ua`` (plan's unit)
+     - 250 uA
+     - 228.1
+     - 236.6
+     - 198.1
+     - 191.7
+     - 236.8
+     - 250.9
+   * - ``duty_error_at_zero``
+     - -1.55 to 1.55 ps
+     - -0.1652
+     - 0.8697
+     - 0.8989
+     - -0.3473
+     - 0.2658
+     - 0.177
 
-Two rows were missed in that run. The return loss fell to 7.99 dB at ss_cold_high_vdd, 7.59 dB at ff_cold_high_rc and 7.69 dB at ff_hot_high_rc. At these corners the pad's 150 fF a side grows with cscale, the termination with rscale, and the driver's output capacitance is 59 to 70 fF a side, against 38 to 66 fF at the other crossed corners. At ff_cold_high_rc the return loss is 8.07 and 8.60 dB with cscale at 1.0 and 0.9, and 7.85 and 8.16 dB with rscale at 1.0 and 0.9 (bench return_loss with ``--at``). With the 12-fin rvt switch slices that the driver has now, its output is 31.67 to 39.85 fF a side at the locked corners and the return loss at ss_cold_high_vdd, ff_cold_high_rc and ff_hot_high_rc is 8.77, 8.54 and 8.28 dB (``signoff sim crossed/pintrel_crossed.toml return_loss``, 2026-12-21 19:39 UTC, schematic). The duty residual is 7.919 ps at ss_hot_low_rc, where seeds 3 and 4 set dcc_fail. With a code step near 0.30 ps their sensor trip points lie 25 to 32 codes apart (8.2 ps at ck0 of seed 3), beyond the loop's 24 codes. Both rows stay missed in the crossed configuration. Bench duty was run again at ss_hot_low_rc after the comparator was resized for offset and the drive run was retimed (``signoff sim crossed/pintrel_crossed.toml duty --corner ss_hot_low_rc``, 2026-12-21 13:16 UTC, schematic). Its residual is 9.869 ps with dcc_fail on four phases. ck270 of seed 3 has its trip points 25.3 codes apart, and ck0 of seeds 3 and 4 and ck180 of seed 5 need trip codes of -37 to -32, at or past the end of the code range, because their errors at code 0 are 8.25 to 9.76 ps at a 0.30 ps step.
+Every row of the sign-off configuration that these benches feed is met at the six corners except the three duty rows that are also missed at the locked corners (duty_chop_residual, duty_rise_skew and duty_window_error, on ``signoff/pending``). Since the first crossed run the serialiser tails are set by the swing loop in the bias, so the swing no longer falls at ss_cold_low_rc and ss_hot_low_rc (285.6 and 271.1 mV then), the driver's rvt switch slices lift the return loss at ss_cold_high_vdd, ff_cold_high_rc and ff_hot_high_rc from 7.99, 7.59 and 7.69 dB, and clk_buf, which now holds no resistor or capacitor, keeps its error at code 0 within -0.35 to +0.90 ps, so bench duty settles every phase without dcc_fail where ss_hot_low_rc left 9.869 ps with four phases in dcc_fail. clk_buf gives the same figures at ss_hot_low_rc as at ss_hot for the same reason. The driver's output is 41.72 and 48.41 fF a side at ff_cold_high_rc and ff_hot_high_rc, past the plan's 40 fF, where the return loss is still 8.54 and 8.28 dB.
 
-With the tail current mirrored from the fixed 50 uA reference into loads that follow rscale, the serialiser swing was 285.6 mV at ss_cold_low_rc and 271.1 mV at ss_hot_low_rc in the first crossed run. The tails are now set by the swing loop in the bias, which holds the drop of a replica of one serialiser side at 0.484 vdd, so the swing follows the supply and not rscale. It now lies between 319.5 and 348.2 mV over the six crossed corners and between 317.0 and 355.9 mV over the five locked ones, with edges of 12.48 ps at most. Hand decks of the bias and the three serialisers held in one window, with the loop opened at the replica tail's gate in an ac analysis, give a loop gain at dc of 49.7 dB at tt and 30.3 dB at ss_hot with phase margins of 81 and 91 degrees, and at least 63 degrees at every corner where the gain exceeds one. At ss_hot_low_rc the tails run in triode near 0.08 V, vbs sits at 0.59 V near the top of the output stage, and the loop gain at dc falls to -9.4 dB, so the swing there is the most that the tails give rather than the loop's target. Threshold mismatch in the bias (34 mV over the square root of the fin count on each device, shifts added in quadrature) moves the swing by 26.1 mV rms at tt and 13.5 mV rms at ss_hot, mostly through the replica tail, against 33.5 and 13.2 mV with the fixed bias. The bias draws 151 uA from vdd at tt besides the 50 uA reference, against 39 uA before, most of it in the replica (86 uA).
+The swing loop holds the drop of a replica of one serialiser side at 0.484 vdd. Hand decks of the bias and the three serialisers held in one window, with the loop opened at the replica tail's gate in an ac analysis, give a loop gain at dc of 49.7 dB at tt and 30.3 dB at ss_hot with phase margins of 81 and 91 degrees, and at least 63 degrees at every corner where the gain exceeds one. At ss_hot_low_rc the tails run in triode near 0.08 V, vbs sits at 0.59 V near the top of the output stage, and the loop gain at dc falls to -9.4 dB, so the swing there is the most that the tails give rather than the loop's target. Threshold mismatch in the bias (34 mV over the square root of the fin count on each device, shifts added in quadrature) moves the swing by 26.1 mV rms at tt and 13.5 mV rms at ss_hot, mostly through the replica tail, against 33.5 and 13.2 mV with the fixed bias. The bias draws 151 uA from vdd at tt besides the 50 uA reference, against 39 uA before, most of it in the replica (86 uA).
 
 The crossed corners also showed two faults that were mended and are described in the failures notes. The code step of clk_buf was 0.6185 ps at ff_cold_high_rc with the earlier reset resistor of 3100 ohm, and the longest retimer delay read 35.19 ps at ss_cold_high_vdd from a retiming next to the bench's polarity switch.
