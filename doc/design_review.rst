@@ -243,11 +243,11 @@ A covering test marked pending is not built yet. It is listed in ``signoff/pendi
      - At the crossed corner ss_hot_low_rc the code-0 duty error of clk_buf reached 4.3 to 5.8 ps, so with 4 ps injected the trip codes fell at -32 to -37 and four phases ended in dcc_fail with 9.87 ps left. With doubled wire loads at ss_hot the settled codes moved 4 to 10 codes further and one phase failed with 8.45 ps left.
      - serious
      - clk_buf holds no resistor or capacitor. The rising edge passes nine inverters, four of whose nodes carry fixed varactors of the DAC's kind, and the falling ramp is discharged by stacked devices, so the code-0 balance is set by fin counts and follows process, supply, temperature and wire load. The code-0 error is a row of its own (duty_error_at_zero, at most 1.55 ps either way, the room that 31 steps of 0.3 ps leave after 4 ps injected, 12 steps of accepted sensor offset and half a step).
-     - bench ``clk_buf`` at every corner (row duty_error_at_zero, -0.35 to +0.90 ps in the sign-off run of 2026-12-21 20:28 UTC, schematic), with doubled wire loads and at ss_hot_low_rc, and bench ``duty`` at every corner, with doubled wire loads and at ss_hot_low_rc (row duty_residual)
+     - bench ``clk_buf`` at every corner (row duty_error_at_zero, -0.35 to +0.90 ps in the sign-off run of 2026-12-21 21:49 UTC, schematic), with doubled wire loads and at the six crossed corners, and bench ``duty`` at every corner (residual 0.43 to 0.60 ps, no dcc_fail), with doubled wire loads at tt, ss_hot and ss_cold (``make wire-loads``) and at the six crossed corners (``make crossed-corners``, 0.48 to 0.60 ps, no dcc_fail)
    * - T3
      - The rising edge of clk_buf passed an RC ramp into a large trip gate, so threshold offsets became 1.86 to 3.17 ps of skew between adjacent phases over 8 seeds against 0.7 ps, which no code corrects, and the windows missed their 2.7 ps row.
      - serious
-     - The rising edge passes only inverters, the latch and the output driver. What is left comes from the threshold offsets of those stages, and the skew row is still missed (1.94 ps at tt in the first runs of the new clk_buf).
+     - The rising edge passes only inverters, the latch and the output driver. What is left comes from the threshold offsets of those fourteen stages, and the skew row is missed by more than before at the slow corners: 1.908 to 4.621 ps over the corners in the sign-off run of 2026-12-21 21:49 UTC against 1.86 to 3.17 ps with the RC set path, with window errors of 1.731 to 3.033 ps.
      - bench ``duty`` (rows duty_rise_skew and duty_window_error); both are on ``signoff/pending`` with their figures and attempts
    * - T5
      - .ci/run took 159 to 178 CPU minutes, so the flow would take it past 180, and a lane at two launch times would take a 2-core machine past 120 minutes.
