@@ -518,7 +518,7 @@ A run whose bench stopped is marked failed with the last line that the bench pri
 
 .. wire-loads: written by make wire-loads (python -m bench.wire_loads) from its run and the last sign-off run; do not edit
 
-The nominal figures come from the sign-off run of 2026-12-21 21:49 UTC in build/signoff/pintrel/ (signoff 1.6c, verdict OPEN), from its spec/values.csv and the command.log of each bench run, with cwire at 0.15 fF on every local net. The scaled figures come from ``signoff sim`` runs with PINTREL_WIRE_LOAD set, one run for each bench, corner and wire load, listed in the table of runs with the time each finished. Every figure comes from the schematic netlists, or from the model where the source column says so. A margin is the distance to the nearer limit, and a missed limit is set in bold.
+The nominal figures come from the sign-off run of 2026-12-21 22:50 UTC in build/signoff/pintrel/ (signoff 1.6c, verdict OPEN), from its spec/values.csv and the command.log of each bench run, with cwire at 0.15 fF on every local net. The scaled figures come from ``signoff sim`` runs with PINTREL_WIRE_LOAD set, one run for each bench, corner and wire load, listed in the table of runs with the time each finished. Every figure comes from the schematic netlists, or from the model where the source column says so. A margin is the distance to the nearer limit, and a missed limit is set in bold.
 
 .. list-table:: Margins with nominal wire loads and wire load x2 (cwire 0.3 fF)
    :header-rows: 1

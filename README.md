@@ -19,7 +19,7 @@ The datasheet is [doc/datasheet.rst](doc/datasheet.rst), the logic's ports and r
 ## Results
 
 <!-- results: written by make results from the last sign-off run -->
-The table below is written by `make results` (`python -m bench.results`) from the `signoff run` in build/signoff/pintrel/ (signoff 1.6c, verdict OPEN, report.json written 2026-12-21 21:49 UTC). Source says whether a figure comes from the model, the schematic or an extracted layout, and the worst corner is the one with the least margin. The block budgets are in [doc/results.rst](doc/results.rst).
+The table below is written by `make results` (`python -m bench.results`) from the `signoff run` in build/signoff/pintrel/ (signoff 1.6c, verdict OPEN, report.json written 2026-12-21 22:50 UTC). Source says whether a figure comes from the model, the schematic or an extracted layout, and the worst corner is the one with the least margin. The block budgets are in [doc/results.rst](doc/results.rst).
 
 | Row | Figure | Source | tt | Worst corner | Limit | Status |
 |---|---|---|---|---|---|---|
@@ -51,25 +51,25 @@ The table below is written by `make results` (`python -m bench.results`) from th
 | `flow_hold_fast` | worst hold slack of the routed logic at the fast corner with a 5% derate | OpenROAD flow | no figure | no figure | at least 0 ns, at tt | pending: the logic's OpenROAD flow script is not built |
 | `flow_derate` | on-chip variation derate applied early and late in the flow's timing | OpenROAD flow | no figure | no figure | at least 5 %, at tt | pending: the logic's OpenROAD flow script is not built |
 
-The bench runs took the processor time below, from the cpu_s figure that every bench prints, 160.7 CPU minutes in all. A whole CI run must stay under 150, which leaves the logic's flow room within 180. The CI run that made it (.ci/run) took 25.0 minutes of wall time for make test and 164.5 CPU minutes in all, its own count of itself and every process it ran.
+The bench runs took the processor time below, from the cpu_s figure that every bench prints, 146.5 CPU minutes in all. A whole CI run must stay under 150, which leaves the logic's flow room within 180. The CI run that made it (.ci/run) took 22.6 minutes of wall time for make test and 150.2 CPU minutes in all, its own count of itself and every process it ran.
 
 | Bench | CPU minutes, all corners |
 |---|---|
-| lane | 60.6 |
-| model | 8.1 |
-| channel | 0.4 |
-| ser16to4 | 12.7 |
-| ser4to1 | 5.5 |
-| driver | 1.8 |
+| lane | 56.6 |
+| model | 8.0 |
+| channel | 0.3 |
+| ser16to4 | 11.4 |
+| ser4to1 | 3.9 |
+| driver | 1.7 |
 | return_loss | 0.3 |
-| clk_buf | 8.9 |
-| duty_sensor | 1.4 |
-| duty | 51.7 |
-| logic | 0.6 |
+| clk_buf | 7.9 |
+| duty_sensor | 1.2 |
+| duty | 47.3 |
+| logic | 0.7 |
 | reset | 0.0 |
-| fault bias_tail_copy_fins, model | 7.9 |
-| fault pad_cap_per_rail, return_loss | 0.3 |
-| fault tap_tag_unchecked, logic | 0.7 |
+| fault bias_tail_copy_fins, model | 6.5 |
+| fault pad_cap_per_rail, return_loss | 0.2 |
+| fault tap_tag_unchecked, logic | 0.5 |
 <!-- end of results -->
 
 Lane figures come from 256 consecutive compared bits, both halves of the precoded PRBS7, so they prove no low error rate. The model's error count and margin are estimates with 1 mV rms noise at the far pad and 0.4 ps rms random jitter. The level ratio is read on the differential far-pad voltage of a lane without mismatch, so it shows only P/N imbalance. Its spread over mismatch seeds 1 to 8 at ss_hot and ss_cold is in the datasheet's section Level ratio over mismatch, written there by `make level-ratio-seeds` from its own runs.
