@@ -183,20 +183,15 @@ OPTIONS = ".option rshunt=1e9 pivrel=1e-2 klu"
 # the level deck lost its operating point at the crossed corners ss_cold_high_vdd and ff_cold_high_rc
 # with 1e9 ohm shunts and at tt and ss_cold with 1e8 ohm, so a deck that fails runs once more with 1e8
 FALLBACK_OPTIONS = ".option rshunt=1e8 pivrel=1e-2 klu"
-NO_OPERATING_POINT = re.compile(r"solution failed|op failed|timestep too small", re.I)
+NO_OPERATING_POINT = r"solution failed|op failed|timestep too small"
 
 
 def run_levels(deck, folder, expect):
     """Values of the level deck, run once more with the fallback shunts where its operating point failed."""
-    folder = Path(folder)
-    try:
-        return spice.run(deck, folder, "levels", expect=expect)
-    except spice.SimulationError:
-        log = folder / "levels.log"
-        if not log.is_file() or not NO_OPERATING_POINT.search(log.read_text()):
-            raise
-    print("# level deck: no operating point with 1e9 ohm shunts, run again with 1e8 ohm", flush=True)
-    return spice.run(deck.replace(OPTIONS, FALLBACK_OPTIONS), folder, "levels_fallback", expect=expect)
+    note = "level deck: no operating point with 1e9 ohm shunts, run again with 1e8 ohm"
+    values, _ = spice.run_with_fallback(deck, folder, ("levels", "levels_fallback"), OPTIONS, FALLBACK_OPTIONS,
+                                        NO_OPERATING_POINT, note, expect)
+    return values
 
 
 def dc_deck(corner):

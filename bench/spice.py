@@ -209,6 +209,21 @@ def run(deck, folder, name, expect=(), timeout=3600):
     return check_log(log, expect)
 
 
+def run_with_fallback(deck, folder, names, options, fallback, failure, note, expect=()):
+    """Runs a deck as names[0], and once more as names[1] with fallback in place of options where it
+    failed and its log matches failure (a regular expression). Returns (measures, name of the run that counted)."""
+    folder = Path(folder)
+    name, second = names
+    try:
+        return run(deck, folder, name, expect), name
+    except SimulationError:
+        log = folder / (name + ".log")
+        if not log.is_file() or not re.search(failure, log.read_text(), re.I):
+            raise
+    print("# %s" % note, flush=True)
+    return run(deck.replace(options, fallback), folder, second, expect), second
+
+
 def read_wrdata(path, columns):
     """Reads a wrdata file of `columns` vectors into (time, [values...])."""
     path = Path(path)

@@ -2,7 +2,6 @@
 
 import argparse
 import os
-import re
 import sys
 import tomllib
 from pathlib import Path
@@ -251,16 +250,9 @@ def measure(corner, folder, taps=RESET_TAPS):
     for name in ("port.txt", "pulse.txt"):
         (folder / name).unlink(missing_ok=True)
     deck = pulse_deck(corner, taps, stop_time())
-    name = "unit_pulse"
-    try:
-        spice.run(deck, folder, name)
-    except spice.SimulationError:
-        log = folder / (name + ".log")
-        if not log.is_file() or not re.search(r"source stepping failed", log.read_text(), re.I):
-            raise
-        print("# unit pulse: source stepping failed, run again with gmin stepping", flush=True)
-        name = "unit_pulse_gmin"
-        spice.run(deck.replace(OPTIONS, FALLBACK_OPTIONS), folder, name)
+    note = "unit pulse: source stepping failed, run again with gmin stepping"
+    _, name = spice.run_with_fallback(deck, folder, ("unit_pulse", "unit_pulse_gmin"), OPTIONS, FALLBACK_OPTIONS,
+                                      r"source stepping failed", note)
     spice.check_operating_point((folder / (name + ".log")).read_text())
     return read_run(corner, folder, taps)
 
