@@ -81,6 +81,10 @@ STROBE_AT = 80e-12
 READ_AT = 280e-12
 SPAN = 8e-12
 BISECTIONS = 5
+# The offsets of 8 seeds at the five corners lay between -16.3 and 11.3 mV, 2.2 ps of sensed error
+# or less (sign-off run of 2026-12-21 22:50 UTC). Levels more than 1.2 ps from zero are run only
+# where the bracket ends on one, which takes three runs for a threshold within 1.5 ps and four within 2.
+NEAR = 1.2e-12
 
 # a comparator run ends once both sides of the strongarm and ds_out sit within this share of a rail
 DECIDED = 0.1
@@ -211,25 +215,45 @@ def worst(values):
     return values[key], key
 
 
-def bisect(decide, low, high, count):
+def bisect(decide, low, high, count, near=None):
     """Bracket (a, b) of width (high - low) / 2**count where decide(level) goes from 0 to 1.
 
     The ends themselves are not run. Both ends of the bracket must have been decided, 0 below
     and 1 above, so a comparator that does not flip, or flips within one bracket of low or
     high, fails.
+
+    With near given, a level further than near from the middle of the range is taken as decided
+    toward that middle, 1 above it and 0 below, and is run only when the bracket ends on it. A
+    run that disagrees sends the search on from there. For a decision that rises with the level
+    this gives the bracket of the plain search, with fewer runs whenever the flip lies near the
+    middle.
     """
-    decided = set()
-    for _ in range(count):
-        middle = (low + high) / 2
-        decision = decide(middle)
-        decided.add(decision)
-        if decision:
-            high = middle
-        else:
-            low = middle
-    if decided != {0, 1}:
-        raise MeasureError("decision %s at every level from %.4g to %.4g" % (decided.pop(), low, high))
-    return low, high
+    centre = (low + high) / 2
+    decided = {}
+    while True:
+        bottom, top, assumed = low, high, set()
+        for _ in range(count):
+            middle = (bottom + top) / 2
+            if middle in decided:
+                decision = decided[middle]
+            elif near is not None and abs(middle - centre) > near:
+                decision = int(middle > centre)
+                assumed.add(middle)
+            else:
+                decision = decided[middle] = decide(middle)
+            if decision:
+                top = middle
+            else:
+                bottom = middle
+        ends = assumed & {bottom, top}
+        if not ends:
+            break
+        for level in sorted(ends):
+            decided[level] = decide(level)
+    if bottom == low or top == high:
+        raise MeasureError("decision %s at every level from %.4g to %.4g" % (
+            int(bottom == low), bottom, top))
+    return bottom, top
 
 
 def logic_level(value, vdd, what):
@@ -329,7 +353,8 @@ class Deck:
         # uic, as in the clock buffer's bench, because these devices reach an operating point
         # only through gmin stepping; every figure leaves out the first period
         lines.append(".tran %.6gp %.6gp %.6gp %.6gp uic" % (STEP * 1e12, stop * 1e12, keep_from * 1e12, step * 1e12))
-        lines.append(".control\n%srun\nwrdata %s.txt %s\n.endc\n.end\n" % (
+        # rusage puts the run's time points and Newton iterations in its log
+        lines.append(".control\n%srun\nwrdata %s.txt %s\nrusage all\n.endc\n.end\n" % (
             "".join(command + "\n" for command in stops), title, " ".join(VECTORS)))
         return "\n".join(lines)
 
@@ -641,7 +666,7 @@ def comparator_threshold(deck, folder, common, vdd):
         runs.append((seen, decision))
         return decision
 
-    bisect(decide, -span, span, BISECTIONS)
+    bisect(decide, -span, span, BISECTIONS, near=vdd * NEAR / HIGH)
     ones = [seen for seen, decision in runs if decision]
     zeros = [seen for seen, decision in runs if not decision]
     return (min(ones) + max(zeros)) / 2

@@ -419,14 +419,14 @@ Each clk_buf moves only the falling edge of its phase, by about 0.40 ps a code a
 Bench ``duty`` checks the loop at every corner over the mismatch seeds 1 to 8, with a threshold offset on every transistor of the IP. The phases enter through kit buffer cells with 4 ps on their falling edges (ck0 and ck180 late, ck90 and ck270 early). The four clk_buf drive the clock pins of the three serialisers, a capacitor equal to the ser16to4 clock pins measured at the corner, and the sensor. For each seed the bench makes three kinds of transistor run, all from one deck structure:
 
 - a drive run that senses ck0 and ck90 in both chop states with the phases at codes (-13, 5, -13, 5), and then ck270 and ck180 with them at (-5, 13, -5, 13), which gives each phase's code step and the selector's own error in each chop state (the mean of v(drive_p) - v(drive_n) over one period, converted to ps, less the phase's duty error read from the clock edges behind the same drive edges),
-- short runs with the clocks held and the filter preset by .ic, which find the comparator's threshold by a bisection of five runs, each ended once both sides of the comparator and ds_out have reached their rails,
+- short runs with the clocks held and the filter preset by .ic, which find the comparator's threshold by a bisection of five levels over 8 ps of sensed error either side of zero, each run ended once both sides of the comparator and ds_out have reached their rails. Levels more than 1.2 ps from zero are run only where the bracket ends on one, so a seed takes three or four runs,
 - a run of the clock path with the settled codes.
 
 The drive run is timed against the clock edges at the serialiser clock inputs. A short run of the first state's deck for seed 1 measures the rising and falling delay of each phase's clock path at the corner, and each change of ds_sel or ds_chop, which flips one control bit, then comes 178 ps ahead of a clock edge of the newly sensed phase at those inputs. The state's window opens 25 ps ahead of that edge. The codes change once, at least 100 ps ahead of the pulses that hold the window's first clock edge and the one before it. A window counts only if its first drive edge, the one nearest the change, comes back exactly one period later to within 0.05 ps, and the bench fails otherwise.
 
 The first two runs give the duty error at which ds_out flips for each phase and chop state. The RTL loop then runs in Icarus on a model with those trip points and code steps, and the settled codes go to the third run, where the duty error (high time less 80 ps at vdd/2), the rising-edge skew between adjacent phases and the four windows are read at the serialiser clock inputs. The chop residual is the mean of the two chop states' sensor errors. All figures are from the schematic, and the figures of every corner of the last sign-off run are in the table "Rows at every corner" of the results page (rows duty_residual, duty_chop_residual, duty_rise_skew and duty_window_error).
 
-With the set path of inverters and the drive run timed against the clock path, the residual meets its row at every corner without dcc_fail, from 0.43 ps at ff_hot to 0.60 ps at ss_cold, and at ss_hot with doubled wire loads and at ss_hot_low_rc (runs of 2026-12-21 20:29 to 21:09 UTC, listed under Drive run timed for the earlier clock path in the failures notes). The rising-edge skew reads 1.92 ps at ff_cold to 4.92 ps at ss_hot with doubled wire loads, and the window error 1.73 to 3.03 ps. The rising edge passes nine inverters, the latch and four driver stages, and their offsets still spread it by more than the 0.7 ps row allows. The chop residual misses at the slow corners, because the complement inverter ahead of the chopper is the one part of the sensor that chopping does not cancel, and its rise-fall error follows the clock edge rate. The bench takes about 10 CPU minutes a corner (598.9 s at tt and 646.9 s at ss_hot in runs of ``signoff sim signoff/pintrel.toml duty`` at 20:47 and 20:29 UTC on 2026-12-21) against the 6 of the plan's ledger. Each of the eight states needs about 150 ps for the new selection to settle and a period and a half for its window and the check. The four misses are on ``signoff/pending``, with the attempts in the failures notes.
+With the set path of inverters and the drive run timed against the clock path, the residual meets its row at every corner without dcc_fail, from 0.43 ps at ff_hot to 0.60 ps at ss_cold, and at ss_hot with doubled wire loads and at ss_hot_low_rc (runs of 2026-12-21 20:29 to 21:09 UTC, listed under Drive run timed for the earlier clock path in the failures notes). The rising-edge skew reads 1.92 ps at ff_cold to 4.92 ps at ss_hot with doubled wire loads, and the window error 1.73 to 3.03 ps. The rising edge passes nine inverters, the latch and four driver stages, and their offsets still spread it by more than the 0.7 ps row allows. The chop residual misses at the slow corners, because the complement inverter ahead of the chopper is the one part of the sensor that chopping does not cancel, and its rise-fall error follows the clock edge rate. The bench takes about 10 CPU minutes a corner (576.2 s at tt and 629.5 s at ss_hot in runs of ``signoff sim signoff/pintrel.toml duty`` started at 23:29 and 23:36 UTC on 2026-12-21, of which the drive runs took 418 and 459 s) against the 6 of the plan's ledger. Each of the eight states needs about 150 ps for the new selection to settle and a period and a half for its window and the check. The four misses are on ``signoff/pending``, with the attempts in the failures notes.
 
 Duty loop on transistors
 ~~~~~~~~~~~~~~~~~~~~~~~~

@@ -189,13 +189,37 @@ class Bisection(unittest.TestCase):
 
     def test_comparator_that_does_not_flip_fails(self):
         for decide in (lambda value: 0, lambda value: 1, lambda value: int(value < 0)):
-            with self.assertRaises(MeasureError):
-                duty.bisect(decide, -1, 1, 4)
+            for near in (None, 0.15):
+                with self.subTest(near=near), self.assertRaises(MeasureError):
+                    duty.bisect(decide, -1, 1, 4, near=near)
+
+    def test_levels_far_from_the_middle_are_run_only_at_the_bracket(self):
+        for level, runs in ((0.01, [0.0, 0.00875, 0.013125]), (-0.003, [0.0, -0.00875, -0.004375]),
+                            (0.015, [0.0, 0.00875, 0.013125, 0.0175]),
+                            (-0.015, [0.0, -0.00875, -0.013125, -0.0175])):
+            with self.subTest(level=level):
+                levels = []
+                found = duty.bisect(lambda value: levels.append(value) or int(value > level), -0.07, 0.07, 5,
+                                    near=0.0105)
+                np.testing.assert_allclose(levels, runs, atol=1e-12)
+                self.assertEqual(found, duty.bisect(lambda value: int(value > level), -0.07, 0.07, 5))
+
+    def test_flip_far_from_the_middle_gives_the_plain_bracket(self):
+        for level in (0.05, -0.031, -0.065, 0.021):
+            with self.subTest(level=level):
+                levels = []
+                found = duty.bisect(lambda value: levels.append(value) or int(value > level), -0.07, 0.07, 5,
+                                    near=0.0105)
+                self.assertEqual(found, duty.bisect(lambda value: int(value > level), -0.07, 0.07, 5))
+                self.assertIn(found[0], levels)
+                self.assertIn(found[1], levels)
+                self.assertEqual(len(levels), len(set(levels)))
 
     def test_flip_within_one_bracket_of_an_end_fails(self):
         for level in (-0.99, 0.99):
-            with self.subTest(level=level), self.assertRaises(MeasureError):
-                duty.bisect(lambda value: int(value > level), -1, 1, 4)
+            for near in (None, 0.15):
+                with self.subTest(level=level, near=near), self.assertRaises(MeasureError):
+                    duty.bisect(lambda value: int(value > level), -1, 1, 4, near=near)
 
     def test_undecided_output_fails(self):
         self.assertEqual(duty.logic_level(0.69, VDD, "out"), 1)
