@@ -430,13 +430,13 @@ Drive run timed for the earlier clock path
    Residual, chop residual, skew and window error are in ps. The mismatch draws differ from those of the runs before 20:00 UTC, because the bias block of the netlist has changed, so the residuals and skews do not compare seed for seed with them. The bench took 598.9 CPU s at tt against 639.4 s with the earlier schedule on the same clock buffer (19:45 UTC), although its drive run of seed 1 has 1,833 time points against 1,753, which is within the spread of this machine. Newton iterations were not counted.
 
 Run time of bench duty against 450 CPU seconds
-   The drive, comparator, settled-code and clock path decks now end with ``rusage``, so their logs carry ngspice's time points and Newton iterations. Bench duty at tt and ss_hot (``signoff sim signoff/pintrel.toml duty``, nominal wire loads, started 2026-12-21 23:29 and 23:36 UTC, schematic) took 576.2 and 629.5 CPU s, of which ngspice's analysis took 531.6 and 587.6 s. The eight drive runs took 417.9 and 458.8 s (60,014 and 58,740 Newton iterations over 14,680 and 14,784 time points), the settled-code runs 51.4 and 59.2 s (7,952 and 7,659 iterations), the comparator runs 56.4 and 59.6 s (7,722 and 8,094) and the clock path run 6.0 and 9.9 s (1,082 and 1,037). The ser16to4 pin-load deck prints no counts, and run by hand at tt it took 29.4 CPU s with 2,727 iterations over 679 time points. Reading the deck and the model cards takes about 0.06 s of a comparator run (1.75 CPU s in all, 1.69 s of it analysis), so fewer ngspice starts would save about 3 s a corner. The machine took about 7 ms a Newton iteration in these runs, and the sign-off run of 22:50 UTC took 556.3 s at tt and 646.4 s at ss_hot on the same design.
+   The drive, comparator, settled-code and clock path decks now end with ``rusage``, so their logs carry ngspice's time points and Newton iterations. Bench duty at tt and ss_hot (``signoff sim signoff/pintrel.toml duty``, nominal wire loads, started 2026-12-21 23:29 and 23:36 UTC, schematic) took 576.2 and 629.5 CPU s, of which ngspice's analysis took 531.6 and 587.6 s. The eight drive runs took 417.9 and 458.8 s (60,014 and 58,740 Newton iterations over 14,680 and 14,784 time points), the settled-code runs 51.4 and 59.2 s (7,952 and 7,659 iterations), the comparator runs 56.4 and 59.6 s (7,722 and 8,094) and the clock path run 6.0 and 9.9 s (1,082 and 1,037). The ser16to4 pin-load deck prints no counts, and run by hand at tt it took 29.4 CPU s with 2,727 iterations over 679 time points. Reading the deck and the model cards takes about 0.06 s of a comparator run (1.75 CPU s in all, 1.69 s of it analysis), so fewer ngspice starts would save about 3 s a corner. The machine took about 7 ms a Newton iteration in these runs, and the sign-off run of 22:50 UTC took 556.3 s at each of the two on the same design.
 
-   The comparator bisection ran five levels over 8 ps of sensed error either side of zero. Its levels at 4 and 2 ps either side only chose the direction of the later levels, because every threshold of the sign-off run lay within 2.2 ps. Levels more than 1.2 ps from zero are now taken as decided toward zero and are run only where the bracket ends on one, and a run that disagrees sends the search on from that level. For a comparator whose decision rises with the filter difference this gives the bracket of the plain search. Replayed on the 200 comparator decisions of the sign-off run of 22:50 UTC, it gave the same bracket for all 40 seeds of the five corners with 124 runs, three for 35 seeds and four for 5. Bench duty then gave the same thresholds, codes and figures as the sign-off run at tt and ss_hot, and its duty.json at tt was the same to the last digit (residual 0.4297 and 0.4906 ps, chop residual 0.1961 and 0.3591 ps, skew 2.516 and 4.621 ps, window error 2.429 and 3.033 ps, no dcc_fail, pin load 3.304 and 2.745 fF). Its 25 comparator runs at each corner took 7,722 and 8,094 Newton iterations. The 15 that it left out took 4,772 and 4,985 (the decks of the sign-off run, run by hand), which is 38% of the comparator's iterations and about 6% of the bench's.
+   The comparator bisection ran five levels over 8 ps of sensed error either side of zero. Its levels at 4 and 2 ps either side only chose the direction of the later levels, because every threshold of the sign-off run lay within 2.2 ps. Levels more than 1.2 ps from zero are now taken as decided toward zero and are run only where the bracket ends on one, and a run that disagrees sends the search on from that level. For a comparator whose decision rises with the filter difference this gives the bracket of the plain search. Replayed on the 200 comparator decisions of the sign-off run of 22:50 UTC, it gave the same bracket for all 40 seeds of the five corners with 124 runs, three for 35 seeds and four for 5. Bench duty then wrote the same duty.json as the sign-off run, to the last digit, at tt and ss_hot (residual 0.4297 and 0.4906 ps, chop residual 0.1961 and 0.3591 ps, skew 2.516 and 4.621 ps, window error 2.429 and 3.033 ps, no dcc_fail, pin load 3.304 and 2.745 fF). Its 25 comparator runs at each corner took 7,722 and 8,094 Newton iterations. The 15 that it left out took 4,772 and 4,985 (the decks of the sign-off run, run by hand), which is 38% of the comparator's iterations and about 6% of the bench's. The bench without the change, run at tt right after the others (00:00 UTC), made 57 runs with 81,542 Newton iterations against 42 runs with 76,770, and gave the same duty.json. It took 763.9 CPU s against 576.2 s, because the machine then took 8.9 ms a Newton iteration against 7 ms. At ss_cold, ff_cold and ff_hot (runs started 23:43, 23:48 and 23:53 UTC) the bench made 25, 24 and 25 comparator runs and took 526.2, 519.2 and 575.8 CPU s against 557.9, 586.9 and 579.3 s in the sign-off run, and its duty.json was the same as in the sign-off run at all five corners.
 
    A 3 ps step limit in the pin-load deck took 1,982 Newton iterations against 2,727 and 22.7 CPU s against 29.4 s at tt, but it moved the clock-pin capacitances by up to 2.2% at tt and 2.6% at ff_cold (ck90 3.769 against 3.868 fF), more than the 1% that the load may move. It was not kept (the sign-off run's pin decks, run by hand on 2026-12-21 at 23:28 UTC). A shorter pin-load deck cannot give the same load either. The largest edge of ck0 is the last of the turn that the deck measures (1,231 ps at tt, 3.256 fF), and the same edge a turn earlier is 5% larger.
 
-   The bench therefore still misses 450 CPU s a corner. The drive runs alone take 418 to 459 s, and each of their 2 ps steps takes about 4 Newton iterations. Their length follows the sensor's settling after a change of ds_sel or ds_chop and the window with its check, as the entries above describe. In the schedule of every corner each change comes within 25 ps of the earliest time that the check allows where the phase stays, and within 63 ps where it moves by 40 ps. The change that also moves the codes comes about 184 ps after that time, because the window's clock edge and the one before it must come from pulses that enter the clock path 100 ps after the new codes.
+   The bench therefore still misses 450 CPU s a corner. The drive runs alone took 363 to 459 s of analysis a corner in the five runs, and each of their 2 ps steps takes about 4 Newton iterations. Their length follows the sensor's settling after a change of ds_sel or ds_chop and the window with its check, as the entries above describe. In the schedule of every corner each change comes within 25 ps of the earliest time that the check allows where the phase stays, and within 63 ps where it moves by 40 ps. The change that also moves the codes comes about 184 ps after that time, because the window's clock edge and the one before it must come from pulses that enter the clock path 100 ps after the new codes.
 
 
 Lane bring-up
