@@ -34,14 +34,19 @@ LEAD = FRAME / 2
 # peak by 3% at tt, where the lane itself runs at 2 ps
 MAX_STEP = 1e-12
 
-# frame of the unit pulse in lane 0, frames it is kept for, and the frame of the
-# lone bit of lane 1. The unit pulse also times lane 0. Past 4 UI after its peak the
-# drive current stays below 5e-4 of the peak, and a record of 3 frames moves the
+# frame of the unit pulse in lane 0 and frames it is kept for. Past 4 UI after its peak
+# the drive current stays below 5e-4 of the peak, and a record of 3 frames moves the
 # model's eye and margin by 0.04% or less from one of 6 frames at tt and ss_hot.
 PULSE_FRAME = 2
 PULSE_FRAMES = 3
-LANES_FRAME = PULSE_FRAME + PULSE_FRAMES
+RECORD_FRAME = PULSE_FRAME + PULSE_FRAMES
 LANES = 4
+
+# the lane timing runs on its own deck, one front end sending a lone bit in each lane,
+# lane 0 in frame 2 and each further lane a frame later. A 2 ps step moves the lane
+# offsets by 0.01 ps or less from a 1 ps run with the quiet copy subtracted at tt.
+TIMING_FRAME = 2
+TIMING_STEP = 2e-12
 
 # the kit buffers and clk_buf put about 100 ps between a bench clock edge and the
 # serialiser, and the serialiser's data change 60 ps after the centre of the window
@@ -92,13 +97,13 @@ def window_centre(frame, lane):
 
 
 def timing_frame(lane):
-    """Frame of the one bit that a lane of the main serialiser carries.
+    """Frame of the one bit that a lane carries in the timing deck.
 
     The bits follow each other 5 UI apart. A pulse rises from 1e-3 of its peak 1 UI
     ahead of the peak and has a bump of 3e-3 of it 3 UI after, so at 4 UI two
     neighbours would overlap at that level.
     """
-    return PULSE_FRAME if lane == 0 else LANES_FRAME + lane - 1
+    return TIMING_FRAME + lane
 
 
 def timing_window(lane):
@@ -119,74 +124,103 @@ def data_source(name, frames, lane, vdd, invert):
             + "Xbuf_%s 0 vddb %s_src %s %s\n" % (name, name, name, DATA_BUFFER))
 
 
-def stop_time():
+def pulse_stop():
+    """End of the unit pulse deck, a few steps past the record so that its last sample has neighbours."""
+    return RECORD_FRAME * FRAME + 4 * MAX_STEP
+
+
+def timing_stop():
     return timing_window(LANES - 1)[1]
 
 
+def front_end(copy, codes, quiet, bits, vdd):
+    """One lane front end into its pads and a floating 100 ohm; bits maps a main lane to the frames of its lone 1s."""
+    lines = []
+    clocks = []
+    for phase in PHASES:
+        lines.append("Xbuf_%s_%s 0 vddb %s_src %s_%s %s\n" % (phase, copy, phase, phase, copy, CLOCK_BUFFER))
+        lines.append("Xclock_%s_%s %s_%s %s_%s_buf 0 0 0 0 0 0 vdd 0 clk_buf\n" % (phase, copy, phase, copy, phase, copy))
+        clocks.append("%s_%s_buf" % (phase, copy))
+    clocks = " ".join(clocks)
+
+    # main lanes from kit buffers, pre and post held at their quiet levels
+    data = []
+    for lane in range(LANES):
+        for suffix, invert in (("", False), ("_b", True)):
+            name = "%s_main%d%s" % (copy, lane, suffix)
+            lines.append(data_source(name, bits.get(lane, []), lane, vdd, invert))
+            data.append(name)
+    lines.append("Xmain_%s %s %s vbs_%s mainp_%s mainn_%s vdd 0 ser4to1 size=2\n"
+                 % (copy, " ".join(data), clocks, copy, copy, copy))
+    for tap, level in quiet.items():
+        held = "quiet_high quiet_low" if level else "quiet_low quiet_high"
+        lines.append("X%s_%s %s %s vbs_%s %sp_%s %sn_%s vdd 0 ser4to1 size=1\n"
+                     % (tap, copy, " ".join([held] * LANES), clocks, copy, tap, copy, tap, copy))
+
+    lines += ["Iref_%s vddb iref_%s %g\n" % (copy, copy, IREF),
+              "Xbias_%s iref_%s vbn_%s vbs_%s vdd 0 bias\n" % ((copy,) * 4),
+              "Xdriver_%s mainp_%s mainn_%s prep_%s pren_%s postp_%s postn_%s %s vbn_%s txp_%s txn_%s"
+              " vdd 0 tx_driver\n" % ((copy,) * 7 + (" ".join(codes),) + (copy,) * 3),
+              "Xpadp_%s txp_%s vdd 0 tx_pad\nXpadn_%s txn_%s vdd 0 tx_pad\n" % ((copy,) * 4),
+              "Rterm_%s txp_%s txn_%s %g\n" % (copy, copy, copy, TERMINATION)]
+    return lines
+
+
+def deck_start(corner, taps, title):
+    """Supplies, bench clocks and tap codes, and the quiet level of pre and post."""
+    pre, main, post = taps
+    vdd = corner.vdd
+    lines = ["* pintrel %s at the lane's operating point\n" % title,
+             corner.includes(),
+             spice.kit_schematics([CLOCK_BUFFER, DATA_BUFFER]),
+             "Vdd vdd 0 {vdd}\n",
+             "Vbench vddb 0 {vdd}\n"]
+    for index, phase in enumerate(PHASES):
+        lines.append(spice.smooth_clock(phase + "_src", phase + "_src", index * UI, FRAME, vdd))
+
+    # tap codes, and the quiet level of each copy: a 0 in main, inverted where a tap is negative
+    codes = tap_codes(pre, main, post)
+    lines.append(ties(dict(codes, quiet_high=1, quiet_low=0)))
+    quiet = {"pre": int(pre < 0), "post": int(post < 0)}
+    return lines, codes, quiet
+
+
 def pulse_deck(corner, taps, stop):
-    """Two lane front ends into pads and a floating 100 ohm, one sending lone 1s, one only 0s.
+    """Two lane front ends, one sending a lone 1 in lane 0, one only 0s.
 
     The difference of the two removes the bias's slow settling and the clock feedthrough,
     which the lone copy would carry.
     """
-    pre, main, post = taps
-    vdd = corner.vdd
-    deck = ["* pintrel unit pulse at the lane's operating point\n",
-            corner.includes(),
-            spice.kit_schematics([CLOCK_BUFFER, DATA_BUFFER]),
-            "Vdd vdd 0 {vdd}\n",
-            "Vbench vddb 0 {vdd}\n"]
-    for index, phase in enumerate(PHASES):
-        deck.append(spice.smooth_clock(phase + "_src", phase + "_src", index * UI, FRAME, vdd))
-
-    # tap codes, and the quiet level of each copy: a 0 in main, inverted where a tap is negative
-    codes = tap_codes(pre, main, post)
-    deck.append(ties(dict(codes, quiet_high=1, quiet_low=0)))
-    quiet = {"pre": int(pre < 0), "post": int(post < 0)}
+    deck, codes, quiet = deck_start(corner, taps, "unit pulse")
 
     # ser16to4's clock pins (2.0 to 2.2 fF a phase at tt) are left off, because a real
     # instance costs more than this whole deck. Capacitors of that size moved the pulse
     # 1 ps later, each lane offset by at most 0.02 ps and the model's eye by 0.05% at tt.
-    for copy, sending in (("a", True), ("b", False)):
-        clocks = []
-        for index, phase in enumerate(PHASES):
-            deck.append("Xbuf_%s_%s 0 vddb %s_src %s_%s %s\n" % (phase, copy, phase, phase, copy, CLOCK_BUFFER))
-            deck.append("Xclock_%s_%s %s_%s %s_%s_buf 0 0 0 0 0 0 vdd 0 clk_buf\n"
-                        % (phase, copy, phase, copy, phase, copy))
-            clocks.append("%s_%s_buf" % (phase, copy))
-        clocks = " ".join(clocks)
-
-        # main lanes from kit buffers, pre and post held at their quiet levels
-        data = []
-        for lane in range(LANES):
-            frames = [timing_frame(lane)] if sending else []
-            for suffix, invert in (("", False), ("_b", True)):
-                name = "%s_main%d%s" % (copy, lane, suffix)
-                deck.append(data_source(name, frames, lane, vdd, invert))
-                data.append(name)
-        deck.append("Xmain_%s %s %s vbs_%s mainp_%s mainn_%s vdd 0 ser4to1 size=2\n"
-                    % (copy, " ".join(data), clocks, copy, copy, copy))
-        for tap, level in quiet.items():
-            held = "quiet_high quiet_low" if level else "quiet_low quiet_high"
-            deck.append("X%s_%s %s %s vbs_%s %sp_%s %sn_%s vdd 0 ser4to1 size=1\n"
-                        % (tap, copy, " ".join([held] * LANES), clocks, copy, tap, copy, tap, copy))
-
-        deck += ["Iref_%s vddb iref_%s %g\n" % (copy, copy, IREF),
-                 "Xbias_%s iref_%s vbn_%s vbs_%s vdd 0 bias\n" % ((copy,) * 4),
-                 "Xdriver_%s mainp_%s mainn_%s prep_%s pren_%s postp_%s postn_%s %s vbn_%s txp_%s txn_%s"
-                 " vdd 0 tx_driver\n" % ((copy,) * 7 + (" ".join(codes),) + (copy,) * 3),
-                 "Xpadp_%s txp_%s vdd 0 tx_pad\nXpadn_%s txn_%s vdd 0 tx_pad\n" % ((copy,) * 4),
-                 "Rterm_%s txp_%s txn_%s %g\n" % (copy, copy, copy, TERMINATION)]
-
-    # pushes current into txp_a at ac only
-    deck.append("Iport txn_a txp_a dc 0 ac 1\n")
+    deck += front_end("a", codes, quiet, {0: [PULSE_FRAME]}, corner.vdd)
+    deck += front_end("b", codes, quiet, {}, corner.vdd)
     deck += [OPTIONS,
              ".save v(txp_a) v(txn_a) v(txp_b) v(txn_b)\n",
              ".control\n",
-             "ac lin 1 %g %g\n" % (CAPACITANCE_HZ, CAPACITANCE_HZ),
-             "wrdata port.txt v(txp_a)-v(txn_a)\n",
              "tran %gp %.6e 0 %gp\n" % (MAX_STEP * 0.5e12, stop, MAX_STEP * 1e12),
              "wrdata pulse.txt v(txp_a) v(txn_a) v(txp_b) v(txn_b)\n",
+             ".endc\n.end\n"]
+    return "".join(deck)
+
+
+def timing_deck(corner, taps, stop):
+    """One lane front end sending a lone 1 in each lane, and the port impedance at the pads."""
+    deck, codes, quiet = deck_start(corner, taps, "lane timing")
+    deck += front_end("a", codes, quiet, {lane: [timing_frame(lane)] for lane in range(LANES)}, corner.vdd)
+
+    # pushes current into txp_a at ac only
+    deck += ["Iport txn_a txp_a dc 0 ac 1\n",
+             OPTIONS,
+             ".save v(txp_a) v(txn_a)\n",
+             ".control\n",
+             "ac lin 1 %g %g\n" % (CAPACITANCE_HZ, CAPACITANCE_HZ),
+             "wrdata port.txt v(txp_a)-v(txn_a)\n",
+             "tran %gp %.6e 0 %gp\n" % (TIMING_STEP * 0.5e12, stop, TIMING_STEP * 1e12),
+             "wrdata timing.txt v(txp_a) v(txn_a)\n",
              ".endc\n.end\n"]
     return "".join(deck)
 
@@ -203,12 +237,12 @@ def drive_current(time, differential, capacitance, rscale):
         differential, time)
 
 
-def half_level_centre(time, current, begin, end):
-    """Midpoint of the half-peak crossings of the one positive pulse between begin and end."""
+def half_level_centre(time, current, begin, end, base=0.0):
+    """Midpoint of the half-peak crossings of the one positive pulse above base between begin and end."""
     inside = (time >= begin) & (time <= end)
     if np.count_nonzero(inside) < 8:
         raise PulseError("no samples between %.1f and %.1f ps" % (begin * 1e12, end * 1e12))
-    times, values = time[inside], current[inside]
+    times, values = time[inside], current[inside] - base
     peak = int(np.argmax(values))
     if values[peak] <= 0 or peak in (0, len(values) - 1):
         raise PulseError("no pulse between %.1f and %.1f ps" % (begin * 1e12, end * 1e12))
@@ -235,7 +269,12 @@ def lane_offsets(time, current):
     """Timing error of each lane's window centre from its lone bit, less that of lane 0, in ps."""
     centres, peaks = [], []
     for lane in range(LANES):
-        centre, peak = half_level_centre(time, current, *timing_window(lane))
+        # the lone copy carries the standing current of the negative post tap, which the
+        # window's median gives, because the bit covers less than half of the window
+        begin, end = timing_window(lane)
+        inside = (time >= begin) & (time <= end)
+        base = float(np.median(current[inside])) if np.any(inside) else 0.0
+        centre, peak = half_level_centre(time, current, begin, end, base)
         centres.append(centre - window_centre(timing_frame(lane), lane))
         peaks.append(peak)
     if min(peaks) < 0.8 * max(peaks):
@@ -245,16 +284,30 @@ def lane_offsets(time, current):
 
 
 def measure(corner, folder, taps=RESET_TAPS):
-    """Unit pulse, c_driver and lane offsets at a corner, from one ngspice run in folder."""
+    """Unit pulse, c_driver and lane offsets at a corner, from the two decks run in folder."""
     folder = Path(folder)
-    for name in ("port.txt", "pulse.txt"):
+    for name in ("port.txt", "pulse.txt", "timing.txt"):
         (folder / name).unlink(missing_ok=True)
-    deck = pulse_deck(corner, taps, stop_time())
-    note = "unit pulse: source stepping failed, run again with gmin stepping"
-    _, name = spice.run_with_fallback(deck, folder, ("unit_pulse", "unit_pulse_gmin"), OPTIONS, FALLBACK_OPTIONS,
-                                      r"source stepping failed", note)
-    spice.check_operating_point((folder / (name + ".log")).read_text())
+    for deck, names, what in ((pulse_deck(corner, taps, pulse_stop()), ("unit_pulse", "unit_pulse_gmin"), "unit pulse"),
+                              (timing_deck(corner, taps, timing_stop()), ("lane_timing", "lane_timing_gmin"),
+                               "lane timing")):
+        note = "%s: source stepping failed, run again with gmin stepping" % what
+        _, name = spice.run_with_fallback(deck, folder, names, OPTIONS, FALLBACK_OPTIONS, r"source stepping failed",
+                                          note)
+        spice.check_operating_point((folder / (name + ".log")).read_text())
     return read_run(corner, folder, taps)
+
+
+def read_current(path, columns, stop, capacitance, rscale):
+    """Drive current on the DT grid up to stop from a run's pad voltages, less those of a quiet copy if given."""
+    time, values = spice.read_wrdata(path, columns)
+    if time[-1] < stop * 0.999:
+        raise PulseError("%s: transient ended at %.4g s of %.4g s" % (Path(path).name, time[-1], stop))
+    differential = values[0] - values[1]
+    if columns == 4:
+        differential = differential - (values[2] - values[3])
+    grid = np.arange(0, stop, DT)
+    return grid, drive_current(grid, np.interp(grid, time, differential), capacitance, rscale)
 
 
 def read_run(corner, folder, taps=RESET_TAPS):
@@ -263,26 +316,21 @@ def read_run(corner, folder, taps=RESET_TAPS):
     c_driver = side_capacitance(frequency, impedance) - PAD * corner.cscale
     if not 0 < c_driver < 1e-12:
         raise PulseError("driver capacitance %.4g F per side is not plausible" % c_driver)
+    capacitance = c_driver + PAD * corner.cscale
 
-    stop = stop_time()
-    time, (txp_a, txn_a, txp_b, txn_b) = spice.read_wrdata(folder / "pulse.txt", 4)
-    if time[-1] < stop * 0.999:
-        raise PulseError("transient ended at %.4g s of %.4g s" % (time[-1], stop))
-    grid = np.arange(0, stop, DT)
-    differential = np.interp(grid, time, (txp_a - txn_a) - (txp_b - txn_b))
-    current = drive_current(grid, differential, c_driver + PAD * corner.cscale, corner.rscale)
-
-    # the unit pulse, ending before the first lone bit of the lane check
+    # the unit pulse, from the sending copy less the quiet one
+    _, current = read_current(folder / "pulse.txt", 4, pulse_stop(), capacitance, corner.rscale)
     first = int(round((PULSE_FRAME * FRAME - LEAD) / DT))
-    last = int(round(LANES_FRAME * FRAME / DT))
+    last = int(round(RECORD_FRAME * FRAME / DT))
     per_unit = current[first:last] / (2 * taps[1])
     peak = per_unit.max()
     if peak <= 0 or abs(per_unit.min()) > 0.2 * peak:
         raise PulseError("unit pulse has the wrong sign or no clear peak (%.3g A, least %.3g A)"
                          % (peak, per_unit.min()))
 
+    grid, timing = read_current(folder / "timing.txt", 2, timing_stop(), capacitance, corner.rscale)
     return UnitPulse(current=per_unit, dt=DT, lead=LEAD, c_driver=c_driver, rscale=corner.rscale,
-                     cscale=corner.cscale, lane_offsets_ps=lane_offsets(grid, current), corner=corner.name)
+                     cscale=corner.cscale, lane_offsets_ps=lane_offsets(grid, timing), corner=corner.name)
 
 
 def read_port(path):

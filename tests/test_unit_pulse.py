@@ -9,7 +9,7 @@ import numpy as np
 
 from bench import spice, unit_pulse
 from model.transmitter import UnitPulse, read_unit_pulse, write_unit_pulse
-from bench.unit_pulse import (DT, FRAME, LANES, LANES_FRAME, LEAD, PULSE_FRAME, RETIME, UI, PulseError,
+from bench.unit_pulse import (DT, FRAME, LANES, LEAD, PULSE_FRAME, RECORD_FRAME, RETIME, UI, PulseError,
                               drive_current, half_level_centre, lane_offsets, side_capacitance, timing_frame,
                               timing_window, window_centre)
 
@@ -103,6 +103,17 @@ class PulseTiming(unittest.TestCase):
             self.assertAlmostEqual(centre, (start + 2 * peak + end) / 4, delta=0.01e-12)
             self.assertAlmostEqual(height, 1e-3, delta=1e-3 * DT / 20e-12)
 
+    def test_centre_above_a_standing_level(self):
+        # a lopsided pulse on a standing level crosses half its own height at the midpoints of its edges,
+        # where a half level taken from zero would sit a quarter of the way up
+        start, peak, end = 100e-12, 160e-12, 180e-12
+        current = triangle(self.time, start, peak, end, 1e-3) - 0.5e-3
+        centre, height = half_level_centre(self.time, current, 50e-12, 300e-12, base=-0.5e-3)
+        self.assertAlmostEqual(centre, (start + 2 * peak + end) / 4, delta=0.01e-12)
+        self.assertAlmostEqual(height, 1e-3, delta=1e-3 * DT / 20e-12)
+        shifted, _ = half_level_centre(self.time, current + 1e-3, 50e-12, 300e-12)
+        self.assertGreater(abs(shifted - centre), 2e-12)
+
     def test_missing_or_cut_pulse(self):
         current = triangle(self.time, 100e-12, 130e-12, 160e-12, 1e-3)
         with self.assertRaisesRegex(PulseError, "no pulse"):
@@ -114,9 +125,9 @@ class PulseTiming(unittest.TestCase):
         with self.assertRaisesRegex(PulseError, "no samples"):
             half_level_centre(self.time, current, 700e-12, 800e-12)
 
-    def lone_bits(self, offsets, heights=(1, 1, 1, 1)):
-        time = np.arange(0, unit_pulse.stop_time(), DT)
-        current = np.zeros_like(time)
+    def lone_bits(self, offsets, heights=(1, 1, 1, 1), standing=0.0):
+        time = np.arange(0, unit_pulse.timing_stop(), DT)
+        current = np.full_like(time, standing)
         for lane, (offset, height) in enumerate(zip(offsets, heights)):
             centre = window_centre(timing_frame(lane), lane) + 18e-12 + offset
             current += triangle(time, centre - 30e-12, centre, centre + 30e-12, height * 1e-2)
@@ -128,6 +139,18 @@ class PulseTiming(unittest.TestCase):
             found = lane_offsets(time, current)
             expected = [1e12 * (offset - offsets[0]) for offset in offsets]
             np.testing.assert_allclose(found, expected, atol=0.01)
+
+    def test_lane_offsets_on_the_standing_current_of_a_lone_copy(self):
+        # lopsided bits of unequal height on a negative standing level, in each order of the offsets,
+        # with the peaks on the sample grid. Half levels taken from zero would move lane 1 by 0.26 ps.
+        for offsets in ((0.0, 0.5e-12, -0.25e-12, 0.25e-12), (0.25e-12, -0.25e-12, 0.5e-12, 0.0)):
+            time = np.arange(0, unit_pulse.timing_stop(), DT)
+            current = np.full_like(time, -3e-3)
+            for lane, (offset, height) in enumerate(zip(offsets, (1.0, 0.85, 1.0, 0.9))):
+                centre = window_centre(timing_frame(lane), lane) + 18e-12 + offset
+                current += triangle(time, centre - 20e-12, centre, centre + 40e-12, height * 1e-2)
+            expected = [1e12 * (offset - offsets[0]) for offset in offsets]
+            np.testing.assert_allclose(lane_offsets(time, current), expected, atol=0.01)
 
     def test_a_late_unit_pulse_moves_the_other_lanes_early(self):
         time, current = self.lone_bits((0.8e-12, 0.0, 0.0, 0.0))
@@ -149,29 +172,42 @@ class Run(unittest.TestCase):
     c_driver = 40e-15
     unit = 250e-6
     offsets = (0.0, 0.5e-12, -0.3e-12, 0.2e-12)
+    pulse_peak = 120e-12
 
-    def write_run(self, folder, taps=unit_pulse.RESET_TAPS, stop=None):
-        stop = unit_pulse.stop_time() if stop is None else stop
+    def write_run(self, folder, taps=unit_pulse.RESET_TAPS, stop=None, timing_stop=None):
+        stop = unit_pulse.pulse_stop() if stop is None else stop
+        timing_stop = unit_pulse.timing_stop() if timing_stop is None else timing_stop
         capacitance = self.c_driver + unit_pulse.PAD
         omega = 2 * np.pi * unit_pulse.CAPACITANCE_HZ
         impedance = 2 / (1 / 50 + 2 / 100 + 1j * omega * capacitance)
         (folder / "port.txt").write_text("%.10e %.10e %.10e\n" % (unit_pulse.CAPACITANCE_HZ, impedance.real,
                                                                   impedance.imag))
-
-        time = np.arange(0, stop, 0.05e-12)
-        current = np.zeros_like(time)
         units = 2 * self.unit * taps[1]
-        for lane, offset in enumerate(self.offsets):
-            centre = window_centre(timing_frame(lane), lane) + 18e-12 + offset
-            current += triangle(time, centre - 25e-12, centre, centre + 35e-12, units)
+        common = 0.51
+
+        # uneven steps, as ngspice's own
+        def kept(count):
+            return np.unique(np.concatenate([np.arange(0, count, 7), np.arange(0, count, 5), [count - 1]]))
+
+        # the unit pulse in lane 0 of the sending copy, and a quiet copy
+        time = np.arange(0, stop, 0.05e-12)
+        centre = PULSE_FRAME * FRAME + 18e-12 + self.pulse_peak
+        current = triangle(time, centre - 25e-12, centre, centre + 35e-12, units)
         sending = respond(time, current, capacitance, 1.0) - 0.072
         quiet = np.full_like(time, -0.072)
-        common = 0.51
         rows = np.column_stack([time, common + sending / 2, time, common - sending / 2,
                                 time, common + quiet / 2, time, common - quiet / 2])
-        # uneven steps, as ngspice's own
-        kept = np.unique(np.concatenate([np.arange(0, len(time), 7), np.arange(0, len(time), 5), [len(time) - 1]]))
-        np.savetxt(folder / "pulse.txt", rows[kept])
+        np.savetxt(folder / "pulse.txt", rows[kept(len(time))])
+
+        # a lone bit in each lane of one copy on its standing level
+        timing_time = np.arange(0, timing_stop, 0.05e-12)
+        timing = np.full_like(timing_time, -0.3 * units)
+        for lane, offset in enumerate(self.offsets):
+            centre = window_centre(timing_frame(lane), lane) + 18e-12 + offset
+            timing += triangle(timing_time, centre - 25e-12, centre, centre + 35e-12, units)
+        sending = respond(timing_time, timing, capacitance, 1.0)
+        rows = np.column_stack([timing_time, common + sending / 2, timing_time, common - sending / 2])
+        np.savetxt(folder / "timing.txt", rows[kept(len(timing_time))])
         return time, current
 
     def test_known_pulse_recovered(self):
@@ -189,18 +225,48 @@ class Run(unittest.TestCase):
         self.assertAlmostEqual(pulse.current.max(), self.unit, delta=0.01 * self.unit)
         self.assertAlmostEqual(pulse.current.sum() * DT, self.unit * 30e-12, delta=0.005 * self.unit * 30e-12)
         peak = np.argmax(pulse.current) * DT - LEAD
-        self.assertAlmostEqual(peak, window_centre(PULSE_FRAME, 0) + 18e-12 + self.offsets[0] - PULSE_FRAME * FRAME,
-                               delta=2 * DT)
-        self.assertAlmostEqual(len(pulse.current) * DT, (LANES_FRAME - PULSE_FRAME) * FRAME + LEAD, delta=DT)
+        self.assertAlmostEqual(peak, 18e-12 + self.pulse_peak, delta=2 * DT)
+        self.assertAlmostEqual(len(pulse.current) * DT, (RECORD_FRAME - PULSE_FRAME) * FRAME + LEAD, delta=DT)
 
     def test_short_or_missing_run(self):
         with tempfile.TemporaryDirectory() as folder:
             folder = Path(folder)
-            self.write_run(folder, stop=unit_pulse.stop_time() * 0.9)
-            with self.assertRaisesRegex(PulseError, "ended"):
+            self.write_run(folder, stop=unit_pulse.pulse_stop() * 0.9)
+            with self.assertRaisesRegex(PulseError, "pulse.txt: transient ended"):
                 unit_pulse.read_run(self.corner, folder)
-            (folder / "pulse.txt").unlink()
+            self.write_run(folder, timing_stop=unit_pulse.timing_stop() * 0.9)
+            with self.assertRaisesRegex(PulseError, "timing.txt: transient ended"):
+                unit_pulse.read_run(self.corner, folder)
+            for name in ("pulse.txt", "timing.txt"):
+                self.write_run(folder)
+                (folder / name).unlink()
+                with self.subTest(missing=name), self.assertRaises(spice.SimulationError):
+                    unit_pulse.read_run(self.corner, folder)
+
+    def test_garbled_timing_run(self):
+        with tempfile.TemporaryDirectory() as folder:
+            folder = Path(folder)
+            self.write_run(folder)
+            # four columns where the lone copy writes two, and a cut line
+            (folder / "timing.txt").write_text((folder / "pulse.txt").read_text())
             with self.assertRaises(spice.SimulationError):
+                unit_pulse.read_run(self.corner, folder)
+            self.write_run(folder)
+            lines = (folder / "timing.txt").read_text().splitlines()
+            lines[10] = lines[10].split()[0]
+            (folder / "timing.txt").write_text("\n".join(lines) + "\n")
+            with self.assertRaises((spice.SimulationError, ValueError)):
+                unit_pulse.read_run(self.corner, folder)
+
+    def test_lane_missing_from_the_timing_run(self):
+        with tempfile.TemporaryDirectory() as folder:
+            folder = Path(folder)
+            self.write_run(folder)
+            rows = np.loadtxt(folder / "timing.txt")
+            lane_2 = (rows[:, 0] > unit_pulse.timing_window(2)[0]) & (rows[:, 0] < unit_pulse.timing_window(2)[1])
+            rows[lane_2, 1:] = rows[0, 1:]
+            np.savetxt(folder / "timing.txt", rows)
+            with self.assertRaises(PulseError):
                 unit_pulse.read_run(self.corner, folder)
 
     def test_inverted_pulse_refused(self):
@@ -230,58 +296,86 @@ class OperatingPointFallback(unittest.TestCase):
         corner = SimpleNamespace(name="ff_hot", vdd=0.735)
         with tempfile.TemporaryDirectory() as folder, \
                 mock.patch.object(unit_pulse.spice, "run", run), \
-                mock.patch.object(unit_pulse, "pulse_deck", lambda *args: "deck\n" + unit_pulse.OPTIONS), \
+                mock.patch.object(unit_pulse, "pulse_deck", lambda *args: "pulse\n" + unit_pulse.OPTIONS), \
+                mock.patch.object(unit_pulse, "timing_deck", lambda *args: "timing\n" + unit_pulse.OPTIONS), \
                 mock.patch.object(unit_pulse, "read_run", lambda corner, folder, taps: "pulse"):
             result = unit_pulse.measure(corner, folder)
         return result, calls
 
     def test_source_stepping_failure_runs_gmin_stepping(self):
-        result, calls = self.measure_with(["Warning: source stepping failed\nError: Transient op failed, timestep too small\n",
-                                           "Note: Dynamic gmin stepping completed\n"])
+        failed = "Warning: source stepping failed\nError: Transient op failed, timestep too small\n"
+        result, calls = self.measure_with([failed, "Note: Dynamic gmin stepping completed\n",
+                                           "Note: source stepping completed\n"])
         self.assertEqual(result, "pulse")
-        self.assertEqual([name for name, _ in calls], ["unit_pulse", "unit_pulse_gmin"])
+        self.assertEqual([name for name, _ in calls], ["unit_pulse", "unit_pulse_gmin", "lane_timing"])
         self.assertIn("gminsteps=0", calls[0][1])
         self.assertNotIn("gminsteps", calls[1][1])
+        self.assertTrue(calls[2][1].startswith("timing") and "gminsteps=0" in calls[2][1])
 
-    def test_first_run_converging_runs_once(self):
-        result, calls = self.measure_with(["Note: source stepping completed\n"])
-        self.assertEqual([name for name, _ in calls], ["unit_pulse"])
+        result, calls = self.measure_with(["Note: source stepping completed\n", failed,
+                                           "Note: Dynamic gmin stepping completed\n"])
+        self.assertEqual([name for name, _ in calls], ["unit_pulse", "lane_timing", "lane_timing_gmin"])
+        self.assertNotIn("gminsteps", calls[2][1])
+
+    def test_first_runs_converging_run_once(self):
+        result, calls = self.measure_with(["Note: source stepping completed\n"] * 2)
+        self.assertEqual([name for name, _ in calls], ["unit_pulse", "lane_timing"])
 
     def test_other_failure_is_not_retried(self):
         with self.assertRaises(spice.SimulationError):
             self.measure_with(["Error: singular matrix, simulation(s) aborted failed\n", "never read\n"])
+        with self.assertRaises(spice.SimulationError):
+            self.measure_with(["Note: source stepping completed\n",
+                               "Error: singular matrix, simulation(s) aborted failed\n", "never read\n"])
 
     def test_fallback_failing_too_fails(self):
         with self.assertRaises(spice.SimulationError):
             self.measure_with(["Warning: source stepping failed\n", "Warning: source stepping failed\n"])
+        with self.assertRaises(spice.SimulationError):
+            self.measure_with(["Note: source stepping completed\n", "Warning: source stepping failed\n",
+                               "Warning: source stepping failed\n"])
 
 
 class FramePlan(unittest.TestCase):
 
-    def test_unit_pulse_times_lane_0_and_lone_bits_the_others(self):
-        self.assertEqual([timing_frame(lane) for lane in range(LANES)], [2, 5, 6, 7])
-        self.assertAlmostEqual(unit_pulse.stop_time(), 1480e-12, delta=1e-16)
+    corner = SimpleNamespace(vdd=0.7, includes=lambda: ".include header\n")
 
-    def test_lone_bits_start_after_the_record(self):
-        record_end = LANES_FRAME * FRAME
+    def edges(self, deck, copy, lane):
+        points = re.search(r"(?m)^V%s_main%d_src %s_main%d_src 0 PWL\((.*)\)$" % (copy, lane, copy, lane),
+                           deck).group(1)
+        values = [float(value) for value in points.split()]
+        return [(values[i] + values[i + 2]) / 2 for i in range(2, len(values), 4)]
+
+    def test_record_and_lone_bits(self):
+        self.assertEqual([timing_frame(lane) for lane in range(LANES)], [2, 3, 4, 5])
+        self.assertAlmostEqual(unit_pulse.timing_stop(), 1160e-12, delta=1e-16)
+        record_end = RECORD_FRAME * FRAME
         self.assertAlmostEqual(record_end - (PULSE_FRAME * FRAME - LEAD), 560e-12, delta=1e-16)
-        for lane in range(1, LANES):
-            rise = window_centre(timing_frame(lane) - 1, lane) + RETIME
-            self.assertGreater(rise, record_end + UI / 2, "lane %d" % lane)
+        self.assertAlmostEqual(unit_pulse.pulse_stop(), record_end + 4e-12, delta=1e-16)
 
-    def test_one_bit_a_lane_in_the_sending_copy_only(self):
-        corner = SimpleNamespace(vdd=0.7, includes=lambda: ".include header\n")
-        deck = unit_pulse.pulse_deck(corner, unit_pulse.RESET_TAPS, unit_pulse.stop_time())
+    def test_unit_pulse_in_lane_0_of_the_sending_copy_only(self):
+        deck = unit_pulse.pulse_deck(self.corner, unit_pulse.RESET_TAPS, unit_pulse.pulse_stop())
+        first = window_centre(PULSE_FRAME - 1, 0) + RETIME
+        np.testing.assert_allclose(self.edges(deck, "a", 0), [first, first + FRAME], atol=1e-15)
+        for lane in range(1, LANES):
+            self.assertEqual(self.edges(deck, "a", lane), [])
         for lane in range(LANES):
-            points = re.search(r"(?m)^Va_main%d_src a_main%d_src 0 PWL\((.*)\)$" % (lane, lane), deck).group(1)
-            values = [float(value) for value in points.split()]
-            edges = [(values[i] + values[i + 2]) / 2 for i in range(2, len(values), 4)]
-            first = window_centre(timing_frame(lane) - 1, lane) + RETIME
-            np.testing.assert_allclose(edges, [first, first + FRAME], atol=1e-15)
             self.assertRegex(deck, r"(?m)^Vb_main%d_src b_main%d_src 0 PWL\(0 0\)$" % (lane, lane))
+        self.assertRegex(deck, r"(?m)^tran 0.5p 8.040000e-10 0 1p$")
+        self.assertNotIn("Iport", deck)
+
+    def test_one_bit_a_lane_in_the_timing_deck(self):
+        deck = unit_pulse.timing_deck(self.corner, unit_pulse.RESET_TAPS, unit_pulse.timing_stop())
+        for lane in range(LANES):
+            first = window_centre(timing_frame(lane) - 1, lane) + RETIME
+            np.testing.assert_allclose(self.edges(deck, "a", lane), [first, first + FRAME], atol=1e-15)
+        self.assertNotIn("Xmain_b", deck)
+        self.assertRegex(deck, r"(?m)^Iport txn_a txp_a dc 0 ac 1$")
+        self.assertRegex(deck, r"(?m)^tran 1p 1.160000e-09 0 2p$")
+        self.assertIn("wrdata timing.txt v(txp_a) v(txn_a)\n", deck)
 
     def test_lone_bits_5_ui_apart(self):
-        centres = [window_centre(timing_frame(lane), lane) for lane in range(1, LANES)]
+        centres = [window_centre(timing_frame(lane), lane) for lane in range(LANES)]
         np.testing.assert_allclose(np.diff(centres), 5 * UI, atol=1e-16)
         for lane in range(LANES - 1):
             following = window_centre(timing_frame(lane + 1), lane + 1)
