@@ -137,7 +137,7 @@ def data_sources(words, vdd):
     launches = [clk_div_rise(index) + LAUNCH for index in range(len(words))]
     for bit in range(16):
         values = [int(word[bit]) for word in words]
-        lines.append(spice.pwl("d%d_src" % bit, "d%d_src" % bit, 0, launches, values, vdd))
+        lines.append(spice.smooth_levels("d%d_src" % bit, "d%d_src" % bit, 0, launches, values, vdd))
         lines.append("Xbuf_d%d 0 vddb d%d_src d%d %s\n" % (bit, bit, bit, DATA_BUFFER))
     return "".join(lines)
 

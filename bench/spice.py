@@ -291,6 +291,28 @@ def smooth_clock(name, node, first_rise, period, vdd, edge=EDGE, low_until=0.0):
     return "B%s %s 0 V = %s\n" % (name, node, wave)
 
 
+def smooth_levels(name, node, initial, times, levels, vdd, edge=EDGE):
+    """Behavioural source of logic levels (0 or 1) with tanh edges centred on `times`.
+
+    Its 10 to 90% time equals that of a PWL ramp of `edge`, and like smooth_clock it sets
+    no breakpoints. Each breakpoint of a PWL source costs the lane three or four extra time
+    points, because ngspice starts again from a tenth of the step after it.
+    """
+    sharpness = 2 * np.arctanh(0.8) / (0.8 * edge)
+    terms = []
+    level = initial
+    for time, value in zip(times, levels):
+        if value not in (0, 1):
+            raise SimulationError("source %s: level %r is not 0 or 1" % (name, value))
+        if value == level:
+            continue
+        if time < 20 * edge:
+            raise SimulationError("source %s: a change at %.3g s is too close to time zero" % (name, time))
+        terms.append("%s0.5*(1+tanh(%.6g*(time-%.6e)))" % ("+" if value else "-", sharpness, time))
+        level = value
+    return "B%s %s 0 V = %.6g*(%d%s)\n" % (name, node, vdd, initial, "".join(terms))
+
+
 def check_operating_point(log):
     """Fails a run whose operating point came from ngspice's transient fallback.
 

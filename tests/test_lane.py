@@ -300,6 +300,52 @@ class LaneClocks(unittest.TestCase):
             spice.smooth_clock("x", "x", 3 * lane.UI, lane.FRAME, 0.7, low_until=lane.UI)
 
 
+class SmoothLevels(unittest.TestCase):
+    """The data sources of the lane, evaluated from their expressions."""
+
+    times = [840e-12, 1480e-12, 2120e-12, 2760e-12, 3400e-12]
+
+    def evaluate(self, line, time):
+        expression = line.split(" V = ", 1)[1]
+        return eval(expression.replace("tanh", "np.tanh"), {"np": np, "time": time})
+
+    def test_levels_and_edges(self):
+        # a repeated level makes no edge, and each change is half done at its time
+        line = spice.smooth_levels("d0_src", "d0_src", 0, self.times, [1, 1, 0, 1, 0], 0.7)
+        self.assertTrue(line.startswith("Bd0_src d0_src 0 V = "))
+        self.assertNotIn("PWL", line)
+        self.assertEqual(line.count("tanh"), 4)
+        middles = np.array([0.0] + [time + 320e-12 for time in self.times])
+        np.testing.assert_allclose(self.evaluate(line, middles), 0.7 * np.array([0, 1, 1, 0, 1, 0]), atol=1e-12)
+        np.testing.assert_allclose(self.evaluate(line, np.array([840e-12, 2120e-12])), [0.35, 0.35], atol=1e-12)
+
+        # 10 to 90% in 8 ps, as a 10 ps ramp, rising and falling where the PWL source puts its ramps
+        time = np.arange(800e-12, 2200e-12, 0.01e-12)
+        wave = self.evaluate(line, time)
+        rise = spice.crossings(time, wave, 0.63, True)[0] - spice.crossings(time, wave, 0.07, True)[0]
+        self.assertAlmostEqual(rise, 8e-12, delta=0.02e-12)
+        np.testing.assert_allclose(spice.crossings(time, wave, 0.35, False), [2120e-12], atol=0.01e-12)
+
+    def test_inverted_start(self):
+        line = spice.smooth_levels("x", "x", 1, self.times[:2], [0, 1], 0.7)
+        np.testing.assert_allclose(self.evaluate(line, np.array([0.0, 1100e-12, 1800e-12])), [0.7, 0.0, 0.7],
+                                   atol=1e-12)
+
+    def test_garbled_levels(self):
+        with self.assertRaises(spice.SimulationError):
+            spice.smooth_levels("x", "x", 0, self.times[:2], [1, 2], 0.7)
+        with self.assertRaises(spice.SimulationError):
+            spice.smooth_levels("x", "x", 0, [100e-12], [1], 0.7)
+
+    def test_lane_data_without_breakpoints(self):
+        words = ["1010000011110000", "0101111100001111"]
+        text = lane.data_sources(words, 0.7)
+        self.assertNotIn("PWL", text)
+        first = [line for line in text.splitlines() if line.startswith("Bd0_src ")][0]
+        launches = np.array([lane.clk_div_rise(index) + lane.LAUNCH for index in range(2)])
+        np.testing.assert_allclose(self.evaluate(first, launches + 100e-12), [0.7, 0.0], atol=1e-12)
+
+
 class SmoothClock(unittest.TestCase):
     """The four bench phases from behavioural sources, run in ngspice."""
 
