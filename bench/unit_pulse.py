@@ -30,8 +30,8 @@ CAPACITANCE_HZ = 12.5e9
 DT = 0.25e-12
 LEAD = FRAME / 2
 
-# the drive current takes the derivative of the pad voltage, and 2 ps steps raise its
-# peak by 3% at tt, where the lane itself runs at 2 ps
+# the drive current takes the derivative of the pad voltage, and 2 ps steps move both
+# edges of the pulse about 1 ps later at tt, where the lane itself runs at 2 ps
 MAX_STEP = 1e-12
 
 # frame of the unit pulse in lane 0 and frames it is kept for. Past 4 UI after its peak
@@ -139,7 +139,8 @@ def front_end(copy, codes, quiet, bits, vdd):
     clocks = []
     for phase in PHASES:
         lines.append("Xbuf_%s_%s 0 vddb %s_src %s_%s %s\n" % (phase, copy, phase, phase, copy, CLOCK_BUFFER))
-        lines.append("Xclock_%s_%s %s_%s %s_%s_buf 0 0 0 0 0 0 vdd 0 clk_buf\n" % (phase, copy, phase, copy, phase, copy))
+        lines.append("Xclock_%s_%s %s_%s %s_%s_buf 0 0 0 0 0 0 vdd 0 clk_buf\n"
+                     % (phase, copy, phase, copy, phase, copy))
         clocks.append("%s_%s_buf" % (phase, copy))
     clocks = " ".join(clocks)
 

@@ -489,6 +489,22 @@ Lead-in of the lane
 
    The swing of the lane is still settling through the compared bits, and no lead-in that the CPU budget allows waits for it. The fitted swing over bits 1 to 16 is 56.49 mV at tt, and over the same bits one PRBS7 period (127 bits) later 60.05 mV. The difference falls to 1.47 mV for bits 113 to 128, and at ss_hot it falls from 2.30 to 0.73 mV. At the eye's phase the narrowest upper and lower openings at tt come at bits 27 and 55, in the first period, where the swing is smallest. Whether the bias, the tap currents or another slow node causes it has not been looked into.
 
+Run time of the unit pulse deck
+   Benches model and lane and the fault bias_tail_copy_fins ran the unit pulse deck at every corner, 72 to 87 CPU s each in the sign-off run of 2026-12-21 22:50 UTC. The deck ran two front ends for 1.48 ns at a 1 ps step limit, and everything after 0.8 ns served only to time lanes 1 to 3 from their lone bits. Its stored deck at tt, run again by hand at 23:26 UTC (schematic), took 84.3 CPU s, with 1,537 time points and 5,735 Newton iterations in the transient and 226 in the operating point of the ac analysis. Two cuts of the step were tried on the same deck first.
+
+   With a 2 ps step limit over the whole deck the run took 47.2 CPU s (797 time points, 3,145 iterations). The lane offsets moved by 0.008 ps or less, but both edges of the unit pulse came about 1 ps later, so single samples of the record moved by up to 19% of its peak, 1.37% rms, and the peak by -0.54%. The same limit with trtol=1 took 813 time points and left the same error (peak -0.47%, 1.31% rms), because the step limit and not the truncation error sets the steps. Neither was kept. The step limit belongs to the transient analysis, and ngspice has no command that changes it within a run.
+
+   The deck is now split in two. The unit pulse deck keeps both front ends and the 1 ps limit and stops at 0.804 ns, 4 ps after its record. A lane timing deck of one front end sends a lone bit in lane 0 in frame 2 and in each further lane a frame later, runs at a 2 ps limit to 1.16 ns, and also carries the ac analysis for c_driver. Without a quiet copy the lone front end carries the standing current of the negative post tap (about -2.7 mA at tt against a 10 mA bit), so each half level is taken from the median of its window, where the bit covers less than half of the samples. On the stored tt run, lane offsets read from the sending copy alone differed by 0.0011 ps or less from those read on the difference. At tt the new unit pulse matched the old one within 6.4e-7 of its peak, c_driver was unchanged (33.8461 fF) and the lane offsets were -0.0007, -0.0005 and -0.0002 ps against -0.0003, 0.0027 and 0.0027 ps (runs by hand at 23:31 UTC, schematic). The two decks took 825 time points and 3,169 iterations with both front ends, and 637 time points and 2,758 iterations with one, 66.2 CPU s against 84.3 s run back to back. At ss_hot the stored deck of the sign-off run took 1,537 time points and 5,383 iterations in all, and the two new decks 825 time points and 2,827 iterations, and 637 time points and 2,645 iterations with one front end, 66.5 CPU s against 73.0 s back to back on a busier machine (2026-12-22 00:09 to 00:12 UTC).
+
+   Bench model then gave the same taps, trials and best count, eyes, widths and margins within 0.01 mV at tt and ss_hot (23.69 and 17.63 mV against 23.68 and 17.63 mV, pattern 28.29 and 21.40 mV against 28.30 and 21.40 mV, runs of 23:34 and 23:36 UTC, schematic). Its unit pulse step took 59.4 CPU s at tt and 67.3 s at ss_hot against 77.1 and 62.5 s in the sign-off run, while the unchanged tap search took 18.3 and 18.5 s against 15.2 and 12.8 s, so this machine was about 20 to 40% slower than in the sign-off run.
+
+   At the other corners bench model ran through with the same taps and trials (runs of 2026-12-22 00:02 to 00:08 UTC, schematic). The largest lane offset read 0.018 ps at ss_cold and 0.009 ps at ff_cold against 0.003 and 0.002 ps, which moved the model's eye from 38.66 to 38.61 mV and the pattern margin from 23.57 to 23.54 mV at ss_cold, and the best count there from 99 to 98. The margins read 19.56, 24.01 and 24.78 mV at ss_cold, ff_cold and ff_hot against 19.55, 24.03 and 24.79 mV.
+
+   The lane deck that bench lane built from the new unit pulse at tt was the sign-off run's deck line for line (run of 23:38 UTC, stopped after the deck was written), because the taps and the model's sampling phase came out the same, so the transistor lane's figures cannot move through the unit pulse.
+
+Breakpoints of the lane's data sources
+   The lane's 16 data sources were PWL sources, whose ramps put 36 breakpoints into the lane run, and ngspice restarts at a tenth of the step after each one. At tt the lane took 7,565 time points for 14.88 ns, 123 more than the 2 ps limit alone sets (sign-off run of 2026-12-21 22:50 UTC). The data sources are now behavioural sources with tanh edges of the same 10 to 90% time centred on the same times, as the bench clocks already were. Bench lane at tt then took 7,457 time points, and its transient 560.3 CPU s against 574.0 s, with no error in 256 bits, an eye of 38.82 mV (upper 42.55 mV) against 38.85 and 42.59 mV, and the same width (0.742 UI), level ratio (0.980) and energy (0.424 pJ/bit). The agreement with the model read 13.4% against 13.3% (run of 23:40 UTC, schematic). At ss_hot it took 7,471 time points against 7,579, with no error in 256 bits, an eye of 33.60 mV (upper 35.66 mV) against 33.62 and 35.69 mV, the same width (0.759 UI), level ratio (0.987) and energy (0.353 pJ/bit), and an agreement of 7.4% against 7.3% (run of 23:51 UTC, schematic). The bench took 648.7 CPU s at tt and 681.0 s at ss_hot against 681.8 and 646.4 s, its transient 560.3 and 622.3 s against 574.0 and 551.0 s, and its unit pulse step 63.5 and 40.6 s against 83.6 and 72.3 s. The CPU time of the same work spread by more than these differences while other runs shared the machine, so the time points and iterations above are the measure of the cut.
+
 Logic
 -----
 
