@@ -498,12 +498,12 @@ Run time of the unit pulse deck
 
    Bench model then gave the same taps, trials and best count, eyes, widths and margins within 0.01 mV at tt and ss_hot (23.69 and 17.63 mV against 23.68 and 17.63 mV, pattern 28.29 and 21.40 mV against 28.30 and 21.40 mV, runs of 23:34 and 23:36 UTC, schematic). Its unit pulse step took 59.4 CPU s at tt and 67.3 s at ss_hot against 77.1 and 62.5 s in the sign-off run, while the unchanged tap search took 18.3 and 18.5 s against 15.2 and 12.8 s, so this machine was about 20 to 40% slower than in the sign-off run.
 
-   At the other corners bench model ran through with the same taps and trials (runs of 2026-12-22 00:02 to 00:08 UTC, schematic). The largest lane offset read 0.018 ps at ss_cold and 0.009 ps at ff_cold against 0.003 and 0.002 ps, which moved the model's eye from 38.66 to 38.61 mV and the pattern margin from 23.57 to 23.54 mV at ss_cold, and the best count there from 99 to 98. The margins read 19.56, 24.01 and 24.78 mV at ss_cold, ff_cold and ff_hot against 19.55, 24.03 and 24.79 mV.
+   At the other corners bench model ran through with the same taps and trials (runs of 2026-12-22 00:02 to 00:08 UTC, schematic). The largest lane offset read 0.018 ps at ss_cold and 0.009 ps at ff_cold against 0.003 and 0.002 ps, which moved the model's eye from 38.66 to 38.61 mV and the pattern margin from 23.57 to 23.54 mV at ss_cold, and the best count there from 99 to 98. The margins read 19.56, 24.01 and 24.78 mV at ss_cold, ff_cold and ff_hot against 19.55, 24.03 and 24.79 mV. With the planted fault bias_tail_copy_fins, bench model at ff_hot gave tap_fail 1 and an eye of 24.28 mV against the 24.29 mV recorded above, and both decks found their operating points by source stepping (a copy with the patch applied, 2026-12-22 00:16 UTC, schematic, 78.5 CPU s against 114 s).
 
    The lane deck that bench lane built from the new unit pulse at tt was the sign-off run's deck line for line (run of 23:38 UTC, stopped after the deck was written), because the taps and the model's sampling phase came out the same, so the transistor lane's figures cannot move through the unit pulse.
 
 Breakpoints of the lane's data sources
-   The lane's 16 data sources were PWL sources, whose ramps put 36 breakpoints into the lane run, and ngspice restarts at a tenth of the step after each one. At tt the lane took 7,565 time points for 14.88 ns, 123 more than the 2 ps limit alone sets (sign-off run of 2026-12-21 22:50 UTC). The data sources are now behavioural sources with tanh edges of the same 10 to 90% time centred on the same times, as the bench clocks already were. Bench lane at tt then took 7,457 time points, and its transient 560.3 CPU s against 574.0 s, with no error in 256 bits, an eye of 38.82 mV (upper 42.55 mV) against 38.85 and 42.59 mV, and the same width (0.742 UI), level ratio (0.980) and energy (0.424 pJ/bit). The agreement with the model read 13.4% against 13.3% (run of 23:40 UTC, schematic). At ss_hot it took 7,471 time points against 7,579, with no error in 256 bits, an eye of 33.60 mV (upper 35.66 mV) against 33.62 and 35.69 mV, the same width (0.759 UI), level ratio (0.987) and energy (0.353 pJ/bit), and an agreement of 7.4% against 7.3% (run of 23:51 UTC, schematic). The bench took 648.7 CPU s at tt and 681.0 s at ss_hot against 681.8 and 646.4 s, its transient 560.3 and 622.3 s against 574.0 and 551.0 s, and its unit pulse step 63.5 and 40.6 s against 83.6 and 72.3 s. The CPU time of the same work spread by more than these differences while other runs shared the machine, so the time points and iterations above are the measure of the cut.
+   The lane's 16 data sources were PWL sources, whose ramps put 36 breakpoints into the lane run, and ngspice restarts at a tenth of the step after each one. At tt the lane took 7,565 time points for 14.88 ns, 123 more than the 2 ps limit alone sets (sign-off run of 2026-12-21 22:50 UTC). The data sources are now behavioural sources with tanh edges of the same 10 to 90% time centred on the same times, as the bench clocks already were. Bench lane at tt then took 7,457 time points, and its transient 560.3 CPU s against 574.0 s, with no error in 256 bits, an eye of 38.82 mV (upper 42.55 mV) against 38.85 and 42.59 mV, and the same width (0.742 UI), level ratio (0.980) and energy (0.424 pJ/bit). The agreement with the model read 13.4% against 13.3% (run of 23:40 UTC, schematic). At ss_hot it took 7,471 time points against 7,579, with no error in 256 bits, an eye of 33.60 mV (upper 35.66 mV) against 33.62 and 35.69 mV, the same width (0.759 UI), level ratio (0.987) and energy (0.353 pJ/bit), and an agreement of 7.4% against 7.3% (run of 23:51 UTC, schematic). At ss_cold it took 7,467 time points against 7,575, with no error in 256 bits, an eye of 35.46 mV (upper 37.95 mV) against 35.50 and 37.98 mV and the same width (0.756 UI), level ratio (0.985), energy (0.350 pJ/bit) and agreement (8.9%) (run of 2026-12-22 00:17 UTC, schematic). Bench lane was not run at ff_cold and ff_hot. The bench took 648.7 CPU s at tt and 681.0 s at ss_hot against 681.8 and 646.4 s, its transient 560.3 and 622.3 s against 574.0 and 551.0 s, and its unit pulse step 63.5 and 40.6 s against 83.6 and 72.3 s. The CPU time of the same work spread by more than these differences while other runs shared the machine, so the time points and iterations above are the measure of the cut.
 
 Logic
 -----
