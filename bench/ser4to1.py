@@ -41,11 +41,20 @@ FRAMES = 10
 # the three copies ends each of the eight 3-bit sequences, which needs 32 bits, so ten frames
 # is the least. a PRBS7 needs 18 from its best start
 PATTERN = "110111010010111110000100101101100001110110"
-MAX_STEP = 1e-12
+
+# a 1.25 ps step ceiling moved the edges by up to 0.12 ps and the swing by 0.05 mV from a 1 ps one
+# at tt, with 20% fewer time points. 1.5 and 2 ps moved the edges by up to 0.18 and 0.39 ps
+MAX_STEP = 1.25e-12
+
+# measure() reads up to 1.5 UI after the last window opens at the block, which is up to 16 ps
+# behind its source, and fails on a run that ends sooner
+TAIL = 2 * UI
 
 # a driver unit that is switched off leaves its tail held only by leakage, which
-# stops the operating point without a shunt
-OPTIONS = ".option rshunt=1e9 pivrel=1e-2"
+# stops the operating point without a shunt. with klu, dynamic gmin stepping took 363 Newton
+# iterations at tt against 1,539 with the default solver. source stepping alone failed on a
+# singular matrix in the bias with klu
+OPTIONS = ".option rshunt=1e9 pivrel=1e-2 klu"
 
 
 class MeasureError(RuntimeError):
@@ -92,7 +101,7 @@ def data_source(name, node, initial, times, levels, vdd, edge=spice.EDGE):
 
 def sources(bits, vdd):
     lines = []
-    stop = window_open(len(bits["main"])) + FRAME
+    stop = window_open(len(bits["main"])) + TAIL
 
     # quarter-rate phases, one buffer for each serialiser
     for index, phase in enumerate(PHASES):
