@@ -15,8 +15,13 @@ START = 20e-12
 # 0.01 ps at tt and ss_hot, so two cycles are measured after one
 CYCLES = 3
 
+# the last measured pulse has fallen to 10% 70 ps after the end of its cycle at ss_hot and 26 to
+# 61 ps at the other corners, and a run cut short of that fails on the missing crossing
+TAIL = 100e-12
+
 # steps of 1 ps here and 2 ps in the clock-pin run moved no row's figure by more than
-# 0.1 ps from 0.5 and 1 ps at tt and ss_hot, and cut the CPU time by about a fifth
+# 0.1 ps from 0.5 and 1 ps at tt and ss_hot, and cut the CPU time by about a fifth. 1.5 ps here
+# moved the edge figure by 0.22 ps at tt
 STEP = 1e-12
 SETTLED = 0.1e-12
 DRIVER = "BUFx4_ASAP7_75t_R"
@@ -193,7 +198,7 @@ def pin_load(path, vdd, start=PIN_FIRST):
 
 
 def deck(corner, waves, clock_load, bias):
-    lines = ["clk_buf duty code sweep", corner.includes(), spice.kit_schematics([DRIVER])]
+    lines = ["clk_buf duty code sweep", corner.includes(), spice.kit_schematics([DRIVER]), ".option klu"]
     lines.append("vbench bench 0 %.6g" % corner.vdd)
     lines.append("vphases phases 0 %.6g" % corner.vdd)
     lines.append("vserial serial 0 %.6g" % corner.vdd)
@@ -234,7 +239,7 @@ def deck(corner, waves, clock_load, bias):
 
     # uic skips the operating point, which these devices reach only through gmin stepping with
     # singular-matrix warnings; the first cycles are left out of every figure
-    stop = START + (CYCLES + 1) * PERIOD
+    stop = START + CYCLES * PERIOD + TAIL
     lines.append(".tran %.6gp %.6gp 0 %.6gp uic" % (STEP * 1e12, stop * 1e12, STEP * 1e12))
     vectors = " ".join("v(ck%d) v(out%d)" % (index, index) for index in range(len(CODES)))
     lines.append(".control\nrun\nwrdata %s %s i(vsupply%d)\n.endc\n.end\n" % (waves, vectors, CODES.index(0)))

@@ -53,6 +53,14 @@ class CycleTest(unittest.TestCase):
         with self.assertRaises(MeasureError):
             clk_buf.cycle(time, output, VDD, 0)
 
+    def test_run_cut_before_the_last_edge_ends_fails(self):
+        time, clock, output = load("clk_buf_pulse.txt")
+        kept = time <= 145 * PS
+        with self.assertRaises(MeasureError):
+            clk_buf.cycle(time[kept], output[kept], VDD, 0)
+        pulse = clk_buf.cycle(time[time <= 160 * PS], output[time <= 160 * PS], VDD, 0)
+        self.assertAlmostEqual(pulse["fall_edge"] / PS, 16.0, delta=0.01)
+
     def test_garbled_file_fails(self):
         with self.assertRaises(MeasureError):
             load("clk_buf_garbled.txt")
