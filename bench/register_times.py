@@ -27,6 +27,11 @@ ROUNDS = 3
 # are measured at the pins in every round, so the guess only places the first span
 GUESS = {"phase": 10e-12, "enable": 25e-12, "capture": 60e-12}
 
+# source edge of E1 after FIRST_RISE. the phase and enable kinds take the first clock edge as E1,
+# because D holds at 0 from the start and nothing is read before E2. the capture clock first
+# rises behind the divider's first toggle, a phase period later
+LEAD = {"phase": 0.0, "enable": 0.0, "capture": PERIOD}
+
 # a copy passes a check when its output ends the half period after the edge within 10% of the
 # expected rail, crosses the midpoint once, and is at most 10% later than the copy with the
 # widest offset
@@ -158,9 +163,9 @@ def clock_nets(kind, vdd, copies):
 
 
 def capturing_edges(kind, time, wave, vdd):
-    """Capturing edges after the first half test period: rising, or falling for a load enable."""
+    """Capturing edges from E1 on: rising, or falling for a load enable."""
     found = crossings(time, wave, vdd, kind.clock != "enable")
-    return found[found > FIRST_RISE + test_period(kind) / 2]
+    return found[found > FIRST_RISE + LEAD[kind.clock] - PERIOD / 4]
 
 
 def deck(corner, kind, sources, copies, stop, nets):
@@ -274,6 +279,10 @@ def measure_round(kind_name, time, waves, copies, vdd):
     edges = capturing_edges(kind, time, waves[CLOCK_NET[kind.clock]], vdd)
     if len(edges) < 5:
         raise RegisterError("%s: %d capturing edges, not 5" % (kind_name, len(edges)))
+    # a start-up glitch taken for E1 would move every check to the wrong edge
+    if np.any(np.abs(np.diff(edges[:5]) - period) > PERIOD / 8):
+        raise RegisterError("%s: capturing edges at %s ps are not a test period apart"
+                            % (kind_name, np.round(edges[:5] * 1e12, 1)))
     # a latch reopens half a period after it closes
     span = period / 2 - (REOPEN if kind.latch else 0)
     results = []
@@ -307,7 +316,7 @@ def characterise(corner, kind_name, folder):
     extra = ["divided"] if kind.clock == "capture" else []
 
     # first round on guessed edges and buffer delays, then on the measured ones
-    edges = FIRST_RISE + PERIOD + GUESS[kind.clock] + period * np.arange(5)
+    edges = FIRST_RISE + LEAD[kind.clock] + GUESS[kind.clock] + period * np.arange(5)
     delay = (0.0, 0.0)
     plans = [[offset] * len(CHECKS) for offset in FIRST_OFFSETS]
     gathered = [([], []) for _ in CHECKS]

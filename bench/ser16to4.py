@@ -33,9 +33,10 @@ LOGIC_CLOCK_INPUT = "BUFx2_ASAP7_75t_R"
 OPTIONS = ".option klu"
 
 # ck0 rises at its source at FIRST_EDGE + n*FRAME, and rst falls with ck0
-# half a frame before the edge that starts frame 0
+# half a frame before the edge that starts frame 0. two frames of reset moved no figure from
+# three by more than 0.001 ps at tt and ss_hot. with one, clk_div missed its first rise in frame 1
 FIRST_EDGE = 60e-12
-RESET_FRAMES = 3
+RESET_FRAMES = 2
 
 # even words are launched at the rising edge of clk_div and odd ones LATE_MARGIN ahead of the
 # capture register's setup time before its clock, both at the pins and timed from the register

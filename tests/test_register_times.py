@@ -3,7 +3,7 @@ from pathlib import Path
 
 import numpy as np
 
-from bench import register_times as registers
+from bench import register_times as registers, spice
 
 CASES = Path(__file__).resolve().parent / "cases"
 PS = 1e-12
@@ -144,6 +144,42 @@ class DataDelays(unittest.TestCase):
             registers.data_delays(time, waves, [[200 * PS, 500 * PS]], VDD)
 
 
+class CapturingEdges(unittest.TestCase):
+    """E1 is the first clock edge for the phase and enable kinds, and the first capture rise for the
+    capture register, with a start-up glitch left out."""
+
+    def setUp(self):
+        self.time = np.arange(0, 2000) * 0.5 * PS
+
+    def clock(self, rises, falls, glitch=True):
+        changes = sorted([(at * PS, 1) for at in rises] + [(at * PS, 0) for at in falls])
+        wave = steps(self.time, changes, 0)
+        if glitch:
+            wave = np.maximum(wave, np.interp(self.time, [4 * PS, 8 * PS, 12 * PS], [0, VDD, 0]))
+        return wave
+
+    def test_phase_kind_starts_at_the_first_edge(self):
+        wave = self.clock([96, 256, 416, 576, 736, 896], [176, 336, 496, 656, 816])
+        found = registers.capturing_edges(registers.KINDS["state"], self.time, wave, VDD)
+        np.testing.assert_allclose(found / PS, [96, 256, 416, 576, 736, 896], atol=0.01)
+
+    def test_enable_kind_takes_falling_edges(self):
+        wave = self.clock([30, 189, 349, 509, 669, 829], [109, 269, 429, 589, 749, 909])
+        found = registers.capturing_edges(registers.KINDS["latch"], self.time, wave, VDD)
+        np.testing.assert_allclose(found / PS, [109, 269, 429, 589, 749, 909], atol=0.01)
+
+    def test_capture_kind_starts_behind_the_divider(self):
+        wave = self.clock([190, 290, 610], [240, 450, 770], glitch=False)
+        found = registers.capturing_edges(registers.KINDS["capture"], self.time, wave, VDD)
+        np.testing.assert_allclose(found / PS, [290, 610], atol=0.01)
+
+    def test_garbled_clock_fails(self):
+        wave = self.clock([96, 256], [176])
+        wave[50] = np.nan
+        with self.assertRaises(spice.SimulationError):
+            registers.capturing_edges(registers.KINDS["state"], self.time, wave, VDD)
+
+
 class IdealRegister(unittest.TestCase):
     """A behavioural flop with known setup and hold times, swept as a round of copies would be."""
 
@@ -160,6 +196,25 @@ class IdealRegister(unittest.TestCase):
             waves["d%d" % index] = steps(time, changes, 0)
             waves["q%d" % index] = steps(time, ideal_register(setup, hold, 20 * PS, edges, changes), 0)
         return registers.measure_round("state", time, waves, len(offsets), VDD)
+
+    def test_glitch_taken_for_e1_fails(self):
+        kind = registers.KINDS["state"]
+        period = registers.test_period(kind)
+        time = np.arange(0, 4000) * 0.25 * PS
+        edges = registers.FIRST_RISE + period + period * np.arange(5)
+        clock = [(at, level) for edge in edges for at, level in ((edge, 1), (edge + period / 2, 0))]
+        clock = [(100 * PS, 1), (110 * PS, 0)] + clock
+        waves = {"ck": steps(time, clock, 0)}
+        for index, offset in enumerate(np.array([10, 30]) * PS):
+            times = registers.sweep_times(edges, [offset] * 4, period, (0.0, 0.0))
+            changes = list(zip(times, [1, 0, 1, 0, 1]))
+            waves["d%d" % index] = steps(time, changes, 0)
+            waves["q%d" % index] = steps(time, ideal_register(5 * PS, 5 * PS, 20 * PS, edges, changes), 0)
+        with self.assertRaisesRegex(registers.RegisterError, "not a test period apart"):
+            registers.measure_round("state", time, waves, 2, VDD)
+        waves["ck"] = steps(time, clock[2:], 0)
+        results, found = registers.measure_round("state", time, waves, 2, VDD)
+        np.testing.assert_allclose(found / PS, edges / PS, atol=0.01)
 
     def test_known_setup_and_hold(self):
         offsets = np.arange(-6, 40, 2) * PS
