@@ -161,6 +161,13 @@ Main lanes at three times the wire load
 Register deck on a grid
    The first deck of a register's own times swept 32 copies on a 2 ps grid and took 38.5 CPU seconds for the state flop alone at tt (a deck run by hand, 2026-12-21 18:39 UTC, schematic). It now runs three rounds of six and then four copies, each round splitting the interval between the last pass and the first failure, with which bench ser16to4 takes 141 to 195 CPU seconds a corner against about 125 to 135 without the deck. Its first round placed the offsets from the source edges, and the phase buffer with the serialisers' load put the pins 20 ps later, so that at ss_hot with three times the wire load a hold offset fell outside the window in which the deck looked for it and the bench stopped (18:49 UTC). The offsets are now taken from the five D changes in the order in which the deck makes them.
 
+Run time of bench ser16to4
+   In the sign-off run of 2026-12-21 22:50 UTC the bench took 136.1 to 138.2 CPU s a corner. Its decks of that run at tt, run again by hand with ngspice's counts (2026-12-21 23:27 to 23:30 UTC, schematic), gave 2,029 time points and 8,102 Newton iterations for the block's transient (114.0 CPU s) and 2.3 to 6.7 CPU s for each of seven of the eighteen register decks, on a machine that was slower than in the sign-off run. Device evaluation took 3.65 of the 4.01 CPU s of the state deck's first round and ngspice's start less than 0.05 s, so register decks that shared one start would save less than a second a corner. The own times are the lowest offset of the run of passes on the grid that the three rounds place (steps of 25, 5 and 1 ps), so fewer copies or rounds, which place other offsets, would move them by up to the last step.
+
+   A 2.5 ps step ceiling in the block's transient took 1,636 time points and 7,061 Newton iterations at ff_cold against 2,027 time points, but moved the hold margin by 0.37 ps, the clk_div delay by 0.23 ps and the clk_div period error by 0.19 ps (the sign-off run's deck at ff_cold run again by hand, 23:35 UTC, schematic). It was not kept. Reset held for one frame instead of three left clk_div without its first rise at the start of frame 1, and the bench stopped (bench ser16to4 at tt, 23:48 UTC).
+
+   Two frames of reset are kept. The block's transient ends 160 ps sooner, 1,947 time points against 2,027 at tt and 1,948 against 2,028 at ss_hot, and every figure came out as in the sign-off run except the clk_div period error, which moved by 0.0008 ps at tt and 0.0007 ps at ss_hot (runs of 23:45 and 23:51 UTC, schematic). In the register decks of the phase and enable kinds nothing was read before the clock's second edge, which was E1. E1 is now the clock's first edge, so each of those fifteen decks ends 160 ps (80 time points) sooner, 12,499 time points against 13,699 over the eighteen decks at tt and 12,469 against 13,677 at ss_hot, and every own time came out as before to the printed 0.1 ps at both corners. The capture clock first rises behind the divider's first toggle, so the capture decks are unchanged. Among the three tightest registers that the bench prints at ss_hot, word8 took the place of word10, which ties with it at a setup margin of 38.6 ps. At ff_cold and ff_hot the setup of the counter flop a2, printed among the three tightest, read 59.9 and 58.3 ps against 59.6 and 57.7 ps (runs of 00:00 and 00:04 UTC), because its D settles 0.6 ps earlier ahead of the first two ck0 edges after reset with the shorter reset at ff_hot. Its later edges, and every row's figure at those corners, came out as before. At ss_cold every figure came out as before but the clk_div period error (0.0007 ps), and at ss_hot with the wire loads doubled the bench gave the figures of the wire-load run of 2026-12-21 22:09 UTC (setup margin 17.01 ps, hold margin 56.17 ps, 00:07 UTC). The runs of the new bench took 124.6 to 204.4 CPU s a corner against 136.1 to 138.2 s in the sign-off run, on a machine shared with other runs, where two runs at tt with the same transient of the block took 120.5 and 174.8 CPU s (23:43 and 23:45 UTC), so the time points above are the firmer measure. By them the bench saves about 4% of its transient and 9% of its register decks, about 8 CPU s a corner at the speed of the sign-off run. The last 50 ps of each register deck are read in the first round, by the widest hold offsets, and in the capture decks by clk_div, so they were left in.
+
 Serialiser
 ----------
 
@@ -196,6 +203,9 @@ Phase margin of the wide amplifier
 
 Stacked output stage
    With the output stage as two stacks of four devices, bench ``driver`` at ss_cold_low_rc stopped with "Transient op failed, timestep too small" (``signoff sim crossed/pintrel_crossed.toml driver --corner ss_cold_low_rc``, nominal wire loads, 2026-12-21 19:12 UTC, schematic). Two of the 39 operating points of its levels deck failed in dynamic gmin, true gmin and source stepping. The unit pulse deck of bench ``model`` at tt lost its operating point the same way (``signoff sim signoff/pintrel.toml model --corner tt``, 2026-12-21 19:16 UTC). Copies of that deck with one group of the amplifier at a time made of single devices failed the same way with a smaller input pair, a single-device mirror or a single-device amplifier tail, and passed only with single devices in the output stage. The output stage is now a 12-fin pmos over a 1-fin nmos, and the same deck found all 39 operating points in 20 s. The loop gain is then 49.7 dB at tt, 30.3 dB at ss_hot and 55.3 dB at ff_cold, the phase margin at least 63 degrees wherever the loop gain exceeds one (26 degrees at ff_cold with 2 pF), and a 2 uA step into vbs overshoots by 8% at ff_cold and not at all at tt and ss_hot. The figures of bench ``ser4to1`` with this loop are in the datasheet under Crossed corners.
+
+Run time of bench ser4to1
+   Each of the bench's two decks, one for each tap setting, ran 1,860 ps with a 1 ps step ceiling and found its operating point by dynamic gmin stepping on ngspice's default solver. The sign-off run's deck of taps 0 22 -10 at tt, run again by hand (2026-12-21 23:31 to 23:41 UTC, schematic), spent 1,539 of its 7,757 Newton iterations and 6.6 of its 38.3 CPU s on the operating point. With KLU, gmin stepping took 363 and 463 iterations in the two decks. Source stepping alone took 241 iterations with KLU in the first deck and gave the same figures within 0.005 mV and 0.0001 ps, but in the second deck it failed on a singular matrix in the bias (bench ser4to1 at tt, 23:38 UTC), so the decks keep gmin stepping. Step ceilings of 2, 1.5 and 1.25 ps moved the worst copy's edge at tt by up to 0.39, 0.18 and 0.12 ps and the swing by less than 0.2 mV. The decks now run on KLU with a 1.25 ps ceiling and stop two unit intervals after the last window opens at its source (1,780 ps), where the measurement needs 1.5 UI after the last window at the block, 1,729 to 1,736 ps over the five corners of the sign-off run. The deck of taps 0 22 -10 at tt then took 1,433 time points and 5,355 Newton iterations against 1,869 and 7,757 (run by hand, 23:42 UTC). Bench ser4to1 then moved its edge figure by 0.119 ps at tt, 0.01 ps at ss_hot, 0.03 ps at ss_cold and 0.09 ps at ff_cold and ff_hot, and its swing and power by 0.1 mV and 1 uW at most (runs of 23:53 to 00:12 UTC, schematic). The per-copy edges that it prints moved by at most 0.12 ps at tt and 0.06 ps at ss_hot. Its two decks at tt took 19.9 and 16.1 CPU s by hand against 38.3 s for the former deck, while the bench took 37.3 to 57.6 CPU s a corner on the shared machine against 46.5 to 47.3 s in the sign-off run.
 
 Clock buffer
 ------------
@@ -331,6 +341,9 @@ Drive-run timing of bench duty behind the slower clock path
    With the set path of inverters, bench ``duty`` at the crossed corner ss_hot_low_rc stopped in the drive run of seed 1 (19:31 UTC, schematic). While ck90 was sensed in chop state 0, the window's first drive edge came 149.5 ps after the change of ds_chop, 0.5 ps after the window opened, and it was 0.217 ps off its copy a period later. Its clock edge had come only 116 ps after the change, while the sensor's select and chop lines were still settling. In the state that changes the codes, the first edge in the window was 0.068 ps off its copy. At ss_hot (19:51 UTC) and at ss_hot with doubled wire loads (19:53 UTC) the drive run stopped the same way, with 0.216 ps on ck90 and 0.098 ps on ck0. At tt (19:45 UTC), at ss_cold (20:10 UTC) and at ss_cold with doubled wire loads (19:55 UTC) the bench ran through with residuals of 0.45, 0.58 and 0.60 ps, no dcc_fail, rising-edge skews of 1.94, 2.65 and 2.65 ps and window errors of 1.90, 2.54 and 2.53 ps. The settled codes lay between -23 and +17.
 
    The clock path is slower at the slow corners than before, because the inverter chain follows gate delay where the earlier set ramp followed the resistor and capacitor scales. The delay at code 0 from the source clock is 82.0 ps at tt and 104.4 ps at ss_hot against 78.4 and 90.5 ps with the earlier set path (bench ``clk_buf``). The drive run's changes and windows are timed against that delay and need about 14 ps more at ss_hot, or a clock path that is that much faster. A copy of the bench outside the project, with the window opening 98 ps after the source edge instead of 84 ps, ran at ss_hot (20:03 UTC, schematic). The check on ck90 then passed, but the state that changes the codes stopped with the first window edge of ck270 0.068 ps off its copy, as at ss_hot_low_rc, so the pulses behind a change of both code and selection still move by about 0.06 ps from the first to the second period there against the 0.05 ps that the bench allows. clk_buf alone settles within 0.002 ps one period after a code change at ss_hot, in a deck with one instance, a 22 fF load and code 5 changed to 13, and the cause in the lane's clock path has not been found. The bench itself has not been changed.
+
+Run time of bench clk_buf
+   The code sweep ran 660 ps with a 1 ps step ceiling on ngspice's default solver. The sign-off run's deck at tt, run again by hand (2026-12-21 23:30 to 23:33 UTC, schematic), took 675 time points and 2,474 Newton iterations, and factoring and solving its 7,729 equations took 7.7 of its 94.5 CPU s. A 2 ps ceiling took 1,389 iterations but moved the edge figure by 0.39 ps and the error at code 0 by 0.28 ps, and 1.5 ps moved them by 0.22 and 0.08 ps with 1,628 iterations, so the step stays at 1 ps. The last pulse that the bench reads falls through 10% of the supply at 542 ps at tt, 570 ps at ss_hot and 526 to 561 ps at the other corners of the sign-off run, so the sweep now stops at 600 ps and runs on KLU. A run cut short of that pulse fails on the missing crossing. The sweep then took 613 time points against 673, and bench clk_buf gave every figure of the sign-off run at all five corners (runs of 23:53 to 00:17 UTC, schematic). The bench took 92.8 to 120.3 CPU s a corner on the shared machine against 89.4 to 99.1 s in the sign-off run, and about a third of it is the ser16to4 clock-pin run, which was not changed.
 
 Duty sensor
 -----------
