@@ -166,7 +166,7 @@ Run time of bench ser16to4
 
    A 2.5 ps step ceiling in the block's transient took 1,636 time points and 7,061 Newton iterations at ff_cold against 2,027 time points, but moved the hold margin by 0.37 ps, the clk_div delay by 0.23 ps and the clk_div period error by 0.19 ps (the sign-off run's deck at ff_cold run again by hand, 23:35 UTC, schematic). It was not kept. Reset held for one frame instead of three left clk_div without its first rise at the start of frame 1, and the bench stopped (bench ser16to4 at tt, 23:48 UTC).
 
-   Two frames of reset are kept. The block's transient ends 160 ps sooner, 1,947 time points against 2,027 at tt and 1,948 against 2,028 at ss_hot, and every figure came out as in the sign-off run except the clk_div period error, which moved by 0.0008 ps at tt and 0.0007 ps at ss_hot (runs of 23:45 and 23:51 UTC, schematic). In the register decks of the phase and enable kinds nothing was read before the clock's second edge, which was E1. E1 is now the clock's first edge, so each of those fifteen decks ends 160 ps (80 time points) sooner, 12,499 time points against 13,699 over the eighteen decks at tt and 12,469 against 13,677 at ss_hot, and every own time came out as before to the printed 0.1 ps at both corners. The capture clock first rises behind the divider's first toggle, so the capture decks are unchanged. Among the three tightest registers that the bench prints at ss_hot, word8 took the place of word10, which ties with it at a setup margin of 38.6 ps. At ff_cold and ff_hot the setup of the counter flop a2, printed among the three tightest, read 59.9 and 58.3 ps against 59.6 and 57.7 ps (runs of 00:00 and 00:04 UTC), because its D settles 0.6 ps earlier ahead of the first two ck0 edges after reset with the shorter reset at ff_hot. Its later edges, and every row's figure at those corners, came out as before. At ss_cold every figure came out as before but the clk_div period error (0.0007 ps), and at ss_hot with the wire loads doubled the bench gave the figures of the wire-load run of 2026-12-21 22:09 UTC (setup margin 17.01 ps, hold margin 56.17 ps, 00:07 UTC). The runs of the new bench took 124.6 to 204.4 CPU s a corner against 136.1 to 138.2 s in the sign-off run, on a machine shared with other runs, where two runs at tt with the same transient of the block took 120.5 and 174.8 CPU s (23:43 and 23:45 UTC), so the time points above are the firmer measure. By them the bench saves about 4% of its transient and 9% of its register decks, about 8 CPU s a corner at the speed of the sign-off run. The last 50 ps of each register deck are read in the first round, by the widest hold offsets, and in the capture decks by clk_div, so they were left in.
+   Two frames of reset are kept. The block's transient ends 160 ps sooner, 1,947 time points against 2,027 at tt and 1,948 against 2,028 at ss_hot, and every figure came out as in the sign-off run except the clk_div period error, which moved by 0.0008 ps at tt and 0.0007 ps at ss_hot (runs of 23:45 and 23:51 UTC, schematic). In the register decks of the phase and enable kinds nothing was read before the clock's second edge, which was E1. E1 is now the clock's first edge, so each of those fifteen decks ends 160 ps (80 time points) sooner, 12,499 time points against 13,699 over the eighteen decks at tt and 12,469 against 13,677 at ss_hot, and every own time came out as before to the printed 0.1 ps at both corners. The capture clock first rises behind the divider's first toggle, so the capture decks are unchanged. Among the three tightest registers that the bench prints at ss_hot, word8 took the place of word10, which ties with it at a setup margin of 38.6 ps. At ff_cold and ff_hot the setup of the counter flop a2, printed among the three tightest, read 59.9 and 58.3 ps against 59.6 and 57.7 ps (runs of 00:00 and 00:04 UTC), because its D settles 0.6 ps earlier ahead of the first two ck0 edges after reset with the shorter reset at ff_hot. Its later edges, and every row's figure at those corners, came out as before. At ss_cold every figure came out as before but the clk_div period error (0.0007 ps), and at ss_hot with the wire loads doubled the bench gave the figures of the wire-load run of 2026-12-21 22:09 UTC (setup margin 17.01 ps, hold margin 56.17 ps, 00:07 UTC). The runs of the new bench took 124.6 to 204.4 CPU s a corner against 136.1 to 138.2 s in the sign-off run, on a machine shared with other runs, where two runs at tt with the same transient of the block took 120.5 and 174.8 CPU s (23:43 and 23:45 UTC), so the time points above are the firmer measure. Run back to back by hand at tt (00:20 to 00:25 UTC), the former transient of the block took 8,102 Newton iterations and 122.2 CPU s and the new one 7,790 and 116.3 CPU s. By these counts the bench saves about 4% of its transient and 9% of its register decks, about 8 CPU s a corner at the speed of the sign-off run. The last 50 ps of each register deck are read in the first round, by the widest hold offsets, and in the capture decks by clk_div, so they were left in.
 
 Serialiser
 ----------
@@ -343,7 +343,7 @@ Drive-run timing of bench duty behind the slower clock path
    The clock path is slower at the slow corners than before, because the inverter chain follows gate delay where the earlier set ramp followed the resistor and capacitor scales. The delay at code 0 from the source clock is 82.0 ps at tt and 104.4 ps at ss_hot against 78.4 and 90.5 ps with the earlier set path (bench ``clk_buf``). The drive run's changes and windows are timed against that delay and need about 14 ps more at ss_hot, or a clock path that is that much faster. A copy of the bench outside the project, with the window opening 98 ps after the source edge instead of 84 ps, ran at ss_hot (20:03 UTC, schematic). The check on ck90 then passed, but the state that changes the codes stopped with the first window edge of ck270 0.068 ps off its copy, as at ss_hot_low_rc, so the pulses behind a change of both code and selection still move by about 0.06 ps from the first to the second period there against the 0.05 ps that the bench allows. clk_buf alone settles within 0.002 ps one period after a code change at ss_hot, in a deck with one instance, a 22 fF load and code 5 changed to 13, and the cause in the lane's clock path has not been found. The bench itself has not been changed.
 
 Run time of bench clk_buf
-   The code sweep ran 660 ps with a 1 ps step ceiling on ngspice's default solver. The sign-off run's deck at tt, run again by hand (2026-12-21 23:30 to 23:33 UTC, schematic), took 675 time points and 2,474 Newton iterations, and factoring and solving its 7,729 equations took 7.7 of its 94.5 CPU s. A 2 ps ceiling took 1,389 iterations but moved the edge figure by 0.39 ps and the error at code 0 by 0.28 ps, and 1.5 ps moved them by 0.22 and 0.08 ps with 1,628 iterations, so the step stays at 1 ps. The last pulse that the bench reads falls through 10% of the supply at 542 ps at tt, 570 ps at ss_hot and 526 to 561 ps at the other corners of the sign-off run, so the sweep now stops at 600 ps and runs on KLU. A run cut short of that pulse fails on the missing crossing. The sweep then took 613 time points against 673, and bench clk_buf gave every figure of the sign-off run at all five corners (runs of 23:53 to 00:17 UTC, schematic). The bench took 92.8 to 120.3 CPU s a corner on the shared machine against 89.4 to 99.1 s in the sign-off run, and about a third of it is the ser16to4 clock-pin run, which was not changed.
+   The code sweep ran 660 ps with a 1 ps step ceiling on ngspice's default solver. The sign-off run's deck at tt, run again by hand (2026-12-21 23:30 to 23:33 UTC, schematic), took 675 time points and 2,474 Newton iterations, and factoring and solving its 7,729 equations took 7.7 of its 94.5 CPU s. A 2 ps ceiling took 1,389 iterations but moved the edge figure by 0.39 ps and the error at code 0 by 0.28 ps, and 1.5 ps moved them by 0.22 and 0.08 ps with 1,628 iterations, so the step stays at 1 ps. The last pulse that the bench reads falls through 10% of the supply at 542 ps at tt, 570 ps at ss_hot and 526 to 561 ps at the other corners of the sign-off run, so the sweep now stops at 600 ps and runs on KLU. A run cut short of that pulse fails on the missing crossing. Run back to back by hand at tt (00:25 to 00:27 UTC), the former sweep took 2,474 Newton iterations and 86.9 CPU s, 7.3 s of it in factoring and solving, and the new one 2,252 iterations and 66.5 CPU s, 2.2 s of it in factoring and solving. The sweep then took 613 time points against 673, and bench clk_buf gave every figure of the sign-off run at all five corners (runs of 23:53 to 00:17 UTC, schematic). The bench took 92.8 to 120.3 CPU s a corner on the shared machine against 89.4 to 99.1 s in the sign-off run, and about a third of it is the ser16to4 clock-pin run, which was not changed.
 
 Duty sensor
 -----------
