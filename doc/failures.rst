@@ -485,6 +485,9 @@ Run time of the lane
 Run time of the lane against 1.0 CPU second a bit
    The plan asks for 1.0 CPU second a simulated bit. Three attempts are recorded. The first is the change above, which gave 1.68 s a bit at ss_cold and 1.82 to 1.96 at the other corners of the first sign-off run. The second loosened the solver on the first 6 ns of the tt deck: reltol 2e-3 took 3% less CPU time and vntol 10 uV with abstol 0.1 nA 2% less, with the far-end waveform within 1 uV of the default, and gear integration took 3% more and moved the waveform by 2.3 mV. The third raised the step limit to 3 ps, which took 9% less but moved the far-end waveform by up to 3.0 mV (0.86 mV rms), more than the 0.1% the lane's figures may move, so it was dropped. The run counts explain it: the 2 ps limit sets every step (3,069 steps in 6 ns, none rejected), each step takes 4.1 Newton iterations, and each iteration 23 ms, nearly all of it in the evaluation of the lane's 1,389 BSIM-CMG devices. 1.0 s a bit needs 50 ms a step, about half the evaluations, which only fewer devices would give, and no block, load or wire may be removed. The figure stays on the pending list at the sign-off run's value.
 
+CI run time against 150 CPU minutes
+   The plan gives .ci/run 150 CPU minutes so that the logic's flow fits within 180. Three clean-clone CI runs are recorded. The first (da58522) took 164.5 CPU minutes, and the second (66486cc), after the lane started comparing at bit 16 and the duty comparator runs stopped once decided, took 150.2. The third (3096a3e, 2026-12-22 00:35 to 00:59 UTC) added a unit pulse deck that stops after its record with the lane timing on a one-front-end deck, duty comparator searches that skip the far bisection levels where they cannot end the bracket, and shorter ser4to1, clk_buf and ser16to4 decks. By Newton iterations and time points these leave out about 9 CPU minutes, yet the run took 156.3, because the same decks took up to 20% more CPU time than in the second run (ser16to4 158 to 171 s a corner against 136 to 138 s, clk_buf 104 to 117 s against 89 to 99 s). The rest is the evaluation of the BSIM-CMG devices at about 4 Newton iterations a 2 ps step, so a total that holds under 150 with the machine's spread needs fewer devices in the lane or the duty decks. The figure stays on the pending list (ci_cpu).
+
 Runs longer than their measurements
    The sign-off run of 2026-12-21 10:47 UTC took 196.5 CPU minutes against 180. The transistor lane sent 20 words and went on for two frames after the last word reached the far pad, about 43 UI past the last sample that the lock and the eye can read. The unit pulse deck, which benches model and lane and the fault bias_tail_copy_fins run at every corner, kept 6 frames of the pulse and timed each lane from a further lone bit, 2.16 ns in all. The lane now stops half a step after the last compared bit's sample, allowing 4 UI for the lock search and 1.5 UI for the eye's phase scan, and it sends 18 words, because a bit reaches the far pad at most 2 UI ahead of its first cursor. At tt it simulated 380 bits instead of 423 (698 against 834 CPU seconds). The far-pad waveform was identical up to 12.3 ns, where the dropped words' source corners begin, and within 0.13 mV after it, and every figure of the transistor lane came out as in the sign-off run. The unit pulse record is now 3 frames long and is sample for sample the start of the former one. Lane 0 is timed from the unit pulse itself, so the deck stops at 1.48 ns. The model's eye and margin moved by 0.04% or less at tt and ss_hot, with the same taps and counts from the tap search. Its eye width at tt moved by 0.16% (0.854 to 0.853 UI), because the drive current has a slow tail, still about 1e-4 of its peak where the former record ended, that is now cut sooner. The lane offsets moved by up to 0.01 ps. A lone bit 5 UI ahead of another still leaves 3e-4 to 5e-4 of its peak there, and that tail had moved each former reading by 0.004 ps at tt and 0.009 ps at ss_hot. A unit pulse in frame 1 would save another 0.16 ns, but it then falls in the first clock cycle after the operating point, and the margin at ss_hot moved by 0.075% against 0.037% in frame 2, so it was not kept.
 

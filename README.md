@@ -19,23 +19,23 @@ The datasheet is [doc/datasheet.rst](doc/datasheet.rst), the logic's ports and r
 ## Results
 
 <!-- results: written by make results from the last sign-off run -->
-The table below is written by `make results` (`python -m bench.results`) from the `signoff run` in build/signoff/pintrel/ (signoff 1.6c, verdict OPEN, report.json written 2026-12-21 22:50 UTC). Source says whether a figure comes from the model, the schematic or an extracted layout, and the worst corner is the one with the least margin. The block budgets are in [doc/results.rst](doc/results.rst).
+The table below is written by `make results` (`python -m bench.results`) from the `signoff run` in build/signoff/pintrel/ (signoff 1.6c, verdict OPEN, report.json written 2026-12-22 01:03 UTC). Source says whether a figure comes from the model, the schematic or an extracted layout, and the worst corner is the one with the least margin. The block budgets are in [doc/results.rst](doc/results.rst).
 
 | Row | Figure | Source | tt | Worst corner | Limit | Status |
 |---|---|---|---|---|---|---|
 | `prbs_typical` | decoded bit errors, PRBS7 at 25 Gb/s through pads and channel, transistors (schematic) | schematic | 0 | 0 (tt) | at most 0, at tt | met |
 | `prbs_corners` | decoded bit errors, PRBS7 at 25 Gb/s through pads and channel, transistors (schematic) | schematic | 0 | 0 (tt) | at most 0 | met |
 | `bits_compared` | bits compared with those sent in the transistor run | schematic | 256 | 256 (tt) | at least 127 | met |
-| `eye_height` | smaller of the upper and lower duobinary eyes at the far pad, transistors (schematic) | schematic | 38.85 mV | 33.62 mV (ss_hot) | at least 30 mV | met |
-| `eye_height_stretch` | smaller duobinary eye at the far pad, transistors (schematic) | schematic | 38.85 mV | 33.62 mV (ss_hot) | at least 45 mV | stretch missed |
-| `eye_width` | width of the smaller duobinary eye at the far pad, transistors (schematic) | schematic | 0.742 UI | 0.735 UI (ff_cold) | at least 0.35 UI | met |
+| `eye_height` | smaller of the upper and lower duobinary eyes at the far pad, transistors (schematic) | schematic | 38.82 mV | 33.6 mV (ss_hot) | at least 30 mV | met |
+| `eye_height_stretch` | smaller duobinary eye at the far pad, transistors (schematic) | schematic | 38.82 mV | 33.6 mV (ss_hot) | at least 45 mV | stretch missed |
+| `eye_width` | width of the smaller duobinary eye at the far pad, transistors (schematic) | schematic | 0.742 UI | 0.734 UI (ff_cold) | at least 0.35 UI | met |
 | `level_ratio` | upper over lower level spacing at the far pad, transistors (schematic) | schematic | 0.98 | 0.979 (ff_cold) | 0.9 to 1.1 | met |
 | `energy` | supply energy per bit of the whole lane with its clock buffers, transistors (schematic) | schematic | 0.424 pJ/bit | 0.424 pJ/bit (tt) | at most 1.6 pJ/bit, at tt | met |
 | `energy_stretch` | supply energy per bit of the whole lane with its clock buffers, transistors (schematic) | schematic | 0.424 pJ/bit | 0.424 pJ/bit (tt) | at most 0.8 pJ/bit, at tt | stretch met |
-| `agreement` | model against transistors on the smaller eye's height, same pattern and corner | model and schematic | 13.3 % | 14.2 % (ff_cold) | at most 20 % | met |
+| `agreement` | model against transistors on the smaller eye's height, same pattern and corner | model and schematic | 13.4 % | 14.3 % (ff_cold) | at most 20 % | met |
 | `return_loss` | differential return loss at the transmit pad, worst point up to 12.5 GHz, transistors (schematic) | schematic | 9.57 dB | 8.71 dB (ss_cold) | at least 8 dB | met |
 | `duty_residual` | worst duty error of the four quarter-rate phases at the serialiser clock inputs after correcting a 4 ps injected error with the settled code, over mismatch seeds, transistors (schematic) | schematic | 0.4297 ps | 0.6047 ps (ss_cold) | at most 2 ps | met |
-| `margin_1e12` | vertical opening of the smaller eye at an estimated 1e-12, with 1 mV rms noise at the far pad and 0.4 ps rms random jitter, model | model | 23.68 mV | 17.63 mV (ss_hot) | at least 10 mV | met |
+| `margin_1e12` | vertical opening of the smaller eye at an estimated 1e-12, with 1 mV rms noise at the far pad and 0.4 ps rms random jitter, model | model | 23.69 mV | 17.63 mV (ss_hot) | at least 10 mV | met |
 | `model_bits` | bits that the model simulates bit by bit at this corner | model | 100000 | 100000 (tt) | at least 100000 | met |
 | `model_errors` | decoded bit errors in the model's bit-by-bit run, with the same noise and jitter | model | 0 | 0 (tt) | at most 0 | met |
 | `channel_loss_nyquist` | differential insertion loss pad to pad at 12.5 GHz, pads excluded | channel model | 16.01 dB | 16.01 dB (tt) | 15.5 to 16.5 dB, at tt | met |
@@ -51,25 +51,25 @@ The table below is written by `make results` (`python -m bench.results`) from th
 | `flow_hold_fast` | worst hold slack of the routed logic at the fast corner with a 5% derate | OpenROAD flow | no figure | no figure | at least 0 ns, at tt | pending: the logic's OpenROAD flow script is not built |
 | `flow_derate` | on-chip variation derate applied early and late in the flow's timing | OpenROAD flow | no figure | no figure | at least 5 %, at tt | pending: the logic's OpenROAD flow script is not built |
 
-The bench runs took the processor time below, from the cpu_s figure that every bench prints, 146.5 CPU minutes in all. A whole CI run must stay under 150, which leaves the logic's flow room within 180. The CI run that made it (.ci/run) took 22.6 minutes of wall time for make test and 150.2 CPU minutes in all, its own count of itself and every process it ran.
+The bench runs took the processor time below, from the cpu_s figure that every bench prints, 152.3 CPU minutes in all. A whole CI run must stay under 150, which leaves the logic's flow room within 180. The CI run that made it (.ci/run) took 23.6 minutes of wall time for make test and 156.3 CPU minutes in all, its own count of itself and every process it ran.
 
 | Bench | CPU minutes, all corners |
 |---|---|
-| lane | 56.6 |
-| model | 8.0 |
-| channel | 0.3 |
-| ser16to4 | 11.4 |
-| ser4to1 | 3.9 |
-| driver | 1.7 |
+| lane | 58.4 |
+| model | 6.7 |
+| channel | 0.4 |
+| ser16to4 | 13.7 |
+| ser4to1 | 4.3 |
+| driver | 1.9 |
 | return_loss | 0.3 |
-| clk_buf | 7.9 |
-| duty_sensor | 1.2 |
-| duty | 47.3 |
+| clk_buf | 9.1 |
+| duty_sensor | 1.8 |
+| duty | 46.3 |
 | logic | 0.7 |
 | reset | 0.0 |
-| fault bias_tail_copy_fins, model | 6.5 |
-| fault pad_cap_per_rail, return_loss | 0.2 |
-| fault tap_tag_unchecked, logic | 0.5 |
+| fault bias_tail_copy_fins, model | 7.6 |
+| fault pad_cap_per_rail, return_loss | 0.3 |
+| fault tap_tag_unchecked, logic | 0.9 |
 <!-- end of results -->
 
 Lane figures come from 256 consecutive compared bits, both halves of the precoded PRBS7, so they prove no low error rate. The model's error count and margin are estimates with 1 mV rms noise at the far pad and 0.4 ps rms random jitter. The level ratio is read on the differential far-pad voltage of a lane without mismatch, so it shows only P/N imbalance. Its spread over mismatch seeds 1 to 8 at ss_hot and ss_cold is in the datasheet's section Level ratio over mismatch, written there by `make level-ratio-seeds` from its own runs.
