@@ -217,7 +217,7 @@ A covering test marked pending is not built yet. It is listed in ``signoff/pendi
    * - Offset
      - The far end's thresholds sit a fixed 21 mV into each eye and the search fails above 500 of its 2032 bits, so tap_fail follows the eye's height rather than its margin. A lane 20% weaker than the schematic at ss_hot ends in tap_fail with 20.28 mV of margin at 1e-12 left at the reset taps, and at a scale of 0.85 the counts already prefer (0, 23, -9), with 2.8 mV less margin than the reset taps. A search that ended in tap_fail also stopped benches ``model`` and ``lane`` with no figure, so a circuit fault that weakened the lane was no catch.
      - minor
-     - The register defaults stay, because 21 mV still gives counts that rank settings at every corner. In the CI run of 3096a3e (2026-12-22 00:59 UTC, bench model, schematic) the search kept 0, 23, -9 at every corner with best counts of 6 at tt, 5 at ff_cold, 2 at ff_hot, 98 at ss_cold and 289 at ss_hot against an fe_limit of 500, so a lane about 15% weaker than the schematic at ss_hot ends in tap_fail with the reset taps restored, as the datasheet's table of FE_OFFSET shows. The datasheet sets FE_OFFSET at about 0.45 of the expected eye for a weaker lane or channel. Benches ``model`` and ``lane`` print tap_fail and judge the lane at the reset taps that the logic restores.
+     - The register defaults stay, because 21 mV still gives counts that rank settings at every corner. In the CI run of 3096a3e (2026-12-22 00:59 UTC, bench model, schematic) the search kept 0, 23, -9 at every corner with best counts of 6 at tt, 5 at ff_cold, 2 at ff_hot, 98 at ss_cold and 289 at ss_hot against an fe_limit of 500. The count at ss_hot leaves less room to fe_limit than the datasheet's table of FE_OFFSET, made with the earlier driver, shows for the schematic lane; a weaker lane there would end in tap_fail with the reset taps restored. The datasheet sets FE_OFFSET at about 0.45 of the expected eye for a weaker lane or channel. Benches ``model`` and ``lane`` print tap_fail and judge the lane at the reset taps that the logic restores.
      - row training (``model.tap_fail``) at every corner, the planted fault bias_tail_copy_fins (units near half their current: tap_fail 1 at tt and ss_hot with margins of 12.15 and 12.64 mV, model), ``tests/test_lane.py``, and the table of scaled unit pulses in the datasheet
    * - Start
      - The lane's operating point had no defined state at the slow corners with mismatch. ser16to4's dynamic nodes float while the clocks stand still, its latches, the clk_buf latches and the sensor latch can each hold either state, and source stepping stopped near a fifth of the supply on open ser16to4 latches and on a clk_buf latch.
