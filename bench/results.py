@@ -35,6 +35,20 @@ SOURCES = (
 )
 CONTRADICTING_NETLIST = {"schematic": "layout", "extracted layout": "schematic"}
 
+# block, bench, figure and instances in the lane
+BLOCK_POWER = (
+    ("clk_buf (4)", "clk_buf", "power_uw", 4),
+    ("duty_sensor", "duty_sensor", "power_uw", 1),
+    ("ser16to4", "ser16to4", "power_uw", 1),
+    ("ser4to1 main", "ser4to1", "power_main_uw", 1),
+    ("ser4to1 pre", "ser4to1", "power_pre_uw", 1),
+    ("ser4to1 post", "ser4to1", "power_post_uw", 1),
+    ("tx_driver and bias", "driver", "power_uw", 1),
+)
+LANE_ENERGY = ("lane", "energy_pj_per_bit")
+ENERGY_ROW = "energy"
+LANE_RATE = 25e9
+
 
 class ResultsError(Exception):
     pass
@@ -291,21 +305,26 @@ def corner_table(configuration, values):
     return header, rows
 
 
-def read_cpu(log):
-    """Seconds of the one cpu_s figure that a bench run printed into its command.log."""
+def read_figure(log, name):
+    """The one figure `name = value` that a bench run printed into its command.log."""
     log = Path(log)
     if not log.is_file():
         raise ResultsError("missing %s" % log)
-    found = re.findall(r"(?m)^cpu_s\s*=(.*)$", log.read_text(errors="replace"))
+    found = re.findall(r"(?m)^%s\s*=(.*)$" % re.escape(name), log.read_text(errors="replace"))
     if len(found) != 1:
-        raise ResultsError("%s holds %d cpu_s figures, not one" % (log, len(found)))
+        raise ResultsError("%s holds %d %s figures, not one" % (log, len(found), name))
     try:
-        seconds = float(found[0])
+        value = float(found[0])
     except ValueError:
-        seconds = math.nan
-    if not math.isfinite(seconds) or seconds < 0:
-        raise ResultsError("%s: unparsed cpu_s figure %r" % (log, found[0].strip()))
-    return seconds
+        value = math.nan
+    if not math.isfinite(value) or value < 0:
+        raise ResultsError("%s: unparsed %s figure %r" % (log, name, found[0].strip()))
+    return value
+
+
+def read_cpu(log):
+    """Seconds of the one cpu_s figure that a bench run printed into its command.log."""
+    return read_figure(log, "cpu_s")
 
 
 def bench_cpu(run):
@@ -335,6 +354,68 @@ def ledger(configuration, minutes):
                        for corner in configuration.corners] + ["%.1f" % sum(table[bench].values())]
             for bench in benches]
     return header, rows, sum(minutes.values())
+
+
+def block_power(configuration, run, values=None):
+    """{corner: ([(block, uW)], lane uW)} from the block benches and bench lane of one run.
+
+    A block that the lane holds several times counts as many times as it is instanced.
+    """
+    table = {}
+    for corner in configuration.corners:
+        blocks = []
+        for block, bench, figure, count in BLOCK_POWER:
+            blocks.append((block, count * read_figure(run / "spec" / bench / corner / "command.log", figure)))
+        energy = read_figure(run / "spec" / LANE_ENERGY[0] / corner / "command.log", LANE_ENERGY[1])
+        for value, where, _ in (values or {}).get(ENERGY_ROW, []):
+            if where == corner and not math.isclose(value, energy, rel_tol=1e-6):
+                raise ResultsError("row %s at %s is %r in values.csv and %r in the lane's command.log"
+                                   % (ENERGY_ROW, corner, value, energy))
+        table[corner] = (blocks, energy * 1e-12 * LANE_RATE * 1e6)
+    return table
+
+
+def power_cell(power, lane):
+    shown = "%.0f" % power if power >= 1000 else "%.1f" % power
+    return "%s uW, %.1f%%, %.4f pJ/bit" % (shown, 100 * power / lane, power / LANE_RATE * 1e6)
+
+
+def power_table(configuration, table):
+    """(header, rows, differences) of the power table; differences are the sum less the lane's, in % of the lane's."""
+    header = ["Block"] + list(configuration.corners)
+    rows = [[block] + [power_cell(dict(table[corner][0])[block], table[corner][1]) for corner in configuration.corners]
+            for block, _, _, _ in BLOCK_POWER]
+    sums = {corner: sum(power for _, power in table[corner][0]) for corner in configuration.corners}
+    rows.append(["sum of the block benches"]
+                + [power_cell(sums[corner], table[corner][1]) for corner in configuration.corners])
+    rows.append(["lane (bench lane)"]
+                + [power_cell(table[corner][1], table[corner][1]) for corner in configuration.corners])
+    differences = {corner: 100 * (sums[corner] - table[corner][1]) / table[corner][1]
+                   for corner in configuration.corners}
+    return header, rows, differences
+
+
+def power_text(label, differences):
+    moves = ", ".join("%+.1f%% at %s" % (difference, corner) for corner, difference in differences.items())
+    if min(differences.values()) > 0:
+        relation = "more than"
+    elif max(differences.values()) < 0:
+        relation = "less than"
+    else:
+        relation = "both more and less than"
+    return ("Each cell gives the block's power, its share of the lane's own power and its energy a bit at 25 Gb/s, "
+            "from the %s. The block figures are the power_uw figures of benches clk_buf, duty_sensor, ser16to4 and "
+            "driver and the power_main_uw, power_pre_uw and power_post_uw figures of bench ser4to1, each read from "
+            "the command.log of its run. The clock buffer is counted four times, and the driver's figure holds the "
+            "bias, which shares its supply in that bench. The lane's own figure is energy_pj_per_bit of bench lane "
+            "times 25 Gb/s. All figures come from the schematic netlists." % label,
+            "The block benches add up to %s the lane's own figure (%s). Each block bench loads its block with its "
+            "real next stage, but at an operating point of its own. The driver bench holds codes (20, 4, 8) at dc, "
+            "ser4to1 gives the larger of the figures of two tap settings, clk_buf runs at code 0, and the duty "
+            "sensor's figure comes from its filter step run. The lane runs the taps that the search kept, with "
+            "every duty code at 0 and the sensor idle. The split of the difference among these was not measured, "
+            "so the shares are estimates, and the lane's own figure is the one that row energy judges."
+            % (relation, moves))
 
 
 def read_ci_times(path, report_path):
@@ -419,7 +500,7 @@ def check_times(report):
     return rows
 
 
-def results_page(report, results, bench_table, label, ci_times=None, corners=None):
+def results_page(report, results, bench_table, label, ci_times=None, corners=None, power=None):
     header, rows, total = bench_table
     specification = [result_cells(result) for result in results if result.row.specification]
     budgets = [result_cells(result) for result in results if not result.row.specification]
@@ -439,6 +520,12 @@ def results_page(report, results, bench_table, label, ci_times=None, corners=Non
                   "prints several. A row that the specification judges at fewer corners is measured only there.",
                   ""]
         lines += rst_table("Rows at every corner", corners[0], corners[1], literal=True)
+    if power is not None:
+        power_header, power_rows, differences = power
+        first, second = power_text(label, differences)
+        lines += ["", "Power by block", "~~~~~~~~~~~~~~", "", first, ""]
+        lines += rst_table("Power of each block at each corner", power_header, power_rows)
+        lines += ["", second]
     lines += ["", "Simulation time", "~~~~~~~~~~~~~~~", "",
               "Every bench prints its own processor time as its last figure, cpu_s, the user and system time of "
               "the bench and of every process it ran. The table gives it in minutes for each bench run of the "
@@ -489,7 +576,8 @@ def build(run, config=CONFIG, root=ROOT, ci_path=CI_TIMES):
     bench_table = ledger(configuration, bench_cpu(run))
     label = run_label(run, report)
     ci_times = read_ci_times(ci_path, run / "report.json")
-    return (results_page(report, results, bench_table, label, ci_times, corner_table(configuration, values)),
+    power = power_table(configuration, block_power(configuration, run, values))
+    return (results_page(report, results, bench_table, label, ci_times, corner_table(configuration, values), power),
             readme_block(results, bench_table, label, ci_times))
 
 

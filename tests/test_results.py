@@ -16,12 +16,24 @@ CONFIG = CASES / "results_config.toml"
 # written into the copied run by setUp so that no log file is committed
 BENCH_LOGS = {
     "spec/channel/tt": "loss_12g5_db = 16.01\ncpu_s = 30.0\n",
-    "spec/ser4to1/ss_hot": "swing_mv = 290\nedge_ps = 16.3\ncpu_s = 150.0\n",
-    "spec/ser4to1/tt": "swing_mv = 320\nedge_ps = 12.1\ncpu_s = 120.0\n",
+    "spec/ser4to1/ss_hot": ("swing_mv = 290\nedge_ps = 16.3\npower_main_uw = 1600\npower_pre_uw = 800\n"
+                            "power_post_uw = 900\ncpu_s = 150.0\n"),
+    "spec/ser4to1/tt": ("swing_mv = 320\nedge_ps = 12.1\npower_main_uw = 2000\npower_pre_uw = 1000\n"
+                        "power_post_uw = 1000\ncpu_s = 120.0\n"),
+    "spec/clk_buf/tt": "step_ps = 0.41\npower_uw = 400\ncpu_s = 6.0\n",
+    "spec/clk_buf/ss_hot": "step_ps = 0.38\npower_uw = 300\ncpu_s = 6.0\n",
+    "spec/duty_sensor/tt": "filter_tau_ns = 19.0\npower_uw = 100\ncpu_s = 6.0\n",
+    "spec/duty_sensor/ss_hot": "filter_tau_ns = 20.9\npower_uw = 80\ncpu_s = 6.0\n",
+    "spec/ser16to4/tt": "setup_ps = 38.0\npower_uw = 500\ncpu_s = 6.0\n",
+    "spec/ser16to4/ss_hot": "setup_ps = 37.0\npower_uw = 400\ncpu_s = 6.0\n",
+    "spec/driver/tt": "unit_ua = 231\npower_uw = 5000.0\ncpu_s = 6.0\n",
+    "spec/driver/ss_hot": "unit_ua = 192\npower_uw = 4000.0\ncpu_s = 6.0\n",
     "spec/lane/ss_hot": ("tap_pre = 0\ntap_main = 23\ntap_post = -10\nerrors = 0\nbits_compared = 256\n"
-                         "eye_height_mv = 43.80\ncpu_s_per_bit = 2.60\nsimulated_bits = 420\ncpu_s = 1134.0\n"),
+                         "eye_height_mv = 43.80\nenergy_pj_per_bit = 0.400\ncpu_s_per_bit = 2.60\n"
+                         "simulated_bits = 420\ncpu_s = 1134.0\n"),
     "spec/lane/tt": ("tap_pre = 0\ntap_main = 22\ntap_post = -10\nerrors = 0\nbits_compared = 256\n"
-                     "eye_height_mv = 49.31\ncpu_s_per_bit = 2.30\nsimulated_bits = 420\ncpu_s = 990.0\n"),
+                     "eye_height_mv = 49.31\nenergy_pj_per_bit = 0.400\ncpu_s_per_bit = 2.30\n"
+                     "simulated_bits = 420\ncpu_s = 990.0\n"),
     "faults/slow_tail/run/spec/ser4to1/ss_hot": "swing_mv = 212\nedge_ps = 19.8\ncpu_s = 180.0\n",
 }
 class CaseRun(unittest.TestCase):
@@ -31,6 +43,7 @@ class CaseRun(unittest.TestCase):
         self.run_folder = Path(self.folder.name) / "pintrel"
         shutil.copytree(RUN, self.run_folder)
         for folder, text in BENCH_LOGS.items():
+            (self.run_folder / folder).mkdir(parents=True, exist_ok=True)
             (self.run_folder / folder / "command.log").write_text(text)
         self.report_path = self.run_folder / "report.json"
         self.values_path = self.run_folder / "spec" / "values.csv"
@@ -173,13 +186,17 @@ class BenchTime(CaseRun):
             ["lane", "16.5", "18.9", "35.4"],
             ["channel", "0.5", "not run", "0.5"],
             ["ser4to1", "2.0", "2.5", "4.5"],
+            ["clk_buf", "0.1", "0.1", "0.2"],
+            ["duty_sensor", "0.1", "0.1", "0.2"],
+            ["ser16to4", "0.1", "0.1", "0.2"],
+            ["driver", "0.1", "0.1", "0.2"],
             ["fault slow_tail, ser4to1", "not run", "3.0", "3.0"],
         ])
-        self.assertAlmostEqual(total, 43.4, places=6)
+        self.assertAlmostEqual(total, 44.2, places=6)
 
     def test_total_on_the_page(self):
         page, block = self.build()
-        self.assertIn("43.4 CPU minutes in all", page)
+        self.assertIn("44.2 CPU minutes in all", page)
         self.assertIn("| lane | 35.4 |", block)
 
     def test_run_without_the_figure_fails(self):
@@ -215,6 +232,69 @@ class BenchTime(CaseRun):
     def test_check_without_time_fails(self):
         self.edit_report(lambda report: report["checks"]["faults"].pop("seconds"))
         self.assertFails("check faults")
+
+
+class BlockPower(CaseRun):
+    def log(self, name):
+        return self.run_folder / name / "command.log"
+
+    def table(self, values=None):
+        configuration = results.read_configuration(CONFIG, ROOT)
+        return results.power_table(configuration, results.block_power(configuration, self.run_folder, values))
+
+    def test_known_power_and_shares(self):
+        header, rows, differences = self.table()
+        self.assertEqual(header, ["Block", "tt", "ss_hot"])
+        cells = {row[0]: row[1:] for row in rows}
+        self.assertEqual(cells["clk_buf (4)"], ["1600 uW, 16.0%, 0.0640 pJ/bit", "1200 uW, 12.0%, 0.0480 pJ/bit"])
+        self.assertEqual(cells["ser4to1 pre"][1], "800.0 uW, 8.0%, 0.0320 pJ/bit")
+        self.assertEqual(cells["ser4to1 post"][1], "900.0 uW, 9.0%, 0.0360 pJ/bit")
+        self.assertEqual(cells["tx_driver and bias"][0], "5000 uW, 50.0%, 0.2000 pJ/bit")
+        self.assertEqual(cells["sum of the block benches"], ["11200 uW, 112.0%, 0.4480 pJ/bit",
+                                                             "8980 uW, 89.8%, 0.3592 pJ/bit"])
+        self.assertEqual(cells["lane (bench lane)"][0], "10000 uW, 100.0%, 0.4000 pJ/bit")
+        self.assertAlmostEqual(differences["tt"], 12.0, places=6)
+        self.assertAlmostEqual(differences["ss_hot"], -10.2, places=6)
+
+    def test_page_names_the_difference(self):
+        page, block = self.build()
+        self.assertLess(page.index("Power by block"), page.index("Simulation time"))
+        self.assertIn("both more and less than the lane's own figure (+12.0% at tt, -10.2% at ss_hot)", page)
+        self.assertIn("verdict FAIL", page[page.index("Power by block"):])
+        self.assertNotIn("Power by block", block)
+
+    def test_sign_of_the_difference_both_ways(self):
+        self.assertIn("up to more than", results.power_text("run", {"tt": 2.0, "ss_hot": 5.0})[1])
+        self.assertIn("up to more than", results.power_text("run", {"tt": 5.0, "ss_hot": 2.0})[1])
+        self.assertIn("up to less than", results.power_text("run", {"tt": -2.0, "ss_hot": -5.0})[1])
+        self.assertIn("up to less than", results.power_text("run", {"tt": -5.0, "ss_hot": -2.0})[1])
+
+    def test_missing_block_figure_fails(self):
+        log = self.log("spec/ser4to1/tt")
+        log.write_text(log.read_text().replace("power_main_uw = 2000\n", ""))
+        self.assertFails("holds 0 power_main_uw figures")
+
+    def test_missing_lane_energy_fails(self):
+        log = self.log("spec/lane/ss_hot")
+        log.write_text(log.read_text().replace("energy_pj_per_bit = 0.400\n", ""))
+        self.assertFails("holds 0 energy_pj_per_bit figures")
+
+    def test_missing_bench_run_fails(self):
+        self.log("spec/driver/ss_hot").unlink()
+        self.assertFails("driver/ss_hot/command.log")
+
+    def test_garbled_and_doubled_figures_fail(self):
+        log = self.log("spec/clk_buf/tt")
+        log.write_text("power_uw = n/a\ncpu_s = 6.0\n")
+        self.assertFails("unparsed power_uw figure")
+        log.write_text("power_uw = 400\npower_uw = 410\ncpu_s = 6.0\n")
+        self.assertFails("holds 2 power_uw figures")
+
+    def test_energy_row_must_match_the_lane(self):
+        self.table({"energy": [(0.400, "tt", "schematic")]})
+        with self.assertRaises(results.ResultsError) as caught:
+            self.table({"energy": [(0.800, "tt", "schematic")]})
+        self.assertIn("energy at tt", str(caught.exception))
 
 
 class CiTime(CaseRun):

@@ -13,6 +13,22 @@ command = "python3 -m bench.channel"
 name = "ser4to1"
 command = "python3 -m bench.ser4to1"
 
+[[bench]]
+name = "clk_buf"
+command = "python3 -m bench.clk_buf"
+
+[[bench]]
+name = "duty_sensor"
+command = "python3 -m bench.duty_sensor"
+
+[[bench]]
+name = "ser16to4"
+command = "python3 -m bench.ser16to4"
+
+[[bench]]
+name = "driver"
+command = "python3 -m bench.driver"
+
 [[spec]]
 name = "serialiser_swing"
 figure = "ser4to1.swing_mv"
