@@ -1,16 +1,20 @@
 Pintrel transmitter lane
 ========================
 
-Pintrel is one lane of a 25 Gb/s duobinary backplane transmitter for a switch ASIC, designed at transistor level in ASAP7 FinFETs at 0.7 V. The data are precoded with p[n] = p[n-1] XNOR d[n]. A three-tap FFE then bends the backplane into the 1 + z^-1 response, so the channel itself forms the duobinary shaping filter and the far pad carries three levels. The top and bottom levels decode as 1 and the middle level as 0, so a receiver needs only two thresholds and no decoder memory.
+Pintrel is one lane of a 25 Gb/s duobinary backplane transmitter for a switch ASIC, designed at transistor level in ASAP7 FinFETs at 0.7 V. The data are precoded with p[n] = p[n-1] XNOR d[n]. A three-tap FFE then bends the backplane into the 1 + z^-1 response, so the channel itself forms the duobinary shaping filter and the far pad carries three levels. The top and bottom levels decode as 1 and the middle level as 0, so a receiver needs only two thresholds and no decoder memory. The lane's own logic trains the FFE taps on far-end error counts and corrects the duty cycle of its four clock phases.
 
-All figures in this datasheet come from schematic netlists (no layout exists yet), from the model, or from the channel model, and each table names the run that made it.
+This is a pre-layout design, and no analog block is drawn. Every figure in this datasheet comes from the schematic netlists, from the model or from the channel model, none from an extracted layout, and each table or figure names the run that made it.
 
 Operation
 ---------
 
-The lane is quarter rate. Four 6.25 GHz phases (ck0, ck90, ck180, ck270, 40 ps apart) come from the bench, each through a clk_buf with a 6-bit duty code. ser16to4 divides ck0 by four into clk_div (1.5625 GHz), captures a 16-bit word from the logic on the falling edge of clk_div, and forms the main, pre and post copies of the data, the pre copy one UI early and the post copy one UI late. Each of its twelve lanes is retimed on the rising edge of ck(k+2). Three CML 4:1 serialisers switch lane k during the window in which ck(k) and ck(k-1) are both high, and drive the three taps of a current-summing CML driver with 50 ohm loads. Tap currents are binary-weighted units mirrored from a 50 uA reference, at most 32 units in all. A unit is 250 uA in the plan and 191.70 (ss_hot) to 250.93 uA (ff_hot) over the corners in the driver as built, 230.95 uA at tt (bench ``driver``, figure unit_ua, schematic, run of 2026-12-21 19:37 UTC). The slow corners stay under 250 uA, because the rvt switch slices that keep the output capacitance near its budget leave the units' tails lower than the tail copy in bias.
+The lane is quarter rate. Four 6.25 GHz phases (ck0, ck90, ck180, ck270, 40 ps apart) come from the bench, each through a clk_buf with a 6-bit duty code. ser16to4 divides ck0 by four into clk_div (1.5625 GHz), captures a 16-bit word from the logic on the falling edge of clk_div, and forms the main, pre and post copies of the data, the pre copy one UI early and the post copy one UI late. Each of its twelve lanes is retimed on the rising edge of ck(k+2). Three CML 4:1 serialisers switch lane k during the window in which ck(k) and ck(k-1) are both high, and drive the three taps of a current-summing CML driver with 50 ohm loads. Tap currents are binary-weighted units mirrored from a 50 uA reference, at most 32 units in all.
 
 Bit 0 of each word is sent first. After rst falls, frame 0 begins on the first rising edge of ck0 that comes at least 80 ps later at ser16to4, clk_div first rises at the start of frame 1, and bit n of the first word captured leaves in lane n mod 4 of frame 5 + n div 4.
+
+The logic starts the duty loop and the tap search by writes to CONTROL and keeps their results in DUTY and TAPS, which drive the lane's static code pins. Both are described below under Duty loop and Tap search.
+
+A unit is 250 uA in the plan and 191.70 (ss_hot) to 250.93 uA (ff_hot) in the driver as built, 230.95 uA at tt (bench ``driver``, figure unit_ua, schematic, run of 2026-12-21 19:37 UTC). The slow corners stay under 250 uA, because the rvt switch slices that keep the output capacitance near its budget leave the units' tails lower than the tail copy in bias.
 
 Ports
 -----
@@ -41,7 +45,7 @@ Ports
      - 1.5625 GHz to the logic
    * - main0 to main4, pre0 to pre2, post0 to post3
      - in
-     - tap currents in 250 uA units, static CMOS
+     - tap currents in binary-weighted units (250 uA in the plan), static CMOS
    * - pre_neg, post_neg
      - in
      - invert the pre or post copy
@@ -60,6 +64,72 @@ Ports
    * - ds_out
      - out
      - high when the sensed phase is high for more than half its period, held until the next strobe
+
+Registers
+---------
+
+The register block of the logic sits on a synchronous bus clocked by clk_word (781.25 MHz). Addresses are word addresses on bus_addr[3:0]. A write takes effect on the rising edge of clk_word where bus_write is high, and read data are valid on bus_rdata from the clock edge after bus_read. Every register returns to its reset value while rst is high, and fields not listed read as 0. The logic's own ports are listed in ``rtl/README.rst``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Address
+     - Name
+     - Fields
+     - Reset value
+     - Access
+   * - 0
+     - CONTROL
+     - [0] pattern (0 PRBS7, 1 PRBS31), [8] duty loop start, [9] tap search start
+     - 0x00000000
+     - [0] read-write, [8] and [9] write-only pulses that read as 0
+   * - 1
+     - STATUS
+     - [0] duty busy, [1] duty done, [7:4] dcc_fail of phases 3 to 0, [8] tap busy, [9] tap done, [10] tap_fail, [11] fe_valid, [16] budget error, [17] busy error
+     - 0x00000000
+     - read-only, [17:16] sticky and cleared by writing 1
+   * - 2
+     - TAPS
+     - [4:0] main, [10:8] pre, [11] pre_neg, [19:16] post, [20] post_neg
+     - 0x001A0016 (the reset taps pre 0, main 22, post -10)
+     - read-write, applied whole or refused
+   * - 3
+     - DUTY
+     - [5:0] dcc0, [13:8] dcc1, [21:16] dcc2, [29:24] dcc3, two's complement
+     - 0x00000000
+     - read-write, refused while the duty loop runs
+   * - 4
+     - DUTY_WAIT
+     - [15:0] ds_wait, word cycles before each strobe
+     - 0x00000050 (80)
+     - read-write
+   * - 5
+     - FE_CONFIG
+     - [15:0] fe_timeout in word cycles, [31:16] fe_limit as a count
+     - 0x01F41000 (4096, 500)
+     - read-write
+   * - 6
+     - FE_OFFSET
+     - [7:0] fe_offset in steps of 0.25 mV
+     - 0x00000054 (84, 21 mV)
+     - read-write
+   * - 7
+     - FE_REQUEST
+     - [15:0] fe_tag, [16] fe_req
+     - 0x00000000
+     - read-only
+   * - 8
+     - FE_ANSWER
+     - [15:0] fe_count, [31:16] tag of the trial it answers
+     - 0x00000000
+     - write-only, reads as 0
+   * - 9
+     - FE_BEST
+     - [15:0] best count of the last tap search
+     - 0x00000000
+     - read-only
+
+A write to TAPS is refused, and the sticky budget error is set, when main + pre + post exceeds 32 units. It is refused with the sticky busy error while the tap search runs, and a write to DUTY is refused the same way while the duty loop runs. The reset taps are the least-squares taps of the typical unit pulse within 32 units, generated into ``rtl/reset_taps.svh`` by ``make reset-taps``.
 
 Blocks
 ------
@@ -125,19 +195,19 @@ The logic launches d[15:0] on the rising edge of clk_div, and ser16to4 captures 
      - 19.8 ps
      - 49.2 ps
 
-Logic and training
-------------------
+Tap search
+----------
 
-The logic (``rtl/``) runs on a 781.25 MHz word clock divided from clk_div and holds the PRBS7 and PRBS31 generators, the precoder, the 2:1 stage that launches d[15:0] at 1.5625 GHz, the register block, the duty loop and the tap search. Its ports and registers are listed in ``rtl/README.rst``.
+The logic (``rtl/``) runs on a 781.25 MHz word clock divided from clk_div and holds the PRBS7 and PRBS31 generators, the precoder, the 2:1 stage that launches d[15:0] at 1.5625 GHz, the register block, the duty loop and the tap search.
 
-The tap search starts from the reset taps (pre 0, main 22, post -10, the least-squares taps of the typical unit pulse) and makes two passes, each scanning post, pre and main over their whole ranges within 32 units. Each trial writes all taps at once and raises fe_req with a 16-bit tag. The far end answers through the FE_ANSWER register with its error count and the same tag, counted with each threshold moved 21 mV into its eye. The lowest count wins, and an equal count goes to the setting with more units. A trial without an answer in time, or a best count above fe_limit, sets tap_fail and restores the reset taps. The benches ``model`` and ``lane`` run this search in Icarus on the model of the lane at each corner, print tap_fail as a figure, and then judge the model and the transistor lane at the taps that the logic holds, which after tap_fail are the reset taps. Row training requires tap_fail to be 0 on the model at every corner.
+The tap search starts from the taps in place, which are the reset taps (pre 0, main 22, post -10, the least-squares taps of the typical unit pulse) unless TAPS was written. It makes two passes, each scanning post, pre and main over their whole ranges within 32 units. Each trial writes all taps at once and raises fe_req with a 16-bit tag. The far end answers through the FE_ANSWER register with its error count and the same tag, counted with each threshold moved fe_offset (21 mV by default) into its eye. The lowest count wins, and an equal count goes to the setting with more units. A trial without an answer within fe_timeout, or a best count above fe_limit, sets tap_fail and restores the reset taps. Otherwise the best taps stay in TAPS and their count in FE_BEST.
 
-The duty loop finds, for each phase, the trip code of the chopped sensor in both chop states and sets the phase's code to their mean, which cancels the comparator's offset. A phase on a rail, after 128 decisions without a reversal or with trip codes more than 24 apart sets dcc_fail and gets back the code it had before the loop. Bench ``duty`` runs the same loop in Icarus on a model whose trip points and code steps come from transistor runs of each mismatch seed, and then applies the settled codes to the transistor clock path (see Duty correction below).
+The benches ``model`` and ``lane`` run this search in Icarus on the model of the lane at each corner, print tap_fail as a figure, and then judge the model and the transistor lane at the taps that the logic holds, which after tap_fail are the reset taps. Row training requires tap_fail to be 0 on the model at every corner. In the sign-off run of 2026-12-22 01:03 UTC the search kept pre 0, main 23, post -9 at every corner after 135 trials, with best counts from 2 (ff_hot) to 289 (ss_hot) against the fe_limit of 500 (benches ``model`` and ``lane``, schematic unit pulse). The sign-off run of 2026-12-21 21:49 UTC kept the same taps at every corner.
 
 Choosing FE_OFFSET
 ~~~~~~~~~~~~~~~~~~
 
-The far end counts a bit when its sample lies within fe_offset of a threshold, so the counts rank settings only once the smaller eye is below about twice fe_offset. With 2032 bits a trial and an fe_limit of 500, the search ends in tap_fail once the largest eye that any setting gives falls below about 1.7 times fe_offset. The default of 21 mV (FE_OFFSET 84) suits the schematic lane at ss_hot, whose reset taps give a 43.35 mV eye and a count of 30.
+The far end counts a bit when its sample lies within fe_offset of a threshold, so the counts rank settings only once the smaller eye is below about twice fe_offset. With 2032 bits a trial and an fe_limit of 500, the search ends in tap_fail once the largest eye that any setting gives falls below about 1.7 times fe_offset. The default of 21 mV (FE_OFFSET 84) suits the schematic lane at ss_hot, whose reset taps gave a 43.35 mV eye and a count of 30 with the unit pulse of bench ``model`` of 2026-12-21 08:13 UTC. With the driver of the sign-off run of 2026-12-22 01:03 UTC the best count at ss_hot is 289 and the margin at an estimated 1e-12 is 17.63 mV, which places that lane between the scales 0.9 and 0.85 of the table below by its count.
 
 For a weaker lane or a longer channel, FE_OFFSET should be lowered to about 0.45 of the smaller eye that the model gives at the reset taps, which keeps the best count at a few tens of bits. A larger offset makes the count follow how many samples lie near the thresholds rather than the worst of them, so the search moves to taps with less margin, and a lane 20% weaker than the schematic at ss_hot ends in tap_fail with 20.28 mV of margin left at the reset taps. Once the counts saturate, the search's best setting is far off (pre 0, main 29, post 3 at a scale of 0.8, with a margin of -19.06 mV), and the lane keeps working only because tap_fail restores the reset taps. After tap_fail, FE_OFFSET can be lowered and the search started again, since the reset taps stay in place meanwhile.
 
@@ -183,6 +253,15 @@ The table gives the search on the model with the ss_hot unit pulse of bench ``mo
      - 276, (0, 23, -9), 10.36 mV
 
 When every setting near the reset taps counts 0, the search keeps the reset taps, which already use all 32 units, so an offset well below half the eye finds nothing better than they are.
+
+Duty loop
+---------
+
+Each clk_buf moves only the falling edge of its phase, by about 0.40 ps a code at tt. Its rising edge passes only inverters, and no resistor or capacitor sets the delay of either path, so the balance at code 0 is set by fin counts. The four nodes of the set chain that fall on the rising edge of ckin carry nmos varactors of the DAC's kind, which makes the chain follow the reset ramp over process, supply, temperature and wire load. The error at code 0 must stay within 1.55 ps either way (row duty_error_at_zero). That is the room left at the smallest allowed step of 0.3 ps, 31 steps, after the 4 ps injected, 12 steps of accepted sensor offset and half a step.
+
+The duty sensor sits on the four clock buffer outputs at the main serialiser's clock input. It chops the selected phase against its complement ahead of the selector, averages the pair in a filter of 100 kohm and 190 fF a side and compares the two filter outputs in a strobed comparator, whose decision is swapped back with the chop state.
+
+The loop in the logic takes ck0, ck90, ck180 and ck270 in turn. For each phase it finds the trip code of the sensor in both chop states, stepping the code by one a decision, and sets the phase's code to their mean, which cancels the comparator's offset. A phase on a rail, after 128 decisions without a reversal or with trip codes more than 24 apart sets its bit of dcc_fail and gets back the code it had before the loop. With the default ds_wait of 80 word cycles a decision takes 110 ns. Bench ``duty`` runs the same loop in Icarus on a model whose trip points and code steps come from transistor runs of each mismatch seed, and then applies the settled codes to the transistor clock path (see Duty correction).
 
 Channel
 -------
@@ -236,16 +315,6 @@ Bench ``channel`` gives the figures below, pad to pad with the pads excluded, be
 
 .. image:: plots/channel_loss.png
 
-Changes from the published design
----------------------------------
-
-The published design (Mandich and Sinsky, Electrical duobinary signaling for backplane transmission at 25 Gbits/s and beyond) sent 25 Gb/s duobinary over a backplane built for 10 Gb/s NRZ, 14 to 24 inches long with two child boards and two connectors, shaped by a pre-emphasis filter ahead of the backplane and decoded with two thresholds and logic. Pintrel keeps the precoder, the shaping by the channel and the two-threshold decode. It moves the following.
-
-- The pre-emphasis is a three-tap FFE inside a CMOS current-mode driver at 0.7 V, whose taps the lane's own logic finds by a search on far-end error counts, because an ASIC lane must set its own shaping for the channel it meets. The least-squares fit of the typical unit pulse to 1 + z^-1 only gives the taps that the search starts from.
-- The channel is the project's own 14 inch ladder, with its loss set to 16 dB at 12.5 GHz, at the short end of the published lengths to keep the transistor simulation of its delay affordable.
-- The serialisation is quarter rate from four clock phases with duty correction, because a single full-rate clock at 25 GHz is not practical in this process.
-- No receiver is built yet.
-
 Results
 -------
 
@@ -260,6 +329,15 @@ The eye below is the transistor lane's at tt on the schematic, with the taps tha
 .. image:: plots/training.png
 
 .. include:: results.rst
+
+Energy by block
+---------------
+
+The lane draws 0.424 pJ/bit at tt (10.6 mW at 25 Gb/s) against the specification's 1.6 pJ/bit and its stretch row of 0.8 pJ/bit, and 0.350 (ss_cold) to 0.514 pJ/bit (ff_hot) over the corners (bench ``lane``, schematic, sign-off run of 2026-12-22 01:03 UTC). The supply of the lane feeds every analog block, the four clock buffers included, while the kit buffer cells that bring in the clocks and data sit on a bench supply of their own. The table "Power of each block at each corner" on the results page splits the lane's power by block from the block benches of the same run.
+
+At tt the driver with its bias takes 5201 uW, about half of the lane. The three serialisers take 3916 uW, the four clock buffers 1600 uW, ser16to4 444.5 uW and the duty sensor 86.6 uW. The plan's energy budget gives 5.6 mW to the driver, 4 mW to the serialisers, 2.4 mW to the clock buffers, 2 mW to ser16to4 and 0.2 mW to the bias and sensor, 14.2 mW or 0.57 pJ/bit in all. Every block is within its line at tt and at the slow corners, with the bias counted in the driver's figure. At ff_cold and ff_hot the driver and bias reach 5706 and 5928 uW and the serialisers 4790 and 4910 uW, above their lines of 5.6 and 4 mW, while the lane stays at 0.495 and 0.514 pJ/bit. The serialisers' miss is the pending row serialiser_power_fast. The swing loop holds the swing at 0.484 vdd, so at 0.735 V with the load resistors 10% low the tails carry more current. The driver's line is the plan's and has no row of its own.
+
+The block benches add up to 3.1% (ss_hot) to 6.4% (ff_cold) more than the lane's own figure in that run. Each block bench loads its block with its real next stage, but at an operating point of its own, while the lane runs the taps that the search kept (pre 0, main 23, post -9) with every duty code at 0 and the duty sensor idle. The split of the difference was not measured, so the shares are estimates, and the lane's own figure is the one that row energy judges.
 
 Statistical eye
 ---------------
@@ -414,8 +492,6 @@ Each run starts from the stored states that the lane deck holds while its operat
 Duty correction
 ---------------
 
-Each clk_buf moves only the falling edge of its phase, by about 0.40 ps a code at tt. Its rising edge passes only inverters, and no resistor or capacitor sets the delay of either path, so the balance at code 0 is set by fin counts. The four nodes of the set chain that fall on the rising edge of ckin carry nmos varactors of the DAC's kind, which makes the chain follow the reset ramp over process, supply, temperature and wire load. The error at code 0 must stay within 1.55 ps either way (row duty_error_at_zero). That is the room left at the smallest allowed step of 0.3 ps, 31 steps, after the 4 ps injected, 12 steps of accepted sensor offset and half a step. The duty sensor sits on the four clock buffer outputs at the main serialiser's clock input. It chops the selected phase against its complement ahead of the selector, averages the pair in a filter of 100 kohm and 190 fF a side and compares the two filter outputs in a strobed comparator, whose decision is swapped back with the chop state. The loop in the logic finds the trip code of each phase in both chop states and sets their mean.
-
 Bench ``duty`` checks the loop at every corner over the mismatch seeds 1 to 8, with a threshold offset on every transistor of the IP. The phases enter through kit buffer cells with 4 ps on their falling edges (ck0 and ck180 late, ck90 and ck270 early). The four clk_buf drive the clock pins of the three serialisers, a capacitor equal to the ser16to4 clock pins measured at the corner, and the sensor. For each seed the bench makes three kinds of transistor run, all from one deck structure:
 
 - a drive run that senses ck0 and ck90 in both chop states with the phases at codes (-13, 5, -13, 5), and then ck270 and ck180 with them at (-5, 13, -5, 13), which gives each phase's code step and the selector's own error in each chop state (the mean of v(drive_p) - v(drive_n) over one period, converted to ps, less the phase's duty error read from the clock edges behind the same drive edges),
@@ -426,14 +502,16 @@ The drive run is timed against the clock edges at the serialiser clock inputs. A
 
 The first two runs give the duty error at which ds_out flips for each phase and chop state. The RTL loop then runs in Icarus on a model with those trip points and code steps, and the settled codes go to the third run, where the duty error (high time less 80 ps at vdd/2), the rising-edge skew between adjacent phases and the four windows are read at the serialiser clock inputs. The chop residual is the mean of the two chop states' sensor errors. All figures are from the schematic, and the figures of every corner of the last sign-off run are in the table "Rows at every corner" of the results page (rows duty_residual, duty_chop_residual, duty_rise_skew and duty_window_error).
 
-With the set path of inverters and the drive run timed against the clock path, the residual meets its row at every corner without dcc_fail, from 0.43 ps at ff_hot to 0.60 ps at ss_cold, and at ss_hot with doubled wire loads and at ss_hot_low_rc (runs of 2026-12-21 20:29 to 21:09 UTC, listed under Drive run timed for the earlier clock path in the failures notes). The rising-edge skew reads 1.92 ps at ff_cold to 4.92 ps at ss_hot with doubled wire loads, and the window error 1.73 to 3.03 ps. The rising edge passes nine inverters, the latch and four driver stages, and their offsets still spread it by more than the 0.7 ps row allows. The chop residual misses at the slow corners, because the complement inverter ahead of the chopper is the one part of the sensor that chopping does not cancel, and its rise-fall error follows the clock edge rate. The bench takes about 10 CPU minutes a corner (576.2 s at tt and 629.5 s at ss_hot in runs of ``signoff sim signoff/pintrel.toml duty`` started at 23:29 and 23:36 UTC on 2026-12-21, of which the drive runs took 418 and 459 s) against the 6 of the plan's ledger. Each of the eight states needs about 150 ps for the new selection to settle and a period and a half for its window and the check. The four misses are on ``signoff/pending``, with the attempts in the failures notes.
+The residual meets its row at every corner without dcc_fail, from 0.43 ps at ff_hot to 0.60 ps at ss_cold, and also at ss_hot with doubled wire loads and at ss_hot_low_rc (runs of 2026-12-21 20:29 to 21:09 UTC, listed under Drive run timed for the earlier clock path in the failures notes). The rising-edge skew reads 1.92 ps at ff_cold to 4.92 ps at ss_hot with doubled wire loads, and the window error 1.73 to 3.03 ps. The rising edge passes nine inverters, the latch and four driver stages, and their offsets spread it by more than the 0.7 ps that row duty_rise_skew allows. The chop residual misses at the slow corners, because the complement inverter ahead of the chopper is the one part of the sensor that chopping does not cancel, and its rise-fall error follows the clock edge rate. These three misses are rows of the pending list, with the attempts in the failures notes.
+
+The bench takes about 10 CPU minutes a corner, 548.1 to 560.0 s in the sign-off run of 2026-12-22 01:03 UTC, against the 6 of the plan's ledger (pending row duty_cpu). In runs of ``signoff sim signoff/pintrel.toml duty`` started at 23:29 and 23:36 UTC on 2026-12-21 it took 576.2 s at tt and 629.5 s at ss_hot, of which the drive runs took 418 and 459 s. Each of the eight states needs about 150 ps for the new selection to settle and a period and a half for its window and the check.
 
 Duty loop on transistors
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
 ``make duty-loop`` closes the loop of ck0 on transistors for mismatch seed 1 at tt, in the deck of bench ``duty``. Each decision is a transistor run of the whole decision time of the RTL loop (80 word cycles of ds_wait and the strobe, 110 ns), with the code, ds_sel and ds_chop that the RTL in Icarus holds at that strobe, and the filter starts from the voltages at the end of the run before. The comparator is strobed at the end of the run and its ds_out goes back to the RTL. The first run starts from the filter voltages that the model gives for the start code. The loop starts ck0 at the code where the model puts the trip in the low chop state, and it stops after DUTY_DECISIONS decisions.
 
-It was run once, as ``signoff sim signoff/pintrel.toml duty_loop --corner tt -D duty_decisions=4`` on 2026-12-21 (schematic). The model of seed 1 from the same deck puts the trip of ck0 between codes -7 and -6 in the low chop state and between -8 and -7 in the high one, so it expects the loop to settle at -7 after four decisions. The decisions below had finished when this page was written, and each took 21 to 23 CPU minutes.
+The run recorded here is ``signoff sim signoff/pintrel.toml duty_loop --corner tt -D duty_decisions=4`` of 2026-12-21 (schematic). The model of seed 1 from the same deck puts the trip of ck0 between codes -7 and -6 in the low chop state and between -8 and -7 in the high one, so it expects the loop to settle at -7 after four decisions. Three of the four decisions finished, at 21 to 23 CPU minutes each, and are listed below.
 
 .. list-table:: Duty loop of ck0 on transistors, tt, seed 1 (make duty-loop, schematic)
    :header-rows: 1
@@ -473,6 +551,17 @@ The low chop state reversed between codes -8 and -7, one code below the model. A
 
 Wire loads
 ----------
+
+Doubling every wire load (cwire 0.30 fF) moves the figures of the lane itself very little and the timing inside ser16to4 the most. The biggest moves are the following.
+
+- The setup margin of ser16to4 (row ser16to4_setup) falls by 20.98 ps at ss_hot and 12.09 ps at ss_cold, to 17.01 and 26.77 ps. That is below the 30 ps of the row but positive, as the plan asks with doubled wire loads. Its hold margin rises by 13.68 and 13.27 ps there, and the longest retimer delay grows by 2.3 to 3.0 ps, to 33.77 ps at ss_hot against 35 ps.
+- The agreement between the model and the transistor lane moves from 13.3 to 17% at tt, and the model's margin at an estimated 1e-12 rises by 2.4 mV at tt.
+- The duty error of clk_buf at code 0 moves by 0.26 to 0.42 ps and stays within its 1.55 ps, and the duty residual stays within 0.52 ps. The rise skew grows by up to 0.297 ps and the chop residual by up to 0.082 ps (both at ss_hot), and both stay missed at the corners where they miss with nominal wire loads.
+- The eye height rises by 0.13 to 0.33 mV and the eye width by up to 0.077 UI (tt). The energy rises by 0.004 pJ/bit, the driver's output capacitance by up to 0.16 fF a side, and the return loss moves by 0.01 dB at most.
+
+The margin run with three times the wire load (cwire 0.45 fF) at ss_hot breaks ser16to4. Its setup margin falls to -8.26 ps and its longest retimer delay reaches 83.8 ps, because main lanes 1 and 0 reach their retimers inside the retimers' own setup time (pending row ser16to4_triple_load). The transistor lane at ss_hot with three times the load still gives a 34.24 mV eye with no error in 256 compared bits and an agreement of 4.8% with the model.
+
+These figures come from the ``make wire-loads`` runs that finished between 2026-12-21 21:57 and 22:09 UTC, compared with the sign-off run of 2026-12-21 22:50 UTC, all on the schematic netlists except the model's figures. The tables at the end of this section give every figure with its margin and run.
 
 No block is drawn yet, so the wiring of a layout is stood in for by scaling the wire load of every local net (cwire, 0.15 fF at every corner). ``make wire-loads`` runs the benches lane, duty, model, ser16to4, clk_buf, ser4to1, duty_sensor, driver and return_loss at tt, ss_hot and ss_cold with every wire load doubled (PINTREL_WIRE_LOAD=2, 0.30 fF), which every bench applies through its corner. As a margin run it also runs ser16to4 and the lane at ss_hot with three times the wire load (0.45 fF). Each bench and corner is a ``signoff sim`` call of its own, in build/wire_loads/x2/BENCH/CORNER/ with the call's own output beside it in CORNER.log, so that a corner that fails leaves the figures of the others. Up to WIRE_LOAD_JOBS calls (6) run side by side, and every ngspice process runs one thread. The whole set takes over an hour of CPU time, so CI does not run it.
 
@@ -2030,8 +2119,63 @@ The figures below come from ``signoff sim crossed/pintrel_crossed.toml`` on 2026
      - 0.2658
      - 0.177
 
-Every row of the sign-off configuration that these benches feed is met at the six corners except the three duty rows that are also missed at the locked corners (duty_chop_residual, duty_rise_skew and duty_window_error, on ``signoff/pending``). Since the first crossed run the serialiser tails are set by the swing loop in the bias, so the swing no longer falls at ss_cold_low_rc and ss_hot_low_rc (285.6 and 271.1 mV then), the driver's rvt switch slices lift the return loss at ss_cold_high_vdd, ff_cold_high_rc and ff_hot_high_rc from 7.99, 7.59 and 7.69 dB, and clk_buf, which now holds no resistor or capacitor, keeps its error at code 0 within -0.35 to +0.90 ps, so bench duty settles every phase without dcc_fail where ss_hot_low_rc left 9.869 ps with four phases in dcc_fail. clk_buf gives the same figures at ss_hot_low_rc as at ss_hot for the same reason. The driver's output is 41.72 and 48.41 fF a side at ff_cold_high_rc and ff_hot_high_rc, past the plan's 40 fF, where the return loss is still 8.54 and 8.28 dB.
+Every row of the sign-off configuration that these benches feed is met at the six corners except the three duty rows that are also missed at the locked corners (duty_chop_residual, duty_rise_skew and duty_window_error, rows of the pending list). The swing loop in the bias holds the serialiser swing at ss_cold_low_rc and ss_hot_low_rc, where the first crossed run, with a fixed bias, gave 285.6 and 271.1 mV. The driver's rvt switch slices keep the return loss at ss_cold_high_vdd, ff_cold_high_rc and ff_hot_high_rc above 8 dB, where the earlier driver gave 7.99, 7.59 and 7.69 dB. clk_buf holds no resistor or capacitor, so it gives the same figures at ss_hot_low_rc as at ss_hot and keeps its error at code 0 within -0.35 to +0.90 ps, and bench duty settles every phase without dcc_fail. With the earlier clk_buf, ss_hot_low_rc left 9.869 ps with four phases in dcc_fail. The driver's output is 41.72 and 48.41 fF a side at ff_cold_high_rc and ff_hot_high_rc, past the plan's 40 fF (pending row crossed_driver_output_cap), where the return loss is still 8.54 and 8.28 dB.
 
 The swing loop holds the drop of a replica of one serialiser side at 0.484 vdd. Hand decks of the bias and the three serialisers held in one window, with the loop opened at the replica tail's gate in an ac analysis, give a loop gain at dc of 49.7 dB at tt and 30.3 dB at ss_hot with phase margins of 81 and 91 degrees, and at least 63 degrees at every corner where the gain exceeds one. At ss_hot_low_rc the tails run in triode near 0.08 V, vbs sits at 0.59 V near the top of the output stage, and the loop gain at dc falls to -9.4 dB, so the swing there is the most that the tails give rather than the loop's target. Threshold mismatch in the bias (34 mV over the square root of the fin count on each device, shifts added in quadrature) moves the swing by 26.1 mV rms at tt and 13.5 mV rms at ss_hot, mostly through the replica tail, against 33.5 and 13.2 mV with the fixed bias. The bias draws 151 uA from vdd at tt besides the 50 uA reference, against 39 uA before, most of it in the replica (86 uA).
 
-The crossed corners also showed two faults that were mended and are described in the failures notes. The code step of clk_buf was 0.6185 ps at ff_cold_high_rc with the earlier reset resistor of 3100 ohm, and the longest retimer delay read 35.19 ps at ss_cold_high_vdd from a retiming next to the bench's polarity switch.
+Two faults found at the crossed corners were mended and are described in the failures notes. The code step of clk_buf was 0.6185 ps at ff_cold_high_rc with an earlier reset resistor of 3100 ohm, and the longest retimer delay read 35.19 ps at ss_cold_high_vdd from a retiming next to the bench's polarity switch.
+
+Changes from the published design
+---------------------------------
+
+The published design is that of Mandich and Sinsky, Electrical duobinary signaling for backplane transmission at 25 Gbits/s and beyond (EE Times). In its part on generating duobinary, binary data pass a digital precoder and a low-pass filter whose ideal response is the delay-and-add filter 1 + z^-1, with a null at half the bit rate. The backplane's own roll-off, augmented by a minimal amount of pre-emphasis, acts as that filter, so the channel becomes part of the transmitter. A receiver folds the two outer levels onto one another, and the article does this digitally with two threshold circuits and logic gates.
+
+In its part on the demonstration, 25 Gb/s duobinary was sent through a backplane system designed for 10 Gb/s NRZ. The low-pass response was formed by a pre-emphasis filter together with that backplane, and high-speed logic at its output converted the three levels back to 25 Gb/s NRZ. The system had overall trace lengths of 14 to 24 inches and consisted of two child boards, two high-performance connectors and a backplane of medium grade FR4, with a clean response below 12.5 GHz. In its closing part the article looks ahead to 40 Gb/s, which it says indium phosphide technology makes possible for duobinary today, with the connectors and launch structures as the limit.
+
+The article gives no number of taps, coefficients or adaptation for its pre-emphasis filter, no loss figure for its backplane, and no circuit technology, supply, serialisation scheme or power for its 25 Gb/s transmitter and receiver. Indium phosphide is named only for 40 Gb/s.
+
+Pintrel keeps the precoder, the shaping by the channel to 1 + z^-1 and the two-threshold decode. The table lists what moved.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Published design
+     - Pintrel
+     - Reason
+   * - shaping filter
+     - pre-emphasis filter ahead of the backplane, taps not stated
+     - three-tap FFE (pre, main and post) summed in the CML current-mode driver with 50 ohm loads, fed by CMOS, 32 binary-weighted units in all
+     - The taps share the driver's output node, so no filter stage stands between the serialisers and the pad. The 32-unit cap holds the driver's headroom at 0.665 V, where a larger current turns on the off switch.
+   * - setting the taps
+     - not stated
+     - the logic's tap search on far-end error counts returned through FE_ANSWER, starting from the least-squares taps of the typical unit pulse
+     - An ASIC lane must set its own shaping for the channel it meets, and counts taken with the thresholds moved into the eye rank settings by the margin that a receiver sees.
+   * - rate
+     - 25 Gb/s demonstrated, 40 Gb/s foreseen
+     - 25 Gb/s, one lane
+     - The specification sets 25 Gb/s.
+   * - serialisation and clocks
+     - not stated
+     - quarter rate from four 6.25 GHz phases, a CMOS 16:4 stage and three CML 4:1 serialisers whose 40 ps windows are made from two adjacent phases
+     - A full-rate 25 GHz clock is not practical in ASAP7 at 0.7 V, and the specification sets quarter-rate clocking.
+   * - duty correction
+     - none
+     - a 6-bit duty code on the falling edge of each phase, a chopped duty sensor and a duty loop in the logic
+     - Each serialiser window is closed by a falling edge, so a phase's duty error moves the width of the windows that it closes.
+   * - precoder
+     - digital precoder ahead of the filter
+     - p[n] = p[n-1] XNOR d[n] in the SystemVerilog logic on the 32-bit word at 781.25 MHz
+     - The precoder runs in the logic ahead of the serialisation, where it costs no analog circuit.
+   * - channel
+     - a backplane system of 14 to 24 inches with two child boards and two connectors, designed for 10 Gb/s NRZ
+     - the project's own model of 14 inches of 100 ohm coupled stripline with two connectors, 16.01 dB of loss at 12.5 GHz pad to pad, and 150 fF pads at both ends
+     - The specification sets a 16 dB channel of the project's own. 14 inches is the short end of the published lengths and keeps the transistor simulation of the channel's delay affordable.
+   * - decoder
+     - two threshold circuits and logic gates after the backplane
+     - no receiver. The benches decode with two thresholds midway between the mean levels, and the far-end counts move them by fe_offset into the eye.
+     - A matching receiver follows later.
+   * - technology
+     - not stated for 25 Gb/s
+     - ASAP7 FinFETs at 0.7 V, schematic netlists only
+     - The specification sets the process.
