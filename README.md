@@ -1,6 +1,6 @@
 # Pintrel
 
-Pintrel is one lane of a 25 Gb/s duobinary backplane transmitter for a switch ASIC, designed at transistor level in ASAP7 FinFETs at 0.7 V. The data are precoded, and a three-tap FFE bends a 16 dB backplane into the 1 + z^-1 response, so the channel itself forms the duobinary shaping filter. The far pad carries three levels, and a receiver decodes each bit from its own level with two thresholds. The circuits are hand-written SPICE for ngspice, the logic is SystemVerilog, and one Python model carries the blocks and the channel.
+Pintrel is one lane of a 25 Gb/s duobinary backplane transmitter for a switch ASIC, designed at transistor level in ASAP7 FinFETs at 0.7 V. The data are precoded, and a three-tap FFE bends a backplane model that loses 16 dB at 12.5 GHz into the 1 + z^-1 response, so the channel itself forms the duobinary shaping filter. The far pad carries three levels, and a receiver decodes each bit from its own level with two thresholds. The circuits are hand-written SPICE for ngspice, the logic is SystemVerilog, and one Python model carries the blocks and the channel. This is a pre-layout design with no drawn analog block, so every figure comes from the schematic netlists, the model or the channel model, and none from an extracted layout.
 
 The lane trains itself. The logic's tap search runs on the model of the lane at each corner, driven through cocotb in Icarus and answered with far-end error counts, and the transistor lane then runs with exactly the taps that it kept.
 
@@ -14,7 +14,7 @@ The lane trains itself. The logic's tap search runs on the model of the lane at 
                                              duty_sensor --ds_out--> dcc_loop
 ```
 
-The datasheet is [doc/datasheet.rst](doc/datasheet.rst), the logic's ports and registers are in [rtl/README.rst](rtl/README.rst), the design review is in [doc/design_review.rst](doc/design_review.rst), and the failures met while building the lane are in [doc/failures.rst](doc/failures.rst).
+The datasheet [doc/datasheet.rst](doc/datasheet.rst) holds the lane's ports, the logic's registers, the blocks and every result. The logic's own ports are in [rtl/README.rst](rtl/README.rst), the design review is in [doc/design_review.rst](doc/design_review.rst), and the failures met while building the lane are in [doc/failures.rst](doc/failures.rst).
 
 ## Results
 
@@ -72,18 +72,20 @@ The bench runs took the processor time below, from the cpu_s figure that every b
 | fault tap_tag_unchecked, logic | 0.9 |
 <!-- end of results -->
 
-Lane figures come from 256 consecutive compared bits, both halves of the precoded PRBS7, so they prove no low error rate. The model's error count and margin are estimates with 1 mV rms noise at the far pad and 0.4 ps rms random jitter. The level ratio is read on the differential far-pad voltage of a lane without mismatch, so it shows only P/N imbalance. Its spread over mismatch seeds 1 to 8 at ss_hot and ss_cold is in the datasheet's section Level ratio over mismatch, written there by `make level-ratio-seeds` from its own runs.
+The power of each block at each corner, against the lane's own energy, is on the results page [doc/results.rst](doc/results.rst), written by the same generator from the same run. Lane figures come from 256 consecutive compared bits, both halves of the precoded PRBS7, so they prove no low error rate. The model's error count and margin are estimates with 1 mV rms noise at the far pad and 0.4 ps rms random jitter. The level ratio is read on the differential far-pad voltage of a lane without mismatch, so it shows only P/N imbalance. Its spread over mismatch seeds 1 to 8 at ss_hot and ss_cold is in the datasheet's section Level ratio over mismatch, written there by `make level-ratio-seeds` from its own runs.
 
 ## Use
 
-The project needs ngspice 45 with OSDI support, the ASAP7 kit under `$PDK_ROOT` (BSIM-CMG models and standard-cell netlists), Python 3.11, Icarus Verilog, Verilator, Yosys with read_slang, and the sign-off command `signoff`. `signoff` runs every bench of `signoff/pintrel.toml` at the five corners of the locked limits and compares the locked limits with the project's copy. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
+The project needs ngspice 45 with OSDI support, the ASAP7 kit under `$PDK_ROOT` (BSIM-CMG models and standard-cell netlists), Python 3.11, Icarus Verilog, Verilator, Yosys with read_slang, and the sign-off command `signoff`, which is installed on its own and is not part of the project. `signoff` runs every bench of `signoff/pintrel.toml` at the five corners of the locked limits and compares the locked limits with the project's copy. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, so the lane is not signed off.
+
+On a fresh machine these two commands set up the project and run the lane and its tests:
 
 ```
 make lane    # the transistor lane at the typical corner, trained on the model, with its figures
 make test    # lint, then the unit tests beside signoff run signoff/pintrel.toml, then the pending list
 ```
 
-Both commands first create `.venv` and install the Python packages of `requirements.txt` (numpy, scipy, scikit-rf, matplotlib, cocotb), and write the channel's Touchstone file under `build/channel/`. CI runs `.ci/run`, which installs Icarus and Verilator from the distribution's packages where they are missing, calls `make test`, and writes its own wall and processor time to `build/ci_times.txt`.
+Both commands first create `.venv` and install the Python packages of `requirements.txt` (numpy, scipy, scikit-rf, matplotlib, cocotb), and write the channel's Touchstone file under `build/channel/`. CI runs `.ci/run`, which installs Icarus and Verilator from the distribution's packages where they are missing, calls `make test`, and writes its own wall and processor time to `build/ci_times.txt`. `make results` reads that file and gives the CI time below the results table.
 
 After a sign-off run, `make results` writes the table above and [doc/results.rst](doc/results.rst) from it, and `make plots` redraws the eye, the bathtub and the training trace at tt. `make model`, `make logic` and `make reset` run one bench at tt. Longer runs are make targets whose results are recorded in the datasheet:
 
@@ -98,7 +100,21 @@ After a sign-off run, `make results` writes the table above and [doc/results.rst
 
 ## Open items
 
-`signoff/pending` lists every row that is not met, every block and fault not built yet, and the reason for each. CI prints it at the end of every run.
+`signoff/pending` lists every row that is not met and every part not built yet, with its best figure and the run that gave it, and CI prints it at the end of every run. These items are open:
+
+| Item | What is open |
+|---|---|
+| `flow_violations`, `flow_setup_slow`, `flow_hold_slow`, `flow_setup_fast`, `flow_hold_fast`, `flow_derate` | the logic's OpenROAD flow is not built, so the routing and slack rows have no figure |
+| `duty_rise_skew`, `duty_window_error`, `duty_chop_residual` | duty rows missed on transistors over the mismatch seeds, the rise skew at every corner and the others at the slow corners |
+| `duty_loop_transistors` | the duty loop closed on transistors has not reached a settled code |
+| `eye_height_stretch` | the stretch eye of 45 mV is missed at every corner, which gates nothing |
+| `driver_unit_current`, `driver_gate_wander` | the driver's unit current falls short of the plan's 250 uA at every corner but ff_hot, and its tail gates let the current wander with the data |
+| `serialiser_power_fast` | the serialisers exceed the plan's power at the fast corners |
+| `crossed_driver_output_cap` | the driver's output capacitance exceeds the plan's 40 fF at two crossed corners |
+| `ser16to4_triple_load` | ser16to4 misses its setup margin with three times the wire load |
+| `unit_pulse_sensor_load` | the unit pulse deck of the model lacks the duty sensor's clock load |
+| `duty_cpu`, `lane_cpu_per_bit`, `ci_cpu` | benches duty and lane and the whole CI run take more processor time than the plan allows |
+| `fault_layout` | the planted layout fault is not written, because no block is drawn |
 
 ## Layout
 
