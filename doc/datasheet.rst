@@ -257,7 +257,7 @@ When every setting near the reset taps counts 0, the search keeps the reset taps
 Duty loop
 ---------
 
-Each clk_buf moves only the falling edge of its phase, by about 0.40 ps a code at tt. Its rising edge passes only inverters, and no resistor or capacitor sets the delay of either path, so the balance at code 0 is set by fin counts. The four nodes of the set chain that fall on the rising edge of ckin carry nmos varactors of the DAC's kind, which makes the chain follow the reset ramp over process, supply, temperature and wire load. The error at code 0 must stay within 1.55 ps either way (row duty_error_at_zero). That is the room left at the smallest allowed step of 0.3 ps, 31 steps, after the 4 ps injected, 12 steps of accepted sensor offset and half a step.
+Each clk_buf moves only the falling edge of its phase, by 0.4004 ps a code at tt (row duty_code_step, bench ``clk_buf``, schematic, sign-off run of 2026-12-22 01:03 UTC). Its rising edge passes only inverters, and no resistor or capacitor sets the delay of either path, so the balance at code 0 is set by fin counts. The four nodes of the set chain that fall on the rising edge of ckin carry nmos varactors of the DAC's kind, which makes the chain follow the reset ramp over process, supply, temperature and wire load. The error at code 0 must stay within 1.55 ps either way (row duty_error_at_zero). That is the room left at the smallest allowed step of 0.3 ps, 31 steps, after the 4 ps injected, 12 steps of accepted sensor offset and half a step.
 
 The duty sensor sits on the four clock buffer outputs at the main serialiser's clock input. It chops the selected phase against its complement ahead of the selector, averages the pair in a filter of 100 kohm and 190 fF a side and compares the two filter outputs in a strobed comparator, whose decision is swapped back with the chop state.
 
