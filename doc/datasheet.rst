@@ -357,14 +357,14 @@ The model also prints margin_pattern_mv, the same estimate with the 508 bits of 
      - 0.4 ps rms
      - 27.88 mV
      - 32.50 mV
-   * - ideal lane, 250 uA a unit for one UI into the pads and the committed channel (unit test)
+   * - ideal lane, 250 uA a unit for one UI into the pads and the committed channel (unit test test_random_data_on_the_committed_channel in tests/test_model_link.py)
      - none
      - 32.54 mV
      - 38.20 mV
 
 With the driver of the sign-off run of 2026-12-21 21:49 UTC and the taps that the tap search kept there (0, 23, -9 at every corner), the random-data margin is 23.68 mV at tt, 17.63 mV at ss_hot, 19.55 mV at ss_cold, 24.03 mV at ff_cold and 24.79 mV at ff_hot, and the pattern figure is 3.8 to 4.6 mV higher at each corner (bench ``model``, schematic unit pulse).
 
-An independent calculation on an ideal linear lane with the same taps and noise gave 32.3 mV for random data and about 36.6 mV for the pattern. The model's ideal lane agrees with the random-data figure within 0.3 mV, and its pattern figure is 1.6 mV higher, so the two ideal lanes are not exactly alike.
+The Design review of the plan (section Review of the corners design, finding T7) gives an independent calculation on an ideal linear lane with the same taps and noise: 32.3 mV for random data and about 36.6 mV for the pattern. The model's ideal lane agrees with the random-data figure within 0.3 mV, and its pattern figure is 1.6 mV higher, so the two ideal lanes are not exactly alike.
 
 Level ratio over mismatch
 -------------------------
@@ -511,7 +511,7 @@ Duty loop on transistors
 
 ``make duty-loop`` closes the loop of ck0 on transistors for mismatch seed 1 at tt, in the deck of bench ``duty``. Each decision is a transistor run of the whole decision time of the RTL loop (80 word cycles of ds_wait and the strobe, 110 ns), with the code, ds_sel and ds_chop that the RTL in Icarus holds at that strobe, and the filter starts from the voltages at the end of the run before. The comparator is strobed at the end of the run and its ds_out goes back to the RTL. The first run starts from the filter voltages that the model gives for the start code. The loop starts ck0 at the code where the model puts the trip in the low chop state, and it stops after DUTY_DECISIONS decisions.
 
-The run recorded here is ``signoff sim signoff/pintrel.toml duty_loop --corner tt -D duty_decisions=4`` of 2026-12-21 (schematic). The model of seed 1 from the same deck puts the trip of ck0 between codes -7 and -6 in the low chop state and between -8 and -7 in the high one, so it expects the loop to settle at -7 after four decisions. Three of the four decisions finished, at 21 to 23 CPU minutes each, and are listed below.
+The run recorded here is ``signoff sim signoff/pintrel.toml duty_loop --corner tt -D duty_decisions=4`` of 2026-12-21, finished before 10:12 UTC (schematic), on the clk_buf of that time, whose rising edge passed an RC ramp. It has not been run on the present clk_buf. The model of seed 1 from the same deck puts the trip of ck0 between codes -7 and -6 in the low chop state and between -8 and -7 in the high one, so it expects the loop to settle at -7 after four decisions. Three of the four decisions finished, at 21 to 23 CPU minutes each, and are listed below.
 
 .. list-table:: Duty loop of ck0 on transistors, tt, seed 1 (make duty-loop, schematic)
    :header-rows: 1
@@ -2121,7 +2121,7 @@ The figures below come from ``signoff sim crossed/pintrel_crossed.toml`` on 2026
 
 Every row of the sign-off configuration that these benches feed is met at the six corners except the three duty rows that are also missed at the locked corners (duty_chop_residual, duty_rise_skew and duty_window_error, rows of the pending list). The swing loop in the bias holds the serialiser swing at ss_cold_low_rc and ss_hot_low_rc, where the first crossed run, with a fixed bias, gave 285.6 and 271.1 mV. The driver's rvt switch slices keep the return loss at ss_cold_high_vdd, ff_cold_high_rc and ff_hot_high_rc above 8 dB, where the earlier driver gave 7.99, 7.59 and 7.69 dB. clk_buf holds no resistor or capacitor, so it gives the same figures at ss_hot_low_rc as at ss_hot and keeps its error at code 0 within -0.35 to +0.90 ps, and bench duty settles every phase without dcc_fail. With the earlier clk_buf, ss_hot_low_rc left 9.869 ps with four phases in dcc_fail. The driver's output is 41.72 and 48.41 fF a side at ff_cold_high_rc and ff_hot_high_rc, past the plan's 40 fF (pending row crossed_driver_output_cap), where the return loss is still 8.54 and 8.28 dB.
 
-The swing loop holds the drop of a replica of one serialiser side at 0.484 vdd. Hand decks of the bias and the three serialisers held in one window, with the loop opened at the replica tail's gate in an ac analysis, give a loop gain at dc of 49.7 dB at tt and 30.3 dB at ss_hot with phase margins of 81 and 91 degrees, and at least 63 degrees at every corner where the gain exceeds one. At ss_hot_low_rc the tails run in triode near 0.08 V, vbs sits at 0.59 V near the top of the output stage, and the loop gain at dc falls to -9.4 dB, so the swing there is the most that the tails give rather than the loop's target. Threshold mismatch in the bias (34 mV over the square root of the fin count on each device, shifts added in quadrature) moves the swing by 26.1 mV rms at tt and 13.5 mV rms at ss_hot, mostly through the replica tail, against 33.5 and 13.2 mV with the fixed bias. The bias draws 151 uA from vdd at tt besides the 50 uA reference, against 39 uA before, most of it in the replica (86 uA).
+The swing loop holds the drop of a replica of one serialiser side at 0.484 vdd. Hand decks of the bias and the three serialisers held in one window (2026-12-21 between 19:24 and 19:44 UTC, schematic, on the present bias), with the loop opened at the replica tail's gate in an ac analysis, give a loop gain at dc of 49.7 dB at tt and 30.3 dB at ss_hot with phase margins of 81 and 91 degrees, and at least 63 degrees at every corner where the gain exceeds one. At ss_hot_low_rc the tails run in triode near 0.08 V, vbs sits at 0.59 V near the top of the output stage, and the loop gain at dc falls to -9.4 dB, so the swing there is the most that the tails give rather than the loop's target. Threshold mismatch in the bias (34 mV over the square root of the fin count on each device, shifts added in quadrature) moves the swing by 26.1 mV rms at tt and 13.5 mV rms at ss_hot, mostly through the replica tail, against 33.5 and 13.2 mV with the fixed bias. The bias draws 151 uA from vdd at tt besides the 50 uA reference, against 39 uA before, most of it in the replica (86 uA).
 
 Two faults found at the crossed corners were mended and are described in the failures notes. The code step of clk_buf was 0.6185 ps at ff_cold_high_rc with an earlier reset resistor of 3100 ohm, and the longest retimer delay read 35.19 ps at ss_cold_high_vdd from a retiming next to the bench's polarity switch.
 
