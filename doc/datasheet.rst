@@ -134,6 +134,8 @@ A write to TAPS is refused, and the sticky budget error is set, when main + pre 
 Blocks
 ------
 
+The device counts are the transistors of each subcircuit in analog/, counted from the schematic netlists.
+
 .. list-table::
    :header-rows: 1
 
