@@ -86,6 +86,17 @@ lane-corners: channel
 blocks: setup
 	signoff sim $(CONFIG) ser16to4 ser4to1 driver return_loss clk_buf --corner $(CORNERS) --out build/blocks
 
+# modes beyond the specification, with results in the datasheet: the transistor lane sending prbs31
+# at tt, and the model at 28 Gb/s with its unit pulse from 7 GHz clocks
+RATE_28G_CORNERS := tt,ss_hot
+
+.PHONY: lane-prbs31 model-28g
+lane-prbs31: channel
+	signoff sim $(CONFIG) lane_prbs31 --corner tt --out build/lane_prbs31
+
+model-28g: channel
+	signoff sim $(CONFIG) model_28g --corner $(RATE_28G_CORNERS) --out build/model_28g
+
 # block benches at the corners crossed within the specification's ranges, kept out of CI
 # by a configuration of their own outside signoff/
 CROSSED := crossed/pintrel_crossed.toml

@@ -9,6 +9,8 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+import numpy as np
+
 from bench import measure, spice, unit_pulse
 from bench.mismatch import mismatch_includes
 from bench.unit_pulse import CLOCK_BUFFER, DATA_BUFFER, FRAME, IREF, PHASES, UI
@@ -60,6 +62,10 @@ MODEL_BITS = 100_000
 MODEL_SEED = 1
 
 MISMATCH_SEEDS = 8
+
+# prbs31 of the logic's long_pattern mode, x^31 + x^28 + 1 from the all-ones state
+PRBS31_STATE = 0x7FFFFFFF
+PATTERNS = ("prbs7", "prbs31")
 
 TRAINING_TIMEOUT = 1800
 RESET_TAPS = spice.ROOT / "rtl" / "reset_taps.svh"
@@ -258,9 +264,33 @@ def start_conditions(vdd, ser16to4=SER16TO4, tx_lane=TX_LANE):
     return spice.initial_conditions(held)
 
 
-def lane_deck(corner, words, settings, stop, includes=None):
+def prbs31(n, state=PRBS31_STATE):
+    """PRBS31 as rtl/prbs.sv sends it with long_pattern set: each step outputs state[30] XOR state[27]
+    and shifts it in at bit 0. From the all-ones state the first 28 bits are 0."""
+    if isinstance(n, bool) or not isinstance(n, int) or n <= 0:
+        raise ValueError("prbs31: bit count must be a positive whole number, got %r" % (n,))
+    if isinstance(state, bool) or not isinstance(state, int) or not 0 < state < 1 << 31:
+        raise ValueError("prbs31: state must be a nonzero 31-bit value, got %r" % (state,))
+    bits = np.empty(n, dtype=int)
+    for index in range(n):
+        bit = ((state >> 30) ^ (state >> 27)) & 1
+        state = ((state << 1) | bit) & 0x7FFFFFFF
+        bits[index] = bit
+    return bits
+
+
+def pattern_bits(pattern, n):
+    """The first n bits of the logic's pattern, prbs7 or prbs31, before precoding."""
+    if pattern == "prbs7":
+        return measure.prbs7(n)
+    if pattern == "prbs31":
+        return prbs31(n)
+    raise ValueError("no pattern %r, only %s" % (pattern, " or ".join(PATTERNS)))
+
+
+def lane_deck(corner, words, settings, stop, includes=None, pattern="prbs7"):
     vdd = corner.vdd
-    deck = ["* pintrel lane, precoded prbs7 through pads and channel\n",
+    deck = ["* pintrel lane, precoded %s through pads and channel\n" % pattern,
             corner.includes() if includes is None else includes,
             ".include %s\n" % (spice.ROOT / "analog" / "tx_lane.sp"),
             ".include %s\n" % (spice.ROOT / "channel" / "backplane.sp"),
@@ -298,7 +328,7 @@ def run_stop(needed):
     return (math.ceil(needed / MAX_STEP - 1e-6) + 0.5) * MAX_STEP
 
 
-def transistor_lane(corner, folder, codes, precoded, delay, includes=None):
+def transistor_lane(corner, folder, codes, precoded, delay, includes=None, pattern="prbs7"):
     """The transistor lane with the given taps, as (time, far-pad volts, supply current, stop, CPU seconds).
 
     delay runs from the opening of a bit's window at the bench clocks to its first
@@ -308,7 +338,7 @@ def transistor_lane(corner, folder, codes, precoded, delay, includes=None):
     if len(words) < WORDS:
         raise LaneError("%d words sent, and the compared bits need %d" % (len(words), WORDS))
     stop = run_stop(last_sample(delay))
-    deck = lane_deck(corner, words, tap_settings(*codes), stop, includes)
+    deck = lane_deck(corner, words, tap_settings(*codes), stop, includes, pattern)
     before = spice.cpu_seconds()
     spice.run(deck, folder, "lane", timeout=7200)
     cpu = spice.cpu_seconds() - before
@@ -436,14 +466,31 @@ def mismatch_seed(text):
     return seed
 
 
+def gigabits(text):
+    """The --rate option: a bit rate in Gb/s."""
+    try:
+        return unit_pulse.bit_rate(float(text))
+    except (ValueError, unit_pulse.PulseError):
+        raise argparse.ArgumentTypeError("a bit rate is a positive number of Gb/s, not %r" % text) from None
+
+
 def main():
     parser = argparse.ArgumentParser(description="bench lane, or bench model with --model, at the corner of signoff")
     parser.add_argument("--model", action="store_true", help="stop after the model, as bench model")
     parser.add_argument("--seed", type=mismatch_seed,
                         help="draw the threshold mismatch of this seed in the transistor lane")
+    parser.add_argument("--prbs31", action="store_true",
+                        help="send the logic's precoded prbs31 through the transistor lane instead of prbs7")
+    parser.add_argument("--rate", type=gigabits, default=unit_pulse.RATE,
+                        help="bit rate in Gb/s of the unit pulse and the model, with --model only (default 25)")
     arguments = parser.parse_args()
+    rate = arguments.rate
+    if rate != unit_pulse.RATE and not arguments.model:
+        parser.error("--rate is for the model; the transistor lane runs at 25 Gb/s")
     if arguments.model and arguments.seed is not None:
         parser.error("--seed draws mismatch in the transistor lane, which --model does not run")
+    if arguments.model and arguments.prbs31:
+        parser.error("--prbs31 sets the pattern of the transistor lane, which --model does not run")
     bench = "model" if arguments.model else "lane"
     prefix = "" if arguments.model else "model_"
 
@@ -456,11 +503,17 @@ def main():
     if arguments.seed is not None:
         options = " --seed %d" % arguments.seed
         show("mismatch_seed", "%d", arguments.seed)
+    sent_pattern = "prbs31" if arguments.prbs31 else "prbs7"
+    if arguments.prbs31:
+        options += " --prbs31"
+    if rate != unit_pulse.RATE:
+        options += " --rate %g" % rate.gbps
+        show("rate_gbps", "%g", rate.gbps)
     run = "bench %s at %s (python3 -m bench.lane%s)" % (bench, corner.name, options)
 
     # unit pulse at the lane's operating point
     start = spice.cpu_seconds()
-    pulse = unit_pulse.measure(corner, folder / "unit_pulse")
+    pulse = unit_pulse.measure(corner, folder / "unit_pulse", rate=rate)
     pulse_path = folder / "unit_pulse.txt"
     write_unit_pulse(pulse_path, pulse, run)
     show("transistor_c_driver_ff", "%.2f", pulse.c_driver * 1e15)
@@ -481,7 +534,7 @@ def main():
 
     # model with the trained taps
     start = spice.cpu_seconds()
-    link = Link(pulse, touchstone=touchstone)
+    link = Link(pulse, touchstone=touchstone, ui=rate.ui)
     model = link.eye(taps)
     statistical = link.statistical_eye(taps, noise_mv=NOISE_MV, rj_ps=JITTER_PS, ber=BER)
     pattern = link.statistical_eye(taps, noise_mv=NOISE_MV, rj_ps=JITTER_PS, ber=BER, data="pattern")
@@ -501,8 +554,8 @@ def main():
     if arguments.model:
         return
 
-    # precoded prbs7 through the transistor lane, timed by the model's sampling phase
-    bits = measure.prbs7(WORDS * 16)
+    # precoded pattern through the transistor lane, timed by the model's sampling phase
+    bits = pattern_bits(sent_pattern, WORDS * 16)
     precoded = measure.precode(bits, 0)
     delay = model.phase
 
@@ -511,7 +564,7 @@ def main():
     if arguments.seed is not None:
         includes = mismatch_includes(corner, folder / "mismatch", arguments.seed)
     time, far_v, supply, stop, cpu = transistor_lane(corner, folder, (taps.pre, taps.main, taps.post), precoded,
-                                                     delay, includes)
+                                                     delay, includes, sent_pattern)
 
     # far-pad eye and decode over the compared bits
     sent = measure.levels(precoded[FIRST_COMPARED:FIRST_COMPARED + COMPARED], precoded[FIRST_COMPARED - 1])

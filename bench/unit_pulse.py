@@ -4,6 +4,7 @@ import argparse
 import os
 import sys
 import tomllib
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -72,6 +73,43 @@ class PulseError(RuntimeError):
     pass
 
 
+@dataclass(frozen=True)
+class Rate:
+    """Bit timing of the pulse decks, the lane's 25 Gb/s unless given."""
+
+    ui: float = UI
+    dt: float = DT
+    capacitance_hz: float = CAPACITANCE_HZ
+
+    @property
+    def frame(self):
+        return 4 * self.ui
+
+    @property
+    def lead(self):
+        return self.frame / 2
+
+    @property
+    def gbps(self):
+        return 1e-9 / self.ui
+
+
+RATE = Rate()
+
+
+def bit_rate(gbps):
+    """Timing at a bit rate in Gb/s, with the pulse grid as near 0.25 ps as fits a whole number of times in a UI.
+
+    The port capacitance is taken at the rate's Nyquist frequency.
+    """
+    if isinstance(gbps, bool) or not isinstance(gbps, (int, float)) or not 0 < gbps < 1e3:
+        raise PulseError("bit rate %r Gb/s is not a positive number" % (gbps,))
+    if gbps == 25:
+        return RATE
+    ui = 1e-9 / gbps
+    return Rate(ui=ui, dt=ui / round(ui / DT), capacitance_hz=gbps * 1e9 / 2)
+
+
 def code_bits(value, width):
     return [(value >> bit) & 1 for bit in range(width)]
 
@@ -91,9 +129,9 @@ def ties(levels):
     return "".join("R%s %s %s 1\n" % (name, name, "vddb" if level else "0") for name, level in levels.items())
 
 
-def window_centre(frame, lane):
+def window_centre(frame, lane, rate=RATE):
     """Centre of a lane's window at the serialiser, on the bench clock's time axis."""
-    return frame * FRAME + lane * UI + CLOCK_DELAY + UI / 2
+    return frame * rate.frame + lane * rate.ui + CLOCK_DELAY + rate.ui / 2
 
 
 def timing_frame(lane):
@@ -106,17 +144,17 @@ def timing_frame(lane):
     return TIMING_FRAME + lane
 
 
-def timing_window(lane):
+def timing_window(lane, rate=RATE):
     """Span searched for the half-peak crossings of a lane's bit."""
-    expected = window_centre(timing_frame(lane), lane)
-    return expected - FRAME / 2 + UI / 2, expected + FRAME / 2 + UI
+    expected = window_centre(timing_frame(lane), lane, rate)
+    return expected - rate.frame / 2 + rate.ui / 2, expected + rate.frame / 2 + rate.ui
 
 
-def data_source(name, frames, lane, vdd, invert):
+def data_source(name, frames, lane, vdd, invert, rate=RATE):
     """A main lane's data through a kit buffer, changing where the retimer would change it."""
     times, values = [], []
     for frame in frames:
-        times += [window_centre(frame - 1, lane) + RETIME, window_centre(frame, lane) + RETIME]
+        times += [window_centre(frame - 1, lane, rate) + RETIME, window_centre(frame, lane, rate) + RETIME]
         values += [1, 0]
     if invert:
         values = [1 - value for value in values]
@@ -124,16 +162,16 @@ def data_source(name, frames, lane, vdd, invert):
             + "Xbuf_%s 0 vddb %s_src %s %s\n" % (name, name, name, DATA_BUFFER))
 
 
-def pulse_stop():
+def pulse_stop(rate=RATE):
     """End of the unit pulse deck, a few steps past the record so that its last sample has neighbours."""
-    return RECORD_FRAME * FRAME + 4 * MAX_STEP
+    return RECORD_FRAME * rate.frame + 4 * MAX_STEP
 
 
-def timing_stop():
-    return timing_window(LANES - 1)[1]
+def timing_stop(rate=RATE):
+    return timing_window(LANES - 1, rate)[1]
 
 
-def front_end(copy, codes, quiet, bits, vdd):
+def front_end(copy, codes, quiet, bits, vdd, rate=RATE):
     """One lane front end into its pads and a floating 100 ohm; bits maps a main lane to the frames of its lone 1s."""
     lines = []
     clocks = []
@@ -149,7 +187,7 @@ def front_end(copy, codes, quiet, bits, vdd):
     for lane in range(LANES):
         for suffix, invert in (("", False), ("_b", True)):
             name = "%s_main%d%s" % (copy, lane, suffix)
-            lines.append(data_source(name, bits.get(lane, []), lane, vdd, invert))
+            lines.append(data_source(name, bits.get(lane, []), lane, vdd, invert, rate))
             data.append(name)
     lines.append("Xmain_%s %s %s vbs_%s mainp_%s mainn_%s vdd 0 ser4to1 size=2\n"
                  % (copy, " ".join(data), clocks, copy, copy, copy))
@@ -167,7 +205,7 @@ def front_end(copy, codes, quiet, bits, vdd):
     return lines
 
 
-def deck_start(corner, taps, title):
+def deck_start(corner, taps, title, rate=RATE):
     """Supplies, bench clocks and tap codes, and the quiet level of pre and post."""
     pre, main, post = taps
     vdd = corner.vdd
@@ -177,7 +215,7 @@ def deck_start(corner, taps, title):
              "Vdd vdd 0 {vdd}\n",
              "Vbench vddb 0 {vdd}\n"]
     for index, phase in enumerate(PHASES):
-        lines.append(spice.smooth_clock(phase + "_src", phase + "_src", index * UI, FRAME, vdd))
+        lines.append(spice.smooth_clock(phase + "_src", phase + "_src", index * rate.ui, rate.frame, vdd))
 
     # tap codes, and the quiet level of each copy: a 0 in main, inverted where a tap is negative
     codes = tap_codes(pre, main, post)
@@ -186,19 +224,19 @@ def deck_start(corner, taps, title):
     return lines, codes, quiet
 
 
-def pulse_deck(corner, taps, stop):
+def pulse_deck(corner, taps, stop, rate=RATE):
     """Two lane front ends, one sending a lone 1 in lane 0, one only 0s.
 
     The difference of the two removes the bias's slow settling and the clock feedthrough,
     which the lone copy would carry.
     """
-    deck, codes, quiet = deck_start(corner, taps, "unit pulse")
+    deck, codes, quiet = deck_start(corner, taps, "unit pulse", rate)
 
     # ser16to4's clock pins (2.0 to 2.2 fF a phase at tt) are left off, because a real
     # instance costs more than this whole deck. Capacitors of that size moved the pulse
     # 1 ps later, each lane offset by at most 0.02 ps and the model's eye by 0.05% at tt.
-    deck += front_end("a", codes, quiet, {0: [PULSE_FRAME]}, corner.vdd)
-    deck += front_end("b", codes, quiet, {}, corner.vdd)
+    deck += front_end("a", codes, quiet, {0: [PULSE_FRAME]}, corner.vdd, rate)
+    deck += front_end("b", codes, quiet, {}, corner.vdd, rate)
     deck += [OPTIONS,
              ".save v(txp_a) v(txn_a) v(txp_b) v(txn_b)\n",
              ".control\n",
@@ -208,17 +246,17 @@ def pulse_deck(corner, taps, stop):
     return "".join(deck)
 
 
-def timing_deck(corner, taps, stop):
+def timing_deck(corner, taps, stop, rate=RATE):
     """One lane front end sending a lone 1 in each lane, and the port impedance at the pads."""
-    deck, codes, quiet = deck_start(corner, taps, "lane timing")
-    deck += front_end("a", codes, quiet, {lane: [timing_frame(lane)] for lane in range(LANES)}, corner.vdd)
+    deck, codes, quiet = deck_start(corner, taps, "lane timing", rate)
+    deck += front_end("a", codes, quiet, {lane: [timing_frame(lane)] for lane in range(LANES)}, corner.vdd, rate)
 
     # pushes current into txp_a at ac only
     deck += ["Iport txn_a txp_a dc 0 ac 1\n",
              OPTIONS,
              ".save v(txp_a) v(txn_a)\n",
              ".control\n",
-             "ac lin 1 %g %g\n" % (CAPACITANCE_HZ, CAPACITANCE_HZ),
+             "ac lin 1 %g %g\n" % (rate.capacitance_hz, rate.capacitance_hz),
              "wrdata port.txt v(txp_a)-v(txn_a)\n",
              "tran %gp %.6e 0 %gp\n" % (TIMING_STEP * 0.5e12, stop, TIMING_STEP * 1e12),
              "wrdata timing.txt v(txp_a) v(txn_a)\n",
@@ -266,17 +304,17 @@ def half_level_centre(time, current, begin, end, base=0.0):
     return (crossing(first, first - 1) + crossing(last, last + 1)) / 2, float(values[peak])
 
 
-def lane_offsets(time, current):
+def lane_offsets(time, current, rate=RATE):
     """Timing error of each lane's window centre from its lone bit, less that of lane 0, in ps."""
     centres, peaks = [], []
     for lane in range(LANES):
         # the lone copy carries the standing current of the negative post tap, which the
         # window's median gives, because the bit covers less than half of the window
-        begin, end = timing_window(lane)
+        begin, end = timing_window(lane, rate)
         inside = (time >= begin) & (time <= end)
         base = float(np.median(current[inside])) if np.any(inside) else 0.0
         centre, peak = half_level_centre(time, current, begin, end, base)
-        centres.append(centre - window_centre(timing_frame(lane), lane))
+        centres.append(centre - window_centre(timing_frame(lane), lane, rate))
         peaks.append(peak)
     if min(peaks) < 0.8 * max(peaks):
         raise PulseError("lone bits of the four lanes peak unequally: %s uA"
@@ -284,34 +322,35 @@ def lane_offsets(time, current):
     return tuple(float(1e12 * (centre - centres[0])) for centre in centres)
 
 
-def measure(corner, folder, taps=RESET_TAPS):
+def measure(corner, folder, taps=RESET_TAPS, rate=RATE):
     """Unit pulse, c_driver and lane offsets at a corner, from the two decks run in folder."""
     folder = Path(folder)
     for name in ("port.txt", "pulse.txt", "timing.txt"):
         (folder / name).unlink(missing_ok=True)
-    for deck, names, what in ((pulse_deck(corner, taps, pulse_stop()), ("unit_pulse", "unit_pulse_gmin"), "unit pulse"),
-                              (timing_deck(corner, taps, timing_stop()), ("lane_timing", "lane_timing_gmin"),
+    for deck, names, what in ((pulse_deck(corner, taps, pulse_stop(rate), rate), ("unit_pulse", "unit_pulse_gmin"),
+                               "unit pulse"),
+                              (timing_deck(corner, taps, timing_stop(rate), rate), ("lane_timing", "lane_timing_gmin"),
                                "lane timing")):
         note = "%s: source stepping failed, run again with gmin stepping" % what
         _, name = spice.run_with_fallback(deck, folder, names, OPTIONS, FALLBACK_OPTIONS, r"source stepping failed",
                                           note)
         spice.check_operating_point((folder / (name + ".log")).read_text())
-    return read_run(corner, folder, taps)
+    return read_run(corner, folder, taps, rate)
 
 
-def read_current(path, columns, stop, capacitance, rscale):
-    """Drive current on the DT grid up to stop from a run's pad voltages, less those of a quiet copy if given."""
+def read_current(path, columns, stop, capacitance, rscale, dt=DT):
+    """Drive current on a grid of dt up to stop from a run's pad voltages, less those of a quiet copy if given."""
     time, values = spice.read_wrdata(path, columns)
     if time[-1] < stop * 0.999:
         raise PulseError("%s: transient ended at %.4g s of %.4g s" % (Path(path).name, time[-1], stop))
     differential = values[0] - values[1]
     if columns == 4:
         differential = differential - (values[2] - values[3])
-    grid = np.arange(0, stop, DT)
+    grid = np.arange(0, stop, dt)
     return grid, drive_current(grid, np.interp(grid, time, differential), capacitance, rscale)
 
 
-def read_run(corner, folder, taps=RESET_TAPS):
+def read_run(corner, folder, taps=RESET_TAPS, rate=RATE):
     folder = Path(folder)
     frequency, impedance = read_port(folder / "port.txt")
     c_driver = side_capacitance(frequency, impedance) - PAD * corner.cscale
@@ -320,18 +359,23 @@ def read_run(corner, folder, taps=RESET_TAPS):
     capacitance = c_driver + PAD * corner.cscale
 
     # the unit pulse, from the sending copy less the quiet one
-    _, current = read_current(folder / "pulse.txt", 4, pulse_stop(), capacitance, corner.rscale)
-    first = int(round((PULSE_FRAME * FRAME - LEAD) / DT))
-    last = int(round(RECORD_FRAME * FRAME / DT))
+    _, current = read_current(folder / "pulse.txt", 4, pulse_stop(rate), capacitance, corner.rscale, rate.dt)
+    first = int(round((PULSE_FRAME * rate.frame - rate.lead) / rate.dt))
+    last = int(round(RECORD_FRAME * rate.frame / rate.dt))
     per_unit = current[first:last] / (2 * taps[1])
     peak = per_unit.max()
     if peak <= 0 or abs(per_unit.min()) > 0.2 * peak:
         raise PulseError("unit pulse has the wrong sign or no clear peak (%.3g A, least %.3g A)"
                          % (peak, per_unit.min()))
 
-    grid, timing = read_current(folder / "timing.txt", 2, timing_stop(), capacitance, corner.rscale)
-    return UnitPulse(current=per_unit, dt=DT, lead=LEAD, c_driver=c_driver, rscale=corner.rscale,
-                     cscale=corner.cscale, lane_offsets_ps=lane_offsets(grid, timing), corner=corner.name)
+    grid, timing = read_current(folder / "timing.txt", 2, timing_stop(rate), capacitance, corner.rscale, rate.dt)
+
+    # a pulse at another rate gives its UI in samples for the tap search, because the UI and dt written
+    # to nine digits leave the model's pattern period off its sample grid
+    notes = {} if rate == RATE else {"ui_samples": "%d" % round(rate.ui / rate.dt)}
+    return UnitPulse(current=per_unit, dt=rate.dt, lead=rate.lead, c_driver=c_driver, rscale=corner.rscale,
+                     cscale=corner.cscale, lane_offsets_ps=lane_offsets(grid, timing, rate), corner=corner.name,
+                     notes=notes)
 
 
 def read_port(path):
@@ -389,15 +433,19 @@ def main():
     parser = argparse.ArgumentParser(description="unit pulse of one main-tap unit at a corner of the locked limits")
     parser.add_argument("--write", type=Path, required=True, help="unit pulse file to write")
     parser.add_argument("--corner", default="tt")
+    parser.add_argument("--rate", type=float, default=25.0, help="bit rate in Gb/s (default 25)")
     parser.add_argument("--work", type=Path, default=spice.ROOT / "build" / "unit_pulse",
                         help="run folder (default build/unit_pulse)")
     args = parser.parse_args()
 
     corner = corner_from_limits(args.corner, args.work / args.corner)
-    pulse = measure(corner, corner.dir)
+    rate = bit_rate(args.rate)
+    pulse = measure(corner, corner.dir, rate=rate)
     command = "python3 -m bench.unit_pulse --write %s" % args.write
     if args.corner != "tt":
         command += " --corner %s" % args.corner
+    if rate != RATE:
+        command += " --rate %g" % args.rate
     write_unit_pulse(args.write, pulse, command)
     print("c_driver_ff = %.2f" % (pulse.c_driver * 1e15))
     print("lane_offsets_ps = %s" % " ".join("%.3f" % offset for offset in pulse.lane_offsets_ps))

@@ -471,6 +471,125 @@ The low chop state reversed between codes -8 and -7, one code below the model. A
 
 .. image:: plots/duty_settling.png
 
+Other modes
+-----------
+
+Two modes beyond the specification have make targets of their own, outside CI, and no row reads their figures: the transistor lane sending PRBS31, and the model at 28 Gb/s. Every figure below comes from the schematic netlists with nominal wire loads, or from the model where the table says so.
+
+PRBS31 through the transistor lane
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make lane-prbs31`` runs bench ``lane_prbs31`` (``python3 -m bench.lane --prbs31``) at tt. It takes every step of bench ``lane`` and then sends the precoded PRBS31 of the logic's long_pattern mode through the transistor lane in place of the PRBS7. The generator is x^31 + x^28 + 1 from the all-ones state with bit 0 of each word first, and a unit test compares its first eight words with those of ``rtl/prbs.sv`` run in Icarus. The tap search and the model keep the PRBS7, and the lane runs with the taps that the search kept on the model at tt.
+
+The compared bits are bits 16 to 271 after reset, as in bench ``lane``. From the all-ones state the first 28 bits are 0, and the 256 compared bits hold only 84 ones, so they carry 69 top, 172 middle and 15 bottom levels, where a PRBS7 period carries 64, 128 and 64. The lower eye and the level ratio therefore rest on 15 bottom bits. A run of 256 bits shows that the lane decodes the pattern and proves no error rate. Its eye holds neither pattern's worst sequences, so it is no margin against the PRBS7 figures, and agreement compares the model's PRBS7 eye with the transistor PRBS31 eye.
+
+.. list-table:: Transistor lane at tt, taps 0, 23, -9, schematic
+   :header-rows: 1
+
+   * - Figure
+     - PRBS31
+     - PRBS7
+   * - Errors in bits compared
+     - 0 in 256
+     - 0 in 256
+   * - Eye height (smaller eye)
+     - 41.30 mV
+     - 38.82 mV
+   * - Upper and lower eyes
+     - 41.30 and 47.04 mV
+     - not listed
+   * - Eye width
+     - 0.803 UI
+     - 0.742 UI
+   * - Level ratio
+     - 1.066
+     - 0.980
+   * - Energy
+     - 0.417 pJ/bit
+     - 0.424 pJ/bit
+   * - Agreement with the model
+     - 6.6%
+     - 13.4%
+
+The PRBS31 column comes from ``signoff sim signoff/pintrel.toml lane_prbs31 --corner tt``, which finished at 2026-12-22 01:18 UTC. It took 628.1 CPU seconds, of which the transient of 372 bits took 560.4 s (1.51 s a bit). The tap search kept 0, 23, -9 after 135 trials with a best count of 6, and the model gave a 44.02 mV eye and 23.69 mV of margin at an estimated 1e-12. The PRBS7 column is bench ``lane`` at tt in the sign-off run whose report.json was written at 2026-12-22 01:03 UTC, as listed on the results page.
+
+28 Gb/s on the model
+~~~~~~~~~~~~~~~~~~~~
+
+``make model-28g`` runs bench ``model_28g`` (``python3 -m bench.lane --model --rate 28``) at tt and ss_hot. The UI is 35.714 ps and the four bench clocks run at 7 GHz. The unit pulse and lane timing decks of bench ``model`` run with the clocks and the data sources timed for that rate, with the port capacitance taken at 14 GHz and the pulse kept on a grid of 1/143 UI (0.2498 ps). The unit pulse file gives the UI as 143 samples, which the tap search reads. The channel, the far pads, the noise (1 mV rms) and the random jitter (0.4 ps rms) are those of 25 Gb/s. The tap search runs in Icarus on the model from the reset taps with FE_OFFSET at its default of 21 mV, and the model then judges the taps that the logic holds. At 25 Gb/s the benches write the same decks as before, byte for byte.
+
+.. list-table:: Model at 28 and 25 Gb/s, unit pulses from the schematic
+   :header-rows: 1
+
+   * - Figure
+     - tt, 28 Gb/s
+     - tt, 25 Gb/s
+     - ss_hot, 28 Gb/s
+     - ss_hot, 25 Gb/s
+   * - tap_fail
+     - 0
+     - 0
+     - 1
+     - 0
+   * - Taps held
+     - 0, 22, -10
+     - 0, 23, -9
+     - 0, 22, -10 (reset)
+     - 0, 23, -9
+   * - Trials, best count
+     - 133, 48
+     - 135, 6
+     - 151, 728
+     - 135, 289
+   * - Eye height
+     - 42.18 mV
+     - 44.02 mV
+     - 34.81 mV
+     - 36.07 mV
+   * - Eye width
+     - 0.838 UI
+     - 0.779 UI
+     - 0.833 UI
+     - 0.775 UI
+   * - Margin at 1e-12, random data
+     - 22.55 mV
+     - 23.69 mV
+     - 16.51 mV
+     - 17.63 mV
+   * - Margin at 1e-12, PRBS7
+     - 26.72 mV
+     - 28.29 mV
+     - 20.03 mV
+     - 21.40 mV
+   * - Errors in 100,000 bits
+     - 0
+     - 0
+     - 0
+     - 0
+   * - Largest lane offset
+     - 0.003 ps
+     - 0.001 ps
+     - 0.006 ps
+     - 0.003 ps
+   * - Driver capacitance a side
+     - 33.73 fF
+     - 33.85 fF
+     - 31.09 fF
+     - 31.26 fF
+   * - CPU time
+     - 68.4 s
+     - 65.9 s
+     - 64.4 s
+     - 75.3 s
+
+The 28 Gb/s columns come from ``signoff sim signoff/pintrel.toml model_28g`` at tt (finished 2026-12-22 01:22 UTC) and at ss_hot (01:24 UTC). The 25 Gb/s column at tt is the model part of the PRBS31 run above, whose unit pulse, tap search and model took 65.9 CPU seconds, and the one at ss_hot is ``signoff sim signoff/pintrel.toml model --corner ss_hot`` (01:25 UTC).
+
+At ss_hot the tap search ends in tap_fail. The reset taps give a 34.81 mV eye, below the 1.7 times FE_OFFSET at which the counts stop ranking settings (see Choosing FE_OFFSET), so the best count of 728 exceeds fe_limit. The logic restores the reset taps, and the model still gives 16.51 mV at 1e-12 and no error in 100,000 bits. At 28 Gb/s FE_OFFSET should be lowered to about 0.45 of that eye, near 15.7 mV (FE_OFFSET 63), which has not been run.
+
+The 4:1 serialisers and clk_buf work at 7 GHz with every duty code at 0. In the lane timing deck each lane's lone bit is one UI wide at half height to within the 0.25 ps grid, at tt and ss_hot, the four lanes peak within 0.15% of one another, and the lane offsets stay below 0.01 ps. The driver's edges cost little. At tt the drive current rises and falls from 20 to 80% in 4.6 to 4.7 ps at both rates, and the unit pulse's spectrum at the Nyquist frequency lies 0.14 dB (12.5 GHz) and 0.18 dB (14 GHz) below that of an ideal pulse of one UI. The margin is limited by the channel and the shorter bit. The insertion loss is 17.73 dB at 14 GHz against 16.01 dB at 12.5 GHz, and at tt the far-pad response to the driver's current, pads included, is 2.28 dB lower at 14 GHz. With the 25 Gb/s taps 0, 23, -9 the 28 Gb/s pulse at tt gives main cursors of 28.8 and 28.5 mV against 30.3 and 30.4 mV, and its first cursor after them grows from 1.4 to 3.0 mV, which closes the eye to 36.63 mV. The taps 0, 22, -10 that the search kept move a unit to the post tap, which cuts every cursor after the main pair to 1.1 mV or less at the cost of main cursors of 26.6 mV, and the eye is 42.18 mV, 4% below that at 25 Gb/s, with 1.1 mV less margin. The widths, edges, spectra and cursors were read from the lane timing and unit pulse files of these runs, the cursors with the model's far-pad pulse at each eye's phase.
+
+Not run at 28 Gb/s: ser16to4, whose unit pulse decks leave it out and whose capture window shrinks from 320 to 286 ps, the duty loop, the transistor lane and the corners other than tt and ss_hot.
+
 Wire loads
 ----------
 

@@ -563,6 +563,9 @@ Eye height on a coarse phase grid
 Wire-load table without whole benches
    ``make wire-loads`` ran every bench at tt, ss_hot and ss_cold in one ``signoff sim`` call. In its run with every wire load doubled (finished 2026-12-21 15:01 UTC, schematic), ser16to4 and the lane failed at ss_hot alone, and signoff wrote none of their rows, so the datasheet table marked them failed at all three corners although both had passed at tt and ss_cold by their logs. Each bench and corner is now a call of its own, and the generator reads every figure from the bench's log, checked against the run's values.csv, and marks a failed or missing run with the reason from its log.
 
+Pattern name in the PRBS31 run
+   The first run of bench ``lane_prbs31`` at tt (nominal wire loads, schematic, started 2026-12-22 01:05 UTC) stopped after the model with 81.7 CPU seconds spent, before the transient. The name of the new pattern option was also that of the model's PRBS7 statistical eye in the bench, which replaced it. The option has a name of its own, and the run of 01:07 UTC went through.
+
 Model
 -----
 
@@ -586,3 +589,9 @@ Coarse scan across the cusp
 
 Bracket of a cut tail
    Once each tail kept only the grid points near its crossing, the bisection took its bracket from those points alone, which missed the crossing when they held only part of the class's probability. With cursors of 137.5, 93.75, -31.25 and 12.5 mV and 1 mV rms noise it gave 86.23 mV against 86.42 mV worked out by hand (unit test, 2026-12-21 about 18:40 UTC). The bracket now runs from the outermost kept point to each member's own quantile, where every member crosses at the class's rate or more.
+
+UI of a 28 Gb/s unit pulse file
+   Bench ``model_28g`` at tt (nominal wire loads, schematic, 2026-12-22 01:20 UTC) stopped in the tap search after its unit pulse, 58.1 CPU seconds in, because the model refused a pattern period of 1.81429e-08 s as no whole number of 0.24975 ps samples. The file held dt and the UI to nine digits, which left 508 UIs about 1e-4 of a sample off the grid. The file now gives the UI as 143 samples, and the tap search takes it as 143 times dt.
+
+Tap search at 28 Gb/s and ss_hot
+   At 28 Gb/s and ss_hot (bench ``model_28g``, nominal wire loads, schematic unit pulse, 2026-12-22 01:24 UTC) the search ended in tap_fail with a best count of 728 after 151 trials, and the logic restored the reset taps, at which the model gives a 34.81 mV eye and 16.51 mV at 1e-12. That eye is below 1.7 times the default FE_OFFSET of 21 mV, where the counts stop ranking settings. No fix is kept, because 28 Gb/s is outside the specification. An FE_OFFSET near 15.7 mV (register value 63) should let the search rank settings there, and has not been run.

@@ -298,7 +298,7 @@ class OperatingPointFallback(unittest.TestCase):
                 mock.patch.object(unit_pulse.spice, "run", run), \
                 mock.patch.object(unit_pulse, "pulse_deck", lambda *args: "pulse\n" + unit_pulse.OPTIONS), \
                 mock.patch.object(unit_pulse, "timing_deck", lambda *args: "timing\n" + unit_pulse.OPTIONS), \
-                mock.patch.object(unit_pulse, "read_run", lambda corner, folder, taps: "pulse"):
+                mock.patch.object(unit_pulse, "read_run", lambda corner, folder, taps, rate: "pulse"):
             result = unit_pulse.measure(corner, folder)
         return result, calls
 

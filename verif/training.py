@@ -12,10 +12,12 @@ BITS_PER_TRIAL = 2032
 
 @cocotb.test(timeout_time=500, timeout_unit="us")
 async def train(dut):
-    from model.link import Link
+    from model.link import UI, Link
     from model.transmitter import read_unit_pulse
 
-    link = Link(read_unit_pulse(os.environ["TRAIN_PULSE"]))
+    # a pulse taken at another bit rate than the lane's gives its UI in samples
+    pulse = read_unit_pulse(os.environ["TRAIN_PULSE"])
+    link = Link(pulse, ui=pulse.dt * int(pulse.notes["ui_samples"]) if "ui_samples" in pulse.notes else UI)
     lane = Lane(dut)
     await lane.reset()
     reset_taps = unpack_taps(await lane.read(TAPS))
