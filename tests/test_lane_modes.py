@@ -251,6 +251,73 @@ class Run28(test_unit_pulse.Run):
     test_inverted_pulse_refused = None
 
 
+class Flow(unittest.TestCase):
+    """bench lane's own steps with the simulators stood in for, up to the transistor lane."""
+
+    class Stop(Exception):
+        pass
+
+    def run_bench(self, *options):
+        seen = {}
+        eye = SimpleNamespace(height_mv=40.0, upper_mv=40.0, lower_mv=41.0, width_ui=0.8, level_ratio=1.0,
+                              phase=290e-12)
+        statistical = SimpleNamespace(margin_mv=20.0)
+
+        def measure_pulse(corner, folder, taps=unit_pulse.RESET_TAPS, rate=unit_pulse.RATE):
+            seen["pulse_rate"] = rate
+            return SimpleNamespace(c_driver=33e-15, lane_offsets_ps=(0.0, 0.001, 0.0, 0.0))
+
+        def link(pulse, touchstone=None, ui=None):
+            seen["link_ui"] = ui
+            return SimpleNamespace(eye=lambda taps: eye, statistical_eye=lambda *args, **kwargs: statistical,
+                                   bit_run=lambda *args, **kwargs: SimpleNamespace(bits=100_000, errors=0))
+
+        def transistor_lane(corner, folder, codes, precoded, delay, includes=None, pattern="prbs7"):
+            seen.update(codes=codes, precoded=precoded, pattern=pattern)
+            raise self.Stop()
+
+        training = lane.Training(taps=lane.Taps(0, 23, -9), trials=135, fe_offset_mv=21.0, best_count=6,
+                                 tap_fail=False)
+        with tempfile.TemporaryDirectory() as folder:
+            root = Path(folder)
+            (root / "build" / "channel").mkdir(parents=True)
+            (root / "build" / "channel" / "backplane.s4p").write_text("")
+            corner = SimpleNamespace(dir=root, name="tt", vdd=0.7)
+            with mock.patch("sys.argv", ["lane.py"] + list(options)), mock.patch("sys.stdout"), \
+                    mock.patch.object(lane.spice, "ROOT", root), \
+                    mock.patch.object(lane.spice, "Corner", return_value=corner), \
+                    mock.patch.object(lane.unit_pulse, "measure", measure_pulse), \
+                    mock.patch.object(lane, "write_unit_pulse"), mock.patch.object(lane, "write_bathtub"), \
+                    mock.patch.object(lane, "train", return_value=training), \
+                    mock.patch.object(lane, "Link", link), \
+                    mock.patch.object(lane, "transistor_lane", transistor_lane):
+                try:
+                    lane.main()
+                except self.Stop:
+                    pass
+        return seen
+
+    def test_prbs31_reaches_the_transistor_lane(self):
+        seen = self.run_bench("--prbs31")
+        self.assertEqual(seen["pattern"], "prbs31")
+        self.assertEqual(seen["codes"], (0, 23, -9))
+        np.testing.assert_array_equal(seen["precoded"], measure.precode(lane.prbs31(lane.WORDS * 16), 0))
+        self.assertEqual(seen["pulse_rate"], unit_pulse.RATE)
+
+    def test_default_sends_prbs7_at_25_gbps(self):
+        seen = self.run_bench()
+        self.assertEqual(seen["pattern"], "prbs7")
+        np.testing.assert_array_equal(seen["precoded"], measure.precode(measure.prbs7(lane.WORDS * 16), 0))
+        self.assertIs(seen["pulse_rate"], unit_pulse.RATE)
+        self.assertEqual(seen["link_ui"], 40e-12)
+
+    def test_model_at_28_gbps(self):
+        seen = self.run_bench("--model", "--rate", "28")
+        self.assertEqual(seen["pulse_rate"], RATE_28)
+        self.assertEqual(seen["link_ui"], RATE_28.ui)
+        self.assertNotIn("pattern", seen)
+
+
 class Options(unittest.TestCase):
 
     def parse_error(self, *options):
