@@ -584,7 +584,7 @@ The PRBS31 column comes from ``signoff sim signoff/pintrel.toml lane_prbs31 --co
 
 The 28 Gb/s columns come from ``signoff sim signoff/pintrel.toml model_28g`` at tt (finished 2026-12-22 01:22 UTC) and at ss_hot (01:24 UTC). The 25 Gb/s column at tt is the model part of the PRBS31 run above, whose unit pulse, tap search and model took 65.9 CPU seconds, and the one at ss_hot is ``signoff sim signoff/pintrel.toml model --corner ss_hot`` (01:25 UTC).
 
-At ss_hot the tap search ends in tap_fail. The reset taps give a 34.81 mV eye, below the 1.7 times FE_OFFSET at which the counts stop ranking settings (see Choosing FE_OFFSET), so the best count of 728 exceeds fe_limit. The logic restores the reset taps, and the model still gives 16.51 mV at 1e-12 and no error in 100,000 bits. At 28 Gb/s FE_OFFSET should be lowered to about 0.45 of that eye, near 15.7 mV (FE_OFFSET 63), which has not been run.
+At ss_hot the tap search ends in tap_fail. The reset taps give a 34.81 mV eye, below the 1.7 times FE_OFFSET at which the counts stop ranking settings (see Choosing FE_OFFSET), so the best count of 728 exceeds fe_limit. The logic restores the reset taps, and the model still gives 16.51 mV at 1e-12 and no error in 100,000 bits. At 28 Gb/s FE_OFFSET should be lowered to about 0.45 of that eye. The same search, run by hand in Icarus on the ss_hot unit pulse of that run with FE_OFFSET written to 63 (15.75 mV) after reset (2026-12-22 01:33 UTC), ended without tap_fail after 133 trials with a best count of 4 and kept 0, 22, -10, so the eye and margin stay as in the table. Written to 84, the same hand run gave the bench's count of 728 and tap_fail.
 
 The 4:1 serialisers and clk_buf work at 7 GHz with every duty code at 0. In the lane timing deck each lane's lone bit is one UI wide at half height to within the 0.25 ps grid, at tt and ss_hot, the four lanes peak within 0.15% of one another, and the lane offsets stay below 0.01 ps. The driver's edges cost little. At tt the drive current rises and falls from 20 to 80% in 4.6 to 4.7 ps at both rates, and the unit pulse's spectrum at the Nyquist frequency lies 0.14 dB (12.5 GHz) and 0.18 dB (14 GHz) below that of an ideal pulse of one UI. The margin is limited by the channel and the shorter bit. The insertion loss is 17.73 dB at 14 GHz against 16.01 dB at 12.5 GHz, and at tt the far-pad response to the driver's current, pads included, is 2.28 dB lower at 14 GHz. With the 25 Gb/s taps 0, 23, -9 the 28 Gb/s pulse at tt gives main cursors of 28.8 and 28.5 mV against 30.3 and 30.4 mV, and its first cursor after them grows from 1.4 to 3.0 mV, which closes the eye to 36.63 mV. The taps 0, 22, -10 that the search kept move a unit to the post tap, which cuts every cursor after the main pair to 1.1 mV or less at the cost of main cursors of 26.6 mV, and the eye is 42.18 mV, 4% below that at 25 Gb/s, with 1.1 mV less margin. The widths, edges, spectra and cursors were read from the lane timing and unit pulse files of these runs, the cursors with the model's far-pad pulse at each eye's phase.
 

@@ -594,4 +594,4 @@ UI of a 28 Gb/s unit pulse file
    Bench ``model_28g`` at tt (nominal wire loads, schematic, 2026-12-22 01:20 UTC) stopped in the tap search after its unit pulse, 58.1 CPU seconds in, because the model refused a pattern period of 1.81429e-08 s as no whole number of 0.24975 ps samples. The file held dt and the UI to nine digits, which left 508 UIs about 1e-4 of a sample off the grid. The file now gives the UI as 143 samples, and the tap search takes it as 143 times dt.
 
 Tap search at 28 Gb/s and ss_hot
-   At 28 Gb/s and ss_hot (bench ``model_28g``, nominal wire loads, schematic unit pulse, 2026-12-22 01:24 UTC) the search ended in tap_fail with a best count of 728 after 151 trials, and the logic restored the reset taps, at which the model gives a 34.81 mV eye and 16.51 mV at 1e-12. That eye is below 1.7 times the default FE_OFFSET of 21 mV, where the counts stop ranking settings. No fix is kept, because 28 Gb/s is outside the specification. An FE_OFFSET near 15.7 mV (register value 63) should let the search rank settings there, and has not been run.
+   At 28 Gb/s and ss_hot (bench ``model_28g``, nominal wire loads, schematic unit pulse, 2026-12-22 01:24 UTC) the search ended in tap_fail with a best count of 728 after 151 trials, and the logic restored the reset taps, at which the model gives a 34.81 mV eye and 16.51 mV at 1e-12. That eye is below 1.7 times the default FE_OFFSET of 21 mV, where the counts stop ranking settings. With FE_OFFSET written to 63 (15.75 mV) after reset, a hand run of the same search on that unit pulse (2026-12-22 01:33 UTC) ended without tap_fail, with a best count of 4, and kept 0, 22, -10. The register's reset value of 84 stays, because it suits the specified 25 Gb/s, and at 28 Gb/s the logic should be given 63 before the search.
