@@ -103,7 +103,8 @@ def read_run(path, seed, corner):
     missing = [name for name in FIGURES if name not in figures]
     if failures or missing:
         said = failures[-1] if failures else "the bench stopped without %s" % ", ".join(missing)
-        run.failure = said
+        # the datasheet names files from the project's root, never from this machine's folders
+        run.failure = said.replace(str(Path.cwd()) + "/", "")
         return run
     if figures["bits_compared"] <= 0 or figures["errors"] < 0 or figures["errors"] > figures["bits_compared"]:
         raise SeedsError("%s: %d errors in %d bits compared" % (path, figures["errors"], figures["bits_compared"]))

@@ -295,7 +295,7 @@ The level_ratio row is read on the differential far-pad voltage of a lane withou
 
 .. level-ratio-seeds: written by make level-ratio-seeds (python -m bench.level_ratio_seeds) from its runs; do not edit
 
-The table below comes from the transistor lane on the schematic netlists, run by ``make level-ratio-seeds`` into build/level_ratio_seeds (the last run finished at 2026-12-21 15:12 UTC).
+The table below comes from the transistor lane on the schematic netlists, run by ``make level-ratio-seeds`` into build/level_ratio_seeds (the last run finished at 2026-12-22 01:47 UTC).
 
 .. list-table:: Level ratio of the transistor lane over mismatch seeds, schematic
    :header-rows: 1
@@ -308,108 +308,112 @@ The table below comes from the transistor lane on the schematic netlists, run by
      - Bits compared
    * - 1
      - ss_hot
-     - 0.991
-     - 35.77 mV
+     - 0.981
+     - 27.02 mV
      - 0
      - 256
    * - 2
      - ss_hot
-     - 0.984
-     - 40.28 mV
+     - 0.979
+     - 35.01 mV
      - 0
      - 256
    * - 3
      - ss_hot
-     - 0.980
-     - 37.92 mV
+     - 0.983
+     - 27.67 mV
      - 0
      - 256
    * - 4
      - ss_hot
-     - 0.970
-     - 35.60 mV
+     - 0.998
+     - 24.94 mV
      - 0
      - 256
    * - 5
      - ss_hot
-     - 0.990
-     - 42.17 mV
+     - 0.978
+     - 28.30 mV
      - 0
      - 256
    * - 6
      - ss_hot
-     - 0.991
-     - 34.72 mV
+     - 0.977
+     - 32.46 mV
      - 0
      - 256
    * - 7
      - ss_hot
-     - 1.002
-     - 34.89 mV
+     - 0.982
+     - 33.14 mV
      - 0
      - 256
    * - 8
      - ss_hot
-     - 0.979
-     - 44.06 mV
+     - 0.983
+     - 32.51 mV
      - 0
      - 256
    * - 1
      - ss_cold
-     - 0.988
-     - 35.38 mV
+     - 0.980
+     - 27.62 mV
      - 0
      - 256
    * - 2
      - ss_cold
-     - 0.980
-     - 40.50 mV
+     - 0.975
+     - 36.67 mV
      - 0
      - 256
    * - 3
      - ss_cold
-     - 0.977
-     - 38.90 mV
-     - 0
-     - 256
+     - failed: lane: ngspice exit 1, see build/level_ratio_seeds/seed3/spec/lane_seed/ss_cold/lane.log
+     - no figure
+     - no figure
+     - no figure
    * - 4
      - ss_cold
-     - 0.970
-     - 36.65 mV
+     - 0.999
+     - 24.39 mV
      - 0
      - 256
    * - 5
      - ss_cold
-     - 0.985
-     - 44.99 mV
-     - 0
-     - 256
+     - failed: lane: ngspice exit 1, see build/level_ratio_seeds/seed5/spec/lane_seed/ss_cold/lane.log
+     - no figure
+     - no figure
+     - no figure
    * - 6
      - ss_cold
-     - 0.988
-     - 37.82 mV
+     - 0.975
+     - 32.35 mV
      - 0
      - 256
    * - 7
      - ss_cold
-     - 0.999
-     - 41.73 mV
+     - 0.979
+     - 33.58 mV
      - 0
      - 256
    * - 8
      - ss_cold
-     - 0.978
-     - 51.79 mV
+     - 0.980
+     - 34.25 mV
      - 0
      - 256
 
-The worst level ratio is 0.970 (seed 4, ss_hot), within the specification's 0.9 to 1.1. The smallest eye is 34.72 mV (seed 6, ss_hot). The finished runs made 0 errors in 4096 compared bits.
+The worst level ratio is 0.975 (seed 2, ss_cold), within the specification's 0.9 to 1.1. The smallest eye is 24.39 mV (seed 4, ss_cold). The finished runs made 0 errors in 3584 compared bits.
 
-The runs took 221.7 CPU minutes in all.
+2 of the 16 runs failed and give no figure.
+
+The runs took 150.9 CPU minutes in all.
 
 .. end of level-ratio-seeds
 
 Each run starts from the stored states that the lane deck holds while its operating point is found, because with mismatch at the slow corners the deck found no operating point without them (see Stored state at the operating point in the failures notes).
+
+The level ratio holds within 0.975 to 0.999 over every finished run. The eye does not hold its row under mismatch. Row eye_height is judged on the lane without mismatch (33.60 mV at ss_hot in the CI run of 3096a3e), while with mismatch the smaller eye falls to 24.39 to 36.67 mV, and below 30 mV in 6 of the 14 finished runs. The same sweep on the design of 2026-12-21 15:12 UTC, before the driver's rvt switch slices, the swing loop in the bias and the present clk_buf, gave 34.72 to 51.79 mV. With seeds 3 and 5 at ss_cold the lane deck finds no operating point. Both findings are on the pending list (eye_height_mismatch and lane_seed_operating_point).
 
 Duty correction
 ---------------

@@ -57,6 +57,15 @@ class ReadRun(unittest.TestCase):
         self.assertEqual(run.failure, "ngspice: timestep too small; time = 4.1e-09")
         self.assertAlmostEqual(run.cpu_s, 301.5)
 
+    def test_failure_names_files_from_the_project_root(self):
+        folder = tempfile.TemporaryDirectory()
+        self.addCleanup(folder.cleanup)
+        log = Path(folder.name) / "command.log"
+        log.write_text("mismatch_seed = 3\nlane: lane: ngspice exit 1, see %s/build/level_ratio_seeds/seed3/lane.log\n"
+                       "cpu_s = 100.0\n" % Path.cwd())
+        run = seeds.read_run(log, 3, "ss_cold")
+        self.assertEqual(run.failure, "lane: ngspice exit 1, see build/level_ratio_seeds/seed3/lane.log")
+
     def test_cut_off_run_is_a_failure(self):
         run = self.read("lane_seed_cut_off.txt")
         self.assertIn("stopped without level_ratio", run.failure)
