@@ -132,5 +132,17 @@ wire-loads: channel
 		< $(WIRE_LOAD_RUN)/runs.txt
 	python -m bench.wire_loads --scaled $(WIRE_LOAD_RUN)
 
+# the logic through the stock OpenROAD flow in build/flow, its figures and the layout plot
+KLAYOUT_PYTHON := $(or $(PYTHON_EXE),/opt/eda/bin/python3)
+FLOW_RUN := build/flow
+
+.PHONY: flow layout-plot
+flow: setup
+	python -m bench.flow --work $(FLOW_RUN)
+	$(MAKE) layout-plot
+
+layout-plot:
+	$(KLAYOUT_PYTHON) flow/plot_layout.py $(FLOW_RUN)/results/asap7/tx_logic/base/6_final.gds doc/plots/layout_logic.png
+
 clean:
 	rm -rf build

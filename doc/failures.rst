@@ -545,6 +545,27 @@ Failed search with no figure
 Precoded zero word after reset
    A registered PRBS word ahead of the precoder sent a precoded all-zero word first after reset. The PRBS output now goes straight into the precoder's register.
 
+Timing-driven placement abort
+   The first run of the stock OpenROAD flow on tx_logic (2026-12-22 01:06 UTC, CORE_UTILIZATION 40) aborted in global placement (stage 3_3_place_gp, 17.5 CPU s) on an out-of-range index in OpenSTA's RequiredCmp::requiredsSave, reached from the resizer's slack estimate in timing-driven mode. A rerun with the derate applied aborted in the same place (01:08 UTC). This is an open OpenSTA issue. The flow now sets GPL_TIMING_DRIVEN = 0 and leaves timing to the repairs after placement and after the clock tree.
+
+Derate lost after synthesis
+   The SDC carried set_timing_derate 0.95 early and 1.05 late, but the SDC that the flow's write_sdc made after synthesis (1_synth.sdc of the run of 01:06 UTC) had no derate line, and every later stage reads only that file. The derate now sits in derate.tcl, which the flow sources after every read of the SDC (LAYER_PARASITICS_FILE) together with the platform's wire parasitics, and bench ``flow`` reads the derate back from the timer at the end of the flow.
+
+Clock tree builder crash on the word clock
+   With clk_word created on the inverter behind the divider register, the clock tree stage crashed (signal 11 in Sta::checkFanoutPreamble, run of 01:09 UTC). The flow's repair_clock_inverters had cloned that inverter next to its loads and removed it, and with it the pin that carried the generated clock. A clock on the divider register's own output crashed the tree builder as well (hand-run session of 01:15 UTC). The flow now puts a buffer behind the inverter before the clock tree (PRE_CTS_TCL) and moves clk_word onto the buffer's output.
+
+Word clock without a tree
+   The tree builder then skipped the word clock's net (CTS-0105) because it already drove buffers that the resizer had added, the new root buffer and the port buffer of clk_word, so one BUFx4f drove every register of the clk_word domain with 512 ps of delay at the fast corner (clock tree stage of the run of 01:11 UTC). Both buffers are now marked as netlist cells before the tree is built, and the tree of clk_word has three levels.
+
+Asynchronous inputs timed from the word clock
+   rst and ds_out had their input delay on clk_word, so their bounded paths started at the word clock's latency, and the path from rst to word_reset_stages[0] missed its 640 ps bound by 277.8 ps at the fast corner after the clock tree (run of 01:11 UTC). They are now referred to a virtual clock with no latency.
+
+Word crossing into the 2:1 stage
+   After the clock tree the word clock reached its registers about 555 ps after clk_div (divider, its buffers and the tree of clk_word, slow corner), and the words from the precoder into ser2to1 missed setup by 122.5 ps at the slow corner (run of 01:17 UTC), and by 385.2 ps at the fast corner while the word clock had no tree (run of 01:11 UTC). ser2to1 took each word one clk_div period after launch, which relied on the two clocks being aligned. It now takes the word on the next edge, where the word clock is low, which gives two periods of setup less the word clock's delay and that delay as hold margin. The SDC declares the crossing as a multicycle path of 2 for setup and 1 for hold. Bench ``logic`` passed with 0 failures in 23 cases afterwards (01:19 UTC).
+
+Tap proposal longer than a word period
+   The proposal of the tap search, from the best taps through the sums of place() and its legality checks into trial, took about 1.9 ns at the slow corner. The flow's repairs after the clock tree left a worst setup slack of -725.8 ps (run of 01:11 UTC) and -615.7 ps (run of 01:17 UTC), in 15 trial and 2 state registers. The sums are now registered in a new state PLACE ahead of PROPOSE, and the pick and the checks follow in the next cycle, so each proposal takes two word cycles. Bench ``logic`` passed with 0 failures in 23 cases (01:20 UTC), and after the clock tree the slow corner had no negative setup slack (run of 01:21 UTC).
+
 Measurement
 -----------
 

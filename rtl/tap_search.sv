@@ -24,8 +24,8 @@ module tap_search
   output logic [15:0] best_count
 );
 
-  typedef enum logic [3:0] {IDLE, PROPOSE, REQUEST, ANNOUNCE, WAIT, EVALUATE, ADVANCE, NEXT_AXIS, FINISH, ABORT,
-                            CLOSE} state_t;
+  typedef enum logic [3:0] {IDLE, PLACE, PROPOSE, REQUEST, ANNOUNCE, WAIT, EVALUATE, ADVANCE, NEXT_AXIS, FINISH,
+                            ABORT, CLOSE} state_t;
   typedef enum logic [1:0] {AXIS_POST, AXIS_PRE, AXIS_MAIN} axis_t;
 
   // signed working copy of the taps
@@ -35,12 +35,24 @@ module tap_search
     logic signed [4:0] post;
   } point_t;
 
+  // a candidate's taps before main takes up the change, their sizes and main after it
+  typedef struct packed {
+    logic signed [6:0] pre;
+    logic signed [6:0] main;
+    logic signed [6:0] post;
+    logic signed [6:0] pre_size;
+    logic signed [6:0] post_size;
+    logic signed [6:0] moved;
+    logic              shift;
+  } placed_t;
+
   state_t            state;
   axis_t             axis;
   logic              second_pass, first_trial;
   logic signed [5:0] scan_value;
   point_t            best, trial, candidate;
   logic              candidate_legal;
+  placed_t           placed;
   logic [15:0]       count, timer;
 
   function automatic point_t to_point(taps_t value);
@@ -87,37 +99,52 @@ module tap_search
 
   // the scanned tap set to value. When pre or post changes its magnitude the
   // difference is taken from or given to main where main has room, so the scan
-  // trades current between taps at the 32-unit cap.
-  function automatic logic [15:0] place(point_t point, axis_t along, logic signed [5:0] value);
-    logic signed [6:0] pre_next, main_next, post_next, main_moved;
+  // trades current between taps at the 32-unit cap. The sums are registered
+  // and the pick made a cycle later, because both together take longer than a
+  // word clock period at the slow corner.
+  function automatic placed_t place_sums(point_t point, axis_t along, logic signed [5:0] value);
+    placed_t sums;
+
+    sums.pre = 7'(point.pre);
+    sums.main = 7'(point.main);
+    sums.post = 7'(point.post);
+
+    case (along)
+      AXIS_POST: sums.post = 7'(value);
+      AXIS_PRE: sums.pre = 7'(value);
+      default: sums.main = 7'(value);
+    endcase
+
+    sums.pre_size = magnitude(sums.pre);
+    sums.post_size = magnitude(sums.post);
+    sums.moved = sums.main - sums.pre_size - sums.post_size
+                 + magnitude(7'(point.pre)) + magnitude(7'(point.post));
+    sums.shift = along != AXIS_MAIN;
+    return sums;
+  endfunction
+
+  function automatic logic [15:0] place_pick(point_t point, placed_t sums);
+    logic signed [6:0] main_next;
     point_t            next;
     logic              legal;
 
-    pre_next = 7'(point.pre);
-    main_next = 7'(point.main);
-    post_next = 7'(point.post);
+    main_next = sums.main;
+    if (sums.shift && sums.moved >= 0 && sums.moved <= 7'sd31) main_next = sums.moved;
 
-    case (along)
-      AXIS_POST: post_next = 7'(value);
-      AXIS_PRE: pre_next = 7'(value);
-      default: main_next = 7'(value);
-    endcase
-
-    main_moved = main_next - magnitude(pre_next) - magnitude(post_next)
-                 + magnitude(7'(point.pre)) + magnitude(7'(point.post));
-    if (along != AXIS_MAIN && main_moved >= 0 && main_moved <= 7'sd31) main_next = main_moved;
-
-    next.pre = pre_next[3:0];
+    next.pre = sums.pre[3:0];
     next.main = main_next[5:0];
-    next.post = post_next[4:0];
-    legal = magnitude(pre_next) <= 7'sd7 && magnitude(post_next) <= 7'sd15
+    next.post = sums.post[4:0];
+    legal = sums.pre_size <= 7'sd7 && sums.post_size <= 7'sd15
             && main_next >= 0 && main_next <= 7'sd31
-            && magnitude(pre_next) + main_next + magnitude(post_next) <= 7'(TAP_BUDGET)
+            && sums.pre_size + main_next + sums.post_size <= 7'(TAP_BUDGET)
             && next != point;
     return {legal, next};
   endfunction
 
-  assign {candidate_legal, candidate} = place(best, axis, scan_value);
+  // best, axis and scan_value hold still through PLACE, so placed is settled in PROPOSE
+  always_ff @(posedge clk) placed <= place_sums(best, axis, scan_value);
+
+  assign {candidate_legal, candidate} = place_pick(best, placed);
 
   always_ff @(posedge clk or posedge rst) begin
     if (rst) begin
@@ -158,6 +185,8 @@ module tap_search
             state <= REQUEST;
           end
         end
+
+        PLACE: state <= PROPOSE;
 
         PROPOSE: begin
           if (candidate_legal) begin
@@ -204,7 +233,7 @@ module tap_search
             best <= trial;
             best_count <= count;
           end
-          if (first_trial) state <= PROPOSE;
+          if (first_trial) state <= PLACE;
           else state <= ADVANCE;
         end
 
@@ -213,12 +242,12 @@ module tap_search
             state <= NEXT_AXIS;
           end else begin
             scan_value <= scan_value + 6'sd1;
-            state <= PROPOSE;
+            state <= PLACE;
           end
         end
 
         NEXT_AXIS: begin
-          state <= PROPOSE;
+          state <= PLACE;
           case (axis)
             AXIS_POST: begin
               axis <= AXIS_PRE;

@@ -1,0 +1,13 @@
+#!/usr/bin/env bash
+# runs the stock OpenROAD flow on tx_logic into build/flow (or $1), one thread
+set -euo pipefail
+root="$(cd "$(dirname "$0")/.." && pwd)"
+work="$(realpath -m "${1:-$root/build/flow}")"
+export FLOW_HOME="${FLOW_HOME:-/opt/orfs/flow}"
+
+mkdir -p "$work"
+make -C "$FLOW_HOME" --no-print-directory \
+  DESIGN_CONFIG="$root/flow/config.mk" \
+  WORK_HOME="$work" \
+  NUM_CORES=1 \
+  "${@:2}"

@@ -1,0 +1,99 @@
+import os
+import subprocess
+import sys
+import tempfile
+import unittest
+from pathlib import Path
+
+from bench.flow import FlowError, derate_pct, read_flow_report, read_route_violations, worst_slack
+
+CASES = Path(__file__).resolve().parent / "cases" / "flow"
+ROOT = Path(__file__).resolve().parent.parent
+
+
+class FlowReport(unittest.TestCase):
+    def test_known_report(self):
+        report = read_flow_report(CASES / "known.rpt")
+        slacks = report["slacks"]
+        self.assertEqual(worst_slack(slacks, "slow", "setup"), 45.25)
+        self.assertEqual(worst_slack(slacks, "slow", "hold"), 12.0)
+        self.assertEqual(worst_slack(slacks, "fast", "setup"), 210.0)
+        self.assertEqual(worst_slack(slacks, "fast", "hold"), 8.75)
+        self.assertEqual(worst_slack(slacks, "slow", "setup", "clk_word"), 310.0)
+        self.assertEqual(report["cells"], 3716)
+        self.assertAlmostEqual(report["core_area_um2"], 1070.9)
+
+    def test_worst_in_both_orders(self):
+        forward = read_flow_report(CASES / "known.rpt")["slacks"]
+        backward = read_flow_report(CASES / "reversed.rpt")["slacks"]
+        for corner in ("slow", "fast"):
+            for check in ("setup", "hold"):
+                self.assertEqual(worst_slack(forward, corner, check), worst_slack(backward, corner, check))
+        self.assertEqual(worst_slack(backward, "fast", "hold"), 8.75)
+        self.assertEqual(worst_slack(backward, "slow", "setup"), 45.25)
+
+    def test_unknown_clock_fails(self):
+        slacks = read_flow_report(CASES / "known.rpt")["slacks"]
+        with self.assertRaises(FlowError):
+            worst_slack(slacks, "slow", "setup", "clk_missing")
+
+    def test_derate_takes_the_smaller_side(self):
+        # late 8% and early 5%, then late 5% and early 8%
+        self.assertAlmostEqual(derate_pct(read_flow_report(CASES / "known.rpt")["derate"]), 5.0)
+        self.assertAlmostEqual(derate_pct(read_flow_report(CASES / "early_larger.rpt")["derate"]), 5.0)
+        self.assertAlmostEqual(derate_pct({"max": (216.0, 200.0), "min": (92.0, 100.0)}), 8.0)
+
+    def test_no_derate_is_zero(self):
+        self.assertAlmostEqual(derate_pct(read_flow_report(CASES / "no_derate.rpt")["derate"]), 0.0)
+
+    def test_one_sided_derate_is_zero(self):
+        self.assertAlmostEqual(derate_pct(read_flow_report(CASES / "late_only.rpt")["derate"]), 0.0)
+
+    def test_reversed_derate_is_negative(self):
+        self.assertAlmostEqual(derate_pct({"max": (190.0, 200.0), "min": (105.0, 100.0)}), -5.0)
+
+    def test_zero_plain_delay_fails(self):
+        with self.assertRaises(FlowError):
+            derate_pct({"max": (1.0, 0.0), "min": (1.0, 1.0)})
+
+    def test_missing_and_garbled_reports_fail(self):
+        for name in ("no_fast_hold.rpt", "no_derate_min.rpt", "no_cells.rpt", "garbled_slack.rpt",
+                     "garbled_derate.rpt", "empty.rpt", "truncated.rpt", "absent.rpt"):
+            with self.subTest(name=name), self.assertRaises(FlowError):
+                read_flow_report(CASES / name)
+
+
+class RouteLog(unittest.TestCase):
+    def test_last_iteration_counts(self):
+        self.assertEqual(read_route_violations(CASES / "route_clean.log"), 0)
+        self.assertEqual(read_route_violations(CASES / "route_left.log"), 3)
+
+    def test_unfinished_or_missing_fails(self):
+        for name in ("route_unfinished.log", "route_no_count.log", "absent.log"):
+            with self.subTest(name=name), self.assertRaises(FlowError):
+                read_route_violations(CASES / name)
+
+
+class Bench(unittest.TestCase):
+    def test_missing_run_fails(self):
+        result = subprocess.run([sys.executable, "-m", "bench.flow", "--read", "--work", str(CASES / "absent")],
+                                cwd=ROOT, capture_output=True, text=True)
+        self.assertNotEqual(result.returncode, 0)
+        self.assertIn("no flow report", result.stderr)
+        self.assertNotIn("flow.route_violations", result.stdout)
+
+
+class LayoutPlot(unittest.TestCase):
+    def test_missing_layout_fails(self):
+        python = os.environ.get("PYTHON_EXE", "/opt/eda/bin/python3")
+        with tempfile.TemporaryDirectory() as folder:
+            png = Path(folder) / "layout.png"
+            result = subprocess.run([python, str(ROOT / "flow" / "plot_layout.py"), str(CASES / "absent.gds"), str(png)],
+                                    capture_output=True, text=True)
+            self.assertNotEqual(result.returncode, 0)
+            self.assertIn("no layout", result.stderr)
+            self.assertFalse(png.exists())
+
+
+if __name__ == "__main__":
+    unittest.main()
