@@ -6,6 +6,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+from bench import spice
+
 ROOT = Path(__file__).resolve().parent.parent
 RUN_SCRIPT = ROOT / "flow" / "run.sh"
 DESIGN = Path("asap7") / "tx_logic" / "base"
@@ -158,4 +160,8 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    try:
+        status = main()
+    finally:
+        spice.print_cpu()
+    sys.exit(status)
