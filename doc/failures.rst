@@ -546,10 +546,7 @@ Precoded zero word after reset
    A registered PRBS word ahead of the precoder sent a precoded all-zero word first after reset. The PRBS output now goes straight into the precoder's register.
 
 Timing-driven placement abort
-   The first run of the stock OpenROAD flow on tx_logic (2026-12-22 01:06 UTC, CORE_UTILIZATION 40) aborted in global placement (stage 3_3_place_gp, 17.5 CPU s) on an out-of-range index in OpenSTA's RequiredCmp::requiredsSave, reached from the resizer's slack estimate in timing-driven mode. A rerun with the derate applied aborted in the same place (01:08 UTC). This is an open OpenSTA issue. The flow now sets GPL_TIMING_DRIVEN = 0 and leaves timing to the repairs after placement and after the clock tree.
-
-Derate lost after synthesis
-   The SDC carried set_timing_derate 0.95 early and 1.05 late, but the SDC that the flow's write_sdc made after synthesis (1_synth.sdc of the run of 01:06 UTC) had no derate line, and every later stage reads only that file. The derate now sits in derate.tcl, which the flow sources after every read of the SDC (LAYER_PARASITICS_FILE) together with the platform's wire parasitics, and bench ``flow`` reads the derate back from the timer at the end of the flow.
+   The first run of the stock OpenROAD flow on tx_logic (2026-12-22 01:06 UTC, CORE_UTILIZATION 40) aborted in global placement (stage 3_3_place_gp, 17.5 CPU s) on an out-of-range index in OpenSTA's RequiredCmp::requiredsSave, reached from the resizer's slack estimate in timing-driven mode. A rerun aborted in the same place (01:08 UTC). This is an open OpenSTA issue. The flow now sets GPL_TIMING_DRIVEN = 0 and leaves timing to the repairs after placement and after the clock tree.
 
 Clock tree builder crash on the word clock
    With clk_word created on the inverter behind the divider register, the clock tree stage crashed (signal 11 in Sta::checkFanoutPreamble, run of 01:09 UTC). The flow's repair_clock_inverters had cloned that inverter next to its loads and removed it, and with it the pin that carried the generated clock. A clock on the divider register's own output crashed the tree builder as well (hand-run session of 01:15 UTC). The flow now puts a buffer behind the inverter before the clock tree (PRE_CTS_TCL) and moves clk_word onto the buffer's output.

@@ -31,7 +31,6 @@ export GPL_TIMING_DRIVEN = 0
 export HOLD_SLACK_MARGIN = 10
 export SETUP_SLACK_MARGIN = 0
 
-# the derate after every read of the SDC, and the figures of the bench after the final report
-export LAYER_PARASITICS_FILE = $(abspath $(FLOW_DIR)/derate.tcl)
+# the figures of the bench after the final report
 export POST_FINAL_REPORT_TCL = $(abspath $(FLOW_DIR)/report.tcl)
 export PRE_CTS_TCL = $(abspath $(FLOW_DIR)/cts.tcl)

@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# runs the stock OpenROAD flow on tx_logic into build/flow (or $1), one thread
+# runs the stock OpenROAD flow on tx_logic into build/flow (or $1), FLOW_THREADS threads (1)
 set -euo pipefail
 root="$(cd "$(dirname "$0")/.." && pwd)"
 work="$(realpath -m "${1:-$root/build/flow}")"
@@ -9,5 +9,5 @@ mkdir -p "$work"
 make -C "$FLOW_HOME" --no-print-directory \
   DESIGN_CONFIG="$root/flow/config.mk" \
   WORK_HOME="$work" \
-  NUM_CORES=1 \
+  NUM_CORES="${FLOW_THREADS:-1}" \
   "${@:2}"

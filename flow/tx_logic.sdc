@@ -33,7 +33,9 @@ set word_capture [get_cells {u_ser2to1.*}]
 set_multicycle_path 2 -setup -from [get_clocks clk_word] -to $word_capture
 set_multicycle_path 1 -hold -from [get_clocks clk_word] -to $word_capture
 
-# the on-chip variation derate is applied by derate.tcl, because the flow's write_sdc drops it
+# on-chip variation, early and late on cells and nets
+set_timing_derate -early 0.95
+set_timing_derate -late 1.05
 
 # drivers and loads
 set_driving_cell -lib_cell BUFx2_ASAP7_75t_R [all_inputs -no_clocks]
