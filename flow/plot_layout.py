@@ -7,6 +7,7 @@ import klayout.lay as lay
 
 WIDTH = 800
 HEIGHT = 800
+SHOWN = ("M1 drawing", "M2 drawing", "M3 drawing", "M4 drawing", "M5 drawing", "M6 drawing", "M7 drawing")
 
 
 def main(argv=None):
@@ -22,15 +23,23 @@ def main(argv=None):
     layers = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow")) / "platforms" / "asap7" / "KLayout" / "asap7.lyp"
 
     view = lay.LayoutView()
-    view.set_config("background-color", "#ffffff")
+    view.set_config("background-color", "#000000")
     view.set_config("grid-visible", "false")
-    view.set_config("text-visible", "false")
     view.load_layout(str(gds), True)
     view.load_layer_props(str(layers))
+
+    # routing metals only, because the well, fin and boundary layers cover the cells at this scale
+    layer = view.begin_layers()
+    while not layer.at_end():
+        properties = layer.current()
+        properties.visible = properties.name.endswith(SHOWN)
+        view.set_layer_properties(layer, properties)
+        layer.next()
+
     view.max_hier()
     view.zoom_fit()
     Path(args.png).parent.mkdir(parents=True, exist_ok=True)
-    view.save_image_with_options(str(args.png), WIDTH, HEIGHT, 0, 0, 0, None, True)
+    view.save_image(str(args.png), WIDTH, HEIGHT)
     return 0
 
 
