@@ -148,14 +148,14 @@ def main(argv=None):
         print("flow: %s" % error, file=sys.stderr)
         return 1
 
-    print("flow.route_violations = %d" % values["route_violations"])
+    print("route_violations = %d" % values["route_violations"])
     for corner in CORNERS:
-        print("flow.setup_slack_%s_ns = %.4f" % (corner, values["setup_slack_%s_ns" % corner]))
-        print("flow.hold_slack_%s_ns = %.4f" % (corner, values["hold_slack_%s_ns" % corner]))
-    print("flow.derate_pct = %.2f" % values["derate_pct"])
-    print("flow.word_setup_slack_ns = %.4f" % values["word_setup_slack_ns"])
-    print("flow.cells = %d" % values["cells"])
-    print("flow.core_area_um2 = %.1f" % values["core_area_um2"])
+        print("setup_slack_%s_ns = %.4f" % (corner, values["setup_slack_%s_ns" % corner]))
+        print("hold_slack_%s_ns = %.4f" % (corner, values["hold_slack_%s_ns" % corner]))
+    print("derate_pct = %.2f" % values["derate_pct"])
+    print("word_setup_slack_ns = %.4f" % values["word_setup_slack_ns"])
+    print("cells = %d" % values["cells"])
+    print("core_area_um2 = %.1f" % values["core_area_um2"])
     return 0
 
 

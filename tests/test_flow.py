@@ -80,7 +80,7 @@ class Bench(unittest.TestCase):
                                 cwd=ROOT, capture_output=True, text=True)
         self.assertNotEqual(result.returncode, 0)
         self.assertIn("no flow report", result.stderr)
-        self.assertNotIn("flow.route_violations", result.stdout)
+        self.assertNotIn("route_violations", result.stdout)
 
 
 class LayoutPlot(unittest.TestCase):
