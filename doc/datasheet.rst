@@ -471,6 +471,67 @@ The low chop state reversed between codes -8 and -7, one code below the model. A
 
 .. image:: plots/duty_settling.png
 
+Logic layout
+------------
+
+The logic is placed and routed with the stock OpenROAD flow of the kit on the asap7 platform. ``make flow`` runs it in build/flow through ``flow/run.sh``, prints the figures of bench ``flow`` and draws the routed layout into ``doc/plots/layout_logic.png``. Synthesis maps to the slow library, and placement, clock tree and routing time and repair both the slow and the fast NLDM corners in one session, with a hold margin of 10 ps. The core is square with a utilisation of 40%, which leaves room for the clock trees, the hold buffers and the router around ASAP7's dense cell pins.
+
+The constraints (``flow/tx_logic.sdc``, in ps and fF) take the capture window of ser16to4 from the table in Capture window. One SDC serves both corners, so each figure is the larger of the slow and fast corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Clock or port
+     - Constraint
+   * - clk_div
+     - 640 ps at its port, source latency 50.1 ps (clk_div delay from ck0, ss_hot)
+   * - clk_word
+     - generated from clk_div, divided by 2, on the buffer after the divider register's inverter
+   * - d[15:0]
+     - output delay to the falling edge of clk_div, 33.2 ps for setup (ss_hot) and -58.4 ps for hold (ff_cold)
+   * - bus_addr, bus_write, bus_read, bus_wdata
+     - input delay 60 to 420 ps on clk_word
+   * - bus_rdata, fe_req, fe_tag
+     - output delay 0 to 420 ps on clk_word
+   * - main, pre, post, pre_neg, post_neg, dcc0 to dcc3, ds_sel, ds_chop, ds_strobe
+     - output delay 0 to 640 ps on clk_word
+   * - rst, ds_out
+     - asynchronous, at most 640 ps to their synchronisers, no hold check
+
+Words cross from clk_word into ser2to1 on the second clk_div edge after launch, which the SDC states as a multicycle path of 2 for setup and 1 for hold. The SDC derates every cell and net by 5%, early and late. Bench ``flow`` reads the derate back from the timer at the end of the flow, as the change in the data delay of the worst setup and hold paths once the derate is removed, so a flow that lost its derate reads 0.
+
+The table gives the figures of bench ``flow`` from its run of 2026-12-22 01:50 to 02:12 UTC, which took 37 CPU minutes with two threads. Slacks are the worst over every path group, and the word clock's slack is the worst setup slack of the paths it captures.
+
+.. list-table:: Routed logic, stock OpenROAD flow, asap7
+   :header-rows: 1
+
+   * - Figure
+     - Slow corner
+     - Fast corner
+   * - Worst setup slack
+     - 57.3 ps
+     - 173.4 ps
+   * - Worst hold slack
+     - 14.9 ps
+     - 19.4 ps
+   * - Violations after detailed routing
+     - 0
+     -
+   * - Derate applied, early and late (slow corner)
+     - 5.00%
+     -
+   * - Word clock's worst setup slack (both corners)
+     - 62.6 ps
+     -
+   * - Cells (taps, fillers and decaps excluded)
+     - 4,084
+     -
+   * - Core area
+     - 1110.1 um2
+     -
+
+.. image:: plots/layout_logic.png
+
 Wire loads
 ----------
 

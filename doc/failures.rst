@@ -563,6 +563,9 @@ Word crossing into the 2:1 stage
 Tap proposal longer than a word period
    The proposal of the tap search, from the best taps through the sums of place() and its legality checks into trial, took about 1.9 ns at the slow corner. The flow's repairs after the clock tree left a worst setup slack of -725.8 ps (run of 01:11 UTC) and -615.7 ps (run of 01:17 UTC), in 15 trial and 2 state registers. The sums are now registered in a new state PLACE ahead of PROPOSE, and the pick and the checks follow in the next cycle, so each proposal takes two word cycles. Bench ``logic`` passed with 0 failures in 23 cases (01:20 UTC), and after the clock tree the slow corner had no negative setup slack (run of 01:21 UTC).
 
+Detailed routing over the CPU budget
+   The flow of 01:21 UTC on one thread routed with no violation and met every slack, but took 2,247 CPU s (37.5 minutes), against the 15 CPU minutes that the plan gives the flow with its fault. Detailed routing took 1,798 s of it: 151 s of pin access, then 607 s for the first pass (692 violations), 719 s for the second (50), 243 s for the third (27) and 52 s for the fourth (0), although global routing used only 10% of the resources. Global routing with its repairs took 204 s and the clock tree stage 48 s. On two threads bench ``flow`` took 2,216.6 CPU s and 21.2 minutes (run of 01:50 to 02:12 UTC) with the same routed layout, and its fault 2,285.4 CPU s. The cost is not cut yet, and it is held as a row of the pending list.
+
 Measurement
 -----------
 
