@@ -76,7 +76,7 @@ The power of each block at each corner, against the lane's own energy, is on the
 
 ## Use
 
-The project needs ngspice 45 with OSDI support, the ASAP7 kit under `$PDK_ROOT` (BSIM-CMG models and standard-cell netlists), Python 3.11, Icarus Verilog, Verilator, Yosys with read_slang, and the sign-off command `signoff`, which is installed on its own and is not part of the project. `signoff` runs every bench of `signoff/pintrel.toml` at the five corners of the locked limits and compares the locked limits with the project's copy. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, so the lane is not signed off.
+The project needs ngspice 45 with OSDI support, the ASAP7 kit under `$PDK_ROOT` (BSIM-CMG models and standard-cell netlists), Python 3.11, Icarus Verilog, Verilator, Yosys with read_slang, OpenROAD with the OpenROAD flow scripts and their asap7 platform under `$FLOW_HOME`, KLayout's Python module, and the sign-off command `signoff`, which is installed on its own and is not part of the project. `signoff` runs every bench of `signoff/pintrel.toml` at the five corners of the locked limits and compares the locked limits with the project's copy. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, so the lane is not signed off.
 
 On a fresh machine these two commands set up the project and run the lane and its tests:
 
@@ -97,6 +97,9 @@ After a sign-off run, `make results` writes the table above and [doc/results.rst
 | `make level-ratio-seeds` | the transistor lane with the mismatch of seeds 1 to 8 at both slow corners, and the datasheet's table of the level ratio |
 | `make crossed-corners` | the block benches at the crossed corners of `crossed/pintrel_crossed.toml`, which CI does not run |
 | `make duty-loop` | the duty loop of ck0 closed on transistors, one 110 ns run a decision, and its settling trace |
+| `make flow` | the logic through the stock OpenROAD flow into build/flow, the figures of bench flow and the layout plot |
+| `make lane-prbs31` | the transistor lane at tt with precoded PRBS31 |
+| `make model-28g` | the model at 28 Gb/s with the tap search, at tt and ss_hot |
 
 ## Open items
 
@@ -104,7 +107,6 @@ After a sign-off run, `make results` writes the table above and [doc/results.rst
 
 | Item | What is open |
 |---|---|
-| `flow_violations`, `flow_setup_slow`, `flow_hold_slow`, `flow_setup_fast`, `flow_hold_fast`, `flow_derate` | the logic's OpenROAD flow is not built, so the routing and slack rows have no figure |
 | `duty_rise_skew`, `duty_window_error`, `duty_chop_residual` | duty rows missed on transistors over the mismatch seeds, the rise skew at every corner and the others at the slow corners |
 | `duty_loop_transistors` | the duty loop closed on transistors has not reached a settled code |
 | `eye_height_stretch` | the stretch eye of 45 mV is missed at every corner, which gates nothing |
@@ -113,8 +115,10 @@ After a sign-off run, `make results` writes the table above and [doc/results.rst
 | `crossed_driver_output_cap` | the driver's output capacitance exceeds the plan's 40 fF at two crossed corners |
 | `ser16to4_triple_load` | ser16to4 misses its setup margin with three times the wire load |
 | `unit_pulse_sensor_load` | the unit pulse deck of the model lacks the duty sensor's clock load |
-| `duty_cpu`, `lane_cpu_per_bit`, `ci_cpu` | benches duty and lane and the whole CI run take more processor time than the plan allows |
-| `fault_layout` | the planted layout fault is not written, because no block is drawn |
+| `eye_height_mismatch` | with threshold mismatch the smaller eye of the transistor lane falls below 30 mV in 6 of 14 runs at the slow corners, while the row is judged without mismatch |
+| `lane_seed_operating_point` | the lane deck finds no operating point with the mismatch of seeds 3 and 5 at ss_cold |
+| `driver_power_fast` | the driver and bias exceed the plan's power at the fast corners |
+| `duty_cpu`, `lane_cpu_per_bit`, `flow_cpu`, `ci_cpu` | benches duty, lane and flow and the whole CI run take more processor time than the plan allows |
 
 ## Layout
 
@@ -128,5 +132,6 @@ After a sign-off run, `make results` writes the table above and [doc/results.rst
 | model/ | the lane model: channel network, unit pulse and taps, eyes, statistical eye, bit runs and the duty loop |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | crossed/ | the configuration of the crossed corners, outside CI |
+| flow/ | the logic's OpenROAD flow: its script, configuration, constraints, hooks and layout plot |
 | doc/ | datasheet, design review, failures, results and plots |
 | tests/ | unit tests, with their inputs in tests/cases/ and the planted faults in tests/faults/ |
