@@ -703,7 +703,7 @@ The constraints (``flow/tx_logic.sdc``, in ps and fF) take the capture window of
 
 Words cross from clk_word into ser2to1 on the second clk_div edge after launch, which the SDC states as a multicycle path of 2 for setup and 1 for hold. The SDC derates every cell and net by 5%, early and late. Bench ``flow`` reads the derate back from the timer at the end of the flow, as the change in the data delay of the worst setup and hold paths once the derate is removed, so a flow that lost its derate reads 0.
 
-The table gives the figures of bench ``flow`` from its run of 2026-12-22 02:12 to 02:35 UTC, which took 39 CPU minutes on two threads. Slacks are the worst over every path group, and the word clock's slack is the worst setup slack of the paths it captures.
+The table gives the figures of bench ``flow`` from its run of 2026-12-22 02:12 to 02:35 UTC, which took 39 CPU minutes on two threads. The sign-off run of the CI of 93a4cf1 (2026-12-22 03:28 UTC, four threads, 38.3 CPU minutes) gave the same figures, which the Results table carries. Slacks are the worst over every path group, and the word clock's slack is the worst setup slack of the paths it captures.
 
 .. list-table:: Routed logic, stock OpenROAD flow, asap7
    :header-rows: 1
