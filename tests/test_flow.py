@@ -65,11 +65,11 @@ class FlowReport(unittest.TestCase):
 
 class RouteLog(unittest.TestCase):
     def test_last_iteration_counts(self):
-        self.assertEqual(read_route_violations(CASES / "route_clean.log"), 0)
-        self.assertEqual(read_route_violations(CASES / "route_left.log"), 3)
+        self.assertEqual(read_route_violations(CASES / "route_clean.txt"), 0)
+        self.assertEqual(read_route_violations(CASES / "route_left.txt"), 3)
 
     def test_unfinished_or_missing_fails(self):
-        for name in ("route_unfinished.log", "route_no_count.log", "absent.log"):
+        for name in ("route_unfinished.txt", "route_no_count.txt", "absent.txt"):
             with self.subTest(name=name), self.assertRaises(FlowError):
                 read_route_violations(CASES / name)
 

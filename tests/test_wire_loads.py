@@ -38,6 +38,10 @@ class CaseRuns(unittest.TestCase):
         self.scaled = Path(self.folder.name) / "scaled"
         shutil.copytree(CASES / "nominal", self.nominal)
         shutil.copytree(CASES / "scaled", self.scaled)
+
+        # the cases hold each log as .txt; the run folders that signoff leaves name them .log
+        for case in list(Path(self.folder.name).rglob("*.txt")):
+            case.rename(case.with_suffix(".log"))
         for log in self.nominal.rglob("command.log"):
             bench_folder(log.parent, None)
         for factor, cwire in (("x2", "3e-16"), ("x3", "4.5e-16")):
