@@ -36,12 +36,15 @@ pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-# the unit tests run beside the sign-off run, their log printed after it; either failing fails the target
+# the layout of the logic is made from the start, beside the sign-off run, whose bench flow waits for it and
+# reads it; the unit tests run beside them too, their log printed after it; any of them failing fails the target
 test: lint channel
 	@mkdir -p build
 	@status=0; \
+	python -m bench.flow > build/flow.log 2>&1 & flow=$$!; \
 	python -m unittest discover -s tests -v > build/unit.log 2>&1 & unit=$$!; \
 	signoff run $(CONFIG) || status=1; \
+	if ! wait $$flow; then status=1; cat build/flow.log; echo "the layout of the logic failed"; fi; \
 	if wait $$unit; then tail -n 4 build/unit.log; else status=1; cat build/unit.log; echo "unit tests failed"; fi; \
 	echo "signoff/pending:"; cat signoff/pending; \
 	exit $$status
@@ -143,7 +146,8 @@ wire-loads: channel
 		< $(WIRE_LOAD_RUN)/runs.txt
 	python -m bench.wire_loads --scaled $(WIRE_LOAD_RUN)
 
-# the logic through the stock OpenROAD flow in build/flow, its figures and the layout plot
+# the logic through the stock OpenROAD flow in build/flow (made again only when its sources change), its figures
+# and the layout plot
 KLAYOUT_PYTHON := $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 FLOW_RUN := build/flow
 

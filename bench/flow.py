@@ -1,6 +1,10 @@
 import argparse
+import fcntl
+import hashlib
+import json
 import os
 import re
+import resource
 import shutil
 import subprocess
 import sys
@@ -10,6 +14,9 @@ from bench import spice
 
 ROOT = Path(__file__).resolve().parent.parent
 RUN_SCRIPT = ROOT / "flow" / "run.sh"
+# what the layout is made from: the logic, the flow's own files and the flow scripts' home
+SOURCES = ("rtl/*.sv", "flow/config.mk", "flow/*.sdc", "flow/*.tcl", "flow/run.sh")
+STAMP = "layout.json"
 DESIGN = Path("asap7") / "tx_logic" / "base"
 CORNERS = ("slow", "fast")
 WORD_CLOCK = "clk_word"
@@ -119,34 +126,89 @@ def figures(work):
     return values
 
 
+def source_key(root=ROOT):
+    """sha256 over the name and text of every file that the layout is made from, and the flow's home"""
+    root = Path(root)
+    files = sorted({path for pattern in SOURCES for path in root.glob(pattern) if path.is_file()})
+    if not any(path.suffix == ".sv" for path in files) or not (root / "flow" / "config.mk").is_file():
+        raise FlowError("no logic or flow configuration under %s" % root)
+    digest = hashlib.sha256(os.environ.get("FLOW_HOME", "/opt/orfs/flow").encode() + b"\0")
+    for path in files:
+        digest.update(str(path.relative_to(root)).encode() + b"\0" + path.read_bytes() + b"\0")
+    return digest.hexdigest()
+
+
+def children_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def read_stamp(work):
+    """the stamp of a finished run in work, or None where there is none"""
+    path = Path(work) / STAMP
+    if not path.is_file():
+        return None
+    try:
+        stamp = json.loads(path.read_text())
+        if not isinstance(stamp.get("key"), str) or not isinstance(stamp.get("cpu_s"), (int, float)):
+            raise ValueError("no key or cpu_s")
+    except ValueError as error:
+        raise FlowError("%s is garbled: %s" % (path, error)) from None
+    return stamp
+
+
 def run_flow(work):
+    """runs the flow into work; returns its processor time in seconds"""
     if work.exists():
         shutil.rmtree(work)
+    before = children_cpu()
     result = subprocess.run(["bash", str(RUN_SCRIPT), str(work)], cwd=ROOT)
     if result.returncode != 0:
         raise FlowError("the flow stopped with exit code %d (logs in %s)" % (result.returncode, work / "logs"))
+    return children_cpu() - before
+
+
+def layout(work, key):
+    """makes the layout in work unless a finished run there was made from the same sources.
+
+    A lock on work.lock lets a second caller wait for a run in progress (make test starts the flow ahead of
+    signoff run, whose bench flow then reads the same run). Returns (made here, the flow's processor time in s).
+    """
+    work.parent.mkdir(parents=True, exist_ok=True)
+    with open(work.parent / (work.name + ".lock"), "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        try:
+            stamp = read_stamp(work)
+        except FlowError as error:
+            print("flow: %s; the layout is made again" % error, file=sys.stderr)
+            stamp = None
+        if stamp is not None and stamp["key"] == key:
+            return False, float(stamp["cpu_s"])
+        cpu = run_flow(work)
+        (work / STAMP).write_text(json.dumps({"key": key, "cpu_s": round(cpu, 1)}) + "\n")
+        return True, cpu
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="runs the OpenROAD flow of tx_logic and prints its figures")
-    parser.add_argument("--work", help="the flow's work folder (default: flow/ in the run's folder)")
+    parser = argparse.ArgumentParser(description="makes the layout of tx_logic with the OpenROAD flow, unless build/flow "
+                                                 "holds one made from the same sources, and prints its figures")
+    parser.add_argument("--work", help="the flow's work folder (default: build/flow)")
     parser.add_argument("--read", action="store_true", help="read a finished run in --work, running nothing")
     args = parser.parse_args(argv)
+    work = Path(args.work).resolve() if args.work else ROOT / "build" / "flow"
 
-    if args.work:
-        work = Path(args.work).resolve()
-    elif os.environ.get("SIGNOFF_DIR"):
-        work = Path(os.environ["SIGNOFF_DIR"]).resolve() / "flow"
-    else:
-        work = ROOT / "build" / "flow"
-
+    flow_cpu = 0.0
     try:
         if not args.read:
-            run_flow(work)
+            made, flow_cpu = layout(work, source_key())
+            print("flow: %s (%s)" % ("made the layout" if made else "read the layout made from the same sources", work),
+                  file=sys.stderr)
+            if made:
+                flow_cpu = 0.0  # already in this process's own count
         values = figures(work)
     except FlowError as error:
         print("flow: %s" % error, file=sys.stderr)
-        return 1
+        return 1, flow_cpu
 
     print("route_violations = %d" % values["route_violations"])
     for corner in CORNERS:
@@ -156,12 +218,13 @@ def main(argv=None):
     print("word_setup_slack_ns = %.4f" % values["word_setup_slack_ns"])
     print("cells = %d" % values["cells"])
     print("core_area_um2 = %.1f" % values["core_area_um2"])
-    return 0
+    return 0, flow_cpu
 
 
 if __name__ == "__main__":
+    status, flow_cpu = 1, 0.0
     try:
-        status = main()
+        status, flow_cpu = main()
     finally:
-        spice.print_cpu()
+        spice.print_cpu(flow_cpu)
     sys.exit(status)

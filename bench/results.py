@@ -17,6 +17,7 @@ RUN = ROOT / "build" / "signoff" / "pintrel"
 README = ROOT / "README.md"
 RESULTS = ROOT / "doc" / "results.rst"
 CI_TIMES = ROOT / "build" / "ci_times.txt"
+LAYOUT = ROOT / "doc" / "logic_layout.rst"
 GENERATOR = "make results (python -m bench.results)"
 BEGIN = "<!-- results: written by make results from the last sign-off run -->"
 END = "<!-- end of results -->"
@@ -305,8 +306,8 @@ def corner_table(configuration, values):
     return header, rows
 
 
-def read_figure(log, name):
-    """The one figure `name = value` that a bench run printed into its command.log."""
+def read_figure(log, name, signed=False):
+    """The one figure `name = value` that a bench run printed into its command.log; only a signed one may be negative."""
     log = Path(log)
     if not log.is_file():
         raise ResultsError("missing %s" % log)
@@ -317,9 +318,53 @@ def read_figure(log, name):
         value = float(found[0])
     except ValueError:
         value = math.nan
-    if not math.isfinite(value) or value < 0:
+    if not math.isfinite(value) or (value < 0 and not signed):
         raise ResultsError("%s: unparsed %s figure %r" % (log, name, found[0].strip()))
     return value
+
+
+# (figure, slow corner, fast corner, unit) of the table of the routed logic; ns figures are shown in ps
+LAYOUT_FIGURES = (
+    ("Worst setup slack", "setup_slack_slow_ns", "setup_slack_fast_ns", "ps"),
+    ("Worst hold slack", "hold_slack_slow_ns", "hold_slack_fast_ns", "ps"),
+    ("Violations after detailed routing", "route_violations", None, ""),
+    ("Derate applied, early and late (slow corner)", "derate_pct", None, "%"),
+    ("Word clock's worst setup slack (both corners)", "word_setup_slack_ns", None, "ps"),
+    ("Cells (taps, fillers and decaps excluded)", "cells", None, ""),
+    ("Core area", "core_area_um2", None, "um2"),
+)
+
+
+def layout_cell(log, name, unit):
+    if name is None:
+        return ""
+    value = read_figure(log, name, signed=True)
+    if unit == "ps":
+        return "%.1f ps" % (value * 1000.0)
+    if unit == "%":
+        return "%.2f%%" % value
+    if unit == "um2":
+        return "%.1f um2" % value
+    if value != int(value):
+        raise ResultsError("%s: %s is %r, not a count" % (log, name, value))
+    return "{:,}".format(int(value))
+
+
+def layout_page(run, label):
+    """The table of the routed logic for the datasheet, from the one run of bench flow in the sign-off run."""
+    logs = sorted(Path(run).glob("spec/flow/*/command.log"))
+    if len(logs) != 1:
+        raise ResultsError("%s holds %d runs of bench flow, not one" % (run, len(logs)))
+    log = logs[0]
+    rows = [[figure, layout_cell(log, slow, unit), layout_cell(log, fast, unit)]
+            for figure, slow, fast, unit in LAYOUT_FIGURES]
+    minutes = read_cpu(log) / 60
+    lines = [".. Written by %s from the last sign-off run; edits here are overwritten." % GENERATOR, "",
+             "The table gives the figures of bench ``flow`` in the %s, from the routed layout of the logic. The flow "
+             "that made the layout took %.1f CPU minutes. Slacks are the worst over every path group, and the word "
+             "clock's slack is the worst setup slack of the paths it captures." % (label, minutes), ""]
+    lines += rst_table("Routed logic, stock OpenROAD flow, asap7", ["Figure", "Slow corner", "Fast corner"], rows)
+    return "\n".join(lines) + "\n"
 
 
 def read_cpu(log):
@@ -528,9 +573,11 @@ def results_page(report, results, bench_table, label, ci_times=None, corners=Non
         lines += ["", second]
     lines += ["", "Simulation time", "~~~~~~~~~~~~~~~", "",
               "Every bench prints its own processor time as its last figure, cpu_s, the user and system time of "
-              "the bench and of every process it ran. The table gives it in minutes for each bench run of the "
-              "sign-off run and of its fault runs, read from the command.log of each run. The bench runs took "
-              "%.1f CPU minutes in all, and a whole CI run must stay under 150, which leaves the logic's flow room within 180. %s"
+              "the bench and of every process it ran; bench flow adds the time of the flow that made the layout it "
+              "read, which make test starts ahead of the sign-off run. The table gives it in minutes for each bench "
+              "run of the sign-off run and of its fault runs, read from the command.log of each run. The bench runs "
+              "took %.1f CPU minutes in all; a whole CI run must stay under 180, so that it ends within 120 minutes "
+              "on 2 cores, and the plan's ledger is 150. %s"
               % (total, ci_sentence(ci_times)), ""]
     lines += rst_table("CPU minutes of each bench run", header, rows)
     lines += ["", "The checks of the run took the following wall time, with bench runs side by side on the "
@@ -550,7 +597,8 @@ def readme_block(results, bench_table, label, ci_times=None):
     lines += markdown_table(RESULT_HEADER, [result_cells(result) for result in results if result.row.specification],
                             literal=True)
     lines += ["", "The bench runs took the processor time below, from the cpu_s figure that every bench prints, "
-              "%.1f CPU minutes in all. A whole CI run must stay under 150, which leaves the logic's flow room within 180. %s" % (total, ci_sentence(ci_times)), ""]
+              "%.1f CPU minutes in all (bench flow with the flow that made the layout it read). A whole CI run must stay "
+              "under 180, so that it ends within 120 minutes on 2 cores, and the plan's ledger is 150. %s" % (total, ci_sentence(ci_times)), ""]
     lines += markdown_table(["Bench", "CPU minutes, all corners"], [[cells[0], cells[-1]] for cells in rows])
     lines.append(END)
     return "\n".join(lines)
@@ -588,14 +636,17 @@ def main():
     parser.add_argument("--readme", type=Path, default=README)
     parser.add_argument("--out", type=Path, default=RESULTS)
     parser.add_argument("--ci-times", type=Path, default=CI_TIMES)
+    parser.add_argument("--layout", type=Path, default=LAYOUT)
     args = parser.parse_args()
     page, block = build(args.run, args.config, ci_path=args.ci_times)
+    layout = layout_page(args.run, run_label(args.run, read_report(args.run / "report.json")))
     if not args.readme.is_file():
         raise ResultsError("missing %s" % args.readme)
     readme = replace_block(args.readme.read_text(), block)
     args.out.write_text(page)
+    args.layout.write_text(layout)
     args.readme.write_text(readme)
-    print("wrote %s and the results block of %s" % (args.out, args.readme))
+    print("wrote %s, %s and the results block of %s" % (args.out, args.layout, args.readme))
 
 
 if __name__ == "__main__":

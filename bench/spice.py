@@ -89,9 +89,12 @@ def cpu_seconds():
     return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
-def print_cpu():
-    """The bench's last line, which the CPU ledger of the results reads."""
-    print("cpu_s = %.1f" % cpu_seconds(), flush=True)
+def print_cpu(elsewhere=0.0):
+    """The bench's last line, which the CPU ledger of the results reads; elsewhere is the time of work that the
+    bench read and that another process did for it (the layout that make test starts ahead of bench flow)."""
+    if not elsewhere >= 0:
+        raise ValueError("processor time elsewhere must be a number of seconds, not %r" % (elsewhere,))
+    print("cpu_s = %.1f" % (cpu_seconds() + elsewhere), flush=True)
 
 
 def spiceinit(folder):

@@ -677,7 +677,7 @@ Not run at 28 Gb/s: ser16to4, whose unit pulse decks leave it out and whose capt
 Logic layout
 ------------
 
-The logic is placed and routed with the stock OpenROAD flow of the kit on the asap7 platform. ``make flow`` runs it in build/flow through ``flow/run.sh``, prints the figures of bench ``flow`` and draws the routed layout into ``doc/plots/layout_logic.png``. Synthesis maps to the slow library, and placement, clock tree and routing time and repair both the slow and the fast NLDM corners in one session, with a hold margin of 10 ps. The core is square with a utilisation of 40%, which leaves room for the clock trees, the hold buffers and the router around ASAP7's dense cell pins.
+The logic is placed and routed with the stock OpenROAD flow of the kit on the asap7 platform. ``make flow`` runs it in build/flow through ``flow/run.sh`` on four threads, prints the figures of bench ``flow`` and draws the routed layout into ``doc/plots/layout_logic.png``. The layout is made again only when the logic or the flow's own files change: bench ``flow`` keeps a digest of them beside the run, and a second caller waits for a run in progress. ``make test`` starts the flow at once, beside the sign-off run, whose bench ``flow`` then reads the same layout. Synthesis maps to the slow library, and placement, clock tree and routing time and repair both the slow and the fast NLDM corners in one session, with a hold margin of 10 ps. The core is square with a utilisation of 30% and a placement density of 0.50, which leaves room for the clock trees, the hold buffers and the router around ASAP7's dense cell pins; at 40% and 0.60 the core was a quarter smaller and routing took about a fifth more processor time (failures notes, Logic).
 
 The constraints (``flow/tx_logic.sdc``, in ps and fF) take the capture window of ser16to4 from the table in Capture window. One SDC serves both corners, so each figure is the larger of the slow and fast corners.
 
@@ -703,35 +703,7 @@ The constraints (``flow/tx_logic.sdc``, in ps and fF) take the capture window of
 
 Words cross from clk_word into ser2to1 on the second clk_div edge after launch, which the SDC states as a multicycle path of 2 for setup and 1 for hold. The SDC derates every cell and net by 5%, early and late. Bench ``flow`` reads the derate back from the timer at the end of the flow, as the change in the data delay of the worst setup and hold paths once the derate is removed, so a flow that lost its derate reads 0.
 
-The table gives the figures of bench ``flow`` from its run of 2026-12-22 02:12 to 02:35 UTC, which took 39 CPU minutes on two threads. The sign-off run of the CI of 93a4cf1 (2026-12-22 03:28 UTC, four threads, 38.3 CPU minutes) gave the same figures, which the Results table carries. Slacks are the worst over every path group, and the word clock's slack is the worst setup slack of the paths it captures.
-
-.. list-table:: Routed logic, stock OpenROAD flow, asap7
-   :header-rows: 1
-
-   * - Figure
-     - Slow corner
-     - Fast corner
-   * - Worst setup slack
-     - 57.3 ps
-     - 173.4 ps
-   * - Worst hold slack
-     - 14.9 ps
-     - 19.4 ps
-   * - Violations after detailed routing
-     - 0
-     -
-   * - Derate applied, early and late (slow corner)
-     - 5.00%
-     -
-   * - Word clock's worst setup slack (both corners)
-     - 62.6 ps
-     -
-   * - Cells (taps, fillers and decaps excluded)
-     - 4,084
-     -
-   * - Core area
-     - 1110.1 um2
-     -
+.. include:: logic_layout.rst
 
 .. image:: plots/layout_logic.png
 

@@ -570,7 +570,13 @@ Detailed routing over the CPU budget
    The flow of 01:21 UTC on one thread routed with no violation and met every slack, but took 2,247 CPU s (37.5 minutes), against the 15 CPU minutes that the plan gives the flow with its fault. Detailed routing took 1,798 s of it: 151 s of pin access, then 607 s for the first pass (692 violations), 719 s for the second (50), 243 s for the third (27) and 52 s for the fourth (0), although global routing used only 10% of the resources. Global routing with its repairs took 204 s and the clock tree stage 48 s. On two threads bench ``flow`` took 2,216.6 CPU s and 21.2 minutes (run of 01:50 to 02:12 UTC) with the same routed layout, and its fault 2,285.4 CPU s. The cost is not cut yet, and it is held as a row of the pending list.
 
 Core utilisation against routing time
-   In the CI run of 93a4cf1 (2026-12-22 02:40 to 03:24 UTC) bench flow and its fault took 38.3 and 38.1 CPU minutes on four threads, and make test took 43.4 minutes of wall time against 30, because the fault reruns the whole flow after the spec group. Two flows run by hand side by side on four threads each (``flow/run.sh`` with CORE_UTILIZATION and PLACE_DENSITY given on the command line, 2026-12-22 03:29 to 03:47 UTC) compared the core's size. At 55% and a density of 0.70 the core shrank to 807 um2, detailed routing took 2,035 CPU s and the whole flow 2,618 CPU s and 17.8 minutes, with every figure met (slow setup 45.8 ps, slow hold 12.4 ps, fast hold 12.6 ps). At 30% and 0.50 the core grew to 1,478 um2, detailed routing took 1,374 CPU s and the whole flow 1,904 CPU s and 12.5 minutes, also with every figure met (slow setup 56.0 ps, slow hold 15.2 ps, fast setup 172.7 ps, fast hold 17.4 ps, 0 violations, derate 5.00%). The sparser core saves about a fifth of the flow's CPU time for a third more area. The script keeps 40% until a CI run on 30% has been made.
+   In the CI run of 93a4cf1 (2026-12-22 02:40 to 03:24 UTC) bench flow and its fault took 38.3 and 38.1 CPU minutes on four threads, and make test took 43.4 minutes of wall time against 30, because the fault reruns the whole flow after the spec group. Two flows run by hand side by side on four threads each (``flow/run.sh`` with CORE_UTILIZATION and PLACE_DENSITY given on the command line, 2026-12-22 03:29 to 03:47 UTC) compared the core's size. At 55% and a density of 0.70 the core shrank to 807 um2, detailed routing took 2,035 CPU s and the whole flow 2,618 CPU s and 17.8 minutes, with every figure met (slow setup 45.8 ps, slow hold 12.4 ps, fast hold 12.6 ps). At 30% and 0.50 the core grew to 1,478 um2, detailed routing took 1,374 CPU s and the whole flow 1,904 CPU s and 12.5 minutes, also with every figure met (slow setup 56.0 ps, slow hold 15.2 ps, fast setup 172.7 ps, fast hold 17.4 ps, 0 violations, derate 5.00%). The sparser core saves about a fifth of the flow's CPU time for a third more area, and the flow now runs at 30% and 0.50.
+
+Placement padding against routing time
+   A third attempt on the flow's processor time padded every cell by one and by two sites on each side in global and detailed placement (CELL_PAD_IN_SITES_GLOBAL_PLACEMENT and CELL_PAD_IN_SITES_DETAIL_PLACEMENT on the command line of ``flow/run.sh``, 30% and 0.50, four threads each, two runs side by side, 2026-12-22 05:14 to 05:28 UTC). Pin access fell from 160 to about 40 CPU s in global routing and from 134 to about 45 CPU s in detailed routing, but the router's first pass rose from 401 to 470 and 455 CPU s, and the whole flows took 1,926 and 1,827 CPU s against 1,904 without padding, within the spread of this machine. Both met every figure (0 violations, slow setup 57.4 and 52.4 ps, slow hold 19.9 and 15.5 ps). Padding was not kept. The router's first pass over about 4,100 nets, most of them on M2 and M3 at ASAP7's pitch, sets the flow's time, so the plan's 15 CPU minutes for the flow and its fault stay missed (pending row flow_cpu).
+
+The flow on the critical path of CI
+   signoff runs the bench of each row in the order of the specification's rows, where the flow's rows come last, so in the CI run of 93a4cf1 bench flow started about 16 minutes into the run and ended the spec group 14 minutes later. Listing the bench first in the configuration cannot move it. ``make test`` now starts the flow at once beside the sign-off run, and bench ``flow`` reads that layout: it keeps a digest of the logic and the flow's files beside the run, makes the layout again when they differ (as in the copy that a fault patches), and waits on a lock for a run in progress. On all eight cores (bench ``flow`` under ``signoff sim``, 2026-12-22 05:44 to 05:55 UTC, alone on the machine) the flow took 2,429 CPU s and 10.7 minutes, its detailed routing 1,890 CPU s and 7.2 minutes, against 1,408 CPU s and 7.5 minutes on four threads beside another flow, so the flow keeps four threads. The first try of that run took one thread, because ``nproc`` follows the OMP_NUM_THREADS of 1 that signoff sets for its benches, and was stopped.
 
 Measurement
 -----------

@@ -17,11 +17,12 @@ export SLOW_LIB_FILES = $(WC_NLDM_LIB_FILES)
 export FAST_LIB_FILES = $(BC_NLDM_LIB_FILES)
 
 # the synthesised cells take 431 um2, and the clock trees, hold buffers and repairs add about a
-# tenth; 40% utilisation leaves the detailed router room around ASAP7's dense pins
-export CORE_UTILIZATION = 40
+# tenth; at 30% utilisation and a density of 0.50 the detailed router clears ASAP7's dense pins
+# in about a fifth less time than at 40% and 0.60 (failures notes, Logic)
+export CORE_UTILIZATION = 30
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN = 2
-export PLACE_DENSITY = 0.60
+export PLACE_DENSITY = 0.50
 
 # timing-driven global placement aborts in the resizer's slack estimate (out-of-range index in
 # OpenSTA's RequiredCmp::requiredsSave, an open OpenSTA issue), so placement runs on wire length

@@ -1,5 +1,6 @@
 #!/usr/bin/env bash
-# runs the stock OpenROAD flow on tx_logic into build/flow (or $1), FLOW_THREADS threads (4)
+# runs the stock OpenROAD flow on tx_logic into build/flow (or $1), FLOW_THREADS threads (4); on all 8 cores
+# of this machine the detailed router took a third more processor time for 4% less wall time
 set -euo pipefail
 root="$(cd "$(dirname "$0")/.." && pwd)"
 work="$(realpath -m "${1:-$root/build/flow}")"

@@ -39,6 +39,16 @@ class CpuSeconds(unittest.TestCase):
             spice.print_cpu()
         self.assertRegex(printed.getvalue(), r"\Acpu_s = \d+\.\d\n\Z")
 
+    def test_time_elsewhere_is_added(self):
+        with contextlib.redirect_stdout(io.StringIO()) as printed:
+            spice.print_cpu(1000.0)
+        value = float(printed.getvalue().split("=")[1])
+        self.assertGreaterEqual(value, 1000.0)
+        self.assertLess(value, 1000.0 + spice.cpu_seconds() + 1.0)
+        for wrong in (-1.0, float("nan")):
+            with self.subTest(wrong=wrong), self.assertRaises(ValueError):
+                spice.print_cpu(wrong)
+
 
 class EveryBench(unittest.TestCase):
 
@@ -52,7 +62,7 @@ class EveryBench(unittest.TestCase):
                 self.assertIsNotNone(module, bench["command"])
                 source = (ROOT / (module.group(1).replace(".", "/") + ".py")).read_text()
                 main = source[source.index('if __name__ == "__main__":'):]
-                self.assertRegex(main, r"finally:\n\s+spice\.print_cpu\(\)\n")
+                self.assertRegex(main, r"finally:\n\s+spice\.print_cpu\((flow_cpu)?\)\n")
 
 
 if __name__ == "__main__":

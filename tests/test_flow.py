@@ -5,7 +5,8 @@ import tempfile
 import unittest
 from pathlib import Path
 
-from bench.flow import FlowError, derate_pct, read_flow_report, read_route_violations, worst_slack
+import bench.flow
+from bench.flow import FlowError, derate_pct, read_flow_report, read_route_violations, read_stamp, source_key, worst_slack
 
 CASES = Path(__file__).resolve().parent / "cases" / "flow"
 ROOT = Path(__file__).resolve().parent.parent
@@ -72,6 +73,99 @@ class RouteLog(unittest.TestCase):
         for name in ("route_unfinished.txt", "route_no_count.txt", "absent.txt"):
             with self.subTest(name=name), self.assertRaises(FlowError):
                 read_route_violations(CASES / name)
+
+
+def sources(folder):
+    """a small tree with the files that the layout is made from"""
+    for name, text in (("rtl/tx_logic.sv", "module tx_logic; endmodule\n"), ("flow/config.mk", "export X = 1\n"),
+                       ("flow/tx_logic.sdc", "set_timing_derate -late 1.05\n"), ("flow/run.sh", "true\n")):
+        path = Path(folder) / name
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(text)
+
+
+class Sources(unittest.TestCase):
+    def test_key_follows_the_sources(self):
+        with tempfile.TemporaryDirectory() as one, tempfile.TemporaryDirectory() as two:
+            sources(one)
+            sources(two)
+            self.assertEqual(source_key(one), source_key(two))
+            (Path(two) / "flow" / "tx_logic.sdc").write_text("set_timing_derate -late 1.00\n")
+            self.assertNotEqual(source_key(one), source_key(two))
+            sources(two)
+            (Path(two) / "rtl" / "extra.sv").write_text("module extra; endmodule\n")
+            self.assertNotEqual(source_key(one), source_key(two))
+            # a file that the layout is not made from leaves the key alone
+            (Path(one) / "flow" / "plot_layout.py").write_text("print()\n")
+            (Path(two) / "rtl" / "extra.sv").unlink()
+            self.assertEqual(source_key(one), source_key(two))
+
+    def test_key_without_sources_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            with self.assertRaises(FlowError):
+                source_key(folder)
+            (Path(folder) / "rtl").mkdir()
+            (Path(folder) / "rtl" / "a.sv").write_text("module a; endmodule\n")
+            with self.assertRaises(FlowError):
+                source_key(folder)
+
+    def test_stamp(self):
+        with tempfile.TemporaryDirectory() as folder:
+            self.assertIsNone(read_stamp(folder))
+            (Path(folder) / "layout.json").write_text('{"key": "ab", "cpu_s": 12.5}\n')
+            self.assertEqual(read_stamp(folder), {"key": "ab", "cpu_s": 12.5})
+            for text in ('{"key": "ab"}', '{"cpu_s": 3}', "not json", '{"key": 1, "cpu_s": 3}'):
+                (Path(folder) / "layout.json").write_text(text)
+                with self.subTest(text=text), self.assertRaises(FlowError):
+                    read_stamp(folder)
+
+
+class Layout(unittest.TestCase):
+    """layout() runs the flow once for a set of sources, and again when they change, with the flow itself replaced"""
+
+    def setUp(self):
+        self.runs = []
+        self.saved = bench.flow.run_flow
+
+        def fake_run(work):
+            self.runs.append(work)
+            work.mkdir(parents=True, exist_ok=True)
+            return 30.0 + len(self.runs)
+
+        bench.flow.run_flow = fake_run
+
+    def tearDown(self):
+        bench.flow.run_flow = self.saved
+
+    def test_made_once_then_read(self):
+        with tempfile.TemporaryDirectory() as folder:
+            work = Path(folder) / "flow"
+            self.assertEqual(bench.flow.layout(work, "one"), (True, 31.0))
+            self.assertEqual(bench.flow.layout(work, "one"), (False, 31.0))
+            self.assertEqual(len(self.runs), 1)
+            self.assertEqual(bench.flow.layout(work, "two"), (True, 32.0))
+            self.assertEqual(bench.flow.layout(work, "two"), (False, 32.0))
+            self.assertEqual(len(self.runs), 2)
+
+    def test_garbled_stamp_makes_it_again(self):
+        with tempfile.TemporaryDirectory() as folder:
+            work = Path(folder) / "flow"
+            bench.flow.layout(work, "one")
+            (work / "layout.json").write_text("{")
+            self.assertEqual(bench.flow.layout(work, "one"), (True, 32.0))
+            self.assertEqual(len(self.runs), 2)
+
+    def test_failed_flow_leaves_no_stamp(self):
+        def failing(work):
+            work.mkdir(parents=True, exist_ok=True)
+            raise FlowError("the flow stopped")
+
+        bench.flow.run_flow = failing
+        with tempfile.TemporaryDirectory() as folder:
+            work = Path(folder) / "flow"
+            with self.assertRaises(FlowError):
+                bench.flow.layout(work, "one")
+            self.assertIsNone(read_stamp(work))
 
 
 class Bench(unittest.TestCase):

@@ -460,5 +460,71 @@ class ReadmeBlock(unittest.TestCase):
             results.replace_block("%s\na\n%s\n" % (results.END, results.BEGIN), "x")
 
 
+FLOW_LOG = """route_violations = 0
+setup_slack_slow_ns = 0.0573
+hold_slack_slow_ns = 0.0149
+setup_slack_fast_ns = 0.1734
+hold_slack_fast_ns = 0.0194
+derate_pct = 5.00
+word_setup_slack_ns = 0.0626
+cells = 4084
+core_area_um2 = 1110.1
+cpu_s = 1800.0
+"""
+
+
+class LayoutTable(unittest.TestCase):
+    def write_run(self, folder, text, corners=("tt",)):
+        for corner in corners:
+            log = Path(folder) / "spec" / "flow" / corner / "command.log"
+            log.parent.mkdir(parents=True)
+            log.write_text(text)
+
+    def rows(self, page):
+        return [line.strip() for line in page.splitlines() if line.strip().startswith(("* -", "- "))]
+
+    def test_known_figures(self):
+        with tempfile.TemporaryDirectory() as folder:
+            self.write_run(folder, FLOW_LOG)
+            page = results.layout_page(folder, "run X")
+        self.assertIn("in the run X", page)
+        self.assertIn("took 30.0 CPU minutes", page)
+        rows = self.rows(page)
+        # slow and fast corners in their own columns, not swapped
+        setup = rows.index("* - Worst setup slack")
+        self.assertEqual(rows[setup + 1:setup + 3], ["- 57.3 ps", "- 173.4 ps"])
+        hold = rows.index("* - Worst hold slack")
+        self.assertEqual(rows[hold + 1:hold + 3], ["- 14.9 ps", "- 19.4 ps"])
+        self.assertIn("- 5.00%", rows)
+        self.assertIn("- 62.6 ps", rows)
+        self.assertIn("- 4,084", rows)
+        self.assertIn("- 1110.1 um2", rows)
+
+    def test_negative_slack_is_shown(self):
+        with tempfile.TemporaryDirectory() as folder:
+            self.write_run(folder, FLOW_LOG.replace("hold_slack_fast_ns = 0.0194", "hold_slack_fast_ns = -0.0031"))
+            rows = self.rows(results.layout_page(folder, "run X"))
+        hold = rows.index("* - Worst hold slack")
+        self.assertEqual(rows[hold + 2], "- -3.1 ps")
+
+    def test_missing_garbled_or_doubled_fails(self):
+        cases = {"missing figure": FLOW_LOG.replace("derate_pct = 5.00\n", ""),
+                 "garbled figure": FLOW_LOG.replace("cells = 4084", "cells = many"),
+                 "count not whole": FLOW_LOG.replace("cells = 4084", "cells = 40.5"),
+                 "two figures": FLOW_LOG + "route_violations = 3\n",
+                 "no cpu": FLOW_LOG.replace("cpu_s = 1800.0\n", "")}
+        for name, text in cases.items():
+            with self.subTest(case=name), tempfile.TemporaryDirectory() as folder:
+                self.write_run(folder, text)
+                with self.assertRaises(results.ResultsError):
+                    results.layout_page(folder, "run X")
+        for corners in ((), ("tt", "ss_hot")):
+            with self.subTest(corners=corners), tempfile.TemporaryDirectory() as folder:
+                if corners:
+                    self.write_run(folder, FLOW_LOG, corners)
+                with self.assertRaises(results.ResultsError):
+                    results.layout_page(folder, "run X")
+
+
 if __name__ == "__main__":
     unittest.main()

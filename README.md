@@ -51,7 +51,7 @@ The table below is written by `make results` (`python -m bench.results`) from th
 | `flow_hold_fast` | worst hold slack of the routed logic at the fast corner with a 5% derate | OpenROAD flow | 0.0194 ns | 0.0194 ns (tt) | at least 0 ns, at tt | met |
 | `flow_derate` | on-chip variation derate applied early and late in the flow's timing | OpenROAD flow | 5 % | 5 % (tt) | at least 5 %, at tt | met |
 
-The bench runs took the processor time below, from the cpu_s figure that every bench prints, 211.9 CPU minutes in all. A whole CI run must stay under 150, which leaves the logic's flow room within 180. The CI run that made it (.ci/run) took 43.4 minutes of wall time for make test and 215.4 CPU minutes in all, its own count of itself and every process it ran.
+The bench runs took the processor time below, from the cpu_s figure that every bench prints, 211.9 CPU minutes in all (bench flow with the flow that made the layout it read). A whole CI run must stay under 180, so that it ends within 120 minutes on 2 cores, and the plan's ledger is 150. The CI run that made it (.ci/run) took 43.4 minutes of wall time for make test and 215.4 CPU minutes in all, its own count of itself and every process it ran.
 
 | Bench | CPU minutes, all corners |
 |---|---|
@@ -84,12 +84,12 @@ On a fresh machine these two commands set up the project and run the lane and it
 
 ```
 make lane    # the transistor lane at the typical corner, trained on the model, with its figures
-make test    # lint, then the unit tests beside signoff run signoff/pintrel.toml, then the pending list
+make test    # lint, then the logic's layout and the unit tests beside signoff run signoff/pintrel.toml, then the pending list
 ```
 
 Both commands first create `.venv` and install the Python packages of `requirements.txt` (numpy, scipy, scikit-rf, matplotlib, cocotb), and write the channel's Touchstone file under `build/channel/`. CI runs `.ci/run`, which installs Icarus and Verilator from the distribution's packages where they are missing, calls `make test`, and writes its own wall and processor time to `build/ci_times.txt`. `make results` reads that file and gives the CI time below the results table.
 
-After a sign-off run, `make results` writes the table above and [doc/results.rst](doc/results.rst) from it, and `make plots` redraws the eye, the bathtub and the training trace at tt. `make model`, `make logic` and `make reset` run one bench at tt. Longer runs are make targets whose results are recorded in the datasheet:
+After a sign-off run, `make results` writes the table above, [doc/results.rst](doc/results.rst) and the datasheet's table of the routed logic (doc/logic_layout.rst) from it, and `make plots` redraws the eye, the bathtub and the training trace at tt. `make model`, `make logic` and `make reset` run one bench at tt. Longer runs are make targets whose results are recorded in the datasheet:
 
 | Target | Run |
 |---|---|
@@ -99,7 +99,7 @@ After a sign-off run, `make results` writes the table above and [doc/results.rst
 | `make level-ratio-seeds` | the transistor lane with the mismatch of seeds 1 to 8 at both slow corners, and the datasheet's table of the level ratio |
 | `make crossed-corners` | the block benches at the crossed corners of `crossed/pintrel_crossed.toml`, which CI does not run |
 | `make duty-loop` | the duty loop of ck0 closed on transistors, one 110 ns run a decision, and its settling trace |
-| `make flow` | the logic through the stock OpenROAD flow into build/flow, the figures of bench flow and the layout plot |
+| `make flow` | the logic through the stock OpenROAD flow into build/flow (made again only when the logic or the flow's files change), the figures of bench flow and the layout plot |
 | `make lane-prbs31` | the transistor lane at tt with precoded PRBS31 |
 | `make model-28g` | the model at 28 Gb/s with the tap search, at tt and ss_hot |
 
