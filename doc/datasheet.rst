@@ -707,6 +707,8 @@ Words cross from clk_word into ser2to1 on the second clk_div edge after launch, 
 
 .. image:: plots/layout_logic.png
 
+The plot shows the router's metals of the layout that bench ``flow`` read, drawn by ``make layout-plot``: M2 blue, M3 green, M4 orange, M5 red, M6 purple and M7 grey. The horizontal M2 lines are the cell rows' supply rails, the wide stripes the power grid on M5 and M6, and the cells' own M1 is left out.
+
 Wire loads
 ----------
 

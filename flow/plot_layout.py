@@ -7,7 +7,9 @@ import klayout.lay as lay
 
 WIDTH = 800
 HEIGHT = 800
-SHOWN = ("M1 drawing", "M2 drawing", "M3 drawing", "M4 drawing", "M5 drawing", "M6 drawing", "M7 drawing")
+# the router's metals, each in a colour of its own; M1 is left out, since inside the cells it covers the
+# whole core at this scale, and so are the wells, fins and boundaries
+COLOURS = {"M2": 0x3d7ee6, "M3": 0x3cc45a, "M4": 0xf0a030, "M5": 0xe04848, "M6": 0xb060e0, "M7": 0xe0e0e0}
 
 
 def main(argv=None):
@@ -28,11 +30,18 @@ def main(argv=None):
     view.load_layout(str(gds), True)
     view.load_layer_props(str(layers))
 
-    # routing metals only, because the well, fin and boundary layers cover the cells at this scale
     layer = view.begin_layers()
     while not layer.at_end():
         properties = layer.current()
-        properties.visible = properties.name.endswith(SHOWN)
+        words = properties.name.split()  # "20   / 0     M2 drawing"
+        name = words[-2] if len(words) >= 2 and words[-1] == "drawing" else ""
+        shown = name in COLOURS
+        properties.visible = shown
+        if shown:
+            properties.fill_color = COLOURS[name]
+            properties.frame_color = COLOURS[name]
+            properties.dither_pattern = 0  # solid
+            properties.transparent = False
         view.set_layer_properties(layer, properties)
         layer.next()
 
