@@ -37,13 +37,16 @@ pending:
 	@cat signoff/pending
 
 # the layout of the logic is made from the start, beside the sign-off run, whose bench flow waits for it and
-# reads it; the unit tests run beside them too, their log printed after it; any of them failing fails the target
+# reads it; the unit tests run beside them too, their log printed after it; any of them failing fails the target.
+# The sign-off run and the unit tests yield the processor to the flow, because the flow is the longest chain
+# and signoff reaches bench flow only after every other row. Four threads, because on a busy machine more
+# threads cost the router processor time and gain it nothing.
 test: lint channel
 	@mkdir -p build
 	@status=0; \
-	python -m bench.flow > build/flow.log 2>&1 & flow=$$!; \
-	python -m unittest discover -s tests -v > build/unit.log 2>&1 & unit=$$!; \
-	signoff run $(CONFIG) || status=1; \
+	FLOW_THREADS=4 python -m bench.flow > build/flow.log 2>&1 & flow=$$!; \
+	nice -n 10 python -m unittest discover -s tests -v > build/unit.log 2>&1 & unit=$$!; \
+	nice -n 10 signoff run $(CONFIG) || status=1; \
 	if ! wait $$flow; then status=1; cat build/flow.log; echo "the layout of the logic failed"; fi; \
 	if wait $$unit; then tail -n 4 build/unit.log; else status=1; cat build/unit.log; echo "unit tests failed"; fi; \
 	echo "signoff/pending:"; cat signoff/pending; \

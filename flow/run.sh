@@ -1,6 +1,6 @@
 #!/usr/bin/env bash
-# runs the stock OpenROAD flow on tx_logic into build/flow (or $1), FLOW_THREADS threads (4); on all 8 cores
-# of this machine the detailed router took a third more processor time for 4% less wall time
+# runs the stock OpenROAD flow on tx_logic into build/flow (or $1), on FLOW_THREADS threads or else on every
+# core; nproc alone would follow the OMP_NUM_THREADS of 1 that signoff sets for its benches
 set -euo pipefail
 root="$(cd "$(dirname "$0")/.." && pwd)"
 work="$(realpath -m "${1:-$root/build/flow}")"
@@ -10,5 +10,5 @@ mkdir -p "$work"
 make -C "$FLOW_HOME" --no-print-directory \
   DESIGN_CONFIG="$root/flow/config.mk" \
   WORK_HOME="$work" \
-  NUM_CORES="${FLOW_THREADS:-4}" \
+  NUM_CORES="${FLOW_THREADS:-$(env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)}" \
   "${@:2}"
