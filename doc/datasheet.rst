@@ -677,7 +677,7 @@ Not run at 28 Gb/s: ser16to4, whose unit pulse decks leave it out and whose capt
 Logic layout
 ------------
 
-The logic is placed and routed with the stock OpenROAD flow of the kit on the asap7 platform. ``make flow`` runs it in build/flow through ``flow/run.sh`` on four threads, prints the figures of bench ``flow`` and draws the routed layout into ``doc/plots/layout_logic.png``. The layout is made again only when the logic or the flow's own files change: bench ``flow`` keeps a digest of them beside the run, and a second caller waits for a run in progress. ``make test`` starts the flow at once, beside the sign-off run, whose bench ``flow`` then reads the same layout. Synthesis maps to the slow library, and placement, clock tree and routing time and repair both the slow and the fast NLDM corners in one session, with a hold margin of 10 ps. The core is square with a utilisation of 30% and a placement density of 0.50, which leaves room for the clock trees, the hold buffers and the router around ASAP7's dense cell pins; at 40% and 0.60 the core was a quarter smaller and routing took about a fifth more processor time (failures notes, Logic).
+The logic is placed and routed with the stock OpenROAD flow of the kit on the asap7 platform. ``make flow`` runs it in build/flow through ``flow/run.sh`` on every core, prints the figures of bench ``flow`` and draws the routed layout into ``doc/plots/layout_logic.png``. The layout is made again only when the logic or the flow's own files change: bench ``flow`` keeps a digest of them beside the run, and a second caller waits for a run in progress. ``make test`` starts the flow at once on four threads, beside the sign-off run, whose bench ``flow`` then reads the same layout. Synthesis maps to the slow library, and placement, clock tree and routing time and repair both the slow and the fast NLDM corners in one session, with a hold margin of 10 ps. The core is square with a utilisation of 30% and a placement density of 0.50, which leaves room for the clock trees, the hold buffers and the router around ASAP7's dense cell pins; at 40% and 0.60 the core was a quarter smaller and routing took about a fifth more processor time (failures notes, Logic).
 
 The constraints (``flow/tx_logic.sdc``, in ps and fF) take the capture window of ser16to4 from the table in Capture window. One SDC serves both corners, so each figure is the larger of the slow and fast corners.
 

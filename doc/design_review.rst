@@ -252,7 +252,7 @@ A covering test marked pending is not built yet. It is listed in ``signoff/pendi
    * - T5
      - .ci/run took 159 to 178 CPU minutes, so the flow would take it past 180, and a lane at two launch times would take a 2-core machine past 120 minutes.
      - serious
-     - The lane runs at one launch time a corner and ser16to4 takes both ends of the capture window. The lane compares from bit 16 (372 simulated bits), the duty bench's comparator runs stop once their decision is final and run only the bisection levels that can end the bracket, and the unit pulse, ser4to1, clk_buf and ser16to4 decks stop after what they read. Clean-clone CI runs took 164.5, 150.2 and 156.3 CPU minutes (the last of 3096a3e, 2026-12-22 00:59 UTC), so the plan's 150 is met only within the machine's spread of about 15%. With the logic's flow and its fault the CI of 93a4cf1 took 215.4 CPU minutes and 43.4 minutes of wall time (2026-12-22 03:24 UTC), of which the flow and its fault took 76.4 CPU minutes against the 15 of the plan's ledger. The ledger in the README is rebuilt from the measured seconds of each sign-off run.
+     - The lane runs at one launch time a corner and ser16to4 takes both ends of the capture window. The lane compares from bit 16 (372 simulated bits), the duty bench's comparator runs stop once their decision is final and run only the bisection levels that can end the bracket, and the unit pulse, ser4to1, clk_buf and ser16to4 decks stop after what they read. Clean-clone CI runs took 164.5, 150.2 and 156.3 CPU minutes (the last of 3096a3e, 2026-12-22 00:59 UTC), so the plan's 150 is met only within the machine's spread of about 15%. With the logic's flow and its fault the CI of 93a4cf1 took 215.4 CPU minutes and 43.4 minutes of wall time (2026-12-22 03:24 UTC), of which the flow and its fault took 76.4 CPU minutes against the 15 of the plan's ledger. make test now makes the layout from its start, at a higher priority than the sign-off run, and the CI of 6d6373a took 229.0 CPU minutes and 35.5 minutes of wall time (2026-12-22 07:24 UTC), with 74.4 for the flow and its fault. The ledger in the README is rebuilt from the measured seconds of each sign-off run.
      - the CPU total that .ci/run writes to ``build/ci_times.txt`` and the ledger of the README; the plan's 150 minutes, the duty bench's 30 and the lane's 1.0 CPU second a bit are on ``signoff/pending`` where they are missed
    * - T6
      - The serialiser tails carried a current fixed by the 50 uA reference into loads that follow rscale, so the swing at the driver inputs fell to 285.6 and 271.1 mV at ss_cold_low_rc and ss_hot_low_rc against 300 mV.

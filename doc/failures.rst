@@ -578,7 +578,7 @@ Placement padding against routing time
 The flow on the critical path of CI
    signoff runs the bench of each row in the order of the specification's rows, where the flow's rows come last, so in the CI run of 93a4cf1 bench flow started about 16 minutes into the run and ended the spec group 14 minutes later. Listing the bench first in the configuration cannot move it. ``make test`` now starts the flow at once beside the sign-off run, and bench ``flow`` reads that layout: it keeps a digest of the logic and the flow's files beside the run, makes the layout again when they differ (as in the copy that a fault patches), and waits on a lock for a run in progress. On all eight cores (bench ``flow`` under ``signoff sim``, 2026-12-22 05:44 to 05:55 UTC, alone on the machine) the flow took 2,429 CPU s and 10.7 minutes, its detailed routing 1,890 CPU s and 7.2 minutes, against 1,408 CPU s and 7.5 minutes on four threads beside another flow, so the flow keeps four threads. The first try of that run took one thread, because ``nproc`` follows the OMP_NUM_THREADS of 1 that signoff sets for its benches, and was stopped.
 
-   The CI run of 20c6264 (clean clone, 2026-12-22 06:03 to 06:45 UTC) made the layout ahead of the sign-off run on four threads, and bench ``flow`` read it. make test took 41.2 minutes against 43.4 before, and 244.5 CPU minutes against 215.4. Beside eight benches and their ngspice runs the flow took 2,489 CPU s and 26 minutes, against 1,904 CPU s and 12.5 minutes beside one other flow, and it still ended the spec group, after 25.7 minutes. The faults took 15.2 minutes, most of them the fault's own flow of 2,275 CPU s on four threads. The sign-off run and the unit tests now run at a lower priority than the flow (nice 10), so that the flow takes its four cores from the start, and a flow that runs alone, as in a fault, runs on every core.
+   The CI run of 20c6264 (clean clone, 2026-12-22 06:03 to 06:45 UTC) made the layout ahead of the sign-off run on four threads, and bench ``flow`` read it. make test took 41.2 minutes against 43.4 before, and 244.5 CPU minutes against 215.4. Beside eight benches and their ngspice runs the flow took 2,489 CPU s and 26 minutes, against 1,904 CPU s and 12.5 minutes beside one other flow, and it still ended the spec group, after 25.7 minutes. The faults took 15.2 minutes, most of them the fault's own flow of 2,275 CPU s on four threads. The sign-off run and the unit tests now run at a lower priority than the flow (nice 10), so that the flow takes its four cores from the start, and a flow that runs alone, as in a fault, runs on every core. In the CI run of 6d6373a (clean clone, 2026-12-22 06:48 to 07:24 UTC) the layout was made in 16 minutes and 2,262 CPU s, the spec group took 23.9 minutes and the faults 11.2, with the fault's flow at 2,201 CPU s on every core, and make test took 35.5 minutes and 229.0 CPU minutes. The spec group is now bound by its own processor time and the faults by one flow, so the 30 minutes stay missed (pending row ci_wall).
 
 Measurement
 -----------
