@@ -488,6 +488,8 @@ Run time of the lane against 1.0 CPU second a bit
 Operating point of the lane with mismatch at ss_cold
    ``make level-ratio-seeds`` on the present design (runs finished 2026-12-22 01:47 UTC, schematic) gave figures for 14 of its 16 runs. With the mismatch of seeds 3 and 5 at ss_cold the lane deck found no operating point: source stepping stopped at about 62% of the supply and the transient's start failed on node iref, the reference input of the bias. The same decks run once more with dynamic gmin, true gmin and source stepping in turn (``signoff sim signoff/pintrel.toml lane_seed --corner ss_cold -D lane_seed=3`` and ``=5``, 01:54 to 02:18 UTC) failed the same way, so that fallback was not kept. The earlier fixed bias converged at all 50 operating-point decks of the start described above, and the swing loop added since then (an amplifier around a replica, with 10 pF on vbs) is the likely cause, since the failure sits at its reference node. Holding the swing loop's nodes with .ic, as the lane holds ser16to4's stored nodes, is the next step and has not been tried. The two runs stand as failures in the datasheet's table and on the pending list.
 
+   The deck of seed 3 was run once more (``signoff sim signoff/pintrel.toml lane_seed --corner ss_cold -D lane_seed=3``, 07:47 to 07:57 UTC, schematic, 69.8 CPU s). Source stepping stopped with the supplies at 0.4356 V, 65.5% of 0.665 V, after singular-matrix warnings on a retimer node of ser16to4 and on the duty sensor's selector nodes (mux_n and the pull-up of select_n3). The pseudo-transient start then diverged on iref, which the bench current source drives alone. The bias alone with the same mismatch has its point at iref 0.5225 V, vbn 0.3887 V, vbs 0.4151 V, swing_ref 0.5041 V, replica_sense 0.5008 V and amp_out 0.3713 V. A second attempt that holds these nodes and the sensor's selector has not been built or run yet.
+
 CI run time against 150 CPU minutes
    The plan gives .ci/run 150 CPU minutes so that the logic's flow fits within 180. Three clean-clone CI runs are recorded. The first (da58522) took 164.5 CPU minutes, and the second (66486cc), after the lane started comparing at bit 16 and the duty comparator runs stopped once decided, took 150.2. The third (3096a3e, 2026-12-22 00:35 to 00:59 UTC) added a unit pulse deck that stops after its record with the lane timing on a one-front-end deck, duty comparator searches that skip the far bisection levels where they cannot end the bracket, and shorter ser4to1, clk_buf and ser16to4 decks. By Newton iterations and time points these leave out about 9 CPU minutes, yet the run took 156.3, because the same decks took up to 20% more CPU time than in the second run (ser16to4 158 to 171 s a corner against 136 to 138 s, clk_buf 104 to 117 s against 89 to 99 s). The rest is the evaluation of the BSIM-CMG devices at about 4 Newton iterations a 2 ps step, so a total that holds under 150 with the machine's spread needs fewer devices in the lane or the duty decks. The figure stays on the pending list (ci_cpu).
 
