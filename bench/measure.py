@@ -178,6 +178,8 @@ def measure_eye(t, v, sent_levels, t_first, ui, step=EYE_STEP):
         smaller, heights, best = "upper", upper, upper_best
     else:
         smaller, heights, best = "lower", lower, lower_best
+    # the span of phase over which the smaller eye's height stays positive, its threshold free at each phase,
+    # which is wider than the opening at the fixed thresholds set below
     width = _width(heights, best, step) / ui
     phase = axis[best]
 

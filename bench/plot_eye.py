@@ -95,7 +95,7 @@ def main():
     axis.set_ylabel("far-pad differential (mV)")
     axis.set_title("far-pad eye, transistor lane at %s (schematic)" % corner, fontsize=9)
     figure.text(0.01, 0.01, "taps pre %d, main %d, post %d from the tap search on the model\n"
-              "%d bits compared, %d errors, smaller eye %.1f mV, %.2f UI\n"
+              "%d bits compared, %d errors, smaller eye %.1f mV high, open over %.2f UI of phase\n"
               "run: bench lane at %s in %s" % (figures["tap_pre"], figures["tap_main"], figures["tap_post"],
                                                figures["bits_compared"], figures["errors"],
                                                figures["eye_height_mv"], figures["eye_width_ui"], corner, shown(run)),

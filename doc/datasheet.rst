@@ -320,7 +320,7 @@ Bench ``channel`` gives the figures below, pad to pad with the pads excluded, be
 Results
 -------
 
-The eye below is the transistor lane's at tt on the schematic, with the taps that the tap search kept on the model. The bathtub is the model's statistical eye of random precoded data at tt, the vertical opening of each eye at an estimated 1e-12 against the sampling phase, with 1 mV rms noise at the far pad, 0.4 ps rms random jitter and the serialiser lanes' measured timing offsets. The training trace shows the tap search's trials and counts on the model at tt from the logic bench. The second eye is that of the corner with the smallest eye in the same run. ``make plots`` draws all four from the last sign-off run, and each plot names what it shows. The tables that follow are written by ``make results`` from the same run, which they name.
+The eye below is the transistor lane's at tt on the schematic, with the taps that the tap search kept on the model. The bathtub is the model's statistical eye of random precoded data at tt, the vertical opening of each eye at an estimated 1e-12 against the sampling phase, with 1 mV rms noise at the far pad, 0.4 ps rms random jitter and the serialiser lanes' measured timing offsets. The training trace shows the tap search's trials and counts on the model at tt from the logic bench. The second eye is that of the corner with the smallest eye in the same run. An eye's height is its lowest outer sample less its highest inner sample at one sampling phase, and its width, on the transistor lane (row eye_width) as on the model, is the span of sampling phase over which the smaller eye's height stays positive, its threshold set anew at each phase. That span is wider than the opening at fixed thresholds, where a receiver's slicer sits and where the benches decode, and no bench reads the opening at fixed thresholds. ``make plots`` draws all four from the last sign-off run, and each plot names what it shows. The tables that follow are written by ``make results`` from the same run, which they name.
 
 .. image:: plots/eye_tt.png
 
@@ -582,7 +582,7 @@ The compared bits are bits 16 to 271 after reset, as in bench ``lane``. From the
    * - Upper and lower eyes
      - 41.30 and 47.04 mV
      - not listed
-   * - Eye width
+   * - Eye width (span of phase open)
      - 0.803 UI
      - 0.742 UI
    * - Level ratio
@@ -630,7 +630,7 @@ The PRBS31 column comes from ``signoff sim signoff/pintrel.toml lane_prbs31 --co
      - 44.02 mV
      - 34.81 mV
      - 36.07 mV
-   * - Eye width
+   * - Eye width (span of phase open)
      - 0.838 UI
      - 0.779 UI
      - 0.833 UI
@@ -717,7 +717,7 @@ Doubling every wire load (cwire 0.30 fF) moves the figures of the lane itself ve
 - The setup margin of ser16to4 (row ser16to4_setup) falls by 20.98 ps at ss_hot and 12.09 ps at ss_cold, to 17.01 and 26.77 ps. That is below the 30 ps of the row but positive, as the plan asks with doubled wire loads. Its hold margin rises by 13.68 and 13.27 ps there, and the longest retimer delay grows by 2.3 to 3.0 ps, to 33.77 ps at ss_hot against 35 ps.
 - The agreement between the model and the transistor lane moves from 13.3 to 17% at tt, and the model's margin at an estimated 1e-12 rises by 2.4 mV at tt.
 - The duty error of clk_buf at code 0 moves by 0.26 to 0.42 ps and stays within its 1.55 ps, and the duty residual stays within 0.52 ps. The rise skew grows by up to 0.297 ps and the chop residual by up to 0.082 ps (both at ss_hot), and both stay missed at the corners where they miss with nominal wire loads.
-- The eye height rises by 0.13 to 0.33 mV and the eye width by up to 0.077 UI (tt). The energy rises by 0.004 pJ/bit, the driver's output capacitance by up to 0.16 fF a side, and the return loss moves by 0.01 dB at most.
+- The eye height rises by 0.13 to 0.33 mV and the span of phase over which the smaller eye is open by up to 0.077 UI (tt). The energy rises by 0.004 pJ/bit, the driver's output capacitance by up to 0.16 fF a side, and the return loss moves by 0.01 dB at most.
 
 The margin run with three times the wire load (cwire 0.45 fF) at ss_hot breaks ser16to4. Its setup margin falls to -8.26 ps and its longest retimer delay reaches 83.8 ps, because main lanes 1 and 0 reach their retimers inside the retimers' own setup time (pending row ser16to4_triple_load). The transistor lane at ss_hot with three times the load still gives a 34.24 mV eye with no error in 256 compared bits and an agreement of 4.8% with the model.
 

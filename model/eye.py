@@ -28,7 +28,11 @@ CUT = 1e-6
 
 @dataclass
 class Eye:
-    """Noiseless eyes. Heights in mV, phase in s, thresholds in V, height arrays in V over phases."""
+    """Noiseless eyes. Heights in mV, phase in s, thresholds in V, height arrays in V over phases.
+
+    width_ui is the span of phase over which the smaller eye's height stays positive, its
+    threshold free at each phase, which is wider than the opening at fixed thresholds.
+    """
 
     upper_mv: float
     lower_mv: float
