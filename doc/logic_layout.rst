@@ -1,6 +1,6 @@
 .. Written by make results (python -m bench.results) from the last sign-off run; edits here are overwritten.
 
-The table gives the figures of bench ``flow`` in the ``signoff run`` in build/signoff/pintrel/ (signoff 1.6c, verdict OPEN, report.json written 2026-12-22 21:51 UTC), from the routed layout of the logic. The flow that made the layout took 16.5 CPU minutes. Slacks are the worst over every path group, and the word clock's slack is the worst setup slack of the paths it captures.
+The table gives the figures of bench ``flow`` in the ``signoff run`` in build/signoff/pintrel/ (signoff 1.6c, verdict OPEN, report.json written 2026-12-22 22:24 UTC), from the routed layout of the logic. The flow that made the layout took 16.1 CPU minutes. Slacks are the worst over every path group, and the word clock's slack is the worst setup slack of the paths it captures.
 
 .. list-table:: Routed logic, stock OpenROAD flow, asap7
    :header-rows: 1

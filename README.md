@@ -19,7 +19,7 @@ The datasheet [doc/datasheet.rst](doc/datasheet.rst) holds the lane's ports, the
 ## Results
 
 <!-- results: written by make results from the last sign-off run -->
-The table below is written by `make results` (`python -m bench.results`) from the `signoff run` in build/signoff/pintrel/ (signoff 1.6c, verdict OPEN, report.json written 2026-12-22 21:51 UTC). Source says whether a figure comes from the model, the schematic or an extracted layout, and the worst corner is the one with the least margin. The block budgets are in [doc/results.rst](doc/results.rst).
+The table below is written by `make results` (`python -m bench.results`) from the `signoff run` in build/signoff/pintrel/ (signoff 1.6c, verdict OPEN, report.json written 2026-12-22 22:24 UTC). Source says whether a figure comes from the model, the schematic or an extracted layout, and the worst corner is the one with the least margin. The block budgets are in [doc/results.rst](doc/results.rst).
 
 | Row | Figure | Source | tt | Worst corner | Limit | Status |
 |---|---|---|---|---|---|---|
@@ -51,27 +51,27 @@ The table below is written by `make results` (`python -m bench.results`) from th
 | `flow_hold_fast` | worst hold slack of the routed logic at the fast corner with a 5% derate | OpenROAD flow | 0.0174 ns | 0.0174 ns (tt) | at least 0 ns, at tt | met |
 | `flow_derate` | on-chip variation derate applied early and late in the flow's timing | OpenROAD flow | 5 % | 5 % (tt) | at least 5 %, at tt | met |
 
-The bench runs took the processor time below, from the cpu_s figure that every bench prints, 119.2 CPU minutes in all (bench flow with the flow that made the layout it read). A whole CI run must stay under 180, so that it ends within 120 minutes on 2 cores, and the plan's ledger is 150. The CI run that made it (.ci/run) took 18.8 minutes of wall time for make test and 120.9 CPU minutes in all, its own count of itself and every process it ran.
+The bench runs took the processor time below, from the cpu_s figure that every bench prints, 106.3 CPU minutes in all (bench flow with the flow that made the layout it read). A whole CI run must stay under 180, so that it ends within 120 minutes on 2 cores, and the plan's ledger is 150. The CI run that made it (.ci/run) took 16.9 minutes of wall time for make test and 108.0 CPU minutes in all, its own count of itself and every process it ran.
 
 | Bench | CPU minutes, all corners |
 |---|---|
-| lane | 32.8 |
-| model | 3.5 |
+| lane | 28.4 |
+| model | 3.0 |
 | channel | 0.2 |
-| ser16to4 | 7.9 |
-| ser4to1 | 2.2 |
-| driver | 1.2 |
-| return_loss | 0.1 |
-| clk_buf | 5.5 |
-| duty_sensor | 0.9 |
-| duty | 24.3 |
+| ser16to4 | 5.7 |
+| ser4to1 | 1.6 |
+| driver | 0.9 |
+| return_loss | 0.2 |
+| clk_buf | 3.9 |
+| duty_sensor | 0.7 |
+| duty | 21.9 |
 | logic | 0.3 |
 | reset | 0.0 |
-| flow | 16.5 |
-| fault bias_tail_copy_fins, model | 3.1 |
-| fault flow_no_derate, flow | 20.4 |
+| flow | 16.1 |
+| fault bias_tail_copy_fins, model | 3.0 |
+| fault flow_no_derate, flow | 19.9 |
 | fault pad_cap_per_rail, return_loss | 0.1 |
-| fault tap_tag_unchecked, logic | 0.2 |
+| fault tap_tag_unchecked, logic | 0.3 |
 <!-- end of results -->
 
 The power of each block at each corner, against the lane's own energy, is on the results page [doc/results.rst](doc/results.rst), written by the same generator from the same run. Lane figures come from 256 consecutive compared bits, both halves of the precoded PRBS7, so they prove no low error rate. The model's error count and margin are estimates with 1 mV rms noise at the far pad and 0.4 ps rms random jitter. The level ratio is read on the differential far-pad voltage of a lane without mismatch, so it shows only P/N imbalance. Its spread over mismatch seeds 1 to 8 at ss_hot and ss_cold is in the datasheet's section Level ratio over mismatch, written there by `make level-ratio-seeds` from its own runs.
@@ -120,8 +120,8 @@ After a sign-off run, `make results` writes the table above, [doc/results.rst](d
 | `eye_height_mismatch` | with threshold mismatch the smaller eye of the transistor lane falls below 30 mV in 6 of 14 runs at the slow corners, while the row is judged without mismatch |
 | `lane_seed_operating_point` | the lane deck finds no operating point with the mismatch of seeds 3 and 5 at ss_cold |
 | `driver_power_fast` | the driver and bias exceed the plan's power at the fast corners |
-| `duty_cpu`, `lane_cpu_per_bit`, `flow_cpu`, `ci_cpu` | benches duty, lane and flow and the whole CI run took more processor time than the plan allows in every clean clone before that of 486cb61; in that run, on the same circuits and benches but a machine that ran every bench faster, only the lane at ff_cold (1.07 CPU s a bit) and the flow did |
-| `ci_wall` | make test took more than 30 minutes on 8 cores in the CI runs of 6d6373a and 59ed995 (35.5 and 37.1), and 18.8 in that of 486cb61 on the same circuits, benches and flow, on a machine that ran every bench faster |
+| `duty_cpu`, `lane_cpu_per_bit`, `flow_cpu`, `ci_cpu` | benches duty, lane and flow and the whole CI run took more processor time than the plan allows in every clean clone before that of 486cb61; on the same circuits and benches but a machine that ran every bench faster, only the lane at ff_cold (1.07 CPU s a bit) and the flow did in that run, and only the flow in that of c00bfcd |
+| `ci_wall` | make test took more than 30 minutes on 8 cores in the CI runs of 6d6373a and 59ed995 (35.5 and 37.1), and 18.8 and 16.9 in those of 486cb61 and c00bfcd on the same circuits, benches and flow, on a machine that ran every bench faster |
 
 ## Layout
 
